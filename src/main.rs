@@ -1,0 +1,74 @@
+//! Command line of Cotilo.
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use anyhow::{Context, Result};
+use clap::{Parser, Subcommand};
+
+use cotilo::design;
+use cotilo::netlist;
+
+/// Sizes and netlists the KD1S modulator for the sky130 kit.
+#[derive(Debug, Parser)]
+#[command(name = "cotilo", version, about)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Debug, Subcommand)]
+enum Command {
+    /// Write the comparator netlist and the cell sizes of a design.
+    ///
+    /// Writes OUT/cells/kd1s_comp.spice and OUT/kd1s/sizes.tcl. Nothing is written when the
+    /// design breaks a rule.
+    Netlist {
+        /// Design file [default: the built-in designs/kd1s_k8.toml]
+        #[arg(long, value_name = "FILE")]
+        design: Option<PathBuf>,
+        /// Output folder
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Print the validated design as TOML.
+    Design {
+        /// Design file [default: the built-in designs/kd1s_k8.toml]
+        #[arg(long, value_name = "FILE")]
+        design: Option<PathBuf>,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(err) => {
+            eprintln!("error: {err:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    let pdk_root = design::pdk_root_from_env();
+    match cli.command {
+        Command::Netlist { design, out } => {
+            let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
+            let views = netlist::render(&loaded.design, &loaded.source)
+                .with_context(|| format!("{}: refused by the netlister", loaded.source))?;
+            for path in netlist::write(&views, &out)? {
+                println!("wrote {}", path.display());
+            }
+        }
+        Command::Design { design } => {
+            let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
+            let source = loaded.source.replace('\n', " ");
+            print!(
+                "# Validated by `cotilo design` from {source}.\n\n{}",
+                loaded.design.to_toml()
+            );
+        }
+    }
+    Ok(())
+}

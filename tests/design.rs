@@ -1,0 +1,372 @@
+//! The design file: every bad input fails with a message naming the file and the key, values at
+//! the limits pass, and a good design round-trips through `cotilo design`.
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use cotilo::design::{self, Design, DesignError, LoadedDesign};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A case file, named as a designer would type it from the project folder.
+fn case(name: &str) -> String {
+    format!("tests/cases/{name}")
+}
+
+/// A PDK_ROOT that holds a sky130A folder, so the tests need no installed kit.
+fn fake_pdk_root() -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fake_pdk_root");
+    std::fs::create_dir_all(root.join("sky130A")).unwrap();
+    root
+}
+
+fn load_with(file: &str, pdk_root: Option<&Path>) -> Result<LoadedDesign, DesignError> {
+    // cargo runs integration tests in the package root, so relative paths work as typed.
+    design::load(Some(Path::new(file)), pdk_root)
+}
+
+fn load(file: &str) -> Result<LoadedDesign, DesignError> {
+    load_with(file, Some(&fake_pdk_root()))
+}
+
+/// The case fails, and its message names the file, the key and what is wrong.
+fn assert_fails(name: &str, key: &str, what: &str) {
+    let file = case(name);
+    let err = load(&file).expect_err(&format!("{file} should be refused"));
+    let msg = err.to_string();
+    let prefix = format!("{file}: {key}: ");
+    assert!(
+        msg.contains(&prefix),
+        "message of {file} should name file and key as `{prefix}`, got:\n{msg}"
+    );
+    assert!(
+        msg.contains(what),
+        "message of {file} should say `{what}`, got:\n{msg}"
+    );
+    assert!(
+        err.problems().iter().any(|p| p.key == key),
+        "{file}: no problem keyed {key}: {:?}",
+        err.problems()
+    );
+}
+
+fn cotilo(args: &[&str], pdk_root: Option<&Path>) -> Output {
+    let mut cmd = Command::new(env!("CARGO_BIN_EXE_cotilo"));
+    cmd.args(args).current_dir(root());
+    match pdk_root {
+        Some(r) => cmd.env("PDK_ROOT", r),
+        None => cmd.env_remove("PDK_ROOT"),
+    };
+    cmd.output().expect("cotilo runs")
+}
+
+// --- schema: missing key, wrong type, unknown key -------------------------------------------
+
+#[test]
+fn missing_key_is_refused() {
+    assert_fails("design_missing_key.toml", "design.paths", "missing key");
+}
+
+#[test]
+fn wrong_type_is_refused() {
+    assert_fails(
+        "design_wrong_type.toml",
+        "design.paths",
+        "wrong type: found string \"8\", expected a whole number",
+    );
+}
+
+#[test]
+fn unknown_key_is_refused_with_a_suggestion() {
+    assert_fails("design_unknown_key.toml", "design.oser", "unknown key");
+    let msg = load(&case("design_unknown_key.toml"))
+        .unwrap_err()
+        .to_string();
+    assert!(msg.contains("did you mean `osr`?"), "{msg}");
+}
+
+#[test]
+fn schema_errors_give_the_line() {
+    let msg = load(&case("design_wrong_type.toml"))
+        .unwrap_err()
+        .to_string();
+    assert!(msg.ends_with("(line 7)"), "{msg}");
+}
+
+// --- design table -------------------------------------------------------------------------
+
+#[test]
+fn zero_paths_are_refused() {
+    assert_fails(
+        "design_paths_zero.toml",
+        "design.paths",
+        "must be at least 1, got 0",
+    );
+}
+
+#[test]
+fn zero_rate_is_refused() {
+    assert_fails("design_fs_zero.toml", "design.fs_mhz", "above 0 MHz, got 0");
+}
+
+#[test]
+fn zero_osr_is_refused() {
+    assert_fails(
+        "design_osr_zero.toml",
+        "design.osr",
+        "must be at least 1, got 0",
+    );
+}
+
+// --- kit ----------------------------------------------------------------------------------
+
+#[test]
+fn unknown_kit_is_refused() {
+    assert_fails(
+        "design_kit_nokit.toml",
+        "design.kit",
+        "unknown kit \"nokit\"",
+    );
+}
+
+#[test]
+fn missing_kit_folder_is_refused() {
+    let empty = Path::new(env!("CARGO_TARGET_TMPDIR")).join("empty_pdk_root");
+    std::fs::create_dir_all(&empty).unwrap();
+    let err = load_with(&case("design_at_limits.toml"), Some(&empty)).unwrap_err();
+    let msg = err.to_string();
+    assert!(msg.contains("design.kit: kit folder"), "{msg}");
+    assert!(msg.contains("sky130A"), "{msg}");
+}
+
+#[test]
+fn unset_pdk_root_is_named() {
+    let err = load_with(&case("design_at_limits.toml"), None).unwrap_err();
+    let msg = err.to_string();
+    assert!(
+        msg.contains("tests/cases/design_at_limits.toml: design.kit: "),
+        "{msg}"
+    );
+    assert!(msg.contains("PDK_ROOT is not set"), "{msg}");
+
+    let out = cotilo(&["design"], None);
+    assert!(!out.status.success());
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(stderr.contains("PDK_ROOT is not set"), "{stderr}");
+}
+
+// --- supply and temperature ---------------------------------------------------------------
+
+#[test]
+fn supply_below_the_range_is_refused() {
+    assert_fails(
+        "design_vdd_099.toml",
+        "supply.vdd_min_v",
+        "0.99 V is outside the specification's supply range of 1.0 V to 1.4 V",
+    );
+}
+
+#[test]
+fn supply_above_the_range_is_refused() {
+    assert_fails(
+        "design_vdd_141.toml",
+        "supply.vdd_max_v",
+        "1.41 V is outside the specification's supply range of 1.0 V to 1.4 V",
+    );
+}
+
+#[test]
+fn inverted_supply_is_refused() {
+    assert_fails(
+        "design_vdd_inverted.toml",
+        "supply.vdd_min_v",
+        "1.3 V is above supply.vdd_max_v (1.2 V)",
+    );
+}
+
+#[test]
+fn temperature_just_above_the_range_is_refused() {
+    assert_fails(
+        "design_temp_126.toml",
+        "temperature.points_c[2]",
+        "126 C is outside the specification's temperature range of -40 C to 125 C",
+    );
+}
+
+#[test]
+fn temperature_just_below_the_range_is_refused() {
+    assert_fails(
+        "design_temp_minus41.toml",
+        "temperature.points_c[0]",
+        "-41 C is outside the specification's temperature range of -40 C to 125 C",
+    );
+}
+
+#[test]
+fn values_at_the_limits_are_accepted() {
+    let loaded = load(&case("design_at_limits.toml")).expect("limits are allowed");
+    let d = &loaded.design;
+    assert_eq!(d.supply.vdd_min_v, 1.0);
+    assert_eq!(d.supply.vdd_max_v, 1.4);
+    assert_eq!(d.temperature.points_c, vec![-40.0, 125.0]);
+
+    // Each limit alone, and both supply ends as a single point.
+    let root = fake_pdk_root();
+    for (vmin, vmax) in [(1.0, 1.0), (1.4, 1.4), (1.0, 1.4)] {
+        let mut d = Design::builtin();
+        d.supply.vdd_min_v = vmin;
+        d.supply.vdd_max_v = vmax;
+        assert_eq!(d.check(Some(&root)), vec![], "supply {vmin} V .. {vmax} V");
+    }
+    for t in [-40.0, 125.0] {
+        let mut d = Design::builtin();
+        d.temperature.points_c = vec![t];
+        assert_eq!(d.check(Some(&root)), vec![], "temperature {t} C");
+    }
+    // And just past each, programmatically too.
+    for (vmin, vmax, key) in [
+        (0.99, 1.4, "supply.vdd_min_v"),
+        (1.0, 1.41, "supply.vdd_max_v"),
+    ] {
+        let mut d = Design::builtin();
+        d.supply.vdd_min_v = vmin;
+        d.supply.vdd_max_v = vmax;
+        let problems = d.check(Some(&root));
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert_eq!(problems[0].key, key);
+    }
+    for t in [-41.0, 126.0, f64::NAN] {
+        let mut d = Design::builtin();
+        d.temperature.points_c = vec![t];
+        let problems = d.check(Some(&root));
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert_eq!(problems[0].key, "temperature.points_c[0]");
+    }
+}
+
+#[test]
+fn every_problem_is_reported_at_once() {
+    let text = std::fs::read_to_string(root().join("designs/kd1s_k8.toml"))
+        .unwrap()
+        .replace("paths        = 8", "paths        = 0")
+        .replace("vdd_max_v    = 1.4", "vdd_max_v    = 1.5");
+    let err = design::parse_and_check("two.toml", &text, Some(&fake_pdk_root())).unwrap_err();
+    let msg = err.to_string();
+    assert!(
+        msg.contains("two.toml: design.paths: must be at least 1, got 0"),
+        "{msg}"
+    );
+    assert!(msg.contains("two.toml: supply.vdd_max_v: 1.5 V"), "{msg}");
+    assert_eq!(msg.lines().count(), 2, "{msg}");
+}
+
+// --- unreadable files ---------------------------------------------------------------------
+
+#[test]
+fn garbled_file_is_refused_with_its_path() {
+    let file = case("design_garbled.toml");
+    let msg = load(&file).unwrap_err().to_string();
+    assert!(
+        msg.starts_with(&format!("{file}: not valid TOML at line 3")),
+        "{msg}"
+    );
+}
+
+#[test]
+fn missing_file_is_refused_with_its_path() {
+    let path = root().join("tests/cases/design_no_such_file.toml");
+    let err = design::load(Some(&path), Some(&fake_pdk_root())).unwrap_err();
+    let msg = err.to_string();
+    assert!(msg.contains(&path.display().to_string()), "{msg}");
+    assert!(msg.contains("cannot read the design file"), "{msg}");
+
+    let out = cotilo(
+        &["design", "--design", "tests/cases/design_no_such_file.toml"],
+        Some(&fake_pdk_root()),
+    );
+    assert!(!out.status.success());
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(
+        stderr.contains("tests/cases/design_no_such_file.toml: cannot read"),
+        "{stderr}"
+    );
+    assert!(stderr.contains("No such file"), "{stderr}");
+}
+
+// --- the command line ---------------------------------------------------------------------
+
+#[test]
+fn cli_refuses_every_bad_case_naming_file_and_key() {
+    let cases = [
+        ("design_missing_key.toml", "design.paths"),
+        ("design_wrong_type.toml", "design.paths"),
+        ("design_unknown_key.toml", "design.oser"),
+        ("design_paths_zero.toml", "design.paths"),
+        ("design_fs_zero.toml", "design.fs_mhz"),
+        ("design_osr_zero.toml", "design.osr"),
+        ("design_temp_126.toml", "temperature.points_c[2]"),
+        ("design_temp_minus41.toml", "temperature.points_c[0]"),
+        ("design_kit_nokit.toml", "design.kit"),
+        ("design_vdd_099.toml", "supply.vdd_min_v"),
+        ("design_vdd_141.toml", "supply.vdd_max_v"),
+        ("design_vdd_inverted.toml", "supply.vdd_min_v"),
+        ("design_pfet_l_030.toml", "comparator.latch_p.l_um"),
+        ("design_nfet_l_014.toml", "comparator.clock_n.l_um"),
+        ("design_finger_040.toml", "comparator.inv_n.w_um"),
+        ("design_fingers_zero.toml", "comparator.buf_p.fingers"),
+        ("design_input_w_167.toml", "comparator.input_p.w_um"),
+    ];
+    for (name, key) in cases {
+        let file = case(name);
+        let out = cotilo(&["design", "--design", &file], Some(&fake_pdk_root()));
+        assert_eq!(out.status.code(), Some(1), "{file} should exit 1");
+        assert!(out.stdout.is_empty(), "{file}: nothing on stdout");
+        let stderr = String::from_utf8_lossy(&out.stderr);
+        assert!(
+            stderr.contains(&format!("{file}: {key}: ")),
+            "{file}: stderr should name `{key}`:\n{stderr}"
+        );
+    }
+}
+
+/// Parses `cotilo design` output of `args` and checks it against `expected`.
+fn round_trip(args: &[&str], expected: &Design) -> String {
+    let out = cotilo(args, Some(&fake_pdk_root()));
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "cotilo {args:?} failed:\n{stderr}");
+    let printed = String::from_utf8(out.stdout).expect("UTF-8 output");
+    let reparsed = Design::from_toml("stdout", &printed)
+        .unwrap_or_else(|e| panic!("output of cotilo {args:?} does not parse: {e}\n{printed}"));
+    assert_eq!(&reparsed, expected, "cotilo {args:?} output:\n{printed}");
+    printed
+}
+
+#[test]
+fn good_file_round_trips_through_cotilo_design() {
+    let file = case("design_at_limits.toml");
+    let original = load(&file).unwrap().design;
+    let printed = round_trip(&["design", "--design", &file], &original);
+    assert!(printed.starts_with(&format!("# Validated by `cotilo design` from {file}.\n")));
+
+    // Printing the printed design again changes nothing but the header.
+    let again_file = Path::new(env!("CARGO_TARGET_TMPDIR")).join("round_trip_again.toml");
+    std::fs::write(&again_file, &printed).unwrap();
+    let again_arg = again_file.display().to_string();
+    let again = round_trip(&["design", "--design", &again_arg], &original);
+    let body = |s: &str| s.split_once("\n\n").unwrap().1.to_string();
+    assert_eq!(body(&again), body(&printed));
+}
+
+#[test]
+fn builtin_design_round_trips_and_equals_its_file() {
+    let from_file = load("designs/kd1s_k8.toml").unwrap().design;
+    assert_eq!(Design::builtin(), from_file);
+    let printed = round_trip(&["design"], &from_file);
+    assert!(printed.starts_with("# Validated by `cotilo design` from designs/kd1s_k8.toml.\n"));
+    assert_eq!(
+        Design::from_toml("x", &from_file.to_toml()).unwrap(),
+        from_file
+    );
+}
