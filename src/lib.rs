@@ -1,11 +1,6 @@
-//! Cotilo sizes and netlists the KD1S modulator, a K-path first-order noise-shaping modulator,
-//! for the sky130 kit.
-//!
-//! - [`design`]: the design file, its schema and its rules.
-//! - [`netlist`]: the comparator netlist and the sizes for the cell scripts.
+// ==============================================================================
+// lib.rs  Cotilo library for the KD1S modulator
+// ==============================================================================
 
 pub mod design;
 pub mod netlist;
-
-pub use design::{load, Design, DesignError, LoadedDesign, Problem};
-pub use netlist::{NetlistError, Views};

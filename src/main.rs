@@ -1,4 +1,6 @@
-//! Command line of Cotilo.
+// ==============================================================================
+// main.rs  Command line of Cotilo
+// ==============================================================================
 
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -9,7 +11,8 @@ use clap::{Parser, Subcommand};
 use cotilo::design;
 use cotilo::netlist;
 
-/// Sizes and netlists the KD1S modulator for the sky130 kit.
+const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
+
 #[derive(Debug, Parser)]
 #[command(name = "cotilo", version, about)]
 struct Cli {
@@ -19,32 +22,31 @@ struct Cli {
 
 #[derive(Debug, Subcommand)]
 enum Command {
-    /// Write the comparator netlist and the cell sizes of a design.
-    ///
-    /// Writes OUT/cells/kd1s_comp.spice and OUT/kd1s/sizes.tcl. Nothing is written when the
-    /// design breaks a rule.
+    #[command(
+        about = "Write the comparator netlist and the cell sizes of a design",
+        long_about = "Write the comparator netlist and the cell sizes of a design.\n\n\
+                      Writes OUT/cells/kd1s_comp.spice and OUT/kd1s/sizes.tcl. \
+                      Nothing is written when the design breaks a rule."
+    )]
     Netlist {
-        /// Design file [default: the built-in designs/kd1s_k8.toml]
-        #[arg(long, value_name = "FILE")]
+        #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
         design: Option<PathBuf>,
-        /// Output folder
-        #[arg(long, value_name = "DIR", default_value = "build")]
+        #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
     },
-    /// Print the validated design as TOML.
+
+    #[command(about = "Print the validated design as TOML")]
     Design {
-        /// Design file [default: the built-in designs/kd1s_k8.toml]
-        #[arg(long, value_name = "FILE")]
+        #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
         design: Option<PathBuf>,
     },
 }
 
 fn main() -> ExitCode {
-    let cli = Cli::parse();
-    match run(cli) {
+    match run(Cli::parse()) {
         Ok(()) => ExitCode::SUCCESS,
-        Err(err) => {
-            eprintln!("error: {err:#}");
+        Err(error) => {
+            eprintln!("error: {error:#}");
             ExitCode::FAILURE
         }
     }
@@ -63,6 +65,8 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Design { design } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
+
+            // A newline in the file name would end the comment line and break the TOML.
             let source = loaded.source.replace('\n', " ");
             print!(
                 "# Validated by `cotilo design` from {source}.\n\n{}",

@@ -1,105 +1,106 @@
-//! The comparator netlist (`cells/kd1s_comp.spice`) and the sizes for the Magic cell scripts
-//! (`kd1s/sizes.tcl`), written from a design.
+// ==============================================================================
+// netlist.rs  Comparator netlist and cell sizes
+// ==============================================================================
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use thiserror::Error;
 
-use crate::design::{Design, Group, Problem};
+use crate::design::{transistor, Design, Problem};
 
-/// Where the views go under the output folder.
 pub const COMP_SPICE_PATH: &str = "cells/kd1s_comp.spice";
-pub const SIZES_TCL_PATH: &str = "kd1s/sizes.tcl";
+pub const SIZES_TCL_PATH:  &str = "kd1s/sizes.tcl";
+pub const COMP_PORTS:      &str = "CK VINT VCM D VDD VSS";
 
-/// Ports of the comparator subcircuit.
-pub const COMP_PORTS: &str = "CK VINT VCM D VDD VSS";
+const RULE: &str = "==============================================================================";
 
-/// One transistor of the comparator: instance name, nets (drain gate source bulk) and the
-/// group that sizes it. A group of more than one finger becomes NAME_0 .. NAME_{N-1}.
+// ------------------------------------------------------------------------------
+// Comparator
+// ------------------------------------------------------------------------------
+
+// Nets as drain, gate, source, bulk
 struct Instance {
-    name: &'static str,
-    nets: &'static str,
-    group: Group,
+    name:  &'static str,
+    nets:  &'static str,
+    group: &'static str,
 }
 
-const fn inst(name: &'static str, nets: &'static str, group: Group) -> Instance {
+const fn instance(name: &'static str, nets: &'static str, group: &'static str) -> Instance {
     Instance { name, nets, group }
 }
 
-/// The comparator, section by section as the netlist lists it.
 const COMPARATOR: &[(&str, &[Instance])] = &[
     (
         "clock inverter",
         &[
-            inst("XCKN", "ckb CK VSS VSS", Group::ClockN),
-            inst("XCKP", "ckb CK VDD VDD", Group::ClockP),
+            instance("XCKN",   "ckb CK VSS VSS",    "clock_n"),
+            instance("XCKP",   "ckb CK VDD VDD",    "clock_p"),
         ],
     ),
     (
         "integrating input stage",
         &[
-            inst("XTAIL", "tail ckb VDD VDD", Group::TailP),
-            inst("XINP", "di1 VINT tail VDD", Group::InputP),
-            inst("XINN", "di2 VCM tail VDD", Group::InputP),
-            inst("XRST1", "di1 ckb VSS VSS", Group::ResetN),
-            inst("XRST2", "di2 ckb VSS VSS", Group::ResetN),
+            instance("XTAIL",  "tail ckb VDD VDD",  "tail_p"),
+            instance("XINP",   "di1 VINT tail VDD", "input_p"),
+            instance("XINN",   "di2 VCM tail VDD",  "input_p"),
+            instance("XRST1",  "di1 ckb VSS VSS",   "reset_n"),
+            instance("XRST2",  "di2 ckb VSS VSS",   "reset_n"),
         ],
     ),
     (
         "regenerative latch",
         &[
-            inst("XLTAIL", "ltail CK VSS VSS", Group::LatchTailN),
-            inst("XLN1", "on op ltail VSS", Group::LatchN),
-            inst("XLN2", "op on ltail VSS", Group::LatchN),
-            inst("XLP1", "on op VDD VDD", Group::LatchP),
-            inst("XLP2", "op on VDD VDD", Group::LatchP),
-            inst("XSW1", "on di1 VDD VDD", Group::SwitchP),
-            inst("XSW2", "op di2 VDD VDD", Group::SwitchP),
+            instance("XLTAIL", "ltail CK VSS VSS",  "latch_tail_n"),
+            instance("XLN1",   "on op ltail VSS",   "latch_n"),
+            instance("XLN2",   "op on ltail VSS",   "latch_n"),
+            instance("XLP1",   "on op VDD VDD",     "latch_p"),
+            instance("XLP2",   "op on VDD VDD",     "latch_p"),
+            instance("XSW1",   "on di1 VDD VDD",    "switch_p"),
+            instance("XSW2",   "op di2 VDD VDD",    "switch_p"),
         ],
     ),
     (
         "latch output inverters",
         &[
-            inst("XIV1N", "sp op VSS VSS", Group::InvN),
-            inst("XIV1P", "sp op VDD VDD", Group::InvP),
-            inst("XIV2N", "rp on VSS VSS", Group::InvN),
-            inst("XIV2P", "rp on VDD VDD", Group::InvP),
+            instance("XIV1N",  "sp op VSS VSS",     "inv_n"),
+            instance("XIV1P",  "sp op VDD VDD",     "inv_p"),
+            instance("XIV2N",  "rp on VSS VSS",     "inv_n"),
+            instance("XIV2P",  "rp on VDD VDD",     "inv_p"),
         ],
     ),
     (
         "nor set-reset latch",
         &[
-            inst("XNR1P", "p1 rp VDD VDD", Group::NorP),
-            inst("XNR2P", "q qb p1 VDD", Group::NorP),
-            inst("XNR1N", "q rp VSS VSS", Group::NorN),
-            inst("XNR2N", "q qb VSS VSS", Group::NorN),
-            inst("XNR3P", "p2 sp VDD VDD", Group::NorP),
-            inst("XNR4P", "qb q p2 VDD", Group::NorP),
-            inst("XNR3N", "qb sp VSS VSS", Group::NorN),
-            inst("XNR4N", "qb q VSS VSS", Group::NorN),
+            instance("XNR1P",  "p1 rp VDD VDD",     "nor_p"),
+            instance("XNR2P",  "q qb p1 VDD",       "nor_p"),
+            instance("XNR1N",  "q rp VSS VSS",      "nor_n"),
+            instance("XNR2N",  "q qb VSS VSS",      "nor_n"),
+            instance("XNR3P",  "p2 sp VDD VDD",     "nor_p"),
+            instance("XNR4P",  "qb q p2 VDD",       "nor_p"),
+            instance("XNR3N",  "qb sp VSS VSS",     "nor_n"),
+            instance("XNR4N",  "qb q VSS VSS",      "nor_n"),
         ],
     ),
     (
         "output buffers",
         &[
-            inst("XBF1N", "D qb VSS VSS", Group::BufN),
-            inst("XBF1P", "D qb VDD VDD", Group::BufP),
-            inst("XBF2N", "db q VSS VSS", Group::BufN),
-            inst("XBF2P", "db q VDD VDD", Group::BufP),
+            instance("XBF1N",  "D qb VSS VSS",      "buf_n"),
+            instance("XBF1P",  "D qb VDD VDD",      "buf_p"),
+            instance("XBF2N",  "db q VSS VSS",      "buf_n"),
+            instance("XBF2P",  "db q VDD VDD",      "buf_p"),
         ],
     ),
 ];
 
-const RULE: &str = "==============================================================================";
+// ------------------------------------------------------------------------------
+// Views
+// ------------------------------------------------------------------------------
 
-/// Why views could not be made.
 #[derive(Debug, Error)]
 pub enum NetlistError {
-    /// A device is smaller than the kit or the project allows.
-    #[error("{}", list(problems))]
+    #[error("{}", list_problems(problems))]
     Size { problems: Vec<Problem> },
-    /// A folder or file could not be written.
     #[error("{}: cannot write", path.display())]
     Write {
         path: PathBuf,
@@ -108,21 +109,17 @@ pub enum NetlistError {
     },
 }
 
-fn list(problems: &[Problem]) -> String {
+fn list_problems(problems: &[Problem]) -> String {
     let lines: Vec<String> = problems.iter().map(Problem::to_string).collect();
     lines.join("\n")
 }
 
-/// The text of both views.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Views {
     pub comp_spice: String,
-    pub sizes_tcl: String,
+    pub sizes_tcl:  String,
 }
 
-/// Makes both views of `design`. `source` is the design file as given on the command line
-/// (or `designs/kd1s_k8.toml` for the built-in design); the headers name it. A device below
-/// its minimum size is refused with its key named.
 pub fn render(design: &Design, source: &str) -> Result<Views, NetlistError> {
     let problems = design.check_devices();
     if !problems.is_empty() {
@@ -134,15 +131,13 @@ pub fn render(design: &Design, source: &str) -> Result<Views, NetlistError> {
     })
 }
 
-/// Writes the views under `out_dir` (`cells/kd1s_comp.spice`, `kd1s/sizes.tcl`), making the
-/// folders. Returns the files written.
 pub fn write(views: &Views, out_dir: &Path) -> Result<Vec<PathBuf>, NetlistError> {
     let mut written = Vec::new();
-    for (rel, text) in [
+    for (relative, text) in [
         (COMP_SPICE_PATH, &views.comp_spice),
         (SIZES_TCL_PATH, &views.sizes_tcl),
     ] {
-        let path = out_dir.join(rel);
+        let path = out_dir.join(relative);
         if let Some(parent) = path.parent() {
             std::fs::create_dir_all(parent).map_err(|source| NetlistError::Write {
                 path: parent.to_path_buf(),
@@ -158,34 +153,29 @@ pub fn write(views: &Views, out_dir: &Path) -> Result<Vec<PathBuf>, NetlistError
     Ok(written)
 }
 
-fn banner(out: &mut String, comment: &str, title: &str, source: &str) {
-    let _ = writeln!(out, "{comment} {RULE}");
-    let _ = writeln!(out, "{comment} {title}");
-    let _ = writeln!(out, "{comment} {RULE}");
-    let _ = writeln!(
-        out,
-        "{comment} Written by `cotilo netlist` from {source}. Edit the design file, not this one."
-    );
-    out.push('\n');
+fn banner(comment: &str, title: &str, source: &str) -> String {
+    format!(
+        "{comment} {RULE}\n\
+         {comment} {title}\n\
+         {comment} {RULE}\n\
+         {comment} Written by `cotilo netlist` from {source}. Edit the design file, not this one.\n\
+         \n"
+    )
 }
 
 fn comp_spice(design: &Design, source: &str) -> String {
-    let mut out = String::new();
-    banner(
-        &mut out,
-        "*",
-        "kd1s_comp.spice  Clocked comparator of the KD1S slice",
-        source,
-    );
+    let mut out = banner("*", "kd1s_comp.spice  Clocked comparator of the KD1S slice", source);
     let _ = writeln!(out, ".subckt kd1s_comp {COMP_PORTS}");
     for (title, instances) in COMPARATOR {
-        out.push('\n');
-        let _ = writeln!(out, "* {title}");
+        let _ = writeln!(out, "\n* {title}");
         for instance in instances.iter() {
-            let dev = design.comparator.device(instance.group);
-            let model = instance.group.polarity().model();
-            for finger in 0..dev.fingers {
-                let name = if dev.fingers > 1 {
+            let device = design
+                .comparator
+                .device(instance.group)
+                .expect("every instance names a comparator group");
+            let model = transistor(instance.group).model;
+            for finger in 0..device.fingers {
+                let name = if device.fingers > 1 {
                     format!("{}_{finger}", instance.name)
                 } else {
                     instance.name.to_string()
@@ -193,53 +183,60 @@ fn comp_spice(design: &Design, source: &str) -> String {
                 let _ = writeln!(
                     out,
                     "{name:<9} {:<20} {model} W={} L={}",
-                    instance.nets, dev.w_um, dev.l_um
+                    instance.nets, device.w_um, device.l_um
                 );
             }
         }
     }
-    out.push('\n');
-    out.push_str(".ends kd1s_comp\n");
+    out.push_str("\n.ends kd1s_comp\n");
     out
 }
 
 fn sizes_tcl(design: &Design, source: &str) -> String {
-    let mut out = String::new();
-    banner(
-        &mut out,
-        "#",
-        "sizes.tcl  Device sizes for the Magic cell scripts",
-        source,
-    );
-    for group in Group::ALL {
-        let dev = design.comparator.device(group);
-        let name = group.name();
+    let mut out = banner("#", "sizes.tcl  Device sizes for the Magic cell scripts", source);
+    for (group, device) in design.comparator.groups() {
         for (field, value) in [
-            ("w_um", dev.w_um.to_string()),
-            ("l_um", dev.l_um.to_string()),
-            ("fingers", dev.fingers.to_string()),
+            ("w_um", device.w_um.to_string()),
+            ("l_um", device.l_um.to_string()),
+            ("fingers", device.fingers.to_string()),
         ] {
-            let var = format!("set comp_size({name},{field})");
-            let _ = writeln!(out, "{var:<38} {value}");
+            let variable = format!("set comp_size({group},{field})");
+            let _ = writeln!(out, "{variable:<38} {value}");
         }
     }
     out
 }
+
+// ------------------------------------------------------------------------------
+// Unit tests
+// ------------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
+    fn instances() -> impl Iterator<Item = &'static Instance> {
+        COMPARATOR.iter().flat_map(|(_, instances)| instances.iter())
+    }
+
     #[test]
     fn every_group_is_used() {
-        for group in Group::ALL {
+        for (group, _) in Design::builtin().comparator.groups() {
             assert!(
-                COMPARATOR
-                    .iter()
-                    .flat_map(|(_, insts)| insts.iter())
-                    .any(|i| i.group == group),
-                "{} is not in the netlist",
-                group.name()
+                instances().any(|instance| instance.group == group),
+                "{group} is not in the netlist"
+            );
+        }
+    }
+
+    #[test]
+    fn every_instance_names_a_group() {
+        let design = Design::builtin();
+        for instance in instances() {
+            assert!(
+                design.comparator.device(instance.group).is_some(),
+                "{} names no group",
+                instance.name
             );
         }
     }

@@ -1,21 +1,26 @@
-//! The design file: every bad input fails with a message naming the file and the key, values at
-//! the limits pass, and a good design round-trips through `cotilo design`.
+// ==============================================================================
+// design.rs  Design file tests
+// ==============================================================================
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use cotilo::design::{self, Design, DesignError, LoadedDesign};
 
+// ------------------------------------------------------------------------------
+// Helpers
+// ------------------------------------------------------------------------------
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// A case file, named as a designer would type it from the project folder.
+// Named as typed from the project folder
 fn case(name: &str) -> String {
     format!("tests/cases/{name}")
 }
 
-/// A PDK_ROOT that holds a sky130A folder, so the tests need no installed kit.
+// Empty stand-in for the kit
 fn fake_pdk_root() -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fake_pdk_root");
     std::fs::create_dir_all(root.join("sky130A")).unwrap();
@@ -23,7 +28,7 @@ fn fake_pdk_root() -> PathBuf {
 }
 
 fn load_with(file: &str, pdk_root: Option<&Path>) -> Result<LoadedDesign, DesignError> {
-    // cargo runs integration tests in the package root, so relative paths work as typed.
+    // Integration tests run in the package root, so relative paths work as typed.
     design::load(Some(Path::new(file)), pdk_root)
 }
 
@@ -31,7 +36,6 @@ fn load(file: &str) -> Result<LoadedDesign, DesignError> {
     load_with(file, Some(&fake_pdk_root()))
 }
 
-/// The case fails, and its message names the file, the key and what is wrong.
 fn assert_fails(name: &str, key: &str, what: &str) {
     let file = case(name);
     let err = load(&file).expect_err(&format!("{file} should be refused"));
@@ -62,7 +66,9 @@ fn cotilo(args: &[&str], pdk_root: Option<&Path>) -> Output {
     cmd.output().expect("cotilo runs")
 }
 
-// --- schema: missing key, wrong type, unknown key -------------------------------------------
+// ------------------------------------------------------------------------------
+// Schema
+// ------------------------------------------------------------------------------
 
 #[test]
 fn missing_key_is_refused() {
@@ -95,7 +101,9 @@ fn schema_errors_give_the_line() {
     assert!(msg.ends_with("(line 7)"), "{msg}");
 }
 
-// --- design table -------------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Design table
+// ------------------------------------------------------------------------------
 
 #[test]
 fn zero_paths_are_refused() {
@@ -120,7 +128,9 @@ fn zero_osr_is_refused() {
     );
 }
 
-// --- kit ----------------------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Kit
+// ------------------------------------------------------------------------------
 
 #[test]
 fn unknown_kit_is_refused() {
@@ -157,7 +167,9 @@ fn unset_pdk_root_is_named() {
     assert!(stderr.contains("PDK_ROOT is not set"), "{stderr}");
 }
 
-// --- supply and temperature ---------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Supply and temperature
+// ------------------------------------------------------------------------------
 
 #[test]
 fn supply_below_the_range_is_refused() {
@@ -212,7 +224,7 @@ fn values_at_the_limits_are_accepted() {
     assert_eq!(d.supply.vdd_max_v, 1.4);
     assert_eq!(d.temperature.points_c, vec![-40.0, 125.0]);
 
-    // Each limit alone, and both supply ends as a single point.
+    // Each limit alone
     let root = fake_pdk_root();
     for (vmin, vmax) in [(1.0, 1.0), (1.4, 1.4), (1.0, 1.4)] {
         let mut d = Design::builtin();
@@ -225,7 +237,7 @@ fn values_at_the_limits_are_accepted() {
         d.temperature.points_c = vec![t];
         assert_eq!(d.check(Some(&root)), vec![], "temperature {t} C");
     }
-    // And just past each, programmatically too.
+    // Just past each limit
     for (vmin, vmax, key) in [
         (0.99, 1.4, "supply.vdd_min_v"),
         (1.0, 1.41, "supply.vdd_max_v"),
@@ -262,7 +274,9 @@ fn every_problem_is_reported_at_once() {
     assert_eq!(msg.lines().count(), 2, "{msg}");
 }
 
-// --- unreadable files ---------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Unreadable files
+// ------------------------------------------------------------------------------
 
 #[test]
 fn garbled_file_is_refused_with_its_path() {
@@ -295,7 +309,9 @@ fn missing_file_is_refused_with_its_path() {
     assert!(stderr.contains("No such file"), "{stderr}");
 }
 
-// --- the command line ---------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Command line
+// ------------------------------------------------------------------------------
 
 #[test]
 fn cli_refuses_every_bad_case_naming_file_and_key() {
@@ -331,7 +347,6 @@ fn cli_refuses_every_bad_case_naming_file_and_key() {
     }
 }
 
-/// Parses `cotilo design` output of `args` and checks it against `expected`.
 fn round_trip(args: &[&str], expected: &Design) -> String {
     let out = cotilo(args, Some(&fake_pdk_root()));
     let stderr = String::from_utf8_lossy(&out.stderr);
@@ -350,7 +365,7 @@ fn good_file_round_trips_through_cotilo_design() {
     let printed = round_trip(&["design", "--design", &file], &original);
     assert!(printed.starts_with(&format!("# Validated by `cotilo design` from {file}.\n")));
 
-    // Printing the printed design again changes nothing but the header.
+    // Second pass changes only the header
     let again_file = Path::new(env!("CARGO_TARGET_TMPDIR")).join("round_trip_again.toml");
     std::fs::write(&again_file, &printed).unwrap();
     let again_arg = again_file.display().to_string();

@@ -1,5 +1,6 @@
-//! The netlister: the default design gives the golden views byte for byte, devices below their
-//! minimum are refused with the key named, and a bad design makes the CLI fail writing nothing.
+// ==============================================================================
+// netlist.rs  Netlister tests against the golden views
+// ==============================================================================
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -8,20 +9,23 @@ use cotilo::design::{Design, DEFAULT_DESIGN_PATH};
 use cotilo::netlist::{self, NetlistError};
 
 const GOLDEN_SPICE: &str = include_str!("cases/kd1s_comp.spice");
-const GOLDEN_TCL: &str = include_str!("cases/sizes.tcl");
+const GOLDEN_TCL:   &str = include_str!("cases/sizes.tcl");
+
+// ------------------------------------------------------------------------------
+// Helpers
+// ------------------------------------------------------------------------------
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// A PDK_ROOT that holds a sky130A folder, so the tests need no installed kit.
+// Empty stand-in for the kit
 fn fake_pdk_root() -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fake_pdk_root");
     std::fs::create_dir_all(root.join("sky130A")).unwrap();
     root
 }
 
-/// A fresh, empty folder of this test's own.
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
         .join("netlist")
@@ -46,7 +50,7 @@ fn read(path: &Path) -> String {
     std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
-/// Shows the first differing line, which a byte comparison alone does not.
+// First differing line
 fn assert_same(what: &str, got: &str, want: &str) {
     if got != want {
         let (n, (g, w)) = got
@@ -62,7 +66,6 @@ fn assert_same(what: &str, got: &str, want: &str) {
     }
 }
 
-/// The size error of a design changed by `change`, as text.
 fn refusal(change: impl FnOnce(&mut Design)) -> String {
     let mut design = Design::builtin();
     change(&mut design);
@@ -73,7 +76,9 @@ fn refusal(change: impl FnOnce(&mut Design)) -> String {
     }
 }
 
-// --- golden views -------------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Golden views
+// ------------------------------------------------------------------------------
 
 #[test]
 fn default_design_gives_the_golden_views() {
@@ -163,13 +168,15 @@ fn fingers_become_numbered_instances() {
     for name in ["XLP1", "XLP2", "XTAIL_0", "XLP1_2"] {
         assert!(!names.contains(&name), "{name} should not be in {names:?}");
     }
-    // Columns stay aligned.
+    // Columns stay aligned
     for line in spice.lines().filter(|l| l.starts_with('X')) {
         assert_eq!(line.find(" sky130_fd_pr__"), Some(30), "{line:?}");
     }
 }
 
-// --- device-size rules --------------------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Device sizes
+// ------------------------------------------------------------------------------
 
 #[test]
 fn pfet_length_below_0_35_is_refused() {
@@ -198,7 +205,7 @@ fn finger_narrower_than_0_42_is_refused() {
         msg.contains("comparator.inv_n.w_um: 0.4 um is below the minimum finger width of 0.42 um"),
         "{msg}"
     );
-    // 0.42 um itself is allowed, on an nfet and on a pfet.
+    // Exactly 0.42 um on both devices
     let mut design = Design::builtin();
     design.comparator.inv_n.w_um = 0.42;
     design.comparator.inv_p.w_um = 0.42;
@@ -240,7 +247,9 @@ fn every_size_problem_is_listed() {
     assert!(msg.contains("comparator.latch_p.l_um"), "{msg}");
 }
 
-// --- the command line on bad designs ------------------------------------------------------
+// ------------------------------------------------------------------------------
+// Command line on bad designs
+// ------------------------------------------------------------------------------
 
 #[test]
 fn cli_fails_and_writes_nothing_on_a_bad_design() {

@@ -1,0 +1,62 @@
+# Cotilo
+
+Cotilo sizes the KD1S modulator for the SkyWater sky130 process at 1.0 V to 1.4 V and -40 C to
+125 C, writes its circuit, draws its layout and carries it through sign-off on extracted
+netlists. The KD1S modulator is a K-path first-order noise-shaping modulator with its own clock,
+after "The KD1S Modulator" (Santiago, 2020). The specification is `signoff/kd1s.limits.toml`, and
+`signoff/pending` lists every item that is not met or not built yet.
+
+## 1. Set-up
+
+The whole flow is two commands, run from the repository's root:
+
+    make          # netlists and layouts from source
+    make test     # cargo test, the flow, signoff run, then signoff/pending
+
+`.ci/run` calls `make test` after installing what it needs.
+
+## 2. Tools
+
+The table lists the tools that the flow needs on PATH.
+
+| tool | use |
+|---|---|
+| cargo (Rust 1.95) | builds the `cotilo` command; crates come from crates.io |
+| ngspice | benches and the offset test |
+| Magic | draws the cells (`cells/*.tcl`) |
+| netgen, KLayout | called by `signoff` |
+| signoff | the project's sign-off command |
+
+The sky130A kit must lie in `$PDK_ROOT/sky130A`.
+
+`signoff` judges what the flow has built: DRC, LVS and extraction of every cell, every row of the
+specification on the extracted netlists, the committed views and the planted faults. Only
+`SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list, so the design is not signed off yet.
+
+## 3. Commands
+
+The `cotilo` command has these subcommands.
+
+| command | writes |
+|---|---|
+| `cotilo netlist [--design FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice, DIR/kd1s/sizes.tcl |
+| `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
+
+Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used. A bad design file stops
+the command with the file and the key named, and nothing is written.
+
+`make views` copies the built netlists into `cells/`, where they are committed. Sign-off compares
+the two copies, so a stale view fails CI.
+
+## 4. Repository
+
+| path | contents |
+|---|---|
+| designs/ | design files (K, fs, OSR, supply, temperatures, device sizes) |
+| src/ | the `cotilo` crate |
+| cells/ | Magic scripts and committed netlists of the cells |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, locked specification, pending list |
+| doc/ | cell reports, budget, design review |
+| tests/ | Rust tests; `cases/` holds inputs written here |
