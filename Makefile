@@ -10,7 +10,7 @@ CELLS   := kd1s_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts views test clean
+.PHONY: all netlists layouts views rate test clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -48,6 +48,25 @@ build/gds/%.gds: cells/%.tcl build/kd1s/sizes.tcl $(wildcard cells/kd1s_lib.tcl)
 
 views: netlists
 	cp $(NETLISTS) cells/
+
+# ------------------------------------------------------------------------------
+# Simulation cost
+# ------------------------------------------------------------------------------
+
+RATE_STEP ?= 100p
+
+build/extracted/kd1s_comp.spice: build/gds/kd1s_comp.gds cells/kd1s_comp.spice
+	signoff extract signoff/kd1s.toml kd1s_comp
+
+rate: build/extracted/kd1s_comp.spice
+	mkdir -p build/rate
+	{ sed -n 1p benches/sim_rate.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".include ../extracted/kd1s_comp.spice"; \
+	  sed '1d; s/@STEP@/$(RATE_STEP)/' benches/sim_rate.sp; echo ".end"; } > build/rate/sim_rate_$(RATE_STEP).sp
+	cd build/rate && /usr/bin/time -f "step $(RATE_STEP): %U s user, %S s system for 1 us" \
+	  ngspice -b sim_rate_$(RATE_STEP).sp > sim_rate_$(RATE_STEP).out
+	grep d0_mean build/rate/sim_rate_$(RATE_STEP).out
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

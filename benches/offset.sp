@@ -1,7 +1,7 @@
 * offset.sp  Comparator input offset by bisection at the decision edge
 * ==============================================================================
 * One mismatch sample a run. Each step converts one DC input VINT - VCM on one
-* rising clock edge and halves the bracket. 14 steps resolve 0.2 V / 2^14 = 12 uV.
+* rising clock edge and halves the bracket. 16 steps resolve 0.6 V / 2^16 = 9 uV.
 * vos_mv is the VINT - VCM above which D reads high.
 * ==============================================================================
 
@@ -17,8 +17,8 @@ CD    d    vss  20f
 set num_threads=1
 
 * ngspice makes a new plot for every tran, so the bracket is kept in shell variables
-set vlo = -0.1
-set vhi = 0.1
+set vlo = -0.3
+set vhi = 0.3
 
 * ends of the bracket
 alter vin dc = $vlo
@@ -35,15 +35,15 @@ destroy all
 * bisection, or a figure that fails when the offset lies outside the bracket
 set vos = 0
 if $dlo > 0
-  echo "offset: D reads high at VINT - VCM = -100 mV, so the offset lies below the bracket"
-  set vos = -100
+  echo "offset: D reads high at VINT - VCM = -300 mV, so the offset lies below the bracket"
+  set vos = -300
 else
   if $dhi < 0
-    echo "offset: D reads low at VINT - VCM = +100 mV, so the offset lies above the bracket"
-    set vos = 100
+    echo "offset: D reads low at VINT - VCM = +300 mV, so the offset lies above the bracket"
+    set vos = 300
   else
     set count = 0
-    while $count < 14
+    while $count < 16
       let vmid = ($vlo + $vhi)/2
       set vmid = "$&vmid"
       alter vin dc = $vmid

@@ -1,13 +1,9 @@
-* sim_rate.sp  Simulation cost of eight comparators on eight phases
+* sim_rate.sp  Eight comparators on eight phases, for simulation cost
 * ==============================================================================
-* Eight comparators share VINT and VCM and are clocked at 50 MHz by eight phases
-* 2.5 ns apart, as in the modulator. VINT is a 1 MHz sine of 100 mV so that the
-* decisions toggle. Run from the project root; the netlist is chosen by NETLIST
-* (default the extracted comparator).
+* `make rate` adds the models and the extracted comparator, and sets the step.
+* VINT is a 1 MHz sine of 100 mV peak to peak, so the decisions toggle.
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/kd1s_comp.spice
 .temp 27
 .param vdd=1.2
 
@@ -38,7 +34,6 @@ X7    ck7 vint vcm d7 vdd vss kd1s_comp
 
 .control
 set num_threads=1
-tran 20p 1u
+tran @STEP@ 1u
 meas tran d0_mean avg v(d0)
 .endc
-.end

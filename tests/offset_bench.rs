@@ -92,11 +92,11 @@ fn offset_on_vcm_reads_negative() {
     assert!((vos + 10.0).abs() < 1.0, "planted +10 mV on VCM, read {vos} mV");
 }
 
-// A bracket of +/-100 mV: an offset outside it must give the bracket's end, a failing figure.
+// A bracket of +/-300 mV: an offset outside it must give the bracket's end, a failing figure.
 #[test]
 fn offset_past_the_bracket_reads_its_end() {
-    let vos = run("outside", Side::Vint, 150.0);
-    assert_eq!(vos, 100.0, "planted +150 mV on VINT, read {vos} mV");
+    let vos = run("outside", Side::Vint, 350.0);
+    assert_eq!(vos, 300.0, "planted +350 mV on VINT, read {vos} mV");
 }
 
 // ------------------------------------------------------------------------------
