@@ -1,0 +1,66 @@
+// ==============================================================================
+// mod.rs  Shared helpers of the bench tests
+// ==============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub const COMPARATOR: &str = include_str!("../../cells/kd1s_comp.spice");
+
+pub fn scratch(group: &str, name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    if dir.exists() {
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+// The schematic comparator renamed to kd1s_core, so that a test wrapper can take its name.
+pub fn comparator_core() -> String {
+    COMPARATOR
+        .replace(".subckt kd1s_comp ", ".subckt kd1s_core ")
+        .replace(".ends kd1s_comp", ".ends kd1s_core")
+}
+
+// A bench at tt, 27 C, 1.2 V with typical models, as signoff would assemble it.
+pub fn deck(bench: &str, cells: &str) -> String {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
+    let body: String = bench.lines().skip(1).collect::<Vec<_>>().join("\n");
+    format!(
+        "* bench test\n\
+         .lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n\
+         .temp 27\n\
+         .param vdd=1.2\n\
+         {cells}\n\
+         {body}\n\
+         .end\n"
+    )
+}
+
+pub fn run(dir: &Path, deck: &str) -> String {
+    std::fs::write(dir.join("bench.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "bench.sp"])
+        .current_dir(dir)
+        .output()
+        .expect("ngspice must be on PATH");
+    let log = String::from_utf8_lossy(&output.stdout).into_owned();
+    std::fs::write(dir.join("bench.out"), &log).unwrap();
+    assert!(output.status.success(), "ngspice failed, see {}", dir.display());
+    log
+}
+
+// The last value printed as `name = number`.
+pub fn figure(log: &str, name: &str) -> Result<f64, String> {
+    let prefix = format!("{name} =");
+    let line = log
+        .lines()
+        .rev()
+        .find(|line| line.trim_start().starts_with(&prefix))
+        .ok_or(format!("no {name} line in the ngspice output"))?;
+    let value = line.split('=').nth(1).unwrap_or("").trim();
+    value
+        .parse::<f64>()
+        .map_err(|_| format!("{name} is not a number: {value:?}"))
+}
