@@ -1,13 +1,10 @@
 * comp_time.sp  Comparator decision time for a 1 mV input
 * ==============================================================================
-* The input steps between +1 mV and -1 mV before each of three clock edges. The
-* first edge sets D, the second makes it fall and the third makes it rise. Times
-* run from CK to D, both at VDD/2, with D loaded by 20 fF.
-* ==============================================================================
 
 VDD   vdd  0    {vdd}
 VSS   vss  0    0
 VCM   vcm  0    {vdd/2}
+* the first edge sets D high, the second makes it fall and the third rise
 VIN   vint vcm  pulse(1m -1m 24n 50p 50p 20n 40n)
 VCK   ck   0    pulse(0 {vdd} 5n 50p 50p 10n 20n)
 XDUT  ck vint vcm d vdd vss kd1s_comp

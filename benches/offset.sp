@@ -1,8 +1,4 @@
-* offset.sp  Comparator input offset by bisection at the decision edge
-* ==============================================================================
-* One mismatch sample a run. Each step converts one DC input VINT - VCM on one
-* rising clock edge and halves the bracket. 16 steps resolve 0.6 V / 2^16 = 9 uV.
-* vos_mv is the VINT - VCM above which D reads high.
+* offset.sp  Comparator input offset by bisection
 * ==============================================================================
 
 VDD   vdd  0    {vdd}
@@ -16,7 +12,9 @@ CD    d    vss  20f
 .control
 set num_threads=1
 
-* ngspice makes a new plot for every tran, so the bracket is kept in shell variables
+* Each step converts one DC input on one clock edge and halves the bracket, so 16
+* steps resolve 9 uV. vos_mv is the VINT - VCM above which D reads high. ngspice
+* makes a new plot for every tran, so the bracket is kept in shell variables.
 set vlo = -0.3
 set vhi = 0.3
 

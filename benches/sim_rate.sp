@@ -1,8 +1,6 @@
-* sim_rate.sp  Eight comparators on eight phases, for simulation cost
+* sim_rate.sp  Eight comparators on eight phases
 * ==============================================================================
 * `make rate` adds the models and the extracted comparator, and sets the step.
-* VINT is a 1 MHz sine of 100 mV peak to peak, so the decisions toggle.
-* ==============================================================================
 
 .temp 27
 .param vdd=1.2

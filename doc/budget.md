@@ -1,0 +1,61 @@
+# Simulation and CI budget
+
+## 1. Simulation rate
+
+The simulation rate sets the length of every bench against the 60-minute CI on 2 cores. It was
+measured on eight extracted comparators (kd1s_comp with its wiring capacitance, as signoff
+extracts it) that share VINT and VCM and are clocked at 50 MHz by eight phases 2.5 ns apart, at
+tt, 1.2 V, 27 C, with one ngspice thread and a 100 mV peak-to-peak 1 MHz sine on VINT. The deck
+is benches/sim_rate.sp. The figures were made by `make rate RATE_STEP=S` at commit 8cb11bf on
+2026-12-22, one after another on an 8-core machine, and are the user plus system time that
+/usr/bin/time reports for 1 us of simulated time.
+
+| time step S | core-seconds per simulated us | mean of D0 over the run |
+|---|---|---|
+| 20 ps | 175.8 | 0.626878 |
+| 100 ps | 70.8 | 0.626878 |
+| 500 ps | 52.0 | 0.626858 |
+
+ngspice bounds its internal step by the step of the tran line, so the step sets the cost. The
+mean of D0 differs by 2e-7 between 20 ps and 100 ps and by 2e-5 at 500 ps.
+
+At 100 ps, the eight comparators alone cost 7.1 core-minutes for each 6 us of simulation, so the
+planned fft bench (6 us at three corners) would spend 21 core-minutes on its comparators, more
+than the 15 core-minutes the plan gives the whole fft line. The clocked benches of the modulator
+must therefore use shorter records or a larger step, decided when the fft bench is built against
+a 10 ps reference at one corner.
+
+## 2. Bench budget
+
+The table is the plan's budget, with each line that a built bench replaces. Figures are in
+core-minutes on the extracted netlists.
+
+| bench | runs in CI | simulated time per run | budget (core-minutes) |
+|---|---|---|---|
+| fft | 3 corners | 6 us | 15 (plan) |
+| vco | 3 corners x 6 conditions, and 3 for proof | 1 us | 12 (plan) |
+| phases | 3 | 1.5 us | 3 (plan) |
+| supply | 1 | 3 us | 2 (plan) |
+| drift | 3 | 2 us | 4 (plan) |
+| amp | 3 | AC | 1 (plan) |
+| ramp | 1 | 12 us | 8 (plan) |
+| offset | 40 samples at tt | 0.16 us of one comparator (18 edges of 9 ns) | 3.5 (measured) |
+| offset_mc | 3 x 40 samples in one ngspice each | 0.5 us | 3 (plan) |
+| faults | 7 | rows above | 25 (plan); input_shrink measured at 6.4 |
+
+The offset line was measured in the CI run of section 3: the spec check, whose only simulated
+rows are offset and offset_window on the same 40 runs, took 106 s on 2 cores. The faults check
+took 191 s on 2 cores, almost all of it the 40 samples of input_shrink on the patched copy.
+
+## 3. CI time
+
+`.ci/run` was run on a clean clone of commit ada0428 on 2026-12-22 with an empty HOME, a PATH of
+/usr/local/bin, /usr/bin and /bin only, and `taskset -c 0,1`:
+
+    git clone . /tmp/ci && cd /tmp/ci
+    env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
+        RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
+
+It ended with SIGNOFF OPEN after 5 min 40 s of wall time (7 min 43 s user). Of that, the spec
+check took 106 s and the faults check 191 s. The rest is the crates' download and build, the
+Rust tests (among them three ngspice runs of the offset bench) and the Magic layout.

@@ -1,0 +1,112 @@
+# kd1s_comp: clocked comparator
+
+## 1. Circuit
+
+kd1s_comp is the comparator of one KD1S slice. It compares VINT with VCM on each rising edge of
+CK and holds the result on D until the next rising edge, so D drives its feedback leg for one
+clock period. D is high when VINT is above VCM.
+
+The comparator is a double-tail dynamic stage followed by a NOR set-reset latch. The first stage
+is a PMOS input pair with a clocked PMOS tail. Its drains (di1, di2) are held at VSS while CK is
+low and charge at a rate set by the input when CK rises. The second stage is a cross-coupled
+latch with a clocked NMOS tail. Its outputs (on, op) are held at VDD by two PMOS switches whose
+gates are di1 and di2, so the side whose di node rises first is released first and falls. Two
+inverters drive the set-reset latch from on and op, and two equal buffers load its outputs.
+
+The PMOS input pair is used because of the low-supply corner. At ss, 1.0 V and -40 C an
+nfet_01v8_lvt (L = 0.35 um) at VGS = 0.5 V conducts about an eighth of the current of a
+pfet_01v8_lvt at VSG = 0.5 V, and an NMOS-input StrongARM latch there did not resolve within
+10 ns. The inverters between the latch and the set-reset latch are needed because, driven
+directly, the set-reset latch's state loaded on and op unequally and gave the comparator a
+hysteresis of more than 1 mV. The latch NMOS are drawn at L = 1 um, because at minimum length
+their threshold mismatch, multiplied by the latch's gain, dominated the input-referred offset.
+
+## 2. Ports
+
+The ports are listed below in the order of the subcircuit.
+
+| port | direction | use |
+|---|---|---|
+| CK | input | clock, rising edge compares |
+| VINT | input | integrator output |
+| VCM | input | reference, mid-supply |
+| D | output | decision, high for VINT > VCM, held one period |
+| VDD, VSS | supply | 1.0 V to 1.4 V |
+
+## 3. Devices
+
+The device sizes below are those of designs/kd1s_k8.toml, chosen by hand from decision-time and
+offset runs of the schematic. Each finger is one instance of the netlist.
+
+| group | device | W per finger (um) | L (um) | fingers | use |
+|---|---|---|---|---|---|
+| clock_n, clock_p | nfet, pfet | 1.0, 2.0 | 0.15, 0.35 | 1 | clock inverter (ckb) |
+| tail_p | pfet | 2.0 | 0.35 | 4 | input-stage tail |
+| input_p | pfet | 4.5 | 0.35 | 8 each side | input pair |
+| reset_n | nfet | 1.0 | 0.15 | 1 | di1, di2 reset |
+| switch_p | pfet | 2.0 | 0.35 | 4 | latch release |
+| latch_tail_n | nfet | 2.0 | 0.15 | 1 | latch tail |
+| latch_n | nfet | 2.0 | 1.0 | 1 | latch pull-down |
+| latch_p | pfet | 2.0 | 0.35 | 1 | latch pull-up |
+| inv_n, inv_p | nfet, pfet | 1.0 | 0.15, 0.35 | 1 | latch output inverters |
+| nor_n, nor_p | nfet, pfet | 1.0, 2.0 | 0.15, 0.35 | 1 | set-reset latch |
+| buf_n, buf_p | nfet, pfet | 2.0 | 0.15, 0.35 | 1, 2 | output buffers |
+
+## 4. Layout
+
+cells/kd1s_comp.tcl draws the cell in Magic with the PDK's device generators and reads every size
+from build/kd1s/sizes.tcl. The cell is 17.04 um wide and 24.15 um high (411.5 um2). The input
+pair is placed as eight two-finger units a side in ABBABAAB order, common-centroid, with di1, di2,
+on and op wired as mirror images. Well and substrate taps run under every rail. The pins are
+placed so that slices abut side by side.
+
+| pin | layer | position (um) |
+|---|---|---|
+| VDD | met1 | rails at y 0.145 to 0.625 and 23.525 to 24.005, full width |
+| VSS | met1 | rail at y 7.485 to 7.965, full width |
+| VINT | met2 | y 19.05 to 19.33, full width |
+| VCM | met2 | y 18.63 to 18.91, full width |
+| CK | met3 | x 0.655 to 0.985, from the top edge |
+| D | met2 | x 8.69 to 8.99, from the bottom edge |
+
+## 5. Offset
+
+Offset is found by benches/offset.sp, a bisection of the DC input VINT - VCM over +/-300 mV in
+16 steps, one clock edge a step, for one mismatch sample a run. The table gives the figures of
+40 samples at tt (1.2 V, 27 C). The extracted rows were measured by `make test` at commit
+ada0428 on 2026-12-22, the schematic row by `signoff sim signoff/kd1s.toml offset --schematic
+--samples 40` at commit 92a6f09 on the same day, with a bracket of +/-100 mV in 14 steps.
+
+| netlist | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) | limit |
+|---|---|---|---|---|
+| schematic | 4.42 | 0.0 | 13.3 | |
+| extracted | 5.50 | -0.06 | 16.5 | sigma 10, window 30 |
+
+With one input device shrunk to a quarter of its width (fault input_shrink), the offset window
+of the extracted comparator reads -153.9 mV and the row fails, as it must.
+
+The bench reads a planted offset back within 1 mV and with its sign (tests/offset_bench.rs):
+10 mV in series with VINT reads +10.004 mV, and on VCM -10.004 mV.
+
+## 6. Decision time
+
+benches/comp_time.sp gives the delay from CK to D, both at VDD/2, for an input of 1 mV, with D
+loaded by 20 fF. The fall is the decision for -1 mV after a high decision, the rise the decision
+for +1 mV after a low one. The figures below were made at commit 8cb11bf on 2026-12-22 by
+`signoff sim signoff/kd1s.toml comp_time --corner C` (with `--schematic` for the schematic, and
+`--at vdd=1.0 --at temp=-40` for the last row).
+
+| corner | VDD (V) | T (C) | schematic fall / rise (ns) | extracted fall / rise (ns) |
+|---|---|---|---|---|
+| tt | 1.2 | 27 | 1.86 / 1.54 | 3.19 / 2.36 |
+| ss | 1.0 | 125 | 3.42 / 2.79 | 5.91 / 4.41 |
+| ff | 1.4 | -40 | 1.09 / 0.92 | 1.86 / 1.36 |
+| ss | 1.0 | -40 | 3.91 / 3.28 | 6.61 / 5.33 |
+
+At ss, 1.0 V and -40 C, where VTH(n) + abs(VTH(p)) is close to VDD, the extracted comparator
+decides a 1 mV input in 6.6 ns, within the 10 ns that CK is high at 50 MHz and a third of the
+clock period. The 127 fF of extracted wiring, much of it the shields around di1, di2, on and op,
+makes the extracted comparator about 1.7 times slower than the schematic.
+
+The bench reads a planted delay back (tests/comp_time_bench.rs): an ideal 1 ns line between the
+comparator and D adds 1.00 ns to the fall and to the rise.
