@@ -10,7 +10,7 @@ CELLS   := kd1s_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts views rate test clean
+.PHONY: all netlists layouts views rate probe test clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -67,6 +67,15 @@ rate: build/extracted/kd1s_comp.spice
 	cd build/rate && /usr/bin/time -f "step $(RATE_STEP): %U s user, %S s system for 1 us" \
 	  ngspice -b sim_rate_$(RATE_STEP).sp > sim_rate_$(RATE_STEP).out
 	grep d0_mean build/rate/sim_rate_$(RATE_STEP).out
+
+probe:
+	mkdir -p build/probe
+	{ sed -n 1p benches/lowv_probe.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss"; \
+	  echo ".temp -40"; echo ".param vdd=1.0"; \
+	  sed 1d benches/lowv_probe.sp; echo ".end"; } > build/probe/lowv_probe.sp
+	cd build/probe && ngspice -b lowv_probe.sp > lowv_probe.out
+	grep id_ build/probe/lowv_probe.out
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
