@@ -13,13 +13,12 @@ latch with a clocked NMOS tail. Its outputs (on, op) are held at VDD by two PMOS
 gates are di1 and di2, so the side whose di node rises first is released first and falls. Two
 inverters drive the set-reset latch from on and op, and two equal buffers load its outputs.
 
-The PMOS input pair is used because of the low-supply corner. At ss, 1.0 V and -40 C an
-nfet_01v8_lvt (L = 0.35 um) at VGS = 0.5 V conducts about an eighth of the current of a
-pfet_01v8_lvt at VSG = 0.5 V, and an NMOS-input StrongARM latch there did not resolve within
-10 ns. The inverters between the latch and the set-reset latch are needed because, driven
-directly, the set-reset latch's state loaded on and op unequally and gave the comparator a
-hysteresis of more than 1 mV. The latch NMOS are drawn at L = 1 um, because at minimum length
-their threshold mismatch, multiplied by the latch's gain, dominated the input-referred offset.
+The PMOS input pair is used because of the low-supply corner. At ss, 1.0 V and -40 C, with gate
+and drain at mid-supply, an input device of W = 4.5 um and L = 0.35 um conducts 138 nA/um as a
+pfet_01v8_lvt and 47 nA/um as an nfet_01v8_lvt (`make probe`, commit 44d4da2, 2026-12-22). The
+inverters between the latch and the set-reset latch keep the state of the set-reset latch from
+loading on and op unequally, which would act as hysteresis. The latch NMOS are drawn at
+L = 1 um to reduce their share of the input-referred offset, at the cost of decision time.
 
 ## 2. Ports
 
@@ -35,8 +34,8 @@ The ports are listed below in the order of the subcircuit.
 
 ## 3. Devices
 
-The device sizes below are those of designs/kd1s_k8.toml, chosen by hand from decision-time and
-offset runs of the schematic. Each finger is one instance of the netlist.
+The device sizes below are those of designs/kd1s_k8.toml. They are set in that file, not by the
+sizing code, from decision-time and offset runs of the schematic. Each finger is one instance of the netlist.
 
 | group | device | W per finger (um) | L (um) | fingers | use |
 |---|---|---|---|---|---|
