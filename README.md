@@ -46,8 +46,15 @@ The `cotilo` command has these subcommands.
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used. A bad design file stops
 the command with the file and the key named, and nothing is written.
 
-`make views` copies the built netlists into `cells/`, where they are committed. Sign-off compares
-the two copies, so a stale view fails CI.
+The Makefile has these targets besides `make` and `make test`.
+
+| target | does |
+|---|---|
+| `make views` | copies the built netlists into `cells/`, where they are committed |
+| `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
+| `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
+
+Sign-off compares the committed netlists with the built ones, so a stale view fails CI.
 
 ## 4. Repository
 
