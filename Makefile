@@ -54,28 +54,27 @@ views: netlists
 # ------------------------------------------------------------------------------
 
 RATE_STEP ?= 100p
+MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+# Decks run outside signoff get the kit's models of the target's SECTION.
+build/runs/%.sp: benches/%.sp Makefile
+	mkdir -p build/runs
+	{ sed -n 1p $<; echo ".lib $(MODELS) $(SECTION)"; sed 1d $<; echo ".end"; } > $@
 
 build/extracted/kd1s_comp.spice: build/gds/kd1s_comp.gds cells/kd1s_comp.spice
 	signoff extract signoff/kd1s.toml kd1s_comp
 
-rate: build/extracted/kd1s_comp.spice
-	mkdir -p build/rate
-	{ sed -n 1p benches/sim_rate.sp; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	  echo ".include ../extracted/kd1s_comp.spice"; \
-	  sed '1d; s/@STEP@/$(RATE_STEP)/' benches/sim_rate.sp; echo ".end"; } > build/rate/sim_rate_$(RATE_STEP).sp
-	cd build/rate && /usr/bin/time -f "step $(RATE_STEP): %U s user, %S s system for 1 us" \
+rate: SECTION = tt
+rate: build/runs/sim_rate.sp build/extracted/kd1s_comp.spice
+	sed 's/@STEP@/$(RATE_STEP)/' build/runs/sim_rate.sp > build/runs/sim_rate_$(RATE_STEP).sp
+	cd build/runs && /usr/bin/time -f "step $(RATE_STEP): %U s user, %S s system for 1 us" \
 	  ngspice -b sim_rate_$(RATE_STEP).sp > sim_rate_$(RATE_STEP).out
-	grep d0_mean build/rate/sim_rate_$(RATE_STEP).out
+	grep d0_mean build/runs/sim_rate_$(RATE_STEP).out
 
-probe:
-	mkdir -p build/probe
-	{ sed -n 1p benches/lowv_probe.sp; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss"; \
-	  echo ".temp -40"; echo ".param vdd=1.0"; \
-	  sed 1d benches/lowv_probe.sp; echo ".end"; } > build/probe/lowv_probe.sp
-	cd build/probe && ngspice -b lowv_probe.sp > lowv_probe.out
-	grep id_ build/probe/lowv_probe.out
+probe: SECTION = ss
+probe: build/runs/lowv_probe.sp
+	cd build/runs && ngspice -b lowv_probe.sp > lowv_probe.out
+	grep id_ build/runs/lowv_probe.out
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,6 +1,9 @@
 * lowv_probe.sp  Input-device currents at mid-supply bias
 * ==============================================================================
-* `make probe` adds the models at ss, 1.0 V, -40 C.
+* `make probe` adds the models at ss.
+
+.temp -40
+.param vdd=1.0
 
 VG    g    0    {vdd/2}
 VDN   dn   0    {vdd/2}

@@ -1,7 +1,8 @@
 * sim_rate.sp  Eight comparators on eight phases
 * ==============================================================================
-* `make rate` adds the models and the extracted comparator, and sets the step.
+* `make rate` adds the models and sets the step.
 
+.include ../extracted/kd1s_comp.spice
 .temp 27
 .param vdd=1.2
 
