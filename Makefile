@@ -3,24 +3,44 @@
 # ==============================================================================
 
 DESIGN  ?= designs/kd1s_k8.toml
+GRID    ?= designs/gmid_grid.toml
 COTILO  := target/release/cotilo
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := kd1s_comp
 
+CORNERS := tt ss ff sf fs
+DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+
+TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts views rate probe test clean
+.PHONY: all tables table-cases netlists layouts views rate probe bench test clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts
+all: tables netlists layouts
 
 # ------------------------------------------------------------------------------
 # Tool
 # ------------------------------------------------------------------------------
 
-$(COTILO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) designs/kd1s_k8.toml
+$(COTILO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) designs/kd1s_k8.toml designs/gmid_grid.toml
 	cargo build --release --locked
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES) &: $(COTILO) $(GRID)
+	$(COTILO) tables --grid $(GRID) --out build
+
+# The small tables of the unit tests and the faulty files derived from them
+table-cases: $(COTILO)
+	$(COTILO) tables --grid tests/cases/gmid_grid_small.toml --corners tt --out build/cases
+	cp build/cases/gmid/*-tt.tsv tests/cases/gmid_small/
+	cd tests/cases && ./gmid_cases.sh
 
 # ------------------------------------------------------------------------------
 # Netlists and sizes
@@ -71,6 +91,9 @@ rate: build/runs/sim_rate.sp build/extracted/kd1s_comp.spice
 	  ngspice -b sim_rate_$(RATE_STEP).sp > sim_rate_$(RATE_STEP).out
 	grep d0_mean build/runs/sim_rate_$(RATE_STEP).out
 
+bench: tables
+	cargo bench --locked --bench gmid_lookup
+
 probe: SECTION = ss
 probe: build/runs/lowv_probe.sp
 	cd build/runs && ngspice -b lowv_probe.sp > lowv_probe.out
@@ -80,8 +103,10 @@ probe: build/runs/lowv_probe.sp
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The list of open items is printed last, after the verdict, whatever the verdict.
+# The tables come first, because the Rust tests read them. The list of open items is
+# printed last, after the verdict, whatever the verdict.
 test:
+	$(MAKE) tables
 	cargo test --release --locked
 	$(MAKE) all
 	status=0; signoff run signoff/kd1s.toml || status=$$?; \

@@ -442,7 +442,7 @@ impl Design {
     }
 }
 
-fn kit_problem(kit: &str, pdk_root: Option<&Path>) -> Option<String> {
+pub(crate) fn kit_problem(kit: &str, pdk_root: Option<&Path>) -> Option<String> {
     if kit != KNOWN_KIT {
         return Some(format!(
             "unknown kit {kit:?}; the only kit Cotilo knows is {KNOWN_KIT:?}"

@@ -9,9 +9,11 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use cotilo::design;
+use cotilo::gmid::{self, sweep, table, Bias, Target};
 use cotilo::netlist;
 
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
+const GRID_HELP: &str = "Sweep grid [default: the built-in designs/gmid_grid.toml]";
 
 #[derive(Debug, Parser)]
 #[command(name = "cotilo", version, about)]
@@ -33,6 +35,56 @@ enum Command {
         design: Option<PathBuf>,
         #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
+    },
+
+    #[command(
+        about = "Sweep the kit's devices at every corner into gm/ID tables",
+        long_about = "Sweep the kit's devices at every corner into gm/ID tables.\n\n\
+                      Runs one ngspice per corner, side by side, and writes \
+                      OUT/gmid/DEVICE-CORNER.tsv. A corner that fails leaves the tables \
+                      of the others in place."
+    )]
+    Tables {
+        #[arg(long, value_name = "FILE", help = GRID_HELP)]
+        grid: Option<PathBuf>,
+        #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
+        out: PathBuf,
+        #[arg(long, value_name = "LIST", value_delimiter = ',',
+              default_value = "tt,ss,ff,sf,fs", help = "Process corners")]
+        corners: Vec<String>,
+        #[arg(long, value_name = "N", help = "Corners run at once [default: the cores]")]
+        jobs: Option<usize>,
+    },
+
+    #[command(
+        about = "Look up one bias point in a gm/ID table",
+        long_about = "Look up one bias point in a gm/ID table.\n\n\
+                      Give exactly one of --vgs, --gm-id and --id-per-w; the other two \
+                      follow. Pfet voltages are magnitudes (VSG, VSD, VBS)."
+    )]
+    Lookup {
+        #[arg(long, value_name = "NAME", help = "nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt")]
+        device: String,
+        #[arg(long, value_name = "NAME", default_value = "tt", help = "Process corner")]
+        corner: String,
+        #[arg(long, value_name = "C", default_value_t = 27.0, allow_negative_numbers = true,
+              help = "Temperature, one of the swept values")]
+        temp: f64,
+        #[arg(long = "l", value_name = "UM", help = "Length, one of the swept values")]
+        l_um: f64,
+        #[arg(long = "vsb", value_name = "V", default_value_t = 0.0)]
+        vsb_v: f64,
+        #[arg(long = "vds", value_name = "V")]
+        vds_v: f64,
+        #[arg(long = "vgs", value_name = "V", allow_negative_numbers = true,
+              conflicts_with_all = ["gm_id", "id_per_w"])]
+        vgs_v: Option<f64>,
+        #[arg(long = "gm-id", value_name = "PER_V", conflicts_with = "id_per_w")]
+        gm_id: Option<f64>,
+        #[arg(long = "id-per-w", value_name = "A_PER_UM")]
+        id_per_w: Option<f64>,
+        #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
+        tables: PathBuf,
     },
 
     #[command(about = "Print the validated design as TOML")]
@@ -61,6 +113,58 @@ fn run(cli: Cli) -> Result<()> {
                 .with_context(|| format!("{}: refused by the netlister", loaded.source))?;
             for path in netlist::write(&views, &out)? {
                 println!("wrote {}", path.display());
+            }
+        }
+        Command::Tables { grid, out, corners, jobs } => {
+            let loaded = gmid::grid::load(grid.as_deref(), pdk_root.as_deref())?;
+            let root = pdk_root.context("PDK_ROOT is not set")?;
+            let jobs = jobs.unwrap_or_else(|| {
+                std::thread::available_parallelism().map_or(1, |cores| cores.get())
+            });
+            let options = sweep::Options {
+                out: out.join("gmid"),
+                corners: corners.clone(),
+                jobs,
+                models: sweep::models_path(&root, &loaded.grid.kit),
+                command: format!(
+                    "cotilo tables --grid {} --corners {}",
+                    loaded.source,
+                    corners.join(",")
+                ),
+                source: loaded.source.clone(),
+            };
+            let written = sweep::run(&loaded.grid, &options)
+                .map_err(|message| anyhow::anyhow!("{message}"))?;
+            for path in written {
+                println!("wrote {}", path.display());
+            }
+        }
+        Command::Lookup {
+            device, corner, temp, l_um, vsb_v, vds_v, vgs_v, gm_id, id_per_w, tables,
+        } => {
+            let table = table::open(&tables, &device, &corner)?;
+            let mut bias = Bias { temp_c: temp, l_um, vsb_v, vgs_v: 0.0, vds_v };
+            bias.vgs_v = match (vgs_v, gm_id, id_per_w) {
+                (Some(vgs), None, None) => vgs,
+                (None, Some(value), None) => table.solve_vgs(Target::GmId(value), &bias)?,
+                (None, None, Some(value)) => table.solve_vgs(Target::IdPerW(value), &bias)?,
+                _ => anyhow::bail!("give exactly one of --vgs, --gm-id and --id-per-w"),
+            };
+            let point = table.at(&bias)?;
+            println!("{} at {}, {temp} C, L = {l_um} um, W = {} um", device, corner, table.w_um);
+            for (name, value, unit) in [
+                ("vsb",    bias.vsb_v,               "V"),
+                ("vds",    bias.vds_v,               "V"),
+                ("vgs",    bias.vgs_v,               "V"),
+                ("id/w",   point.id_per_w_a_um,      "A/um"),
+                ("gm/id",  point.gm_id_per_v,        "1/V"),
+                ("gm/w",   point.gm_per_w_s_um(),    "S/um"),
+                ("gm/gds", point.gm_gds,             ""),
+                ("vth",    point.vth_v,              "V"),
+                ("vdsat",  point.vdsat_v,            "V"),
+                ("cgg/w",  point.cgg_per_w_ff_um,    "fF/um"),
+            ] {
+                println!("  {name:<7} {:>12} {unit}", table::significant(value));
             }
         }
         Command::Design { design } => {
