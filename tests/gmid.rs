@@ -47,6 +47,17 @@ fn load_error(name: &str) -> String {
     Table::load(&case(name)).expect_err(&format!("{name} must be refused")).to_string()
 }
 
+const SMALL_NFET: &str = include_str!("cases/gmid_small/nfet_01v8_lvt-tt.tsv");
+
+// Line number of the column line of the small nfet table, which gmid_cases.sh counts from
+fn columns_line() -> usize {
+    SMALL_NFET.lines().position(|line| line.starts_with("temp_c")).unwrap() + 1
+}
+
+fn at_line(name: &str, offset: usize) -> String {
+    format!("{name}:{}: ", columns_line() + offset)
+}
+
 // A table whose current is exponential and whose other figures are linear in the bias,
 // so that the interpolation must reproduce them exactly between the nodes.
 fn synthetic(vsb_sense: f64) -> Table {
@@ -97,11 +108,13 @@ fn small_tables_load_with_their_axes() {
 
 #[test]
 fn grid_node_reproduces_its_row() {
-    // Line 25 of the nfet table
-    let point = small("nfet_01v8_lvt").at(&bias(27.0, 0.15, 0.0, 0.6, 0.6)).unwrap();
-    let row = [2.09412e-6, 20.6685, 14.4099, 0.572504, 0.0701702, 0.615112];
-    for (value, expected) in point.to_array().iter().zip(row) {
-        assert!(close(*value, expected, 1e-12), "{value} against {expected}");
+    let nfet = small("nfet_01v8_lvt");
+    for line in SMALL_NFET.lines().skip(columns_line()) {
+        let row: Vec<f64> = line.split('\t').map(|field| field.parse().unwrap()).collect();
+        let point = nfet.at(&bias(row[0], row[1], row[2], row[3], row[4])).unwrap();
+        for (value, expected) in point.to_array().iter().zip(&row[5..]) {
+            assert!(close(*value, *expected, 1e-12), "{line}: {value} against {expected}");
+        }
     }
 }
 
@@ -143,37 +156,43 @@ fn missing_table_names_the_file() {
 #[test]
 fn garbled_figure_names_file_and_line() {
     let message = load_error("gmid_garbled.tsv");
-    assert!(message.contains("gmid_garbled.tsv:25: gm_id_per_v \"2O.6685\""), "{message}");
+    let place = at_line("gmid_garbled.tsv", 6);
+    assert!(message.contains(&format!("{place}gm_id_per_v \"2O.6685\"")), "{message}");
 }
 
 #[test]
 fn truncated_table_is_refused() {
     let message = load_error("gmid_truncated.tsv");
-    assert!(message.contains("gmid_truncated.tsv:63: the table ends after 44 of its 48 rows"), "{message}");
+    let place = at_line("gmid_truncated.tsv", 44);
+    assert!(message.contains(&format!("{place}the table ends after 44 of its 48 rows")), "{message}");
 }
 
 #[test]
 fn repeated_point_is_refused() {
     let message = load_error("gmid_duplicate.tsv");
-    assert!(message.contains("gmid_duplicate.tsv:22: this grid point is listed twice"), "{message}");
+    let place = at_line("gmid_duplicate.tsv", 3);
+    assert!(message.contains(&format!("{place}this grid point is listed twice")), "{message}");
 }
 
 #[test]
 fn short_row_is_refused() {
     let message = load_error("gmid_short_row.tsv");
-    assert!(message.contains("gmid_short_row.tsv:30: expected 11 tab-separated fields, found 10"), "{message}");
+    let place = at_line("gmid_short_row.tsv", 11);
+    assert!(message.contains(&format!("{place}expected 11 tab-separated fields, found 10")), "{message}");
 }
 
 #[test]
 fn table_without_columns_is_refused() {
     let message = load_error("gmid_no_columns.tsv");
-    assert!(message.contains("gmid_no_columns.tsv:18: the table ends before its column line"), "{message}");
+    let place = format!("gmid_no_columns.tsv:{}: ", columns_line() - 1);
+    assert!(message.contains(&format!("{place}the table ends before its column line")), "{message}");
 }
 
 #[test]
 fn row_off_the_grid_is_refused() {
     let message = load_error("gmid_off_grid.tsv");
-    assert!(message.contains("gmid_off_grid.tsv:40: vgs_v = 0.55 is not on the table's axis"), "{message}");
+    let place = at_line("gmid_off_grid.tsv", 21);
+    assert!(message.contains(&format!("{place}vgs_v = 0.55 is not on the table's axis")), "{message}");
 }
 
 #[test]
@@ -411,7 +430,9 @@ lengths_um = [0.35]
 const PFET_NAMES: &str = " v-sweep temp_c v(g) v(d) v(b) \
     @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[gm] \
     @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[vth] \
-    @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[cgg]";
+    @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[cgg] \
+    @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[cgdo] \
+    @m.xd0l0.msky130_fd_pr__pfet_01v8_lvt[cgbo]";
 
 fn pfet_raw(rows: &[&str]) -> String {
     let mut text = String::new();
@@ -429,10 +450,10 @@ fn pfet_raw(rows: &[&str]) -> String {
 // Rows as ngspice writes them: the sweep's gate node before the device's offset, and the
 // body node at -VSB.
 const PFET_ROWS: [&str; 4] = [
-    "0 27 0 0.5 0 2e-6 3e-5 1e-6 0.4 0.1 4e-15",
-    "0.1 27 0.1 0.5 0 8e-6 8e-5 2e-6 0.4 0.12 5e-15",
-    "0 27 0 0.5 -0.5 1e-6 2e-5 1e-6 0.5 0.1 3e-15",
-    "0.1 27 0.1 0.5 -0.5 4e-6 6e-5 2e-6 0.5 0.11 4e-15",
+    "0 27 0 0.5 0 2e-6 3e-5 1e-6 0.4 0.1 4e-15 5e-16 4e-16 1e-16",
+    "0.1 27 0.1 0.5 0 8e-6 8e-5 2e-6 0.4 0.12 5e-15 5e-16 4e-16 1e-16",
+    "0 27 0 0.5 -0.5 1e-6 2e-5 1e-6 0.5 0.1 3e-15 5e-16 4e-16 1e-16",
+    "0.1 27 0.1 0.5 -0.5 4e-6 6e-5 2e-6 0.5 0.11 3e-15 5e-16 4e-16 1e-16",
 ];
 
 #[test]

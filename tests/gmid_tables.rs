@@ -100,6 +100,7 @@ fn cross_check(device: &str, bias: Bias) {
     }
 
     // The same comparison must refuse a threshold of the wrong sign and a gm off by two.
+    assert_eq!(checks.len(), 6);
     let flipped = Point { vth_v: -point.vth_v, ..point };
     assert!(!check::compare(&flipped, table.w_um, &direct)[2].within(TOLERANCE_PCT));
     for factor in [2.0, 0.5] {

@@ -9,20 +9,28 @@ use std::path::Path;
 use super::grid::{self, Polarity};
 use super::table::{Bias, Point};
 
-// Half the gate step of the central difference that gives gm
-const GM_STEP_V: f64 = 1e-3;
+// Half steps of the central differences that give gm and gds
+const GM_STEP_V:  f64 = 1e-3;
+const GDS_STEP_V: f64 = 10e-3;
+
+// Frequency of the small-signal gate current that gives Cgg
+const CGG_HZ: f64 = 1e6;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Direct {
-    pub id_a:  f64,
-    pub gm_s:  f64,
-    pub vth_v: f64,
+    pub id_a:    f64,
+    pub gm_s:    f64,
+    pub gds_s:   f64,
+    pub vth_v:   f64,
+    pub vdsat_v: f64,
+    pub cgg_f:   f64,
 }
 
-// One device at one bias, from its own terminals: ID from the drain source's current, gm
-// from a central difference of that current over +/-1 mV of gate voltage, VTH from the
-// model's operating point. Pfet terminals are mirrored about a grounded source, and its
-// current and gm are taken as magnitudes.
+// One device at one bias, from its own terminals. ID is the drain source's current, gm and
+// gds are central differences of that current over the gate and drain voltages, Cgg comes
+// from the gate's small-signal current at 1 MHz, and VTH and VDSsat are the model's own.
+// Pfet terminals are mirrored about a grounded source, and its current, gm and gds are taken
+// as magnitudes.
 pub fn deck(models: &Path, corner: &str, device: &str, w_um: f64, bias: &Bias) -> String {
     let model = grid::model(device).expect("a known device");
     let sign = match model.polarity {
@@ -30,36 +38,63 @@ pub fn deck(models: &Path, corner: &str, device: &str, w_um: f64, bias: &Bias) -
         Polarity::P => -1.0,
     };
     let name = model.name();
+    let (vgs, vds) = (sign * bias.vgs_v, sign * bias.vds_v);
     let mut out = String::new();
     let _ = writeln!(out, "* direct operating point of {device} at {corner}");
     let _ = writeln!(out, ".lib {} {corner}", models.display());
     let _ = writeln!(out, ".temp {}", bias.temp_c);
-    let _ = writeln!(out, "VG  g  0  {}", sign * bias.vgs_v);
-    let _ = writeln!(out, "VD  d  0  {}", sign * bias.vds_v);
+    let _ = writeln!(out, "VG  g  0  dc {vgs} ac 1");
+    let _ = writeln!(out, "VD  d  0  {vds}");
     let _ = writeln!(out, "VB  b  0  {}", -sign * bias.vsb_v);
     let _ = writeln!(out, "XM  d g 0 b {name} W={w_um} L={}", bias.l_um);
     let _ = write!(
         out,
         ".control\n\
          set num_threads=1\n\
+         \n\
+         * current, threshold, saturation voltage\n\
          op\n\
          let id = {sign} * -i(vd)\n\
          let vth = @m.xm.m{name}[vth]\n\
+         let vdsat = @m.xm.m{name}[vdsat]\n\
          echo \"direct_id_a = $&id\"\n\
          echo \"direct_vth_v = $&vth\"\n\
-         alter vg dc = {low}\n\
+         echo \"direct_vdsat_v = $&vdsat\"\n\
+         \n\
+         * gm\n\
+         alter vg dc = {gate_low}\n\
          op\n\
          let low = {sign} * -i(vd)\n\
          set low = \"$&low\"\n\
-         alter vg dc = {high}\n\
+         alter vg dc = {gate_high}\n\
          op\n\
-         let gm = ({sign} * -i(vd) - $low) / {two_steps}\n\
+         let gm = ({sign} * -i(vd) - $low) / {gm_span}\n\
          echo \"direct_gm_s = $&gm\"\n\
+         alter vg dc = {vgs}\n\
+         \n\
+         * gds\n\
+         alter vd dc = {drain_low}\n\
+         op\n\
+         let low = {sign} * -i(vd)\n\
+         set low = \"$&low\"\n\
+         alter vd dc = {drain_high}\n\
+         op\n\
+         let gds = ({sign} * -i(vd) - $low) / {gds_span}\n\
+         echo \"direct_gds_s = $&gds\"\n\
+         alter vd dc = {vds}\n\
+         \n\
+         * Cgg from the gate current, which leads the gate voltage by 90 degrees\n\
+         ac lin 1 {CGG_HZ} {CGG_HZ}\n\
+         let cgg = -imag(i(vg)) / (2 * pi * {CGG_HZ})\n\
+         echo \"direct_cgg_f = $&cgg\"\n\
          .endc\n\
          .end\n",
-        low = sign * (bias.vgs_v - GM_STEP_V),
-        high = sign * (bias.vgs_v + GM_STEP_V),
-        two_steps = 2.0 * GM_STEP_V,
+        gate_low = sign * (bias.vgs_v - GM_STEP_V),
+        gate_high = sign * (bias.vgs_v + GM_STEP_V),
+        gm_span = 2.0 * GM_STEP_V,
+        drain_low = sign * (bias.vds_v - GDS_STEP_V),
+        drain_high = sign * (bias.vds_v + GDS_STEP_V),
+        gds_span = 2.0 * GDS_STEP_V,
     );
     out
 }
@@ -80,9 +115,12 @@ fn figure(log: &str, name: &str) -> Result<f64, String> {
 
 pub fn parse(log: &str) -> Result<Direct, String> {
     Ok(Direct {
-        id_a:  figure(log, "direct_id_a")?,
-        gm_s:  figure(log, "direct_gm_s")?,
-        vth_v: figure(log, "direct_vth_v")?,
+        id_a:    figure(log, "direct_id_a")?,
+        gm_s:    figure(log, "direct_gm_s")?,
+        gds_s:   figure(log, "direct_gds_s")?,
+        vth_v:   figure(log, "direct_vth_v")?,
+        vdsat_v: figure(log, "direct_vdsat_v")?,
+        cgg_f:   figure(log, "direct_cgg_f")?,
     })
 }
 
@@ -108,7 +146,7 @@ impl fmt::Display for Agreement {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         write!(
             f,
-            "{:<4} table {:>12.5e}  direct {:>12.5e}  error {:.3} %",
+            "{:<6} table {:>12.5e}  direct {:>12.5e}  error {:.3} %",
             self.quantity, self.table, self.direct, self.error_pct
         )
     }
@@ -125,12 +163,15 @@ fn agreement(quantity: &'static str, table: f64, direct: f64) -> Agreement {
     Agreement { quantity, table, direct, error_pct }
 }
 
-pub fn compare(point: &Point, w_um: f64, direct: &Direct) -> [Agreement; 3] {
+pub fn compare(point: &Point, w_um: f64, direct: &Direct) -> [Agreement; 6] {
     let id = point.id_per_w_a_um * w_um;
     [
         agreement("ID", id, direct.id_a),
         agreement("gm", point.gm_id_per_v * id, direct.gm_s),
         agreement("VTH", point.vth_v, direct.vth_v),
+        agreement("gm/gds", point.gm_gds, direct.gm_s / direct.gds_s),
+        agreement("VDSsat", point.vdsat_v, direct.vdsat_v),
+        agreement("Cgg", point.cgg_per_w_ff_um * w_um * 1e-15, direct.cgg_f),
     ]
 }
 
@@ -146,7 +187,18 @@ mod tests {
         Point::from_array([id_per_w, gm_id, 50.0, vth, 0.1, 1.0])
     }
 
-    const DIRECT: Direct = Direct { id_a: 2e-5, gm_s: 2e-4, vth_v: -0.19 };
+    // Agrees exactly with point(1e-5, 10.0, -0.19) at W = 2 um
+    const DIRECT: Direct = Direct {
+        id_a:    2e-5,
+        gm_s:    2e-4,
+        gds_s:   4e-6,
+        vth_v:   -0.19,
+        vdsat_v: 0.1,
+        cgg_f:   2e-15,
+    };
+
+    const OUTPUT: &str = "direct_id_a = 1e-5\ndirect_vth_v = 0.4\ndirect_vdsat_v = 0.1\n\
+                          direct_gm_s = 2e-4\ndirect_gds_s = 2e-6\ndirect_cgg_f = 3e-15\n";
 
     #[test]
     fn equal_figures_agree() {
@@ -171,6 +223,21 @@ mod tests {
     }
 
     #[test]
+    fn doubled_or_halved_gain_saturation_or_capacitance_fails() {
+        let base = point(1e-5, 10.0, -0.19).to_array();
+        for (column, check) in [(2, 3), (4, 4), (5, 5)] {
+            for factor in [2.0, 0.5] {
+                let mut values = base;
+                values[column] *= factor;
+                let checks = compare(&Point::from_array(values), 2.0, &DIRECT);
+                assert!(!checks[check].within(2.0), "{}", checks[check]);
+                let others = checks.iter().enumerate().filter(|(k, _)| *k != check);
+                assert!(others.into_iter().all(|(_, other)| other.within(1e-9)));
+            }
+        }
+    }
+
+    #[test]
     fn just_past_two_percent_fails() {
         let inside = agreement("ID", 1.0199, 1.0);
         let outside = agreement("ID", 1.0201, 1.0);
@@ -185,10 +252,11 @@ mod tests {
 
     #[test]
     fn missing_or_garbled_output_fails() {
-        assert!(parse("direct_id_a = 1e-5\ndirect_vth_v = 0.4\n").is_err());
-        assert!(parse("direct_id_a = 1e-5\ndirect_gm_s = nan\ndirect_vth_v = 0.4\n").is_err());
-        assert!(parse("direct_id_a = x\ndirect_gm_s = 1\ndirect_vth_v = 0.4\n").is_err());
-        let direct = parse("direct_id_a = 1e-5\ndirect_gm_s = 2e-4\ndirect_vth_v = 0.4\n").unwrap();
-        assert_eq!(direct, Direct { id_a: 1e-5, gm_s: 2e-4, vth_v: 0.4 });
+        let direct = parse(OUTPUT).unwrap();
+        assert_eq!(direct.gds_s, 2e-6);
+        assert_eq!(direct.cgg_f, 3e-15);
+        assert!(parse(&OUTPUT.replace("direct_gds_s = 2e-6\n", "")).is_err());
+        assert!(parse(&OUTPUT.replace("2e-4", "nan")).is_err());
+        assert!(parse(&OUTPUT.replace("= 0.4", "= x")).is_err());
     }
 }

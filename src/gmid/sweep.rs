@@ -12,8 +12,10 @@ use std::time::Instant;
 use super::grid::{snap, Grid, GridDevice, Polarity, CORNERS};
 use super::table::{self, Axes, Table};
 
-// Operating-point figures saved for every device, in this order
-pub const FIGURES: [&str; 6] = ["id", "gm", "gds", "vth", "vdsat", "cgg"];
+// Operating-point figures saved for every device, in this order. The model's cgg holds only
+// the intrinsic charge, so the overlap capacitances are saved and added to it.
+pub const FIGURES: [&str; 9] = ["id", "gm", "gds", "vth", "vdsat", "cgg", "cgso", "cgdo", "cgbo"];
+const PER_LENGTH: usize = FIGURES.len();
 
 // Scale and bias columns that open every row of a raw file
 const BIAS_VECTORS: [&str; 5] = ["v-sweep", "temp_c", "v(g)", "v(d)", "v(b)"];
@@ -205,15 +207,17 @@ pub fn convert(
         let vsb = place(&axes.vsb_v, snap(-row[4]), "vsb")?;
 
         for length in 0..axes.lengths_um.len() {
-            let figures = &row[5 + 6 * length..11 + 6 * length];
-            let [id, gm, gds, vth, vdsat, cgg] = [0, 1, 2, 3, 4, 5].map(|k| figures[k]);
+            let start = 5 + PER_LENGTH * length;
+            let figures = &row[start..start + PER_LENGTH];
+            let [id, gm, gds, vth, vdsat, cgg, cgso, cgdo, cgbo] =
+                [0, 1, 2, 3, 4, 5, 6, 7, 8].map(|k| figures[k]);
             let point = [
                 id / device.w_um,
                 gm / id,
                 gm / gds,
                 vth,
                 vdsat,
-                cgg * 1e15 / device.w_um,
+                (cgg + cgso + cgdo + cgbo) * 1e15 / device.w_um,
             ];
             if point.iter().any(|value| !value.is_finite()) {
                 return Err(format!(

@@ -236,7 +236,9 @@ impl Table {
              # Currents and capacitances are per um of width (A/um, fF/um), gm_id in 1/V,\n\
              # voltages in V. Pfet voltages are magnitudes (vgs is VSG, vds is VSD, vsb is\n\
              # VBS). Every figure is the model's operating point at one finger of w_um, and\n\
-             # vth is the model's own, positive for an enhancement device of either type.\n",
+             # vth is the model's own, positive for an enhancement device of either type.\n\
+             # cgg_per_w is the whole gate capacitance, the model's cgg with its overlap\n\
+             # capacitances cgso, cgdo and cgbo added.\n",
         );
         out.push_str(&COLUMNS.join("\t"));
         out.push('\n');

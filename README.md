@@ -10,8 +10,10 @@ after "The KD1S Modulator" (Santiago, 2020). The specification is `signoff/kd1s.
 
 The whole flow is two commands, run from the repository's root:
 
-    make          # netlists and layouts from source
-    make test     # cargo test, the flow, signoff run, then signoff/pending
+    make          # gm/ID tables, netlists and layouts from source
+    make test     # the tables, cargo test, the flow, signoff run, then signoff/pending
+
+The Rust tests of the tables read `build/gmid/`, so `cargo test` alone needs `make tables` first.
 
 `.ci/run` calls `make test` after installing what it needs.
 
@@ -22,7 +24,7 @@ The table lists the tools that the flow needs on PATH.
 | tool | use |
 |---|---|
 | cargo (Rust 1.95) | builds the `cotilo` command; crates come from crates.io |
-| ngspice | benches and the offset test |
+| ngspice | gm/ID tables, benches and the bench tests |
 | Magic | draws the cells (`cells/*.tcl`) |
 | netgen, KLayout | called by `signoff` |
 | signoff | the project's sign-off command |
@@ -40,16 +42,25 @@ The `cotilo` command has these subcommands.
 
 | command | writes |
 |---|---|
+| `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
+| `cotilo lookup --device NAME --l UM --vds V (--vgs V \| --gm-id X \| --id-per-w X)` | one point of a table, on standard output |
 | `cotilo netlist [--design FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice, DIR/kd1s/sizes.tcl |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 
-Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used. A bad design file stops
-the command with the file and the key named, and nothing is written.
+Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
+the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
+with the file and the key named, and nothing is written. `cotilo tables` runs one ngspice per
+corner, as many at once as there are cores, and prints each corner as it ends. A corner that
+fails is reported at the end and leaves the tables of the other corners in place. The tables
+are described in doc/gmid_tables.md.
 
 The Makefile has these targets besides `make` and `make test`.
 
 | target | does |
 |---|---|
+| `make tables` | writes the gm/ID tables of the five corners into `build/gmid/` |
+| `make table-cases` | rewrites the small tables and faulty tables of the unit tests in `tests/cases/` |
+| `make bench` | times table lookups against ngspice operating points |
 | `make views` | copies the built netlists into `cells/`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
@@ -60,10 +71,10 @@ Sign-off compares the committed netlists with the built ones, so a stale view fa
 
 | path | contents |
 |---|---|
-| designs/ | design files (K, fs, OSR, supply, temperatures, device sizes) |
+| designs/ | design files (K, fs, OSR, supply, temperatures, device sizes) and the gm/ID sweep grid |
 | src/ | the `cotilo` crate |
 | cells/ | Magic scripts and committed netlists of the cells |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and the Rust benchmark of table lookups |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | doc/ | cell reports, budget, design review |
 | tests/ | Rust tests; `cases/` holds inputs written here |

@@ -43,19 +43,45 @@ core-minutes on the extracted netlists.
 | offset_mc | 3 x 40 samples in one ngspice each | 0.5 us | 3 (plan) |
 | faults | 7 | rows above | 25 (plan); input_shrink measured at 6.4 |
 
-The offset line was measured in the CI run of section 3: the spec check, whose only simulated
+The offset line was measured in the CI run at commit ada0428 (section 4): the spec check, whose only simulated
 rows are offset and offset_window on the same 40 runs, took 106 s on 2 cores. The faults check
 took 191 s on 2 cores, almost all of it the 40 samples of input_shrink on the patched copy.
 
-## 3. CI time
+## 3. Device tables
 
-`.ci/run` was run on a clean clone of commit ada0428 on 2026-12-22 with an empty HOME, a PATH of
+`make tables` runs the five corners of the gm/ID tables, two at a time on 2 cores. In the CI
+run on a clean clone of commit 547add2 on 2026-12-23 (the commands of section 4, under
+`taskset -c 0,1`), `cotilo tables` reported 24.4 s of wall time for the five corners, each
+corner taking 7.7 s to 9.0 s. The limit for the tables is 3 minutes on 2 cores. They take
+about 150 MB in build/gmid.
+
+A lookup in a table was compared with an ngspice operating point by `make bench`, which times
+10^6 lookups in the nfet_01v8_lvt table at tt and then 5,000 operating points of the same
+device in one ngspice run, with the model load removed by subtracting a run of one operating
+point. The table below gives three runs at commit 547add2 on 2026-12-23, on one core of an
+8-core machine (`taskset -c 2 make bench`).
+
+| run | lookups per s | operating points per s | ratio |
+|---|---|---|---|
+| 1 | 4.71e6 | 4,718 | 997 |
+| 2 | 4.66e6 | 5,356 | 869 |
+| 3 | 4.83e6 | 4,388 | 1,100 |
+
+A lookup is therefore about a thousand times faster than an operating point in a running
+ngspice. A fresh ngspice run of one operating point took 3.2 s, nearly all of it the model
+load.
+
+## 4. CI time
+
+`.ci/run` was run on a clean clone of commit 547add2 on 2026-12-23 with an empty HOME, a PATH of
 /usr/local/bin, /usr/bin and /bin only, and `taskset -c 0,1`:
 
     git clone . /tmp/ci && cd /tmp/ci
     env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
-It ended with SIGNOFF OPEN after 5 min 40 s of wall time (7 min 43 s user). Of that, the spec
-check took 106 s and the faults check 191 s. The rest is the crates' download and build, the
-Rust tests (among them three ngspice runs of the offset bench) and the Magic layout.
+It ended with SIGNOFF OPEN after 6 min 1 s of wall time (8 min 6 s user). The tables took
+24.4 s, the spec check 95 s and the faults check 174 s. The rest is the crates' download and
+build, the Rust tests (among them the ngspice runs of the offset bench and of the table
+cross-check) and the Magic layout. The run at commit ada0428 on 2026-12-22, before the tables,
+took 5 min 40 s, with 106 s for the spec check and 191 s for the faults check.
