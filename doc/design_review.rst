@@ -10,7 +10,9 @@ KD1S design review: findings and cover
 ===========
 
 The plan of the KD1S modulator was reviewed before any design work, and a second set of
-cases was later found by reading the plan against the specification. Each finding is listed
+cases was later found by reading the plan against the specification. A third set came from a
+review of the revised plan, and further cases were found while the blocks were built. Each
+finding is listed
 below with its failing case, its severity, the fix taken (or the reason for none) and the test
 or run that covers it. A finding whose part is not built yet names the issue area that will
 cover it, and its part stands on the pending list (signoff/pending) with the case in the row's
@@ -156,3 +158,89 @@ reason.
        paths with held decisions, clipping and offsets. The report's equation is printed for
        comparison only.
      - Not built yet. The rule stands in the reason of row ``cotilo:build:sizing``.
+   * - R5
+     - Row 1 sits near the loop's median. A time-step model of the held loop gives a median of
+       40.2 dB and a worst tone near 31 dB, one phase interval of comparator delay lowers the
+       median to 35 dB, and a 256-word record scatters by about 3.7 dB over the tone's phase.
+     - high
+     - A loop study chooses RC, the comparator's decision time at each corner, the tone rule
+       and the CI record length; the datasheet's Row 1 figure is a 2,048-word run; a miss
+       after analysis and three recorded attempts stays listed with its best figure.
+     - Not built yet. Rows ``cotilo:build:sizing`` and ``kd1s:spec:sndr``.
+   * - R6
+     - Eight extracted comparators cost 70.8 core-seconds per simulated microsecond at a
+       100 ps step, so the planned fft runs break their line of the budget.
+     - medium
+     - ``.options klu``, a budget rebuilt around 24 settling and 256 recorded words a corner,
+       and any step or option judged by bit-for-bit agreement with a 10 ps run.
+     - The rate is measured ("Simulation and CI budget", section 1). The fft bench is not
+       built yet. Row ``cotilo:bench:fft``.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - A start-up circuit that acts on any equal state of a stage acts in every non-overlap
+       gap, twice a period, and pushes the wrong rail at one of the two transitions.
+     - medium
+     - A time-gated starter acts only when a stage's rails stay equal far longer than the
+       longest gap; the phases bench counts its firings, which must be zero in normal running.
+     - Not built yet. Rows ``cotilo:cell:kd1s_clkgen`` and ``cotilo:bench:phases``.
+   * - V2
+     - A 1 us capture run leaves about 40 decisions after search and settling, too few to
+       show a late decision, and a 4 us ramp holds two counts where a dead zone needs five.
+     - medium
+     - Capture margins come from the fft run's settled record and are bounded from the
+       comparator bench; the ramp runs six counts after settling.
+     - Not built yet. Rows ``cotilo:bench:fft`` and ``cotilo:bench:ramp``.
+   * - V3
+     - At Vctl = 0.3 V the V-to-I stage is below threshold, so the ring may run near 0.1 MHz
+       at ss, -40 C and an edge count in a short window finds no edge.
+     - high
+     - f_low is printed as the bound proven by an edge count in a fixed window; proof_vco
+       runs over the points whose predicted current is at least a quarter of the 50 MHz
+       current.
+     - Not built yet. Rows ``cotilo:bench:vco`` and ``kd1s:spec:proof_vco``.
+   * - V4
+     - The held loop needs about 0.75 ns from clock to decision at ss, 1.0 V, -40 C, and a
+       minimum latch alone needs 2.1 ns there.
+     - high
+     - The loop study starts with a feasibility check at that corner; where the held loop
+       misses, the loop timing changes (return-to-zero feedback from a later phase edge).
+     - The decision time of the extracted comparator is measured ("kd1s_comp: clocked
+       comparator", section 6). The loop study is not built yet. Row ``cotilo:build:sizing``.
+   * - V5
+     - The budget's lines add up to about 60 wall minutes on 2 cores before the build.
+     - high
+     - The budget is kept in wall minutes with the build counted, same_phase_sndr runs on an
+       own SNDR row at tt only, and the CI record length is set by the loop study.
+     - Each issue measures its CI run ("Simulation and CI budget", section 4). Rows
+       ``kd1s:faults:same_phase_sndr`` and ``cotilo:bench:fft``.
+
+.. list-table:: Found while building
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - The models' ``cgg`` operating-point output holds only the intrinsic gate charge. At
+       tt, 27 C it was 19 % below the gate capacitance that a 1 MHz small-signal gate current
+       gives for nfet_01v8_lvt (W/L = 2/0.5, VGS = 0.55 V) and 43 % below for nfet_03v3_nvt
+       (W/L = 5/0.5, VGS = 0.05 V, VSB = 0.5 V), in the Cgg comparison of
+       ``cargo test --release --test gmid_tables`` on tables of commit 547add2 (2026-12-23). A
+       gate load sized from it would be too small.
+     - medium
+     - The gm/ID tables add the overlap outputs ``cgso``, ``cgdo`` and ``cgbo`` to ``cgg``.
+     - The table cross-check compares Cgg with the small-signal gate current of a direct
+       ngspice run at tt for each device ("gm/ID tables", section 5); the largest error is
+       0.45 %.

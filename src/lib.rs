@@ -5,3 +5,4 @@
 pub mod design;
 pub mod gmid;
 pub mod netlist;
+pub mod ngspice;

@@ -8,6 +8,7 @@ use std::path::Path;
 
 use super::grid::{self, Polarity};
 use super::table::{Bias, Point};
+use crate::ngspice::figure;
 
 // Half steps of the central differences that give gm and gds
 const GM_STEP_V:  f64 = 1e-3;
@@ -38,13 +39,12 @@ pub fn deck(models: &Path, corner: &str, device: &str, w_um: f64, bias: &Bias) -
         Polarity::P => -1.0,
     };
     let name = model.name();
-    let (vgs, vds) = (sign * bias.vgs_v, sign * bias.vds_v);
     let mut out = String::new();
     let _ = writeln!(out, "* direct operating point of {device} at {corner}");
     let _ = writeln!(out, ".lib {} {corner}", models.display());
     let _ = writeln!(out, ".temp {}", bias.temp_c);
-    let _ = writeln!(out, "VG  g  0  dc {vgs} ac 1");
-    let _ = writeln!(out, "VD  d  0  {vds}");
+    let _ = writeln!(out, "VG  g  0  dc {} ac 1", sign * bias.vgs_v);
+    let _ = writeln!(out, "VD  d  0  {}", sign * bias.vds_v);
     let _ = writeln!(out, "VB  b  0  {}", -sign * bias.vsb_v);
     let _ = writeln!(out, "XM  d g 0 b {name} W={w_um} L={}", bias.l_um);
     let _ = write!(
@@ -59,58 +59,45 @@ pub fn deck(models: &Path, corner: &str, device: &str, w_um: f64, bias: &Bias) -
          let vdsat = @m.xm.m{name}[vdsat]\n\
          echo \"direct_id_a = $&id\"\n\
          echo \"direct_vth_v = $&vth\"\n\
-         echo \"direct_vdsat_v = $&vdsat\"\n\
-         \n\
-         * gm\n\
-         alter vg dc = {gate_low}\n\
-         op\n\
-         let low = {sign} * -i(vd)\n\
-         set low = \"$&low\"\n\
-         alter vg dc = {gate_high}\n\
-         op\n\
-         let gm = ({sign} * -i(vd) - $low) / {gm_span}\n\
-         echo \"direct_gm_s = $&gm\"\n\
-         alter vg dc = {vgs}\n\
-         \n\
-         * gds\n\
-         alter vd dc = {drain_low}\n\
-         op\n\
-         let low = {sign} * -i(vd)\n\
-         set low = \"$&low\"\n\
-         alter vd dc = {drain_high}\n\
-         op\n\
-         let gds = ({sign} * -i(vd) - $low) / {gds_span}\n\
-         echo \"direct_gds_s = $&gds\"\n\
-         alter vd dc = {vds}\n\
-         \n\
+         echo \"direct_vdsat_v = $&vdsat\"\n"
+    );
+    difference(&mut out, "gm", "vg", sign, bias.vgs_v, GM_STEP_V);
+    difference(&mut out, "gds", "vd", sign, bias.vds_v, GDS_STEP_V);
+    let _ = write!(
+        out,
+        "\n\
          * Cgg from the gate current, which leads the gate voltage by 90 degrees\n\
          ac lin 1 {CGG_HZ} {CGG_HZ}\n\
          let cgg = -imag(i(vg)) / (2 * pi * {CGG_HZ})\n\
          echo \"direct_cgg_f = $&cgg\"\n\
          .endc\n\
-         .end\n",
-        gate_low = sign * (bias.vgs_v - GM_STEP_V),
-        gate_high = sign * (bias.vgs_v + GM_STEP_V),
-        gm_span = 2.0 * GM_STEP_V,
-        drain_low = sign * (bias.vds_v - GDS_STEP_V),
-        drain_high = sign * (bias.vds_v + GDS_STEP_V),
-        gds_span = 2.0 * GDS_STEP_V,
+         .end\n"
     );
     out
 }
 
-fn figure(log: &str, name: &str) -> Result<f64, String> {
-    let prefix = format!("{name} =");
-    let line = log
-        .lines()
-        .rev()
-        .find(|line| line.trim_start().starts_with(&prefix))
-        .ok_or(format!("no `{name}` line in the ngspice output"))?;
-    let text = line.split('=').nth(1).unwrap_or("").trim();
-    text.parse::<f64>()
-        .ok()
-        .filter(|value| value.is_finite())
-        .ok_or(format!("{name} is not a number: {text:?}"))
+// Central difference of the drain current over one source's voltage, which is left where
+// it started. The first current is kept in a shell variable, because each op makes a new
+// plot.
+fn difference(out: &mut String, quantity: &str, source: &str, sign: f64, volts: f64, step: f64) {
+    let _ = write!(
+        out,
+        "\n\
+         * {quantity}\n\
+         alter {source} dc = {low}\n\
+         op\n\
+         let low = {sign} * -i(vd)\n\
+         set low = \"$&low\"\n\
+         alter {source} dc = {high}\n\
+         op\n\
+         let {quantity} = ({sign} * -i(vd) - $low) / {span}\n\
+         echo \"direct_{quantity}_s = $&{quantity}\"\n\
+         alter {source} dc = {start}\n",
+        low = sign * (volts - step),
+        high = sign * (volts + step),
+        span = 2.0 * step,
+        start = sign * volts,
+    );
 }
 
 pub fn parse(log: &str) -> Result<Direct, String> {

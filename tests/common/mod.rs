@@ -5,6 +5,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+pub use cotilo::ngspice::figure;
+
 pub const COMPARATOR: &str = include_str!("../../cells/kd1s_comp.spice");
 
 pub fn scratch(group: &str, name: &str) -> PathBuf {
@@ -51,16 +53,3 @@ pub fn run(dir: &Path, deck: &str) -> String {
     log
 }
 
-// The last value printed as `name = number`.
-pub fn figure(log: &str, name: &str) -> Result<f64, String> {
-    let prefix = format!("{name} =");
-    let line = log
-        .lines()
-        .rev()
-        .find(|line| line.trim_start().starts_with(&prefix))
-        .ok_or(format!("no {name} line in the ngspice output"))?;
-    let value = line.split('=').nth(1).unwrap_or("").trim();
-    value
-        .parse::<f64>()
-        .map_err(|_| format!("{name} is not a number: {value:?}"))
-}

@@ -57,11 +57,15 @@ below.
 | gm_gds | | intrinsic gain |
 | vth_v | V | threshold, as the model reports it |
 | vdsat_v | V | saturation voltage |
-| cgg_per_w_ff_um | fF/um | gate capacitance per width |
+| cgg_per_w_ff_um | fF/um | whole gate capacitance per width |
 
 The pfet is tabled in magnitudes (vgs is VSG, vds is VSD, vsb is VBS), and its threshold is
 positive for an enhancement device, as the model reports it. The native device's threshold is
 negative.
+
+The models' `cgg` output holds only the intrinsic gate charge. At the cross-check points of
+section 5 it was 19% below the small-signal gate capacitance for nfet_01v8_lvt and 43% below
+for nfet_03v3_nvt, so the tables add the overlap outputs `cgso`, `cgdo` and `cgbo` to it.
 
 The reader refuses a table of another kit, an unknown corner or device, a header that does not
 match the file name, a garbled or short row, a row off the grid, a point listed twice and a
@@ -80,18 +84,19 @@ command line, for example:
 
 ## 5. Cross-check
 
-The tables were compared with a direct ngspice operating point of one device at tt and 27 C,
-at a bias between grid nodes in VGS, VDS and VSB. The direct run takes ID from the drain
-source, gm from a central difference over plus or minus 1 mV of gate voltage, and VTH from the
-model. The limit is 2%. The test also requires that a threshold of the wrong sign and a gm
-doubled or halved fail the same comparison. The figures below were made by
-`cargo test --release --test gmid_tables -- --nocapture` at commit 547add2 on 2026-12-23.
+The tables were compared with a direct ngspice run of one device at tt and 27 C, at a bias
+between grid nodes in VGS, VDS and VSB. The direct run takes ID from the drain source, gm and
+gds from central differences over plus or minus 1 mV of gate voltage and 10 mV of drain
+voltage, Cgg from the gate's small-signal current at 1 MHz, and VTH and VDSsat from the model.
+The limit is 2% on every figure. The test also requires that a threshold of the wrong sign and
+a gm doubled or halved fail the same comparison. The errors below were made by
+`cargo test --release --test gmid_tables -- --nocapture` at commit 1dd7782 on 2026-12-23.
 
-| device | L (um) | VSB, VGS, VDS (V) | ID error | gm error | VTH error |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.5 | 0.1, 0.55, 0.625 | 0.33% | 0.65% | 0.11% |
-| pfet_01v8_lvt | 0.5 | 0.1, 0.55, 0.625 | 0.58% | 0.06% | 0.20% |
-| nfet_03v3_nvt | 0.5 | 0.5, 0.05, 0.625 | 0.24% | 0.89% | 0.10% |
+| device | L (um) | VSB, VGS, VDS (V) | ID | gm | VTH | gm/gds | VDSsat | Cgg |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.5 | 0.1, 0.55, 0.625 | 0.33% | 0.65% | 0.11% | 0.19% | 1.16% | 0.07% |
+| pfet_01v8_lvt | 0.5 | 0.1, 0.55, 0.625 | 0.58% | 0.06% | 0.20% | 0.44% | 0.35% | 0.31% |
+| nfet_03v3_nvt | 0.5 | 0.5, 0.05, 0.625 | 0.24% | 0.89% | 0.10% | 0.11% | 0.01% | 0.45% |
 
-Only tt at 27 C was cross-checked. The other corners and temperatures come from the same
-deck and reader.
+Only tt at 27 C was cross-checked. The other corners and temperatures come from the same deck
+and reader, and were not compared with direct runs.
