@@ -33,6 +33,11 @@ $(COTILO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) designs/kd1s_k8
 
 tables: $(TABLES)
 
+# Each table is written whole under its own name, so the tables of the corners that ended
+# are kept when another corner fails; a failed corner's table stays older than the tool,
+# and the next run redoes it.
+.PRECIOUS: $(TABLES)
+
 $(TABLES) &: $(COTILO) $(GRID)
 	$(COTILO) tables --grid $(GRID) --out build
 

@@ -299,10 +299,11 @@ pub fn run_corner(grid: &Grid, corner: &str, options: &Options) -> Result<Vec<Pa
         .stderr(log)
         .status()
         .map_err(|error| format!("cannot start ngspice ({error}); it must be on PATH"))?;
-    let log_text = std::fs::read_to_string(&log_path).unwrap_or_default();
     if !status.success() {
         return Err(format!("ngspice failed ({status}), see {}", log_path.display()));
     }
+    let log_text = std::fs::read_to_string(&log_path)
+        .map_err(|error| format!("{}: cannot read the ngspice log: {error}", log_path.display()))?;
     if let Some(line) = log_text.lines().find(|line| line.trim_start().starts_with("Error")) {
         return Err(format!("ngspice reported `{}`, see {}", line.trim(), log_path.display()));
     }

@@ -180,7 +180,7 @@ impl Table {
         axes: Axes,
         values: Vec<[f64; 6]>,
     ) -> Table {
-        let polarity = grid::model(device).map_or(Polarity::N, |model| model.polarity);
+        let polarity = grid::model(device).expect("a device the tables know").polarity;
         assert_eq!(values.len(), axes.len(), "one row per grid point");
         Table {
             file: file_name(device, corner),
@@ -211,7 +211,7 @@ impl Table {
             format!("{} to {} step {}", values[0], values[values.len() - 1], step)
         };
         let axes = &self.axes;
-        let model = grid::model(&self.device).map_or(String::new(), |model| model.name());
+        let model = grid::model(&self.device).expect("a device the tables know").name();
 
         let mut out = String::new();
         let _ = writeln!(out, "# gm/ID table written by `{command}`; rerun it rather than edit");
