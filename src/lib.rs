@@ -6,3 +6,4 @@ pub mod design;
 pub mod gmid;
 pub mod netlist;
 pub mod ngspice;
+pub mod sizing;

@@ -1,0 +1,9 @@
+// ==============================================================================
+// mod.rs  Sizing equations of the KD1S modulator
+// ==============================================================================
+
+pub mod offset;
+pub mod settling;
+pub mod snr;
+pub mod swing;
+pub mod vco;
