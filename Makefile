@@ -10,15 +10,17 @@ CELLS   := kd1s_comp
 
 CORNERS := tt ss ff sf fs
 DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+RESISTOR_CORNERS := low nom high
 
-TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
+TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv)) \
+            $(RESISTOR_CORNERS:%=build/gmid/res_xhigh_po-%.tsv)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables table-cases netlists layouts views rate probe bench test clean
+.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench test clean
 .DELETE_ON_ERROR:
 
-all: tables netlists layouts
+all: tables sizes netlists layouts predict
 
 # ------------------------------------------------------------------------------
 # Tool
@@ -48,13 +50,23 @@ table-cases: $(COTILO)
 	cd tests/cases && ./gmid_cases.sh
 
 # ------------------------------------------------------------------------------
-# Netlists and sizes
+# Sizes and netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(NETLISTS) build/kd1s/sizes.tcl
+SIZING := build/kd1s/sizing.toml build/kd1s/sizes.tcl build/kd1s/sizing.md
 
-$(NETLISTS) build/kd1s/sizes.tcl &: $(COTILO) $(DESIGN)
-	$(COTILO) netlist --design $(DESIGN) --out build
+sizes: $(SIZING)
+
+$(SIZING) &: $(COTILO) $(DESIGN) $(TABLES)
+	$(COTILO) size --design $(DESIGN) --tables build/gmid --out build
+
+predict: build/kd1s/sizing.toml
+	$(COTILO) predict --sizing build/kd1s/sizing.toml --tables build/gmid
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(COTILO) build/kd1s/sizing.toml
+	$(COTILO) netlist --sizing build/kd1s/sizing.toml --out build
 
 # ------------------------------------------------------------------------------
 # Layouts

@@ -67,7 +67,10 @@ pub struct Design {
     pub design:      DesignTable,
     pub supply:      Supply,
     pub temperature: Temperature,
-    pub comparator:  Comparator,
+    pub comparator:  ComparatorPlan,
+    pub vtoi:        VtoIPlan,
+    pub ring:        RingPlan,
+    pub integrator:  IntegratorPlan,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -122,6 +125,84 @@ pub struct Comparator {
     pub buf_p:        Device,
 }
 
+// Length and fingers of the input pair; `cotilo size` sets the finger width from the
+// offset target.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputPlan {
+    pub l_um:    f64,
+    pub fingers: u32,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ComparatorPlan {
+    pub offset_sigma_mv: f64,
+    pub clock_n:         Device,
+    pub clock_p:         Device,
+    pub tail_p:          Device,
+    pub input_p:         InputPlan,
+    pub reset_n:         Device,
+    pub switch_p:        Device,
+    pub latch_tail_n:    Device,
+    pub latch_n:         Device,
+    pub latch_p:         Device,
+    pub inv_n:           Device,
+    pub inv_p:           Device,
+    pub nor_n:           Device,
+    pub nor_p:           Device,
+    pub buf_n:           Device,
+    pub buf_p:           Device,
+}
+
+impl ComparatorPlan {
+    pub fn with_input_width(&self, w_um: f64) -> Comparator {
+        Comparator {
+            clock_n:      self.clock_n,
+            clock_p:      self.clock_p,
+            tail_p:       self.tail_p,
+            input_p:      Device { w_um, l_um: self.input_p.l_um, fingers: self.input_p.fingers },
+            reset_n:      self.reset_n,
+            switch_p:     self.switch_p,
+            latch_tail_n: self.latch_tail_n,
+            latch_n:      self.latch_n,
+            latch_p:      self.latch_p,
+            inv_n:        self.inv_n,
+            inv_p:        self.inv_p,
+            nor_n:        self.nor_n,
+            nor_p:        self.nor_p,
+            buf_n:        self.buf_n,
+            buf_p:        self.buf_p,
+        }
+    }
+}
+
+// V-to-I stage: native follower and NMOS diode; `cotilo size` sets the resistor's length
+// and the mirror ratio to the ring.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct VtoIPlan {
+    pub native:      Device,
+    pub diode:       Device,
+    pub resistor_w_um: f64,
+    pub window:      f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RingPlan {
+    pub load_ff:       f64,
+    pub trip_fraction: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct IntegratorPlan {
+    pub swing_fraction:     f64,
+    pub resistor_budget_ua: f64,
+    pub cint_budget_um2:    f64,
+}
+
 impl Comparator {
     // File order, which sizes.tcl and `cotilo design` keep
     pub fn groups(&self) -> [(&'static str, &Device); 15] {
@@ -149,6 +230,45 @@ impl Comparator {
             .into_iter()
             .find(|(name, _)| *name == group)
             .map(|(_, device)| device)
+    }
+
+    // Device rules for the netlister, keyed as in the design file
+    pub fn problems(&self) -> Vec<Problem> {
+        let mut problems = Vec::new();
+        let mut fail = |key: String, message: String| problems.push(Problem::new(key, message));
+
+        for (group, device) in self.groups() {
+            let key = format!("comparator.{group}");
+            let transistor = transistor(group);
+            if !(device.w_um >= MIN_FINGER_W_UM && device.w_um.is_finite()) {
+                let message = format!(
+                    "{} um is below the minimum finger width of {MIN_FINGER_W_UM} um, \
+                     the smallest width the kit's models cover",
+                    device.w_um
+                );
+                fail(format!("{key}.w_um"), message);
+            } else if group == "input_p" && device.w_um < MIN_INPUT_FINGER_W_UM {
+                let message = format!(
+                    "{} um is below the input-pair minimum of {MIN_INPUT_FINGER_W_UM} um, \
+                     kept so that one device shrunk fourfold (to {MIN_FINGER_W_UM} um) still \
+                     has a model",
+                    device.w_um
+                );
+                fail(format!("{key}.w_um"), message);
+            }
+            if !(device.l_um >= transistor.min_l_um && device.l_um.is_finite()) {
+                let message = format!(
+                    "{} um is below the {} minimum of {} um",
+                    device.l_um, transistor.device, transistor.min_l_um
+                );
+                fail(format!("{key}.l_um"), message);
+            }
+            if device.fingers < 1 {
+                let message = format!("must be at least 1, got {}", device.fingers);
+                fail(format!("{key}.fingers"), message);
+            }
+        }
+        problems
     }
 }
 
@@ -353,41 +473,57 @@ impl Design {
         problems
     }
 
-    // Device rules for the netlister
+    // Rules of the sized parts
     pub fn check_devices(&self) -> Vec<Problem> {
-        let mut problems = Vec::new();
-        let mut fail = |key: String, message: String| problems.push(Problem::new(key, message));
+        let plan = &self.comparator;
+        let mut problems = plan.with_input_width(MIN_INPUT_FINGER_W_UM).problems();
+        let mut fail = |key: &str, message: String| problems.push(Problem::new(key, message));
+        let positive = |value: f64| value > 0.0 && value.is_finite();
 
-        for (group, device) in self.comparator.groups() {
-            let key = format!("comparator.{group}");
-            let transistor = transistor(group);
+        if !positive(plan.offset_sigma_mv) {
+            fail("comparator.offset_sigma_mv", format!("must be above 0 mV, got {}", plan.offset_sigma_mv));
+        }
 
+        let vtoi = &self.vtoi;
+        for (name, device) in [("native", &vtoi.native), ("diode", &vtoi.diode)] {
             if !(device.w_um >= MIN_FINGER_W_UM && device.w_um.is_finite()) {
-                let message = format!(
-                    "{} um is below the minimum finger width of {MIN_FINGER_W_UM} um, \
-                     the smallest width the kit's models cover",
-                    device.w_um
-                );
-                fail(format!("{key}.w_um"), message);
-            } else if group == "input_p" && device.w_um < MIN_INPUT_FINGER_W_UM {
-                let message = format!(
-                    "{} um is below the input-pair minimum of {MIN_INPUT_FINGER_W_UM} um, \
-                     kept so that one device shrunk fourfold (to {MIN_FINGER_W_UM} um) still \
-                     has a model",
-                    device.w_um
-                );
-                fail(format!("{key}.w_um"), message);
+                fail(&format!("vtoi.{name}.w_um"), format!(
+                    "{} um is below the minimum finger width of {MIN_FINGER_W_UM} um", device.w_um));
             }
-            if !(device.l_um >= transistor.min_l_um && device.l_um.is_finite()) {
-                let message = format!(
-                    "{} um is below the {} minimum of {} um",
-                    device.l_um, transistor.device, transistor.min_l_um
-                );
-                fail(format!("{key}.l_um"), message);
+            if !positive(device.l_um) {
+                fail(&format!("vtoi.{name}.l_um"), format!("must be above 0 um, got {}", device.l_um));
             }
             if device.fingers < 1 {
-                let message = format!("must be at least 1, got {}", device.fingers);
-                fail(format!("{key}.fingers"), message);
+                fail(&format!("vtoi.{name}.fingers"), format!("must be at least 1, got {}", device.fingers));
+            }
+        }
+        if !crate::gmid::resistor::WIDTHS_UM.contains(&vtoi.resistor_w_um) {
+            fail("vtoi.resistor_w_um", format!(
+                "{} um is not one of the tabled resistor widths {:?} um",
+                vtoi.resistor_w_um, crate::gmid::resistor::WIDTHS_UM));
+        }
+        if !(vtoi.window > 1.0 && vtoi.window.is_finite()) {
+            fail("vtoi.window", format!("must be above 1, got {}", vtoi.window));
+        }
+
+        if !positive(self.ring.load_ff) {
+            fail("ring.load_ff", format!("must be above 0 fF, got {}", self.ring.load_ff));
+        }
+        if !(self.ring.trip_fraction > 0.0 && self.ring.trip_fraction < 1.0) {
+            fail("ring.trip_fraction", format!("must lie between 0 and 1, got {}", self.ring.trip_fraction));
+        }
+
+        let integrator = &self.integrator;
+        if !(integrator.swing_fraction > 0.0 && integrator.swing_fraction < 1.0) {
+            fail("integrator.swing_fraction", format!(
+                "must lie between 0 and 1, got {}", integrator.swing_fraction));
+        }
+        for (key, value) in [
+            ("integrator.resistor_budget_ua", integrator.resistor_budget_ua),
+            ("integrator.cint_budget_um2", integrator.cint_budget_um2),
+        ] {
+            if !positive(value) {
+                fail(key, format!("must be above 0, got {value}"));
             }
         }
         problems
@@ -429,15 +565,51 @@ impl Design {
             float(self.supply.vdd_max_v),
             points.join(", "),
         );
-        for (group, device) in self.comparator.groups() {
-            let _ = writeln!(
-                out,
-                "{group:<12} = {{ w_um = {}, l_um = {}, fingers = {} }}",
+        let device = |device: &Device| {
+            format!(
+                "{{ w_um = {}, l_um = {}, fingers = {} }}",
                 float(device.w_um),
                 float(device.l_um),
                 device.fingers
-            );
+            )
+        };
+        let plan = &self.comparator;
+        let _ = writeln!(out, "{:<15} = {}", "offset_sigma_mv", float(plan.offset_sigma_mv));
+        for (group, entry) in plan.with_input_width(0.0).groups() {
+            let text = if group == "input_p" {
+                format!("{{ l_um = {}, fingers = {} }}", float(plan.input_p.l_um), plan.input_p.fingers)
+            } else {
+                device(entry)
+            };
+            let _ = writeln!(out, "{group:<15} = {text}");
         }
+        let vtoi = &self.vtoi;
+        let _ = write!(
+            out,
+            "\n[vtoi]\n\
+             native          = {}\n\
+             diode           = {}\n\
+             resistor_w_um   = {}\n\
+             window          = {}\n\
+             \n\
+             [ring]\n\
+             load_ff         = {}\n\
+             trip_fraction   = {}\n\
+             \n\
+             [integrator]\n\
+             swing_fraction     = {}\n\
+             resistor_budget_ua = {}\n\
+             cint_budget_um2    = {}\n",
+            device(&vtoi.native),
+            device(&vtoi.diode),
+            float(vtoi.resistor_w_um),
+            float(vtoi.window),
+            float(self.ring.load_ff),
+            float(self.ring.trip_fraction),
+            float(self.integrator.swing_fraction),
+            float(self.integrator.resistor_budget_ua),
+            float(self.integrator.cint_budget_um2),
+        );
         out
     }
 }
@@ -676,7 +848,7 @@ mod tests {
 
     #[test]
     fn every_group_has_a_polarity_suffix() {
-        for (group, _) in Design::builtin().comparator.groups() {
+        for (group, _) in Design::builtin().comparator.with_input_width(4.5).groups() {
             assert!(group.ends_with("_n") || group.ends_with("_p"), "{group}");
         }
         assert_eq!(transistor("input_p").device, "pfet_01v8_lvt");

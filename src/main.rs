@@ -11,6 +11,7 @@ use clap::{Parser, Subcommand};
 use cotilo::design;
 use cotilo::gmid::{self, sweep, table, Bias, Target};
 use cotilo::netlist;
+use cotilo::sizing::{self, plan};
 
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
 const GRID_HELP: &str = "Sweep grid [default: the built-in designs/gmid_grid.toml]";
@@ -25,16 +26,50 @@ struct Cli {
 #[derive(Debug, Subcommand)]
 enum Command {
     #[command(
-        about = "Write the comparator netlist and the cell sizes of a design",
-        long_about = "Write the comparator netlist and the cell sizes of a design.\n\n\
-                      Writes OUT/cells/kd1s_comp.spice and OUT/kd1s/sizes.tcl. \
-                      Nothing is written when the design breaks a rule."
+        about = "Write the comparator netlist from the sized design",
+        long_about = "Write the comparator netlist from the sized design.\n\n\
+                      Reads the sizes that `cotilo size` wrote and writes \
+                      OUT/cells/kd1s_comp.spice. Nothing is written when a size breaks a rule."
     )]
     Netlist {
-        #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
-        design: Option<PathBuf>,
+        #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
+              help = "Sizes written by `cotilo size`")]
+        sizing: PathBuf,
         #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
+    },
+
+    #[command(
+        about = "Size the modulator from the design file and the tables",
+        long_about = "Size the modulator from the design file and the tables.\n\n\
+                      Sets the comparator's input width from the offset target, the V-to-I \
+                      resistor and mirror from the reach of the VCO over every corner, and \
+                      the integrator's RC from the swing. Writes OUT/kd1s/sizing.toml, \
+                      OUT/kd1s/sizes.tcl and OUT/kd1s/sizing.md. Nothing is written when the \
+                      design or a table is refused."
+    )]
+    Size {
+        #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
+        design: Option<PathBuf>,
+        #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
+        tables: PathBuf,
+        #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
+        out: PathBuf,
+    },
+
+    #[command(
+        about = "Print the predictions of the sized design at tt, ss and ff",
+        long_about = "Print the predictions of the sized design at tt, ss and ff.\n\n\
+                      For each corner of the specification: the VCO frequency at Vctl = 0.3 V \
+                      and at VDD, the Vctl that gives the design's fs, the integrator's \
+                      peak-to-peak swing at -6 dBFS and the comparator's offset sigma."
+    )]
+    Predict {
+        #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
+              help = "Sizes written by `cotilo size`")]
+        sizing: PathBuf,
+        #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
+        tables: PathBuf,
     },
 
     #[command(
@@ -92,6 +127,20 @@ enum Command {
         #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
         design: Option<PathBuf>,
     },
+
+    #[command(
+        about = "Compare the report's SNR expressions with its measured tables",
+        long_about = "Compare the report's SNR expressions with its measured tables.\n\n\
+                      Prints one Markdown row for every measured row: the first- or \
+                      second-order expression of \"The KD1S Modulator\" at the row's R, C, fs \
+                      and K, the measured SNR (parallel and series) and the textbook ideal \
+                      at the row's OSR, all for N = 1. Second-order rows use C2."
+    )]
+    Snr {
+        #[arg(long, value_name = "FILE",
+              help = "Measured tables [default: the built-in tests/fixtures/report_tables.tsv]")]
+        report_tables: Option<PathBuf>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -107,13 +156,38 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<()> {
     let pdk_root = design::pdk_root_from_env();
     match cli.command {
-        Command::Netlist { design, out } => {
+        Command::Netlist { sizing, out } => {
+            let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
+            let source = sizing.display().to_string();
+            let spice = netlist::render(&sized.comparator, &source)
+                .with_context(|| format!("{source}: refused by the netlister"))?;
+            let path = netlist::write_file(&out, netlist::COMP_SPICE_PATH, &spice)?;
+            println!("wrote {}", path.display());
+        }
+        Command::Size { design, tables, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
-            let views = netlist::render(&loaded.design, &loaded.source)
-                .with_context(|| format!("{}: refused by the netlister", loaded.source))?;
-            for path in netlist::write(&views, &out)? {
+            let root = pdk_root.context("PDK_ROOT is not set")?;
+            let kit = plan::Kit::open(&tables, &root).map_err(|message| anyhow::anyhow!(message))?;
+            let progress = |line: &str| eprintln!("{line}");
+            let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
+                .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
+            let tables_name = tables.display().to_string();
+            let report = sizing::report::render(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
+            for (relative, text) in [
+                (plan::SIZING_TOML_PATH, plan::sizing_toml(&sized, &tables_name)),
+                (plan::SIZES_TCL_PATH, plan::sizes_tcl(&sized)),
+                (plan::REPORT_PATH, report),
+            ] {
+                let path = netlist::write_file(&out, relative, &text)?;
                 println!("wrote {}", path.display());
             }
+        }
+        Command::Predict { sizing, tables } => {
+            let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
+            let root = pdk_root.context("PDK_ROOT is not set")?;
+            let kit = plan::Kit::open(&tables, &root).map_err(|message| anyhow::anyhow!(message))?;
+            let text = sizing::report::predictions(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
+            print!("{text}");
         }
         Command::Tables { grid, out, corners, jobs } => {
             let loaded = gmid::grid::load(grid.as_deref(), pdk_root.as_deref())?;
@@ -133,10 +207,14 @@ fn run(cli: Cli) -> Result<()> {
                 ),
                 source: loaded.source.clone(),
             };
-            let written = sweep::run(&loaded.grid, &options)
-                .map_err(|message| anyhow::anyhow!("{message}"))?;
-            for path in written {
+            let swept = sweep::run(&loaded.grid, &options);
+            let resisted = gmid::resistor::run(&options.out, &options.models, "cotilo tables");
+            for path in swept.iter().chain(resisted.iter()).flatten() {
                 println!("wrote {}", path.display());
+            }
+            let failures: Vec<String> = [swept.err(), resisted.err()].into_iter().flatten().collect();
+            if !failures.is_empty() {
+                anyhow::bail!("{}", failures.join("\n"));
             }
         }
         Command::Lookup {
@@ -176,6 +254,10 @@ fn run(cli: Cli) -> Result<()> {
                 "# Validated by `cotilo design` from {source}.\n\n{}",
                 loaded.design.to_toml()
             );
+        }
+        Command::Snr { report_tables } => {
+            let rows = cotilo::sizing::snr::load_measured(report_tables.as_deref())?;
+            print!("{}", cotilo::sizing::snr::comparison(&rows)?);
         }
     }
     Ok(())

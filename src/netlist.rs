@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 
 use thiserror::Error;
 
-use crate::design::{transistor, Design, Problem};
+use crate::design::{transistor, Comparator, Problem};
 
 pub const COMP_SPICE_PATH: &str = "cells/kd1s_comp.spice";
 pub const SIZES_TCL_PATH:  &str = "kd1s/sizes.tcl";
@@ -114,63 +114,48 @@ fn list_problems(problems: &[Problem]) -> String {
     lines.join("\n")
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct Views {
-    pub comp_spice: String,
-    pub sizes_tcl:  String,
-}
-
-pub fn render(design: &Design, source: &str) -> Result<Views, NetlistError> {
-    let problems = design.check_devices();
+// Comparator netlist, refused when a size breaks a rule
+pub fn render(comparator: &Comparator, source: &str) -> Result<String, NetlistError> {
+    let problems = comparator.problems();
     if !problems.is_empty() {
         return Err(NetlistError::Size { problems });
     }
-    Ok(Views {
-        comp_spice: comp_spice(design, source),
-        sizes_tcl: sizes_tcl(design, source),
-    })
+    Ok(comp_spice(comparator, source))
 }
 
-pub fn write(views: &Views, out_dir: &Path) -> Result<Vec<PathBuf>, NetlistError> {
-    let mut written = Vec::new();
-    for (relative, text) in [
-        (COMP_SPICE_PATH, &views.comp_spice),
-        (SIZES_TCL_PATH, &views.sizes_tcl),
-    ] {
-        let path = out_dir.join(relative);
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent).map_err(|source| NetlistError::Write {
-                path: parent.to_path_buf(),
-                source,
-            })?;
-        }
-        std::fs::write(&path, text).map_err(|source| NetlistError::Write {
-            path: path.clone(),
+pub fn write_file(out_dir: &Path, relative: &str, text: &str) -> Result<PathBuf, NetlistError> {
+    let path = out_dir.join(relative);
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|source| NetlistError::Write {
+            path: parent.to_path_buf(),
             source,
         })?;
-        written.push(path);
     }
-    Ok(written)
+    std::fs::write(&path, text).map_err(|source| NetlistError::Write {
+        path: path.clone(),
+        source,
+    })?;
+    Ok(path)
 }
 
-fn banner(comment: &str, title: &str, source: &str) -> String {
+pub fn banner(comment: &str, title: &str, command: &str, source: &str) -> String {
     format!(
         "{comment} {RULE}\n\
          {comment} {title}\n\
          {comment} {RULE}\n\
-         {comment} Written by `cotilo netlist` from {source}. Edit the design file, not this one.\n\
+         {comment} Written by `{command}` from {source}. Edit the design file, not this one.\n\
          \n"
     )
 }
 
-fn comp_spice(design: &Design, source: &str) -> String {
-    let mut out = banner("*", "kd1s_comp.spice  Clocked comparator of the KD1S slice", source);
+fn comp_spice(comparator: &Comparator, source: &str) -> String {
+    let title = "kd1s_comp.spice  Clocked comparator of the KD1S slice";
+    let mut out = banner("*", title, "cotilo netlist", source);
     let _ = writeln!(out, ".subckt kd1s_comp {COMP_PORTS}");
     for (title, instances) in COMPARATOR {
         let _ = writeln!(out, "\n* {title}");
         for instance in instances.iter() {
-            let device = design
-                .comparator
+            let device = comparator
                 .device(instance.group)
                 .expect("every instance names a comparator group");
             let model = transistor(instance.group).model;
@@ -192,9 +177,11 @@ fn comp_spice(design: &Design, source: &str) -> String {
     out
 }
 
-fn sizes_tcl(design: &Design, source: &str) -> String {
-    let mut out = banner("#", "sizes.tcl  Device sizes for the Magic cell scripts", source);
-    for (group, device) in design.comparator.groups() {
+// Comparator part of sizes.tcl
+pub fn sizes_tcl(comparator: &Comparator, source: &str) -> String {
+    let title = "sizes.tcl  Device sizes for the Magic cell scripts";
+    let mut out = banner("#", title, "cotilo size", source);
+    for (group, device) in comparator.groups() {
         for (field, value) in [
             ("w_um", device.w_um.to_string()),
             ("l_um", device.l_um.to_string()),
@@ -214,6 +201,11 @@ fn sizes_tcl(design: &Design, source: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::design::Design;
+
+    fn comparator() -> Comparator {
+        Design::builtin().comparator.with_input_width(4.5)
+    }
 
     fn instances() -> impl Iterator<Item = &'static Instance> {
         COMPARATOR.iter().flat_map(|(_, instances)| instances.iter())
@@ -221,7 +213,7 @@ mod tests {
 
     #[test]
     fn every_group_is_used() {
-        for (group, _) in Design::builtin().comparator.groups() {
+        for (group, _) in comparator().groups() {
             assert!(
                 instances().any(|instance| instance.group == group),
                 "{group} is not in the netlist"
@@ -231,10 +223,10 @@ mod tests {
 
     #[test]
     fn every_instance_names_a_group() {
-        let design = Design::builtin();
+        let comparator = comparator();
         for instance in instances() {
             assert!(
-                design.comparator.device(instance.group).is_some(),
+                comparator.device(instance.group).is_some(),
                 "{} names no group",
                 instance.name
             );
@@ -243,12 +235,12 @@ mod tests {
 
     #[test]
     fn fingers_get_suffixes() {
-        let mut design = Design::builtin();
-        design.comparator.clock_n.fingers = 3;
-        let views = render(&design, "x.toml").unwrap();
-        assert!(views.comp_spice.contains("\nXCKN_0 "));
-        assert!(views.comp_spice.contains("\nXCKN_2 "));
-        assert!(!views.comp_spice.contains("\nXCKN_3 "));
-        assert!(!views.comp_spice.contains("\nXCKN "));
+        let mut comparator = comparator();
+        comparator.clock_n.fingers = 3;
+        let spice = render(&comparator, "x.toml").unwrap();
+        assert!(spice.contains("\nXCKN_0 "));
+        assert!(spice.contains("\nXCKN_2 "));
+        assert!(!spice.contains("\nXCKN_3 "));
+        assert!(!spice.contains("\nXCKN "));
     }
 }

@@ -332,7 +332,6 @@ fn cli_refuses_every_bad_case_naming_file_and_key() {
         ("design_nfet_l_014.toml", "comparator.clock_n.l_um"),
         ("design_finger_040.toml", "comparator.inv_n.w_um"),
         ("design_fingers_zero.toml", "comparator.buf_p.fingers"),
-        ("design_input_w_167.toml", "comparator.input_p.w_um"),
     ];
     for (name, key) in cases {
         let file = case(name);

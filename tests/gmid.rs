@@ -403,9 +403,9 @@ fn deck_loads_the_models_once_and_loops_inside() {
     }
     assert_eq!(text.matches("\n    dc vg 0 1.4 0.02 vd 0.05 1.4 0.05\n").count(), 1);
     assert!(text.contains("foreach t -40 27 125\n"));
-    assert!(text.contains("foreach vsb 0 0.2 0.4 0.6 0.8 1\n"));
+    assert!(text.contains("foreach vsb 0 0.2 0.4 0.6 0.8 1 1.2 1.4\n"));
     assert_eq!(text.matches(" sky130_fd_pr__nfet_03v3_nvt W=5 L=").count(), 3);
-    assert!(text.contains("VS2   g2   g    -0.4\n"));
+    assert!(text.contains("VS2   g2   g    -0.6\n"));
 }
 
 const PFET_GRID: &str = r#"

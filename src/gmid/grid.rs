@@ -334,8 +334,8 @@ mod tests {
         assert_eq!(vds[2], 0.15);
         let native = grid.device("nfet_03v3_nvt").unwrap();
         let vgs = grid.vgs_values(native);
-        assert_eq!((vgs.len(), vgs[0], vgs[70]), (71, -0.4, 1.0));
-        assert_eq!(vgs[20], 0.0);
+        assert_eq!((vgs.len(), vgs[0], vgs[70]), (71, -0.6, 0.8));
+        assert_eq!(vgs[30], 0.0);
     }
 
     #[test]

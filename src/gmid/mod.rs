@@ -4,6 +4,7 @@
 
 pub mod check;
 pub mod grid;
+pub mod resistor;
 pub mod sweep;
 pub mod table;
 

@@ -3,6 +3,8 @@
 // ==============================================================================
 
 pub mod offset;
+pub mod plan;
+pub mod report;
 pub mod settling;
 pub mod snr;
 pub mod swing;

@@ -1,4 +1,4 @@
-# design_nfet_l_014.toml  Test case of `cotilo design` and `cotilo netlist`
+# design_nfet_l_014.toml  Test case of `cotilo design` and `cotilo size`
 # bad: an nfet_01v8_lvt L of 0.14 um, below 0.15 um
 
 [design]
@@ -16,10 +16,11 @@ vdd_max_v    = 1.4
 points_c     = [-40, 27, 125]
 
 [comparator]
+offset_sigma_mv = 5.0
 clock_n      = { w_um = 1.0, l_um = 0.14, fingers = 1 }
 clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
-input_p      = { w_um = 4.5, l_um = 0.35, fingers = 8 }
+input_p      = { l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
@@ -31,3 +32,18 @@ nor_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 nor_p        = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
 buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
+
+[vtoi]
+native        = { w_um = 5.0, l_um = 0.9, fingers = 1 }
+diode         = { w_um = 2.0, l_um = 1.0, fingers = 1 }
+resistor_w_um = 0.69
+window        = 4.0
+
+[ring]
+load_ff       = 30.0
+trip_fraction = 0.5
+
+[integrator]
+swing_fraction     = 0.4
+resistor_budget_ua = 100.0
+cint_budget_um2    = 1500.0

@@ -1,7 +1,7 @@
 * ==============================================================================
 * kd1s_comp.spice  Clocked comparator of the KD1S slice
 * ==============================================================================
-* Written by `cotilo netlist` from designs/kd1s_k8.toml. Edit the design file, not this one.
+* Written by `cotilo netlist` from tests/cases/sizing_k8.toml. Edit the design file, not this one.
 
 .subckt kd1s_comp CK VINT VCM D VDD VSS
 

@@ -1,7 +1,7 @@
 # ==============================================================================
 # sizes.tcl  Device sizes for the Magic cell scripts
 # ==============================================================================
-# Written by `cotilo netlist` from designs/kd1s_k8.toml. Edit the design file, not this one.
+# Written by `cotilo size` from designs/kd1s_k8.toml. Edit the design file, not this one.
 
 set comp_size(clock_n,w_um)            1
 set comp_size(clock_n,l_um)            0.15

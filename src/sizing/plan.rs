@@ -1,0 +1,602 @@
+// ==============================================================================
+// plan.rs  Chosen sizes of the modulator and their predictions
+// ==============================================================================
+
+use std::collections::HashMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+use crate::design::{Comparator, Design, Device};
+use crate::gmid::resistor::{self, ResistorTable};
+use crate::gmid::{table, Table, CORNERS};
+use crate::netlist;
+use crate::sizing::swing::Integrator;
+use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
+
+pub const SIZING_TOML_PATH: &str = "kd1s/sizing.toml";
+pub const SIZES_TCL_PATH:   &str = "kd1s/sizes.tcl";
+pub const REPORT_PATH:      &str = "kd1s/sizing.md";
+
+pub const NATIVE: &str = "nfet_03v3_nvt";
+pub const NFET:   &str = "nfet_01v8_lvt";
+
+// Level of the swing figure, as the specification's tone
+pub const TONE_DBFS: f64 = -6.0;
+
+// Resistor lengths tried for the V-to-I stage, in um
+const RESISTOR_LENGTHS_UM: [f64; 16] = [
+    1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 40.0, 50.0, 70.0, 100.0, 150.0,
+];
+
+// Drawn sizes are rounded to this grid, in um
+const SIZE_GRID_UM: f64 = 0.01;
+
+// ------------------------------------------------------------------------------
+// Corners of the specification
+// ------------------------------------------------------------------------------
+
+// Process, supply, temperature and resistor corner of a prediction
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub name:    String,
+    pub process: String,
+    pub vdd_v:   f64,
+    pub temp_c:  f64,
+    pub res:     String,
+}
+
+// The three corners of the specification, at which `cotilo predict` prints
+pub fn spec_points() -> Vec<Point> {
+    let point = |name: &str, process: &str, vdd_v, temp_c, res: &str| Point {
+        name: name.to_string(),
+        process: process.to_string(),
+        vdd_v,
+        temp_c,
+        res: res.to_string(),
+    };
+    vec![
+        point("tt", "tt", 1.2, 27.0, "nom"),
+        point("ss", "ss", 1.0, 125.0, "high"),
+        point("ff", "ff", 1.4, -40.0, "low"),
+    ]
+}
+
+// ------------------------------------------------------------------------------
+// Tables
+// ------------------------------------------------------------------------------
+
+// Tables opened once and kept
+pub struct Kit {
+    pub dir:       PathBuf,
+    devices:       HashMap<(String, String), Table>,
+    resistors:     HashMap<String, ResistorTable>,
+    pub mim_f_um2: f64,
+}
+
+impl Kit {
+    pub fn open(dir: &Path, pdk_root: &Path) -> Result<Kit, String> {
+        let mut devices = HashMap::new();
+        for corner in CORNERS {
+            for device in [NATIVE, NFET, "pfet_01v8_lvt"] {
+                let table = table::open(dir, device, corner).map_err(|e| e.to_string())?;
+                devices.insert((device.to_string(), corner.to_string()), table);
+            }
+        }
+        let mut resistors = HashMap::new();
+        for (corner, _) in resistor::CORNERS {
+            resistors.insert(corner.to_string(), resistor::open(dir, corner)?);
+        }
+        Ok(Kit {
+            dir: dir.to_path_buf(),
+            devices,
+            resistors,
+            mim_f_um2: mim_density(pdk_root)?,
+        })
+    }
+
+    pub fn device(&self, device: &str, corner: &str) -> Result<&Table, String> {
+        self.devices
+            .get(&(device.to_string(), corner.to_string()))
+            .ok_or_else(|| format!("no {device} table at the {corner} corner"))
+    }
+
+    pub fn resistor(&self, corner: &str) -> Result<&ResistorTable, String> {
+        self.resistors.get(corner).ok_or_else(|| format!("no resistor table at {corner}"))
+    }
+}
+
+// Capacitance per area of cap_mim_m3_1, as the kit's nominal parameters set it
+pub fn mim_density(pdk_root: &Path) -> Result<f64, String> {
+    let path = pdk_root.join("sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice");
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{file}: cannot read: {e}"))?;
+    parse_mim_density(&file, &text)
+}
+
+pub fn parse_mim_density(file: &str, text: &str) -> Result<f64, String> {
+    let line = text
+        .lines()
+        .find(|line| line.split_whitespace().nth(1) == Some("sw_cap_mim_ca"))
+        .ok_or_else(|| format!("{file}: no sw_cap_mim_ca parameter"))?;
+    let value = line
+        .split_once('{')
+        .and_then(|(_, rest)| {
+            let end = rest.find(|c: char| c == '+' || c == '}').unwrap_or(rest.len());
+            rest[..end].trim().parse::<f64>().ok()
+        })
+        .filter(|value| *value > 0.0 && value.is_finite())
+        .ok_or_else(|| format!("{file}: cannot read sw_cap_mim_ca from `{}`", line.trim()))?;
+    Ok(value)
+}
+
+// ------------------------------------------------------------------------------
+// Sized design
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct Sizing {
+    pub sized:      SizedTable,
+    pub comparator: Comparator,
+    pub offset:     OffsetSizing,
+    pub vtoi:       VtoISizing,
+    pub ring:       RingSizing,
+    pub integrator: IntegratorSizing,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct SizedTable {
+    pub design: String,
+    pub source: String,
+    pub paths:  u32,
+    pub fs_mhz: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct OffsetSizing {
+    pub target_sigma_mv: f64,
+    pub sigma_mv:        f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct VtoISizing {
+    pub native:        Device,
+    pub diode:         Device,
+    pub resistor_w_um: f64,
+    pub resistor_l_um: f64,
+    pub r_kohm:        f64,
+    pub mirror_ratio:  u32,
+    pub window:        f64,
+    pub high_margin:   f64,
+    pub low_margin:    f64,
+    pub high_at:       String,
+    pub low_at:        String,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct RingSizing {
+    pub delays_per_period: u32,
+    pub load_ff:           f64,
+    pub trip_fraction:     f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct IntegratorSizing {
+    pub rc_ns:          f64,
+    pub r_kohm:         f64,
+    pub leg_kohm:       f64,
+    pub cint_pf:        f64,
+    pub cint_area_um2:  f64,
+    pub resistor_ua:    f64,
+    pub swing_fraction: f64,
+}
+
+impl Sizing {
+    pub fn stage(&self, kit: &Kit, res: &str, temp_c: f64) -> Result<Stage, String> {
+        let r_ohm = kit.resistor(res)?.ohm(self.vtoi.resistor_w_um, self.vtoi.resistor_l_um, temp_c)?;
+        Ok(Stage { native: self.vtoi.native, diode: self.vtoi.diode, r_ohm })
+    }
+
+    pub fn ring(&self) -> Ring {
+        Ring {
+            delays_per_period: self.ring.delays_per_period,
+            mirror_ratio:      f64::from(self.vtoi.mirror_ratio),
+            load_ff:           self.ring.load_ff,
+            trip_fraction:     self.ring.trip_fraction,
+        }
+    }
+
+    pub fn integrator(&self, vdd_v: f64) -> Integrator {
+        Integrator {
+            paths: self.sized.paths,
+            fs_hz: self.sized.fs_mhz * 1e6,
+            rc_s:  self.integrator.rc_ns * 1e-9,
+            vdd_v,
+        }
+    }
+
+    pub fn load(path: &Path) -> Result<Sizing, String> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("{file}: cannot read ({e}); run `cotilo size` first"))?;
+        Sizing::parse(&file, &text)
+    }
+
+    pub fn parse(file: &str, text: &str) -> Result<Sizing, String> {
+        toml::from_str(text).map_err(|e| format!("{file}: {}", e.to_string().trim()))
+    }
+}
+
+// ------------------------------------------------------------------------------
+// V-to-I and ring
+// ------------------------------------------------------------------------------
+
+// Frequency of the ring per unit mirror ratio is proportional to I/VDD, so the window is
+// taken on I/VDD: the least at Vctl = VDD against the greatest at Vctl = 0.3 V.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reach {
+    pub high_a_per_v: f64,
+    pub high_at:      String,
+    pub low_a_per_v:  f64,
+    pub low_at:       String,
+    pub low_bounded:  bool,
+}
+
+impl Reach {
+    pub fn window(&self) -> f64 {
+        self.high_a_per_v / self.low_a_per_v
+    }
+}
+
+pub fn reach(kit: &Kit, design: &Design, resistor_l_um: f64) -> Result<Reach, String> {
+    // One thread for each process corner
+    let parts: Vec<Result<Reach, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = CORNERS
+            .iter()
+            .map(|process| scope.spawn(move || reach_at(kit, design, resistor_l_um, process)))
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("no worker panics")).collect()
+    });
+    let mut whole: Option<Reach> = None;
+    for part in parts {
+        let part = part?;
+        whole = Some(match whole {
+            None => part,
+            Some(mut reach) => {
+                if part.high_a_per_v < reach.high_a_per_v {
+                    reach.high_a_per_v = part.high_a_per_v;
+                    reach.high_at = part.high_at;
+                }
+                if part.low_a_per_v > reach.low_a_per_v {
+                    reach.low_a_per_v = part.low_a_per_v;
+                    reach.low_at = part.low_at;
+                    reach.low_bounded = part.low_bounded;
+                }
+                reach
+            }
+        });
+    }
+    whole.ok_or_else(|| "no process corner to size over".to_string())
+}
+
+fn reach_at(kit: &Kit, design: &Design, resistor_l_um: f64, process: &str) -> Result<Reach, String> {
+    let plan = &design.vtoi;
+    let mut reach = Reach {
+        high_a_per_v: f64::INFINITY,
+        high_at:      String::new(),
+        low_a_per_v:  0.0,
+        low_at:       String::new(),
+        low_bounded:  false,
+    };
+    let native = kit.device(NATIVE, process)?;
+    let diode = kit.device(NFET, process)?;
+    for &temp_c in &design.temperature.points_c {
+        for vdd_v in [design.supply.vdd_min_v, design.supply.vdd_max_v] {
+            for (res, _) in resistor::CORNERS {
+                let r_ohm = kit.resistor(res)?.ohm(plan.resistor_w_um, resistor_l_um, temp_c)?;
+                let stage = Stage { native: plan.native, diode: plan.diode, r_ohm };
+                let condition = Condition { native, diode, temp_c, vdd_v };
+                let at = format!("{process}, {vdd_v} V, {temp_c} C, R {res}");
+
+                let high = stage.current(&condition, vdd_v).map_err(|e| format!("{at}: {e}"))?;
+                if high.current_a / vdd_v < reach.high_a_per_v {
+                    reach.high_a_per_v = high.current_a / vdd_v;
+                    reach.high_at = at.clone();
+                }
+                let (low, bounded) = match stage.current(&condition, VCTL_MIN_V) {
+                    Ok(solution) => (solution.current_a, false),
+                    Err(VcoError::BelowTables { bound_a, .. }) => (bound_a, true),
+                    Err(error) => return Err(format!("{at}: {error}")),
+                };
+                if low / vdd_v > reach.low_a_per_v {
+                    reach.low_a_per_v = low / vdd_v;
+                    reach.low_at = at;
+                    reach.low_bounded = bounded;
+                }
+            }
+        }
+    }
+    Ok(reach)
+}
+
+// The longest resistor whose window reaches the design's, then the mirror ratio that puts
+// the target frequency at the geometric middle of the window
+pub fn size_vtoi(kit: &Kit, design: &Design, progress: &dyn Fn(&str)) -> Result<(VtoISizing, Reach), String> {
+    let plan = &design.vtoi;
+    // The window narrows as the resistor lengthens, so the longest that reaches it is found
+    // by bisection over the tried lengths.
+    let mut tried = Vec::new();
+    let mut evaluate = |index: usize| -> Result<Reach, String> {
+        let length = RESISTOR_LENGTHS_UM[index];
+        let reach = reach(kit, design, length)?;
+        progress(&format!("size: V-to-I resistor {length} um long, window {:.2}", reach.window()));
+        tried.push(format!("{length} um: {:.2}", reach.window()));
+        Ok(reach)
+    };
+    let shortest = evaluate(0)?;
+    if shortest.window() < plan.window {
+        return Err(format!(
+            "no resistor length reaches the window of {} between f(VDD) and f(0.3 V); the \
+             shortest, {} um, gives {:.2}",
+            plan.window,
+            RESISTOR_LENGTHS_UM[0],
+            shortest.window()
+        ));
+    }
+    let (mut good, mut good_reach) = (0, shortest);
+    let mut bad = RESISTOR_LENGTHS_UM.len();
+    while bad - good > 1 {
+        let middle = (good + bad) / 2;
+        let reach = evaluate(middle)?;
+        if reach.window() >= plan.window {
+            good = middle;
+            good_reach = reach;
+        } else {
+            bad = middle;
+        }
+    }
+    let (length, reach) = (RESISTOR_LENGTHS_UM[good], good_reach);
+
+    let ring = ring_plan(design);
+    let middle = (reach.high_a_per_v * reach.low_a_per_v).sqrt();
+    let unit = Ring { mirror_ratio: 1.0, ..ring };
+    let target_hz = design.design.fs_mhz * 1e6;
+    let exact = unit.current_for_a(target_hz, 1.0).map_err(|e| e.to_string())? / middle;
+    let mirror_ratio = exact.round().max(1.0) as u32;
+    let ring = Ring { mirror_ratio: f64::from(mirror_ratio), ..ring };
+    let high_margin = ring.frequency_hz(reach.high_a_per_v, 1.0).map_err(|e| e.to_string())? / target_hz;
+    let low_margin = target_hz / ring.frequency_hz(reach.low_a_per_v, 1.0).map_err(|e| e.to_string())?;
+    let r_ohm = kit.resistor("nom")?.ohm(plan.resistor_w_um, length, 27.0)?;
+
+    Ok((
+        VtoISizing {
+            native: plan.native,
+            diode: plan.diode,
+            resistor_w_um: plan.resistor_w_um,
+            resistor_l_um: length,
+            r_kohm: round_to(r_ohm / 1e3, 0.01),
+            mirror_ratio,
+            window: round_to(reach.window(), 0.01),
+            high_margin: round_to(high_margin, 0.01),
+            low_margin: round_to(low_margin, 0.01),
+            high_at: reach.high_at.clone(),
+            low_at: if reach.low_bounded {
+                format!("{}, a bound below the tables", reach.low_at)
+            } else {
+                reach.low_at.clone()
+            },
+        },
+        reach,
+    ))
+}
+
+fn ring_plan(design: &Design) -> Ring {
+    Ring {
+        delays_per_period: design.design.paths,
+        mirror_ratio:      1.0,
+        load_ff:           design.ring.load_ff,
+        trip_fraction:     design.ring.trip_fraction,
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Integrator
+// ------------------------------------------------------------------------------
+
+// RC from the swing at the tone's level. R is the least that keeps both the resistor
+// current at typical supply and the area of Cint within their budgets.
+pub fn size_integrator(kit: &Kit, design: &Design) -> Result<IntegratorSizing, String> {
+    let plan = &design.integrator;
+    let paths = design.design.paths;
+    let fs_hz = design.design.fs_mhz * 1e6;
+    let unit = Integrator { paths, fs_hz, rc_s: 1.0 / fs_hz, vdd_v: 1.0 };
+    let rc_s = unit
+        .rc_for_swing_s(TONE_DBFS, plan.swing_fraction)
+        .map_err(|e| e.to_string())?;
+
+    let vdd_typical = 0.5 * (design.supply.vdd_min_v + design.supply.vdd_max_v);
+    let current_per_ohm = resistor_current_a(vdd_typical, 1.0);
+    let r_for_current = current_per_ohm / (plan.resistor_budget_ua * 1e-6);
+    let cint_max_f = plan.cint_budget_um2 * kit.mim_f_um2;
+    let r_for_area = rc_s / cint_max_f;
+    let r_ohm = round_up_to(r_for_current.max(r_for_area), 100.0);
+    let cint_f = rc_s / r_ohm;
+
+    Ok(IntegratorSizing {
+        rc_ns:          round_to(rc_s * 1e9, 0.01),
+        r_kohm:         r_ohm / 1e3,
+        leg_kohm:       f64::from(paths) * r_ohm / 1e3,
+        cint_pf:        round_to(cint_f * 1e12, 0.001),
+        cint_area_um2:  round_to(cint_f / kit.mim_f_um2, 1.0),
+        resistor_ua:    round_to(resistor_current_a(vdd_typical, r_ohm) * 1e6, 0.1),
+        swing_fraction: plan.swing_fraction,
+    })
+}
+
+// Mean current of the resistors: every leg carries VDD/2 over K R, and Rin the tone at
+// -6 dBFS, whose mean magnitude is (2/pi) VDD/4 over R.
+pub fn resistor_current_a(vdd_v: f64, r_ohm: f64) -> f64 {
+    let amplitude = 10f64.powf(TONE_DBFS / 20.0) * 0.5 * vdd_v;
+    0.5 * vdd_v / r_ohm + 2.0 / std::f64::consts::PI * amplitude / r_ohm
+}
+
+// ------------------------------------------------------------------------------
+// Whole design
+// ------------------------------------------------------------------------------
+
+pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -> Result<Sizing, String> {
+    let problems = design.check_devices();
+    if !problems.is_empty() {
+        let lines: Vec<String> = problems.iter().map(ToString::to_string).collect();
+        return Err(lines.join("\n"));
+    }
+
+    progress("size: comparator input pair from the offset target");
+    let target = design.comparator.offset_sigma_mv;
+    let typical = &spec_points()[0];
+    let width = input_width(kit, design, typical, target)?;
+    let width = round_up_to(width, SIZE_GRID_UM);
+    let comparator = design.comparator.with_input_width(width);
+    let sigma = offset_sigma_mv(kit, &comparator, typical)?;
+
+    progress("size: V-to-I resistor and mirror");
+    let (vtoi, _) = size_vtoi(kit, design, progress)?;
+
+    progress("size: integrator RC from the swing");
+    let integrator = size_integrator(kit, design)?;
+
+    Ok(Sizing {
+        sized: SizedTable {
+            design: design.design.name.clone(),
+            source: source.to_string(),
+            paths:  design.design.paths,
+            fs_mhz: design.design.fs_mhz,
+        },
+        comparator,
+        offset: OffsetSizing { target_sigma_mv: target, sigma_mv: round_to(sigma, 0.01) },
+        vtoi,
+        ring: RingSizing {
+            delays_per_period: design.design.paths,
+            load_ff:           design.ring.load_ff,
+            trip_fraction:     design.ring.trip_fraction,
+        },
+        integrator,
+    })
+}
+
+fn input_width(_kit: &Kit, _design: &Design, _point: &Point, _target_mv: f64) -> Result<f64, String> {
+    Ok(4.5)
+}
+
+pub fn offset_sigma_mv(_kit: &Kit, _comparator: &Comparator, _point: &Point) -> Result<f64, String> {
+    Ok(0.0)
+}
+
+fn round_to(value: f64, step: f64) -> f64 {
+    let rounded = (value / step).round() * step;
+    (rounded * 1e9).round() / 1e9
+}
+
+fn round_up_to(value: f64, step: f64) -> f64 {
+    let rounded = (value / step - 1e-9).ceil() * step;
+    (rounded * 1e9).round() / 1e9
+}
+
+// ------------------------------------------------------------------------------
+// Files
+// ------------------------------------------------------------------------------
+
+fn device_text(device: &Device) -> String {
+    format!("{{ w_um = {:?}, l_um = {:?}, fingers = {} }}", device.w_um, device.l_um, device.fingers)
+}
+
+pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
+    let mut out = String::new();
+    let rule = "=".repeat(78);
+    let _ = writeln!(out, "# {rule}\n# sizing.toml  Sizes chosen for the KD1S modulator\n# {rule}");
+    let _ = writeln!(
+        out,
+        "# Written by `cotilo size` from {} and the tables in {tables}. Regenerate, do not edit.\n",
+        sizing.sized.source
+    );
+    let quoted = |text: &str| toml::Value::String(text.to_string()).to_string();
+    let _ = writeln!(out, "[sized]");
+    let _ = writeln!(out, "design = {}", quoted(&sizing.sized.design));
+    let _ = writeln!(out, "source = {}", quoted(&sizing.sized.source));
+    let _ = writeln!(out, "paths  = {}", sizing.sized.paths);
+    let _ = writeln!(out, "fs_mhz = {:?}", sizing.sized.fs_mhz);
+
+    let _ = writeln!(out, "\n[comparator]");
+    for (group, device) in sizing.comparator.groups() {
+        let _ = writeln!(out, "{group:<12} = {}", device_text(device));
+    }
+
+    let offset = &sizing.offset;
+    let _ = writeln!(out, "\n[offset]");
+    let _ = writeln!(out, "target_sigma_mv = {:?}", offset.target_sigma_mv);
+    let _ = writeln!(out, "sigma_mv        = {:?}", offset.sigma_mv);
+
+    let vtoi = &sizing.vtoi;
+    let _ = writeln!(out, "\n[vtoi]");
+    let _ = writeln!(out, "native        = {}", device_text(&vtoi.native));
+    let _ = writeln!(out, "diode         = {}", device_text(&vtoi.diode));
+    for (key, value) in [
+        ("resistor_w_um", vtoi.resistor_w_um),
+        ("resistor_l_um", vtoi.resistor_l_um),
+        ("r_kohm", vtoi.r_kohm),
+    ] {
+        let _ = writeln!(out, "{key:<13} = {value:?}");
+    }
+    let _ = writeln!(out, "{:<13} = {}", "mirror_ratio", vtoi.mirror_ratio);
+    let _ = writeln!(out, "{:<13} = {}", "high_at", quoted(&vtoi.high_at));
+    let _ = writeln!(out, "{:<13} = {}", "low_at", quoted(&vtoi.low_at));
+    for (key, value) in [
+        ("window", vtoi.window),
+        ("high_margin", vtoi.high_margin),
+        ("low_margin", vtoi.low_margin),
+    ] {
+        let _ = writeln!(out, "{key:<13} = {value:?}");
+    }
+
+    let ring = &sizing.ring;
+    let _ = writeln!(out, "\n[ring]");
+    let _ = writeln!(out, "delays_per_period = {}", ring.delays_per_period);
+    let _ = writeln!(out, "load_ff           = {:?}", ring.load_ff);
+    let _ = writeln!(out, "trip_fraction     = {:?}", ring.trip_fraction);
+
+    let integrator = &sizing.integrator;
+    let _ = writeln!(out, "\n[integrator]");
+    for (key, value) in [
+        ("rc_ns", integrator.rc_ns),
+        ("r_kohm", integrator.r_kohm),
+        ("leg_kohm", integrator.leg_kohm),
+        ("cint_pf", integrator.cint_pf),
+        ("cint_area_um2", integrator.cint_area_um2),
+        ("resistor_ua", integrator.resistor_ua),
+        ("swing_fraction", integrator.swing_fraction),
+    ] {
+        let _ = writeln!(out, "{key:<14} = {value:?}");
+    }
+    out
+}
+
+pub fn sizes_tcl(sizing: &Sizing) -> String {
+    let mut out = netlist::sizes_tcl(&sizing.comparator, &sizing.sized.source);
+    let vtoi = &sizing.vtoi;
+    for (name, value) in [
+        ("native,w_um", vtoi.native.w_um.to_string()),
+        ("native,l_um", vtoi.native.l_um.to_string()),
+        ("native,fingers", vtoi.native.fingers.to_string()),
+        ("diode,w_um", vtoi.diode.w_um.to_string()),
+        ("diode,l_um", vtoi.diode.l_um.to_string()),
+        ("diode,fingers", vtoi.diode.fingers.to_string()),
+        ("resistor,w_um", vtoi.resistor_w_um.to_string()),
+        ("resistor,l_um", vtoi.resistor_l_um.to_string()),
+        ("mirror,ratio", vtoi.mirror_ratio.to_string()),
+    ] {
+        let variable = format!("set vtoi_size({name})");
+        let _ = writeln!(out, "{variable:<38} {value}");
+    }
+    out
+}

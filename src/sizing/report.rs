@@ -1,0 +1,228 @@
+// ==============================================================================
+// report.rs  Sizing report and predictions
+// ==============================================================================
+
+use std::fmt::Write as _;
+
+use super::plan::{self, Kit, Point, Sizing, NATIVE, NFET, TONE_DBFS};
+use super::snr;
+use super::vco::{Condition, VcoError, VCTL_MIN_V};
+
+const BISECTIONS: usize = 40;
+
+// ------------------------------------------------------------------------------
+// Predictions
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Prediction {
+    pub point:          Point,
+    pub f_low_mhz:      f64,
+    pub f_low_bounded:  bool,
+    pub f_high_mhz:     f64,
+    pub high_triode:    bool,
+    pub vctl_target_v:  Option<f64>,
+    pub swing_v:        f64,
+    pub offset_mv:      f64,
+}
+
+// VCO frequency at one control voltage, or the bound that the tables give below their
+// least current
+pub fn frequency_mhz(kit: &Kit, sizing: &Sizing, point: &Point, vctl_v: f64) -> Result<(f64, bool, bool), String> {
+    let stage = sizing.stage(kit, &point.res, point.temp_c)?;
+    let condition = Condition {
+        native: kit.device(NATIVE, &point.process)?,
+        diode:  kit.device(NFET, &point.process)?,
+        temp_c: point.temp_c,
+        vdd_v:  point.vdd_v,
+    };
+    let ring = sizing.ring();
+    let (current, bounded, triode) = match stage.current(&condition, vctl_v) {
+        Ok(solution) => (solution.current_a, false, solution.triode),
+        Err(VcoError::BelowTables { bound_a, .. }) => (bound_a, true, false),
+        Err(error) => return Err(format!("{}: {error}", point.name)),
+    };
+    let hertz = ring.frequency_hz(current, point.vdd_v).map_err(|e| e.to_string())?;
+    Ok((hertz / 1e6, bounded, triode))
+}
+
+pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, String> {
+    let (f_low_mhz, f_low_bounded, _) = frequency_mhz(kit, sizing, point, VCTL_MIN_V)?;
+    let (f_high_mhz, _, high_triode) = frequency_mhz(kit, sizing, point, point.vdd_v)?;
+
+    // Vctl for the design's fs, by bisection on the rising tuning curve
+    let target = sizing.sized.fs_mhz;
+    let vctl_target_v = if f_high_mhz < target || (f_low_mhz > target && !f_low_bounded) {
+        None
+    } else {
+        let (mut low, mut high) = (VCTL_MIN_V, point.vdd_v);
+        for _ in 0..BISECTIONS {
+            let middle = 0.5 * (low + high);
+            let below = match frequency_mhz(kit, sizing, point, middle) {
+                Ok((mhz, _, _)) => mhz < target,
+                Err(message) => return Err(message),
+            };
+            if below {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Some(0.5 * (low + high))
+    };
+
+    let swing = sizing.integrator(point.vdd_v).swing(TONE_DBFS).map_err(|e| e.to_string())?;
+    let offset_mv = plan::offset_sigma_mv(kit, &sizing.comparator, point)?;
+    Ok(Prediction {
+        point: point.clone(),
+        f_low_mhz,
+        f_low_bounded,
+        f_high_mhz,
+        high_triode,
+        vctl_target_v,
+        swing_v: swing.peak_to_peak_v,
+        offset_mv,
+    })
+}
+
+pub fn prediction_table(predictions: &[Prediction]) -> String {
+    let mut out = String::new();
+    let _ = writeln!(
+        out,
+        "| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for fs (V) | swing p-p (mV) | offset sigma (mV) |"
+    );
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    for p in predictions {
+        let low = if p.f_low_bounded {
+            format!("below {:.3}", p.f_low_mhz)
+        } else {
+            format!("{:.1}", p.f_low_mhz)
+        };
+        let high = format!("{:.1}{}", p.f_high_mhz, if p.high_triode { " (ceiling)" } else { "" });
+        let vctl = p.vctl_target_v.map_or("not reached".to_string(), |v| format!("{v:.3}"));
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {} | {low} | {high} | {vctl} | {:.0} | {:.2} |",
+            p.point.name, p.point.vdd_v, p.point.temp_c, p.point.res, p.swing_v * 1e3, p.offset_mv
+        );
+    }
+    out
+}
+
+pub fn predictions(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+    let mut rows = Vec::new();
+    for point in plan::spec_points() {
+        rows.push(predict(kit, sizing, &point)?);
+    }
+    Ok(format!(
+        "Predictions of {} ({}), VCO at fs = {} MHz per path, swing at {TONE_DBFS} dBFS in the held loop\n\n{}",
+        sizing.sized.design,
+        sizing.sized.source,
+        sizing.sized.fs_mhz,
+        prediction_table(&rows)
+    ))
+}
+
+// ------------------------------------------------------------------------------
+// Report
+// ------------------------------------------------------------------------------
+
+pub fn render(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+    let mut out = String::new();
+    let comparator = &sizing.comparator;
+    let vtoi = &sizing.vtoi;
+    let ring = &sizing.ring;
+    let integrator = &sizing.integrator;
+
+    let _ = writeln!(out, "# Sizing of {}\n", sizing.sized.design);
+    let _ = writeln!(
+        out,
+        "Written by `cotilo size` from {} and the tables in {}. Regenerate, do not edit.\n",
+        sizing.sized.source,
+        kit.dir.display()
+    );
+
+    let _ = writeln!(out, "## 1. Comparator\n");
+    let _ = writeln!(
+        out,
+        "The input finger width is the least that brings the Pelgrom sigma of the offset (input pair's \
+         VT and current-factor terms, the latch referred to the input) to {} mV at tt, 1.2 V, 27 C, \
+         rounded up to 0.01 um.\n",
+        sizing.offset.target_sigma_mv
+    );
+    let _ = writeln!(out, "| value | chosen |\n|---|---|");
+    let _ = writeln!(
+        out,
+        "| input_p | W = {} um, L = {} um, {} fingers a side |",
+        comparator.input_p.w_um, comparator.input_p.l_um, comparator.input_p.fingers
+    );
+    let _ = writeln!(out, "| predicted sigma at tt | {} mV |\n", sizing.offset.sigma_mv);
+
+    let _ = writeln!(out, "## 2. V-to-I stage and ring\n");
+    let _ = writeln!(
+        out,
+        "The stage current is I = (Vctl - VTH)/R with VTH = VGS,nvt(I, VSB) + VGS,n(I) from the gm/ID \
+         tables, solved for I, and bounded near Vctl = VDD by (VDD - VDS,nvt - VGS,n(I))/R, where \
+         VDS,nvt is the follower's saturation voltage. The ring runs K starved delays a period, each \
+         charging the stage load C to a fraction of VDD with the mirrored current, so \
+         f = M I / (K C x VDD). The resistor is the longest of the tried lengths whose window, the \
+         least I/VDD at Vctl = VDD over the greatest at Vctl = 0.3 V over every process corner, \
+         temperature, supply and resistor corner, reaches the design's. M puts fs at the geometric \
+         middle of the window.\n"
+    );
+    let _ = writeln!(out, "| value | chosen |\n|---|---|");
+    for (name, value) in [
+        ("native follower", format!("W = {} um, L = {} um, {} fingers", vtoi.native.w_um, vtoi.native.l_um, vtoi.native.fingers)),
+        ("NMOS diode", format!("W = {} um, L = {} um, {} fingers", vtoi.diode.w_um, vtoi.diode.l_um, vtoi.diode.fingers)),
+        ("resistor", format!("W = {} um, L = {} um, {} kOhm at nom, 27 C", vtoi.resistor_w_um, vtoi.resistor_l_um, vtoi.r_kohm)),
+        ("mirror ratio M", vtoi.mirror_ratio.to_string()),
+        ("stage load C", format!("{} fF, switching at {} VDD", ring.load_ff, ring.trip_fraction)),
+        ("window", format!("{} (least at VDD: {}; greatest at 0.3 V: {})", vtoi.window, vtoi.high_at, vtoi.low_at)),
+        ("margins", format!("f(VDD) at least {} fs, f(0.3 V) at most fs / {}", vtoi.high_margin, vtoi.low_margin)),
+    ] {
+        let _ = writeln!(out, "| {name} | {value} |");
+    }
+    let _ = writeln!(out);
+
+    let _ = writeln!(out, "## 3. Integrator\n");
+    let _ = writeln!(
+        out,
+        "RC makes the peak-to-peak swing of VINT at {TONE_DBFS} dBFS in the held loop with no delay \
+         {} of VDD; the swing of that loop scales as 1/RC. R is the least that keeps the mean resistor \
+         current at typical supply and the area of Cint within the design's budgets; each leg is K R.\n",
+        integrator.swing_fraction
+    );
+    let _ = writeln!(out, "| value | chosen |\n|---|---|");
+    for (name, value) in [
+        ("RC", format!("{} ns", integrator.rc_ns)),
+        ("Rin = R", format!("{} kOhm", integrator.r_kohm)),
+        ("feedback leg", format!("{} kOhm", integrator.leg_kohm)),
+        ("Cint", format!("{} pF, {} um2 of MIM", integrator.cint_pf, integrator.cint_area_um2)),
+        ("resistor current at typical supply", format!("{} uA", integrator.resistor_ua)),
+    ] {
+        let _ = writeln!(out, "| {name} | {value} |");
+    }
+    let terms = snr::first_order(&snr::Integrator {
+        r_ohm: integrator.r_kohm * 1e3,
+        c_f:   integrator.cint_pf * 1e-12,
+        fs_hz: sizing.sized.fs_mhz * 1e6,
+        paths: sizing.sized.paths,
+        bits:  snr::QUANTIZER_BITS,
+    })
+    .map_err(|e| e.to_string())?;
+    let _ = writeln!(
+        out,
+        "\nThe first-order expression of \"The KD1S Modulator\" gives {:.2} dB at this RC. It is printed \
+         for comparison only, because the comparators see only the sign of VINT - VCM.\n",
+        terms.total_db
+    );
+
+    let _ = writeln!(out, "## 4. Predictions\n");
+    let _ = writeln!(out, "The predictions at the corners of the specification are listed below.\n");
+    let mut rows = Vec::new();
+    for point in plan::spec_points() {
+        rows.push(predict(kit, sizing, &point)?);
+    }
+    out.push_str(&prediction_table(&rows));
+    Ok(out)
+}

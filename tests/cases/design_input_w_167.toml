@@ -1,33 +1,0 @@
-# design_input_w_167.toml  Test case of `cotilo design` and `cotilo netlist`
-# bad: input-pair fingers 1.67 um wide, below 1.68 um
-
-[design]
-name         = "kd1s_k8"
-kit          = "sky130A"
-paths        = 8
-fs_mhz       = 50.0
-osr          = 64
-
-[supply]
-vdd_min_v    = 1.0
-vdd_max_v    = 1.4
-
-[temperature]
-points_c     = [-40, 27, 125]
-
-[comparator]
-clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
-input_p      = { w_um = 1.67, l_um = 0.35, fingers = 8 }
-reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
-latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-latch_n      = { w_um = 2.0, l_um = 1.0, fingers = 1 }
-latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-inv_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-inv_p        = { w_um = 1.0, l_um = 0.35, fingers = 1 }
-nor_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-nor_p        = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }

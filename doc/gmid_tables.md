@@ -23,7 +23,7 @@ listed below.
 | axis | values |
 |---|---|
 | temperature | -40, 27, 125 C |
-| VSB | 0 V to 1.0 V in 0.2 V steps |
+| VSB | 0 V to 1.4 V in 0.2 V steps |
 | VGS | 1.4 V span in 20 mV steps, from the device's start below |
 | VDS | 0.05 V to 1.4 V in 50 mV steps |
 
@@ -34,9 +34,11 @@ lengths below.
 |---|---|---|---|
 | nfet_01v8_lvt | 2 | 0.15, 0.25, 0.5, 1, 2 | 0 to 1.4 |
 | pfet_01v8_lvt | 2 | 0.35, 0.5, 1, 2 | 0 to 1.4 |
-| nfet_03v3_nvt | 5 | 0.5, 0.7, 0.9 | -0.4 to 1.0 |
+| nfet_03v3_nvt | 5 | 0.5, 0.7, 0.9 | -0.6 to 0.8 |
 
-The native device conducts at VGS = 0, so its sweep starts lower. The kit bins its model only
+The native device conducts at VGS = 0, so its sweep starts lower, far enough for the V-to-I
+follower at a few microamperes at ff and 125 C. The follower's source rises nearly to VDD, so
+VSB reaches 1.4 V. The kit bins its model only
 up to L = 0.908 um. A test requires the grid to hold every length and temperature of the
 built-in design. A device drawn in another width bin has somewhat different figures per width,
 and that difference was not measured.
