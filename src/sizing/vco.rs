@@ -209,7 +209,10 @@ impl Stage {
             current_a:      current,
             linear_a:       linear,
             ceiling_a:      ceiling,
-            triode:         ceiling < linear || condition.vdd_v - source < vdsat,
+            // The linear branch stops where the follower's VDS reaches the tables' least,
+            // which counts as triode too.
+            triode:         ceiling < linear
+                || condition.vdd_v - source < vdsat.max(TABLE_VDS_MIN_V + 1e-3),
             source_v:       source,
             diode_vgs_v:    diode_vgs,
             native_vgs_v:   vctl_v - source,
