@@ -117,6 +117,24 @@ probe: build/runs/lowv_probe.sp
 	grep id_ build/runs/lowv_probe.out
 
 # ------------------------------------------------------------------------------
+# Matching constants
+# ------------------------------------------------------------------------------
+
+# One ngspice run of about a minute and 1 GB, so it is not part of `make`. The
+# constants go to build/matching.txt and to designs/matching_tt_mm.txt, the
+# committed copy that `cotilo size` and the tests read.
+.PHONY: matching
+
+matching: SECTION = tt_mm
+matching: build/runs/matching.sp
+	cd build/runs && ngspice -b matching.sp > matching.out
+	{ echo "# Matching constants written by \`make matching\` from benches/matching.sp at tt_mm;"; \
+	  echo "# rerun it rather than edit."; \
+	  grep -E '^[a-z0-9_]+ = ' build/runs/matching.out; } > build/matching.txt
+	cp build/matching.txt designs/matching_tt_mm.txt
+	cat build/matching.txt
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

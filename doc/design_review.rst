@@ -33,8 +33,11 @@ reason.
      - high
      - sizing::vco bounds the current above the knee and sizes vco_high from that ceiling at
        ss, 1.0 V, -40 C.
-     - Not built yet (sizing equations, clock generator). Rows ``cotilo:build:sizing`` and
-       ``cotilo:cell:kd1s_vtoi``.
+     - sizing::vco takes the lesser of the linear current and the ceiling. The ceiling
+       branch is checked by hand on both sides of the knee (``tests/sizing_vco.rs``), and
+       the stage current against ngspice operating points, two of them with the follower in
+       triode, within 8 % (``tests/sizing_kit.rs``). The clock generator is not built yet.
+       Row ``cotilo:cell:kd1s_vtoi``.
    * - 2
      - f(0.3 V) does not follow VDD below the knee, so ff at 1.0 V and 125 C runs about 1.4
        times faster than ff at 1.4 V.
@@ -150,14 +153,19 @@ reason.
        ``cotilo:build:crossings``.
    * - R4
      - Comparators see only the sign of VINT - VCM, so scaling RC changes no decision and the
-       report's SNR term in RC sizes nothing. Solved for 38.5 dB at -6 dBFS with 30 log10(8)
-       it gives RC = 3.6 ns, whose swing clips; with OSR = 64 in that term it gives 82 ns and
-       a swing of about 60 mV at 1.0 V, inside the offset window.
+       report's SNR term in RC sizes nothing. Solved for 38.5 dB with 30 log10(8) at
+       fs = 50 MHz it gives RC = 7.26 ns (finding W3), whose swing at -6 dBFS is about 1.3 VDD
+       and clips; with OSR = 64 in that term it gives about 164 ns and a swing of about 56 mV
+       at 1.0 V, inside the offset window.
      - high
      - RC is sized from the swing, and SNDR is predicted by a time-step model of the eight
        paths with held decisions, clipping and offsets. The report's equation is printed for
        comparison only.
-     - Not built yet. The rule stands in the reason of row ``cotilo:build:sizing``.
+     - ``cotilo size`` sets RC from the swing of the held loop at -6 dBFS ("Sizing of the
+       KD1S modulator", section 4), and prints the report's expression at that RC for
+       comparison only; "SNR study of the report's expressions" recomputes both expressions.
+       The swing prediction against the fft bench is row ``kd1s:spec:proof_swing``; the SNDR
+       prediction by the time-step model belongs to the loop study, row ``kd1s:spec:sndr``.
    * - R5
      - Row 1 sits near the loop's median. A time-step model of the held loop gives a median of
        40.2 dB and a worst tone near 31 dB, one phase interval of comparator delay lowers the
@@ -166,7 +174,7 @@ reason.
      - A loop study chooses RC, the comparator's decision time at each corner, the tone rule
        and the CI record length; the datasheet's Row 1 figure is a 2,048-word run; a miss
        after analysis and three recorded attempts stays listed with its best figure.
-     - Not built yet. Rows ``cotilo:build:sizing`` and ``kd1s:spec:sndr``.
+     - Not built yet (loop study). Row ``kd1s:spec:sndr``.
    * - R6
      - Eight extracted comparators cost 70.8 core-seconds per simulated microsecond at a
        100 ps step, so the planned fft runs break their line of the budget.
@@ -214,7 +222,7 @@ reason.
      - The loop study starts with a feasibility check at that corner; where the held loop
        misses, the loop timing changes (return-to-zero feedback from a later phase edge).
      - The decision time of the extracted comparator is measured ("kd1s_comp: clocked
-       comparator", section 6). The loop study is not built yet. Row ``cotilo:build:sizing``.
+       comparator", section 6). The loop study is not built yet. Row ``kd1s:spec:sndr``.
    * - V5
      - The budget's lines add up to about 60 wall minutes on 2 cores before the build.
      - high
@@ -244,3 +252,38 @@ reason.
      - The table cross-check compares Cgg with the small-signal gate current of a direct
        ngspice run at tt for each device ("gm/ID tables", section 5); the largest error is
        0.45 %.
+   * - W2
+     - The kit's res_xhigh_po shows no temperature coefficient in ngspice. Its body is a
+       resistor whose value is an expression of the voltage across it, and the ``tc1`` and
+       ``tc2`` of its model card (about -2.5e-3 per kelvin) do not act on it. The resistance
+       tables of ``cotilo tables`` give the same resistance per length at -40, 27 and 125 C
+       (commit of this entry, 2026-12-23), where the model card would give about +16 % at
+       -40 C and -22 % at 125 C.
+     - medium
+     - Sign-off simulates the model as it stands, so the sizing uses the measured tables. The
+       window of the V-to-I stage over the resistor corners (4.2 against the design's 4) is
+       the only margin against a resistor that does move with temperature on silicon, which
+       would narrow the window by about 1.5 times. Not fixed in the kit's model.
+     - ``tests/sizing_kit.rs`` compares the resistance table with an ngspice operating point
+       at the high corner and -40 C within 0.5 %.
+   * - W3
+     - The plan solves the report's first-order expression for 38.5 dB at fs = 50 MHz and
+       K = 8 to RC = 3.6 ns and derives a swing of about 1.4 VDD from it. The expression
+       gives 7.26 ns; 3.6 ns is its value at 100 MHz.
+     - low
+     - None needed in the design, because RC is sized from the swing. The figure is corrected
+       in finding R4 and in "SNR study of the report's expressions", section 2.
+     - ``tests/sizing_snr.rs`` checks the inverse against the hand calculation.
+   * - W4
+     - With the native follower at L = 0.5 um, the V-to-I window between the least current at
+       Vctl = VDD and the greatest at 0.3 V, over the process, supply, temperature and
+       resistor corners, is at most 2.83 (resistor of 1 um, the shortest tried), because the
+       short native's threshold lies near -0.34 V at ff and 125 C (-0.02 V at L = 0.9 um).
+       The plan's window of about five came from a probe at 10 uA. Run:
+       ``cotilo size --design tests/cases/design_native_l05.toml`` (2026-12-23).
+     - high
+     - The follower is drawn at L = 0.9 um, and ``cotilo size`` takes the longest resistor
+       whose window over 90 conditions reaches the design's (4.0). It chose 5 um (about
+       16 kOhm), window 4.2.
+     - ``tests/sizing_kit.rs`` requires that sizing refuses the short follower and that the
+       built-in design reaches its window, and compares the stage current with ngspice.

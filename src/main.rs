@@ -53,6 +53,9 @@ enum Command {
         design: Option<PathBuf>,
         #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
         tables: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
+              help = "Matching constants written by `make matching`")]
+        matching: PathBuf,
         #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
     },
@@ -70,6 +73,9 @@ enum Command {
         sizing: PathBuf,
         #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
         tables: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
+              help = "Matching constants written by `make matching`")]
+        matching: PathBuf,
     },
 
     #[command(
@@ -164,10 +170,10 @@ fn run(cli: Cli) -> Result<()> {
             let path = netlist::write_file(&out, netlist::COMP_SPICE_PATH, &spice)?;
             println!("wrote {}", path.display());
         }
-        Command::Size { design, tables, out } => {
+        Command::Size { design, tables, matching, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = plan::Kit::open(&tables, &root, &matching).map_err(|message| anyhow::anyhow!(message))?;
             let progress = |line: &str| eprintln!("{line}");
             let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
                 .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
@@ -182,10 +188,10 @@ fn run(cli: Cli) -> Result<()> {
                 println!("wrote {}", path.display());
             }
         }
-        Command::Predict { sizing, tables } => {
+        Command::Predict { sizing, tables, matching } => {
             let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = plan::Kit::open(&tables, &root, &matching).map_err(|message| anyhow::anyhow!(message))?;
             let text = sizing::report::predictions(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
             print!("{text}");
         }

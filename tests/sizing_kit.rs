@@ -318,3 +318,20 @@ fn predict_refuses_a_missing_or_garbled_sizing_file() {
         assert!(out.stdout.is_empty(), "{file}");
     }
 }
+
+#[test]
+fn size_refuses_a_follower_that_leaves_no_window() {
+    let dir = scratch("native_l05");
+    let out_dir = dir.join("out");
+    let file = "tests/cases/design_native_l05.toml";
+    let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
+        .args(["size", "--design", file, "--tables", &tables().display().to_string(),
+               "--out", &out_dir.display().to_string()])
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains(file) && stderr.contains("no resistor length reaches the window of 4"), "{stderr}");
+    assert!(!out_dir.exists(), "{} was created", out_dir.display());
+}

@@ -12,12 +12,14 @@ use crate::design::{Comparator, Design, Device};
 use crate::gmid::resistor::{self, ResistorTable};
 use crate::gmid::{table, Table, CORNERS};
 use crate::netlist;
+use crate::sizing::offset::{self, Matching};
 use crate::sizing::swing::Integrator;
 use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
 
 pub const SIZING_TOML_PATH: &str = "kd1s/sizing.toml";
 pub const SIZES_TCL_PATH:   &str = "kd1s/sizes.tcl";
 pub const REPORT_PATH:      &str = "kd1s/sizing.md";
+pub const MATCHING_PATH:    &str = "designs/matching_tt_mm.txt";
 
 pub const NATIVE: &str = "nfet_03v3_nvt";
 pub const NFET:   &str = "nfet_01v8_lvt";
@@ -73,10 +75,12 @@ pub struct Kit {
     devices:       HashMap<(String, String), Table>,
     resistors:     HashMap<String, ResistorTable>,
     pub mim_f_um2: f64,
+    pub matching:  Matching,
 }
 
 impl Kit {
-    pub fn open(dir: &Path, pdk_root: &Path) -> Result<Kit, String> {
+    pub fn open(dir: &Path, pdk_root: &Path, matching: &Path) -> Result<Kit, String> {
+        let matching = offset::read_matching(matching).map_err(|e| e.to_string())?;
         let mut devices = HashMap::new();
         for corner in CORNERS {
             for device in [NATIVE, NFET, "pfet_01v8_lvt"] {
@@ -93,6 +97,7 @@ impl Kit {
             devices,
             resistors,
             mim_f_um2: mim_density(pdk_root)?,
+            matching,
         })
     }
 
@@ -485,12 +490,30 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
     })
 }
 
-fn input_width(_kit: &Kit, _design: &Design, _point: &Point, _target_mv: f64) -> Result<f64, String> {
-    Ok(4.5)
+fn condition(point: &Point) -> offset::Condition<'_> {
+    offset::Condition { corner: &point.process, vdd_v: point.vdd_v, temp_c: point.temp_c }
 }
 
-pub fn offset_sigma_mv(_kit: &Kit, _comparator: &Comparator, _point: &Point) -> Result<f64, String> {
-    Ok(0.0)
+// Least input finger width whose Pelgrom sigma at a point meets the target
+fn input_width(kit: &Kit, design: &Design, point: &Point, target_mv: f64) -> Result<f64, String> {
+    let plan = &design.comparator;
+    let base = plan.with_input_width(crate::design::MIN_INPUT_FINGER_W_UM);
+    offset::input_width(
+        &base,
+        &kit.matching,
+        &kit.dir,
+        &condition(point),
+        target_mv,
+        plan.input_p.l_um,
+        plan.input_p.fingers,
+    )
+    .map_err(|e| format!("comparator.offset_sigma_mv: {e}"))
+}
+
+pub fn offset_sigma_mv(kit: &Kit, comparator: &Comparator, point: &Point) -> Result<f64, String> {
+    offset::breakdown(comparator, &kit.matching, &kit.dir, &condition(point))
+        .map(|breakdown| breakdown.total_mv)
+        .map_err(|e| format!("{}: {e}", point.name))
 }
 
 fn round_to(value: f64, step: f64) -> f64 {

@@ -53,3 +53,30 @@ pub fn run(dir: &Path, deck: &str) -> String {
     log
 }
 
+
+// ------------------------------------------------------------------------------
+// Listed misses
+// ------------------------------------------------------------------------------
+
+const MISSES: &str = include_str!("../misses.txt");
+
+#[allow(dead_code)]
+pub fn listed_miss(case: &str) -> Option<&'static str> {
+    MISSES
+        .lines()
+        .filter(|line| !line.starts_with('#'))
+        .find_map(|line| line.strip_prefix(case).filter(|rest| rest.starts_with(' ')))
+        .map(str::trim)
+}
+
+// A failing case passes only while tests/misses.txt lists it; a listed case that passes
+// fails, so that the list stays true.
+#[allow(dead_code)]
+pub fn judge(case: &str, passed: bool, detail: &str) {
+    match (passed, listed_miss(case)) {
+        (true, None) => {}
+        (false, Some(reason)) => println!("listed miss {case}: {detail} ({reason})"),
+        (false, None) => panic!("{case} fails: {detail}"),
+        (true, Some(_)) => panic!("{case} passes now ({detail}); remove it from tests/misses.txt"),
+    }
+}

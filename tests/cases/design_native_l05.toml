@@ -1,0 +1,49 @@
+# design_native_l05.toml  Test case of `cotilo size`
+# bad: a native follower of L = 0.5 um leaves the V-to-I stage no window of 4
+
+[design]
+name         = "kd1s_k8"
+kit          = "sky130A"
+paths        = 8
+fs_mhz       = 50.0
+osr          = 64
+
+[supply]
+vdd_min_v    = 1.0
+vdd_max_v    = 1.4
+
+[temperature]
+points_c     = [-40, 27, 125]
+
+[comparator]
+offset_sigma_mv = 5.0
+clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
+tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
+input_p      = { l_um = 0.35, fingers = 8 }
+reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
+latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
+latch_n      = { w_um = 2.0, l_um = 1.0, fingers = 1 }
+latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
+inv_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+inv_p        = { w_um = 1.0, l_um = 0.35, fingers = 1 }
+nor_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+nor_p        = { w_um = 2.0, l_um = 0.35, fingers = 1 }
+buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
+buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
+
+[vtoi]
+native        = { w_um = 5.0, l_um = 0.5, fingers = 1 }
+diode         = { w_um = 2.0, l_um = 1.0, fingers = 1 }
+resistor_w_um = 0.69
+window        = 4.0
+
+[ring]
+load_ff       = 30.0
+trip_fraction = 0.5
+
+[integrator]
+swing_fraction     = 0.4
+resistor_budget_ua = 100.0
+cint_budget_um2    = 1500.0

@@ -1,0 +1,605 @@
+// ==============================================================================
+// sizing_offset.rs  Comparator offset model against hand calculations and runs
+// ==============================================================================
+// The tests of the built comparator read build/gmid, which `make tables` writes, and
+// designs/matching_tt_mm.txt, which `make matching` writes.
+
+mod common;
+
+use std::path::{Path, PathBuf};
+
+use cotilo::design::{Comparator, Design, Device, MIN_INPUT_FINGER_W_UM};
+use cotilo::gmid::table::{Axes, Table};
+use cotilo::sizing::offset::{
+    self, beta_term_mv, breakdown, breakdown_with, input_pair_mv, input_width, input_width_with,
+    integration_gain, pair_sigma_mv, parse_matching, read_matching, Condition, Matching,
+    OffsetError, Pelgrom, Tables, MAX_INPUT_FINGER_W_UM,
+};
+
+use common::{comparator_core, deck, figure, judge, run, scratch};
+
+// Schematic, 40 samples at tt, 1.2 V, 27 C (kd1s_comp: clocked comparator, section 5)
+const RECORDED_SIGMA_MV: f64 = 4.42;
+const PROOF_TOLERANCE:   f64 = 0.25;
+
+// ------------------------------------------------------------------------------
+// Helpers
+// ------------------------------------------------------------------------------
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+fn built_tables() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid")
+}
+
+fn constants() -> Matching {
+    read_matching(&root().join("designs/matching_tt_mm.txt")).unwrap_or_else(|error| panic!("{error}"))
+}
+
+// The comparator of the recorded Monte Carlo, with its 4.5 um input fingers
+fn kd1s() -> Comparator {
+    Design::builtin().comparator.with_input_width(4.5)
+}
+
+fn close(a: f64, b: f64, relative: f64) -> bool {
+    (a - b).abs() <= relative * b.abs().max(1e-300)
+}
+
+fn typical() -> Condition<'static> {
+    Condition { corner: "tt", vdd_v: 1.2, temp_c: 27.0 }
+}
+
+fn device(w_um: f64, l_um: f64, fingers: u32) -> Device {
+    Device { w_um, l_um, fingers }
+}
+
+// ------------------------------------------------------------------------------
+// Synthetic tables
+// ------------------------------------------------------------------------------
+// ln(ID/W) is linear and gm/ID falls linearly with VGS, so the tables interpolate
+// both exactly and every step of the model has a closed form.
+
+const I0_P_A_UM: f64 = 1e-7;
+const VGS_P:     f64 = 8.0;
+const VDS_P:     f64 = 1.0;
+const I0_N_A_UM: f64 = 1e-6;
+const VGS_N:     f64 = 3.0;
+const VDS_N:     f64 = 0.2;
+
+fn gm_id_p(vgs: f64) -> f64 {
+    20.0 - 10.0 * vgs
+}
+
+fn gm_id_n(vgs: f64) -> f64 {
+    12.0 - 5.0 * vgs
+}
+
+fn synthetic(device: &str, l_um: f64) -> Table {
+    let axes = Axes {
+        temps_c:    vec![27.0],
+        lengths_um: vec![l_um],
+        vsb_v:      vec![0.0, 1.4],
+        vgs_v:      vec![0.0, 1.4],
+        vds_v:      vec![0.05, 1.4],
+    };
+    let mut values = vec![[0.0; 6]; axes.len()];
+    for b in 0..2 {
+        for d in 0..2 {
+            for g in 0..2 {
+                let (vgs, vds) = (axes.vgs_v[g], axes.vds_v[d]);
+                let (id, gm_id) = if device.starts_with('n') {
+                    (I0_N_A_UM * (VGS_N * vgs + VDS_N * vds).exp(), gm_id_n(vgs))
+                } else {
+                    (I0_P_A_UM * (VGS_P * vgs + VDS_P * vds).exp(), gm_id_p(vgs))
+                };
+                values[axes.index(0, 0, b, d, g)] = [id, gm_id, 50.0, 0.3, 0.1, 1.0];
+            }
+        }
+    }
+    Table::new("tt", device, 2.0, axes, values)
+}
+
+fn synthetic_tables() -> Tables {
+    Tables { nfet: synthetic("nfet_01v8_lvt", 1.0), pfet: synthetic("pfet_01v8_lvt", 0.5) }
+}
+
+fn synthetic_comparator() -> Comparator {
+    let mut comparator = kd1s();
+    comparator.tail_p = device(0.5, 0.5, 1);
+    comparator.input_p = device(4.0, 0.5, 8);
+    comparator.switch_p = device(2.0, 0.5, 2);
+    comparator.latch_n = device(2.0, 1.0, 1);
+    comparator.latch_p = device(1.0, 0.5, 1);
+    comparator
+}
+
+fn synthetic_matching() -> Matching {
+    Matching {
+        file: "synthetic".to_string(),
+        nfet: Pelgrom { avt_mv_um: 8.0, abeta_pct_um: 1.0, rho: 0.5 },
+        pfet: Pelgrom { avt_mv_um: 12.0, abeta_pct_um: 4.0, rho: -0.5 },
+    }
+}
+
+fn synthetic_total(w_um: f64) -> f64 {
+    let mut comparator = synthetic_comparator();
+    comparator.input_p.w_um = w_um;
+    breakdown_with(&synthetic_tables(), &comparator, &synthetic_matching(), &typical())
+        .unwrap()
+        .total_mv
+}
+
+// ------------------------------------------------------------------------------
+// Terms by hand
+// ------------------------------------------------------------------------------
+
+#[test]
+fn pair_helpers_by_hand() {
+    // 12 mV um over sqrt(4 um x 0.5 um x 2 fingers)
+    assert_eq!(pair_sigma_mv(12.0, &device(4.0, 0.5, 2)), 6.0);
+    assert_eq!(pair_sigma_mv(12.0, &device(4.0, 0.5, 8)), 3.0);
+
+    // 2 % at gm/ID = 8/V is 2.5 mV, which adds to 6 mV, takes from it or adds in power
+    assert!(close(beta_term_mv(2.0, 8.0), 2.5, 1e-12));
+    assert!(close(input_pair_mv(6.0, 2.0, -1.0, 8.0), 8.5, 1e-12));
+    assert!(close(input_pair_mv(6.0, 2.0, 1.0, 8.0), 3.5, 1e-12));
+    assert!(close(input_pair_mv(6.0, 2.0, 0.0, 8.0), 6.5, 1e-12));
+
+    assert_eq!(integration_gain(10.0, 0.5), 5.0);
+}
+
+#[test]
+fn each_term_matches_a_hand_calculation() {
+    let result = breakdown_with(
+        &synthetic_tables(),
+        &synthetic_comparator(),
+        &synthetic_matching(),
+        &typical(),
+    )
+    .unwrap();
+    println!("{result}");
+    let (vdd, vcm) = (1.2, 0.6);
+
+    // Latch current of one side at VGS = VDS = VDD, and the switch VSG (at VSD = VDD/2)
+    // where the two fingers of 2 um carry it
+    let latch_current = 2.0 * I0_N_A_UM * (VGS_N * vdd + VDS_N * vdd).exp();
+    let switch_vsg = ((latch_current / 4.0 / I0_P_A_UM).ln() - VDS_P * vdd / 2.0) / VGS_P;
+    let release = vdd - switch_vsg;
+
+    // Tail node where 0.5 um of tail at VSG = VDD carries both inputs (8 x 4 um each),
+    // di halfway to its release voltage
+    let di = release / 2.0;
+    let tail = ((0.5_f64 / 64.0).ln() + VGS_P * (vdd + vcm) + VDS_P * (vdd + di))
+        / (VGS_P + 2.0 * VDS_P);
+    let input_gm_id = gm_id_p(tail - vcm);
+    let gain = input_gm_id * release;
+
+    let op = &result.operating;
+    assert!(close(op.latch_current_ua, latch_current * 1e6, 1e-9), "{}", op.latch_current_ua);
+    assert!(close(op.switch_vsg_v, switch_vsg, 1e-9), "{}", op.switch_vsg_v);
+    assert!(close(op.release_v, release, 1e-9), "{}", op.release_v);
+    assert!(close(op.tail_v, tail, 1e-9), "{}", op.tail_v);
+    assert!(close(op.input_gm_id, input_gm_id, 1e-9), "{}", op.input_gm_id);
+    assert!(close(result.gain, gain, 1e-9), "{}", result.gain);
+
+    // Input pair: 12 mV um and 4 % um over sqrt(4 x 0.5 x 8), beta term at the input's
+    // gm/ID, the two against each other with rho = -0.5
+    let input_beta = 1.0 * 10.0 / input_gm_id;
+    let input = (9.0 + input_beta * input_beta + 3.0 * input_beta).sqrt();
+    assert!(close(result.input.vt_mv, 3.0, 1e-12));
+    assert!(close(result.input.beta_mv, input_beta, 1e-9));
+    assert!(close(result.input.pair_mv, input, 1e-9));
+    assert!(close(result.input.referred_mv, input, 1e-9));
+
+    // Switches: sqrt(2 x 0.5 x 2) = sqrt(2), referred one to one at di
+    let switch_vt = 12.0 / 2.0_f64.sqrt();
+    let switch_beta = 4.0 / 2.0_f64.sqrt() * 10.0 / gm_id_p(switch_vsg);
+    let switch = (switch_vt.powi(2) + switch_beta.powi(2) + switch_vt * switch_beta).sqrt();
+    assert!(close(result.switch.vt_mv, switch_vt, 1e-12));
+    assert!(close(result.switch.beta_mv, switch_beta, 1e-9));
+    assert!(close(result.switch.referred_mv, switch / gain, 1e-9));
+
+    // Latch nfet: sqrt(2 x 1 x 1), rho = +0.5, weight of its gm/ID over the switch's
+    let latch_vt = 8.0 / 2.0_f64.sqrt();
+    let latch_beta = 1.0 / 2.0_f64.sqrt() * 10.0 / gm_id_n(vdd);
+    let latch = (latch_vt.powi(2) + latch_beta.powi(2) - latch_vt * latch_beta).sqrt();
+    let weight = gm_id_n(vdd) / gm_id_p(switch_vsg);
+    assert!(close(result.latch_n.vt_mv, latch_vt, 1e-12));
+    assert!(close(result.latch_n.weight, weight, 1e-9));
+    assert!(close(result.latch_n.referred_mv, weight * latch / gain, 1e-9));
+
+    // Latch pfet: off while on and op sit at VDD
+    assert!(close(result.latch_p.vt_mv, 12.0 / 0.5_f64.sqrt(), 1e-12));
+    assert_eq!(result.latch_p.referred_mv, 0.0);
+
+    let total = (input.powi(2) + (switch / gain).powi(2) + (weight * latch / gain).powi(2)).sqrt();
+    assert!(close(result.total_mv, total, 1e-9), "{} against {total}", result.total_mv);
+}
+
+// With one input finger the tail node rises above VDD - 50 mV, where the tables stop and the
+// tail current is taken as proportional to VSD. The two currents must still balance there.
+#[test]
+fn tail_in_deep_triode_balances_by_hand() {
+    let mut comparator = synthetic_comparator();
+    comparator.input_p = device(4.0, 0.5, 1);
+    let result =
+        breakdown_with(&synthetic_tables(), &comparator, &synthetic_matching(), &typical()).unwrap();
+    let (vdd, vcm) = (1.2, 0.6);
+    let op = &result.operating;
+    let node = op.tail_v;
+    assert!(node > vdd - 0.05 && node < vdd, "{node}");
+
+    let di = op.release_v / 2.0;
+    let tail = 0.5 * I0_P_A_UM * (VGS_P * vdd + VDS_P * 0.05).exp() * (vdd - node) / 0.05;
+    let inputs = 2.0 * 4.0 * I0_P_A_UM * (VGS_P * (node - vcm) + VDS_P * (node - di)).exp();
+    assert!(close(tail, inputs, 1e-9), "tail {tail} A against inputs {inputs} A");
+    assert!(close(op.input_gm_id, gm_id_p(node - vcm), 1e-9));
+}
+
+// ------------------------------------------------------------------------------
+// Inverse
+// ------------------------------------------------------------------------------
+
+#[test]
+fn input_width_round_trips_on_hand_tables() {
+    let tables = synthetic_tables();
+    for w_um in [2.5, 7.0, 31.0] {
+        let target = synthetic_total(w_um);
+        let found = input_width_with(
+            &tables,
+            &synthetic_comparator(),
+            &synthetic_matching(),
+            &typical(),
+            target,
+            0.5,
+            8,
+        )
+        .unwrap();
+        assert!(close(found, w_um, 1e-9), "{target} mV gave {found} um, not {w_um} um");
+    }
+}
+
+#[test]
+fn input_width_just_inside_and_past_each_end() {
+    let tables = synthetic_tables();
+    let solve = |target: f64| {
+        input_width_with(
+            &tables,
+            &synthetic_comparator(),
+            &synthetic_matching(),
+            &typical(),
+            target,
+            0.5,
+            8,
+        )
+    };
+
+    let narrow = synthetic_total(MIN_INPUT_FINGER_W_UM);
+    let found = solve(narrow * 0.999).unwrap();
+    assert!(found > MIN_INPUT_FINGER_W_UM && found < 1.01 * MIN_INPUT_FINGER_W_UM, "{found}");
+    let error = solve(narrow * 1.001).expect_err("a target met below 1.68 um is out of reach");
+    assert!(matches!(error, OffsetError::Target(_)), "{error}");
+    assert!(error.to_string().contains("out of reach"), "{error}");
+    assert!(error.to_string().contains("1.68 um"), "{error}");
+
+    let wide = synthetic_total(MAX_INPUT_FINGER_W_UM);
+    let found = solve(wide * 1.001).unwrap();
+    assert!(found < MAX_INPUT_FINGER_W_UM && found > 0.95 * MAX_INPUT_FINGER_W_UM, "{found}");
+    let error = solve(wide * 0.999).expect_err("a target below the widest finger is out of reach");
+    assert!(error.to_string().contains("out of reach"), "{error}");
+
+    for target in [0.0, -1.0, f64::NAN] {
+        assert!(matches!(solve(target), Err(OffsetError::Target(_))), "{target}");
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Bad inputs
+// ------------------------------------------------------------------------------
+
+#[test]
+fn bad_conditions_and_devices_fail() {
+    let tables = synthetic_tables();
+    let matching = synthetic_matching();
+    let comparator = synthetic_comparator();
+    let at = |corner, vdd_v, temp_c| Condition { corner, vdd_v, temp_c };
+
+    let error = breakdown_with(&tables, &comparator, &matching, &at("tt", 1.2, 30.0)).unwrap_err();
+    assert!(error.to_string().contains("not a swept value"), "{error}");
+    let error = breakdown_with(&tables, &comparator, &matching, &at("tt", 0.0, 27.0)).unwrap_err();
+    assert!(matches!(error, OffsetError::Condition(_)), "{error}");
+    let error = breakdown_with(&tables, &comparator, &matching, &at("ss", 1.2, 27.0)).unwrap_err();
+    assert!(error.to_string().contains("corner"), "{error}");
+
+    let mut broken = comparator.clone();
+    broken.latch_n.fingers = 0;
+    let error = breakdown_with(&tables, &broken, &matching, &typical()).unwrap_err();
+    assert!(error.to_string().starts_with("comparator.latch_n: fingers"), "{error}");
+    let mut broken = comparator.clone();
+    broken.input_p.w_um = f64::NAN;
+    let error = breakdown_with(&tables, &broken, &matching, &typical()).unwrap_err();
+    assert!(error.to_string().starts_with("comparator.input_p: w_um"), "{error}");
+
+    // A length the tables do not hold
+    let mut broken = comparator;
+    broken.switch_p.l_um = 0.35;
+    let error = breakdown_with(&tables, &broken, &matching, &typical()).unwrap_err();
+    assert!(error.to_string().contains("length"), "{error}");
+
+    // Missing tables of a corner
+    let error =
+        breakdown(&kd1s(), &matching, &case("gmid_small"), &at("ss", 1.2, 27.0)).unwrap_err();
+    assert!(matches!(error, OffsetError::Table(_)), "{error}");
+}
+
+// ------------------------------------------------------------------------------
+// Matching constants
+// ------------------------------------------------------------------------------
+
+#[test]
+fn committed_constants_read() {
+    let matching = constants();
+    assert!(matching.pfet.avt_mv_um > matching.nfet.avt_mv_um);
+    assert!(matching.pfet.abeta_pct_um > 0.0 && matching.nfet.abeta_pct_um > 0.0);
+    assert!(matching.pfet.rho.abs() <= 1.0 && matching.nfet.rho.abs() <= 1.0);
+}
+
+#[test]
+fn missing_matching_file_fails() {
+    let error = read_matching(&case("matching_none.txt")).unwrap_err();
+    assert!(matches!(error, OffsetError::Read { .. }), "{error}");
+    assert!(error.to_string().contains("matching_none.txt"), "{error}");
+    assert!(error.to_string().contains("make matching"), "{error}");
+}
+
+#[test]
+fn garbled_matching_files_fail() {
+    for (name, says) in [
+        ("matching_garbled.txt", "avt_pfet_mv_um is not a number"),
+        ("matching_no_rho.txt", "no rho_pfet line"),
+        ("matching_truncated.txt", "no avt_pfet_mv_um line"),
+        ("matching_failed_run.txt", "no avt_nfet_mv_um line"),
+    ] {
+        let error = read_matching(&case(name)).expect_err(name);
+        assert!(matches!(error, OffsetError::Matching { .. }), "{name}: {error}");
+        let text = error.to_string();
+        assert!(text.starts_with(&case(name).display().to_string()), "{text}");
+        assert!(text.contains(says), "{name}: {text}");
+    }
+}
+
+#[test]
+fn constants_out_of_range_fail() {
+    let good = std::fs::read_to_string(root().join("designs/matching_tt_mm.txt")).unwrap();
+    for (line, says) in [
+        ("avt_nfet_mv_um = -7.1", "not above zero"),
+        ("avt_nfet_mv_um = 0", "not above zero"),
+        ("abeta_pfet_pct_um = -2.3", "negative"),
+        ("rho_pfet = 1.2", "not a correlation"),
+        ("rho_nfet = -1.01", "not a correlation"),
+        ("avt_pfet_mv_um = nan", "not a number"),
+    ] {
+        // The reader takes the last line of a name, so an appended line overrides.
+        let text = format!("{good}{line}\n");
+        let error = parse_matching("edited", &text).expect_err(line);
+        assert!(error.to_string().contains(says), "{line}: {error}");
+    }
+}
+
+// The kit draws VT only, as sw_mm_vth0 / sqrt(W L) for each device, so the pair constant
+// of both sets must agree with sqrt(2) times it within three standard errors of a sigma
+// from 200 pairs (5 % each).
+#[test]
+fn constants_agree_with_the_kit_coefficient() {
+    let text = std::fs::read_to_string(root().join("designs/matching_tt_mm.txt")).unwrap();
+    let value = |name: &str| figure(&text, name).unwrap();
+    let pairs = value("pairs");
+    let standard_error = 1.0 / (2.0 * (pairs - 1.0)).sqrt();
+    for device in ["nfet", "pfet"] {
+        let kit = value(&format!("avt_{device}_kit_mv_um"));
+        for set in ["", "_small"] {
+            let measured = value(&format!("avt_{device}{set}_mv_um"));
+            println!("{device}{set}: {measured} mV um, kit {kit} mV um");
+            let within = close(measured, kit, 3.0 * standard_error);
+            assert!(within, "{device}{set}: {measured} against {kit}");
+        }
+        // The model's VTH moves exactly with the drawn shift
+        assert!(value(&format!("vth_draw_{device}_uv")) < 100.0);
+    }
+}
+
+// At the deck's own bias, VT and beta terms combined with their correlation must give the
+// sigma of dVGS at equal current that the same pairs show.
+#[test]
+fn terms_combine_to_the_measured_gate_sigma() {
+    let text = std::fs::read_to_string(root().join("designs/matching_tt_mm.txt")).unwrap();
+    let value = |name: &str| figure(&text, name).unwrap();
+    for device in ["nfet", "pfet"] {
+        let combined = input_pair_mv(
+            value(&format!("avt_{device}_mv_um")),
+            value(&format!("abeta_{device}_pct_um")),
+            value(&format!("rho_{device}")),
+            value(&format!("gm_id_{device}")),
+        );
+        let measured = value(&format!("avgs_{device}_mv_um"));
+        assert!(close(combined, measured, 0.01), "{device}: {combined} against {measured}");
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Built comparator
+// ------------------------------------------------------------------------------
+
+#[test]
+fn prediction_at_tt_against_recorded_monte_carlo() {
+    let result = breakdown(&kd1s(), &constants(), &built_tables(), &typical())
+        .unwrap_or_else(|error| panic!("{error}; run `make tables` first"));
+    let error = result.total_mv / RECORDED_SIGMA_MV - 1.0;
+    let predicted = result.total_mv;
+    println!("{result}");
+    println!("predicted {predicted:.3} mV, recorded {RECORDED_SIGMA_MV} mV ({:+.1} %)", 1e2 * error);
+    assert!(error.abs() <= PROOF_TOLERANCE, "{predicted:.3} mV against {RECORDED_SIGMA_MV} mV");
+}
+
+#[test]
+fn every_corner_of_the_specification_has_a_breakdown() {
+    let matching = constants();
+    for (corner, vdd_v, temp_c) in [
+        ("tt", 1.2, 27.0),
+        ("ss", 1.0, -40.0),
+        ("ss", 1.0, 125.0),
+        ("ff", 1.4, -40.0),
+    ] {
+        let at = Condition { corner, vdd_v, temp_c };
+        let result = breakdown(&kd1s(), &matching, &built_tables(), &at)
+            .unwrap_or_else(|error| panic!("{at}: {error}"));
+        println!("{at}\n{result}\n");
+        assert!(result.total_mv.is_finite() && result.total_mv > result.input.referred_mv);
+        assert!(result.gain > 1.0, "{at}: gain {}", result.gain);
+    }
+}
+
+#[test]
+fn kd1s_input_width_round_trips() {
+    let matching = constants();
+    let comparator = kd1s();
+    let input = comparator.input_p;
+    let solve = |target: f64| {
+        let tables = built_tables();
+        input_width(&comparator, &matching, &tables, &typical(), target, input.l_um, input.fingers)
+            .unwrap()
+    };
+    let target = breakdown(&comparator, &matching, &built_tables(), &typical()).unwrap().total_mv;
+    let found = solve(target);
+    assert!(close(found, input.w_um, 1e-6), "{target} mV gave {found} um");
+
+    // Halving the sigma needs more than four times the area, because the latch terms
+    // shrink only as the gain rises
+    let found = solve(target / 2.0);
+    let mut wider = comparator.clone();
+    wider.input_p.w_um = found;
+    let total = breakdown(&wider, &matching, &built_tables(), &typical()).unwrap().total_mv;
+    println!("{:.3} mV needs {found:.2} um fingers", target / 2.0);
+    assert!(close(total, target / 2.0, 1e-6), "{total}");
+    assert!(found > 4.0 * input.w_um, "{found}");
+}
+
+// ------------------------------------------------------------------------------
+// Referral against planted thresholds
+// ------------------------------------------------------------------------------
+// A source in series with a gate shifts that device's threshold. No mismatch models are
+// loaded, so the offset bench reads back the planted shift referred to the input.
+
+const BENCH: &str = include_str!("../benches/offset.sp");
+const PLANTED_MV: f64 = 20.0;
+
+// Moves the gate of every instance whose name starts with `prefix` to a new net, which
+// `source` ties to the old one.
+fn planted(name: &str, prefix: &str, gate: &str, source: &str) -> f64 {
+    let mut cells = String::new();
+    for line in comparator_core().lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.first().is_some_and(|field| field.starts_with(prefix)) {
+            assert_eq!(fields[2], gate, "{line}");
+            let mut moved = fields.clone();
+            moved[2] = "planted";
+            cells.push_str(&moved.join(" "));
+        } else if line.starts_with(".ends kd1s_core") {
+            cells.push_str(&format!("{source}\n{line}"));
+        } else {
+            cells.push_str(line);
+        }
+        cells.push('\n');
+    }
+    assert!(cells.contains("planted"), "no instance starts with {prefix}");
+    cells.push_str(
+        ".subckt kd1s_comp CK VINT VCM D VDD VSS\n\
+         XCORE CK VINT VCM D VDD VSS kd1s_core\n\
+         .ends kd1s_comp\n",
+    );
+    let dir = scratch("offset_referral", name);
+    let log = run(&dir, &deck(BENCH, &cells));
+    let vos =
+        figure(&log, "vos_mv").unwrap_or_else(|error| panic!("{error}; see {}", dir.display()));
+    vos.abs() / PLANTED_MV
+}
+
+// A pfet's |VT| rises when its gate is raised, an nfet's VT when its gate is lowered.
+fn pfet_source(gate: &str) -> String {
+    format!("VPLANT planted {gate} dc {PLANTED_MV}m")
+}
+
+fn nfet_source(gate: &str) -> String {
+    format!("VPLANT {gate} planted dc {PLANTED_MV}m")
+}
+
+fn model_at_tt() -> offset::Breakdown {
+    breakdown(&kd1s(), &constants(), &built_tables(), &typical()).unwrap()
+}
+
+#[test]
+fn input_threshold_refers_one_to_one() {
+    let referral = planted("input", "XINP_", "VINT", &pfet_source("VINT"));
+    assert!(close(referral, 1.0, 0.05), "{referral}");
+}
+
+// The gain of the integrating stage is the model's referral of the switches.
+#[test]
+fn switch_referral_against_planted_threshold() {
+    let model = 1.0 / model_at_tt().gain;
+    let referral = planted("switch", "XSW1_", "di1", &pfet_source("di1"));
+    println!("switch_p: model {model:.4}, planted {referral:.4}");
+    assert!(close(model, referral, 0.15), "model {model} against planted {referral}");
+}
+
+// The latch pairs referred to the input, against a threshold planted on one device. The
+// latch_n referral is a listed miss (tests/misses.txt).
+#[test]
+fn latch_referrals_from_planted_thresholds() {
+    let model = model_at_tt();
+    let latch_n = planted("latch_n", "XLN1", "op", &nfet_source("op"));
+    let latch_p = planted("latch_p", "XLP1", "op", &pfet_source("op"));
+    let model_n = model.latch_n.weight / model.gain;
+    let model_p = model.latch_p.weight / model.gain;
+    println!("latch_n: model {model_n:.4}, planted {latch_n:.4}");
+    println!("latch_p: model {model_p:.4}, planted {latch_p:.4}");
+    judge(
+        "offset_latch_n_referral",
+        close(model_n, latch_n, 0.25),
+        &format!("model {model_n:.4} against planted {latch_n:.4}"),
+    );
+    // latch_p is off while on and op sit at VDD, so both are near zero.
+    assert!((model_p - latch_p).abs() < 0.05, "model {model_p} against planted {latch_p}");
+}
+
+// ------------------------------------------------------------------------------
+// Regeneration of the constants
+// ------------------------------------------------------------------------------
+
+// About a minute and 1 GB of ngspice
+#[test]
+fn committed_constants_are_what_the_deck_prints() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let committed = std::fs::read_to_string(root.join("designs/matching_tt_mm.txt")).unwrap();
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
+    let bench = std::fs::read_to_string(root.join("benches/matching.sp")).unwrap();
+    let mut lines = bench.lines();
+    let title = lines.next().unwrap();
+    let body: Vec<&str> = lines.collect();
+    let text = format!(
+        "{title}\n.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n{}\n.end\n",
+        body.join("\n")
+    );
+    let dir = scratch("matching", "fresh");
+    let log = run(&dir, &text);
+    for line in committed.lines().filter(|line| !line.starts_with('#')) {
+        let name = line.split(" = ").next().unwrap();
+        assert_eq!(figure(&log, name).unwrap(), figure(&committed, name).unwrap(), "{name}");
+    }
+}

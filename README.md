@@ -44,21 +44,34 @@ The `cotilo` command has these subcommands.
 |---|---|
 | `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
 | `cotilo lookup --device NAME --l UM --vds V (--vgs V \| --gm-id X \| --id-per-w X)` | one point of a table, on standard output |
-| `cotilo netlist [--design FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice, DIR/kd1s/sizes.tcl |
+| `cotilo size [--design FILE] [--tables DIR] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md |
+| `cotilo predict [--sizing FILE] [--tables DIR]` | predicted VCO frequency, integrator swing and offset sigma at tt, ss and ff, on standard output |
+| `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
+| `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
 with the file and the key named, and nothing is written. `cotilo tables` runs one ngspice per
 corner, as many at once as there are cores, and prints each corner as it ends. A corner that
-fails is reported at the end and leaves the tables of the other corners in place. The tables
+fails is reported at the end and leaves the tables of the other corners in place. It also
+writes the resistance tables of res_xhigh_po at its low, nominal and high corners. The tables
 are described in doc/gmid_tables.md.
+
+`cotilo size` reads the design file and the tables and chooses every size that an equation
+sets: the comparator's input width from the offset target, the V-to-I resistor and mirror
+from the reach of the VCO over every corner, and the integrator's RC, R and Cint from the
+swing and the budgets. It prints its progress and fails, writing nothing, when the design or a
+table is refused or a target cannot be reached. The equations and the chosen values are
+described in doc/sizing.md.
 
 The Makefile has these targets besides `make` and `make test`.
 
 | target | does |
 |---|---|
-| `make tables` | writes the gm/ID tables of the five corners into `build/gmid/` |
+| `make tables` | writes the gm/ID tables of the five corners and the resistor tables into `build/gmid/` |
+| `make sizes` | runs `cotilo size` into `build/kd1s/` |
+| `make predict` | prints the predictions of the sized design |
 | `make table-cases` | rewrites the small tables and faulty tables of the unit tests in `tests/cases/` |
 | `make bench` | times table lookups against ngspice operating points |
 | `make views` | copies the built netlists into `cells/`, where they are committed |
@@ -71,10 +84,10 @@ Sign-off compares the committed netlists with the built ones, so a stale view fa
 
 | path | contents |
 |---|---|
-| designs/ | design files (K, fs, OSR, supply, temperatures, device sizes) and the gm/ID sweep grid |
+| designs/ | design files (K, fs, OSR, supply, temperatures, targets and the sizes set by hand) and the gm/ID sweep grid |
 | src/ | the `cotilo` crate |
 | cells/ | Magic scripts and committed netlists of the cells |
 | benches/ | ngspice testbenches, and the Rust benchmark of table lookups |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | doc/ | cell reports, budget, design review |
-| tests/ | Rust tests; `cases/` holds inputs written here |
+| tests/ | Rust tests; `cases/` holds inputs written here, `fixtures/` data copied from "The KD1S Modulator" by `tests/fixtures/report_tables.sh` |
