@@ -1,7 +1,7 @@
 * ==============================================================================
 * kd1s_comp.spice  Clocked comparator of the KD1S slice
 * ==============================================================================
-* Written by `cotilo netlist` from designs/kd1s_k8.toml. Edit the design file, not this one.
+* Written by `cotilo netlist` from build/kd1s/sizing.toml. Edit the design file, not this one.
 
 .subckt kd1s_comp CK VINT VCM D VDD VSS
 
@@ -14,22 +14,22 @@ XTAIL_0   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_1   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_2   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_3   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XINP_0    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_1    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_2    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_3    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_4    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_5    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_6    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINP_7    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_0    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_1    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_2    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_3    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_4    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_5    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_6    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
-XINN_7    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.5 L=0.35
+XINP_0    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_1    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_2    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_3    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_4    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_5    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_6    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINP_7    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_0    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_1    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_2    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_3    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_4    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_5    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_6    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
+XINN_7    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=4.89 L=0.35
 XRST1     di1 ckb VSS VSS      sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 XRST2     di2 ckb VSS VSS      sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 

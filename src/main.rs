@@ -213,6 +213,8 @@ fn run(cli: Cli) -> Result<()> {
                 ),
                 source: loaded.source.clone(),
             };
+            // Bad arguments stop the command before any table is written.
+            sweep::check_corners(&options.corners).map_err(|message| anyhow::anyhow!(message))?;
             let swept = sweep::run(&loaded.grid, &options);
             let resisted = gmid::resistor::run(&options.out, &options.models, "cotilo tables");
             for path in swept.iter().chain(resisted.iter()).flatten() {

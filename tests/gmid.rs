@@ -353,10 +353,17 @@ fn builtin_grid_covers_the_design() {
     for celsius in &design.temperature.points_c {
         assert!(grid.sweep.temps_c.contains(celsius), "{celsius} C is not swept");
     }
-    for (group, device) in design.comparator.groups() {
+    for (group, device) in design.comparator.with_input_width(4.5).groups() {
         let name = cotilo::design::transistor(group).device;
         let lengths = &grid.device(name).unwrap().lengths_um;
         assert!(lengths.contains(&device.l_um), "{group}: L = {} um is not swept", device.l_um);
+    }
+    for (name, device) in [
+        ("nfet_03v3_nvt", design.vtoi.native),
+        ("nfet_01v8_lvt", design.vtoi.diode),
+    ] {
+        let lengths = &grid.device(name).unwrap().lengths_um;
+        assert!(lengths.contains(&device.l_um), "{name}: L = {} um is not swept", device.l_um);
     }
     assert_eq!(grid.device("nfet_03v3_nvt").unwrap().lengths_um[0], 0.5);
 }

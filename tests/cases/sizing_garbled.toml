@@ -11,7 +11,7 @@ fs_mhz = 50.0
 clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
-input_p      = { w_um = 4.5, l_um = 0.35, fingers = 8 }
+input_p      = { w_um = 4.89, l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
@@ -25,8 +25,8 @@ buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
 buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 
 [offset]
-target_sigma_mv = 5.0
-sigma_mv        = 0.0
+target_sigma_mv = 4.0
+sigma_mv        = 4.0
 
 [vtoi
 

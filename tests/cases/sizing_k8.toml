@@ -1,5 +1,5 @@
 # sizing_k8.toml  Test case of `cotilo netlist` and `cotilo predict`
-# good: the sized design with an input finger of 4.5 um
+# good: `cotilo size` output for designs/kd1s_k8.toml with the input finger set to 4.5 um
 
 [sized]
 design = "kd1s_k8"
@@ -25,8 +25,8 @@ buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
 buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 
 [offset]
-target_sigma_mv = 5.0
-sigma_mv        = 0.0
+target_sigma_mv = 4.0
+sigma_mv        = 4.0
 
 [vtoi]
 native        = { w_um = 5.0, l_um = 0.9, fingers = 1 }
