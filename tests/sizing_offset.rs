@@ -47,6 +47,17 @@ fn kd1s() -> Comparator {
     Design::builtin().comparator.with_input_width(4.5)
 }
 
+// The comparator of the committed netlist, which the planted-threshold benches run
+fn committed() -> Comparator {
+    let width = common::COMPARATOR
+        .lines()
+        .find(|line| line.starts_with("XINP_0 "))
+        .and_then(|line| line.split_whitespace().find_map(|word| word.strip_prefix("W=")))
+        .and_then(|word| word.parse::<f64>().ok())
+        .expect("the committed netlist has an input finger");
+    Design::builtin().comparator.with_input_width(width)
+}
+
 fn close(a: f64, b: f64, relative: f64) -> bool {
     (a - b).abs() <= relative * b.abs().max(1e-300)
 }
@@ -540,7 +551,7 @@ fn nfet_source(gate: &str) -> String {
 }
 
 fn model_at_tt() -> offset::Breakdown {
-    breakdown(&kd1s(), &constants(), &built_tables(), &typical()).unwrap()
+    breakdown(&committed(), &constants(), &built_tables(), &typical()).unwrap()
 }
 
 #[test]

@@ -90,9 +90,12 @@ As a cross-check that uses the currents alone, the deck repeats the operating po
 
 ### 3.2 Constants
 
-The constants below were written by `make matching` (ngspice-45) in the working tree of branch
-offset on commit 187ba24, on 2026-12-23. designs/matching_tt_mm.txt is the copy that the
-make target writes for the tests, and build/matching.txt the one it leaves in build/.
+The constants below were written by `make matching` (ngspice-45) on 2026-12-23 from
+benches/matching.sp as committed in 1dc7ba1, before that commit was made.
+designs/matching_tt_mm.txt is the committed copy that `cotilo size` and the tests read, and
+build/matching.txt the one the target leaves in build/. The test
+`committed_constants_are_what_the_deck_prints` reruns the deck in every `cargo test` and
+requires the committed figures.
 
 | device | A_VT (mV um) | A_beta (% um) | rho | gm/ID at the bias (1/V) | sigma dVGS x sqrt(W L) (mV um) |
 |---|---|---|---|---|---|
@@ -147,27 +150,30 @@ width or fingers.
 
 A voltage source in series with the gates of one side's devices shifts their threshold exactly.
 With typical models and no mismatch, the offset bench (benches/offset.sp) reads back the shift
-referred to the input. The table gives the referral of a 20 mV shift at tt, 1.2 V, 27 C from
-`cargo test --release --locked --test sizing_offset -- --nocapture` in the working tree of
-branch offset on commit 187ba24, on 2026-12-23.
+referred to the input. The table gives the referral of a 20 mV shift at tt, 1.2 V, 27 C on the
+committed comparator (input fingers of 4.89 um) from
+`cargo test --release --locked --test sizing_offset -- --nocapture` at commit 68e98a3 with
+the test's comparator taken from the committed netlist, on 2026-12-23.
 
 | pair | model | planted |
 |---|---|---|
 | input_p | 1 | 1.00 (within 5%) |
-| switch_p | 1/A = 0.244 | 0.254 |
-| latch_n | 0.147 | 0.389 |
-| latch_p | 0 | 0.015 |
+| switch_p | 1/A = 0.239 | 0.249 |
+| latch_n | 0.144 | 0.381 |
+| latch_p | 0 | 0.014 |
 
 The gain of the integrating stage is within 4% of the planted figure, and the test
 `switch_referral_against_planted_threshold` holds it within 15%. The latch nfet's term is 2.6
 times too small. Its mismatch keeps acting while on and op fall and regenerate, after the
 switches have let go, and the first-order release condition of section 2 does not see that. The
-latch pfet's planted referral is small, as the model expects, but not zero. The latch figures
-are printed by `latch_referrals_from_planted_thresholds` and not judged.
+latch pfet's planted referral is small, as the model expects, but not zero. The test
+`latch_referrals_from_planted_thresholds` holds the latch pfet within 0.05 of the planted
+referral and the latch nfet within 25 %. The latch nfet case fails and stays in as a listed
+miss (tests/misses.txt, offset_latch_n_referral).
 
 ### 4.3 Monte Carlo of the schematic
 
-The predicted sigma of the comparator of designs/kd1s_k8.toml at tt, 1.2 V, 27 C is compared
+The predicted sigma of the comparator with input fingers of 4.5 um at tt, 1.2 V, 27 C is compared
 below with Monte Carlo runs of the schematic. The 40-sample row is the one recorded in the
 comparator report (kd1s_comp: clocked comparator, section 5), which `signoff sim
 signoff/kd1s.toml offset --schematic --samples 40` reproduced to the last digit on commit 187ba24
@@ -186,11 +192,20 @@ shortfall against 200 samples comes mostly from the latch nfet. With the planted
 section 4.2 in place of the model's, its term would be 1.8 mV instead of 0.7 mV, and the total
 4.48 mV, 6% below the 200 samples.
 
+### 4.4 Sized comparator
+
+`cotilo size` sets the input finger to 4.89 um for a predicted sigma of 4.00 mV at tt. At
+commit 68e98a3 on 2026-12-23 the schematic Monte Carlo (`signoff sim signoff/kd1s.toml offset
+--schematic --samples 40`) gave 4.28 mV, 6.5 % above the prediction, and the extracted
+comparator in `signoff run signoff/kd1s.toml` gave 5.09 mV, 21 % above it. The proof row
+compares the prediction with the extracted Monte Carlo, so the latch nfet's missing share and
+the extracted wiring together leave it 4 % inside its 25 %.
+
 ## 5. Results
 
-The breakdown of the comparator of designs/kd1s_k8.toml at tt, 1.2 V, 27 C is listed below,
-from the test run of section 4.2, which read the gm/ID tables in build/gmid as they stood that day
-(VSB swept to 1.4 V). Each sigma at the gates is that of the pair, and each term at the input is
+The breakdown of the comparator with input fingers of 4.5 um (the first layout) at tt, 1.2 V,
+27 C is listed below,
+from the test run of section 4.2 (commit 68e98a3, gm/ID tables with VSB swept to 1.4 V). Each sigma at the gates is that of the pair, and each term at the input is
 one sigma.
 
 | pair | VT (mV) | current factor (mV) | pair at its gates (mV) | weight on di | at the input (mV) |

@@ -39,7 +39,7 @@ that underflows or overflows is refused as well, so that no infinite SNR is retu
 The report evaluates each expression once. Its printed terms were copied from the report by
 `tests/fixtures/report_tables.sh` into tests/fixtures/report_figures.tsv, and the test
 tests/sizing_snr.rs recomputes them. The table gives the report's figures against the
-recomputed ones (`cargo test --release --locked --test sizing_snr`, commit COMMIT, 2026-12-23).
+recomputed ones (`cargo test --release --locked --test sizing_snr`, commit 68e98a3, 2026-12-23).
 
 | figure | inputs | printed (dB) | recomputed (dB) |
 |---|---|---|---|
@@ -79,7 +79,7 @@ settling error of 7.6e-5.
 The expression is checked against ngspice with tests/cases/settling_one_pole.spice, a
 transconductor driving a capacitor and a resistor (DC gain 1e5), fed back through an ideal
 beta. Tau is read from the step response as (t90 - t10)/ln 9. The table gives the results
-(`cargo test --release --locked --test sizing_settling -- --nocapture`, commit COMMIT,
+(`cargo test --release --locked --test sizing_settling -- --nocapture`, commit 68e98a3,
 2026-12-23). The test requires agreement within 2%.
 
 | point | f_un (GHz) | beta | computed tau (ps) | simulated tau (ps) |
@@ -100,7 +100,7 @@ and C2, and the expression is evaluated at C2, as the report's own hand calculat
 C = 2 pF from its row with C2 = 2 pF. The long-run table gives no R or C, so it has no
 expression.
 
-The table below was printed by `cotilo snr` (commit COMMIT, 2026-12-23).
+The table below was printed by `cotilo snr` (commit 68e98a3, 2026-12-23).
 
 | table            | row | order | R (kOhm) | C, C2 (pF) | RC (ns) | fs (MHz) | K   | OSR | report (dB) | parallel (dB) | series (dB) | textbook (dB) |
 | ---------------- | --: | ----: | -------: | ---------: | ------: | -------: | --: | --: | ----------: | ------------: | ----------: | ------------: |

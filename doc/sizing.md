@@ -1,0 +1,136 @@
+# Sizing of the KD1S modulator
+
+## 1. Flow
+
+`cotilo size` reads the design file and the kit's tables and sets every size that an equation
+decides. The design file (`designs/kd1s_k8.toml`) holds the specification's K, fs, OSR, supply
+range and temperatures, the sizes chosen by hand and the targets of the sizing. The gm/ID
+tables and the resistance tables come from `cotilo tables`, and the matching constants from
+`make matching` ("Comparator offset model", section 3). The outputs are listed below.
+
+| file | contents |
+|---|---|
+| build/kd1s/sizing.toml | every chosen size and its figure of merit, read by `cotilo netlist` and `cotilo predict` |
+| build/kd1s/sizes.tcl | the sizes for the Magic cell scripts |
+| build/kd1s/sizing.md | the sizing report: each chosen value, the equation that chose it, and the predictions |
+
+`cotilo predict` prints, at the three corners of the specification, the VCO frequency at
+Vctl = 0.3 V and at VDD, the Vctl that gives 50 MHz, the peak-to-peak swing of VINT at -6 dBFS
+and the comparator's offset sigma. `make` runs both. The figures in this document were made by
+`make sizes predict` at commit 68e98a3 on 2026-12-23.
+
+## 2. Comparator
+
+The input finger width is the least whose Pelgrom sigma at tt, 1.2 V, 27 C meets the design's
+target, rounded up to 0.01 um. The model and its comparison with Monte Carlo runs are in
+"Comparator offset model". The target of 4.0 mV is half the specification's 10 mV, less the
+quarter that extraction added to the measured sigma of the first layout ("kd1s_comp: clocked
+comparator", section 5) and the share of the latch that the model leaves out. The other
+devices of the comparator are set in the design file, until the loop study sets the decision
+time.
+
+| value | chosen |
+|---|---|
+| input finger | W = 4.89 um, L = 0.35 um, 8 fingers a side |
+| predicted sigma | 4.00 mV at tt, 4.06 mV at ss, 3.86 mV at ff |
+
+## 3. V-to-I stage and ring
+
+The native follower (nfet_03v3_nvt, drain at VDD, gate at Vctl) drives R from its source into
+an NMOS diode (nfet_01v8_lvt), whose current is mirrored to the ring. The stage current solves
+
+    I = (Vctl - VTH) / R,    VTH = VGS,nvt(I, VSB = Vs, VDS = VDD - Vs) + VGS,n(I)
+
+with both gate voltages from the gm/ID tables at the corner and temperature. Near Vctl = VDD
+the follower enters triode, and the current is bounded by
+
+    I <= (VDD - VDS,nvt - VGS,n(I)) / R
+
+where VDS,nvt is the follower's saturation voltage. The lesser of the two is taken. The linear
+branch also stops where the follower's VDS falls to 50 mV, the least of the tables.
+
+The ring of K/2 non-overlap stages with a crossover runs K starved delays a period. Each delay
+charges the stage load C to a fraction x of VDD with the mirrored current M I, so
+
+    f = M I / (K C x VDD)
+
+The load C is an estimate of one starved stage (30 fF, x = 0.5) until the clock cells are
+drawn, and the NAND delay is not included, which makes the predicted frequency high, most of
+all at ss, 1.0 V, -40 C.
+
+Row 2 needs f at Vctl = VDD above 50 MHz and f at 0.3 V below it at every corner, supply and
+temperature. Because f is proportional to I/VDD, the sizing takes the least I/VDD at
+Vctl = VDD and the greatest at 0.3 V over the five process corners, the three temperatures,
+both supply limits and the three resistor corners (90 conditions), and calls their ratio the
+window. The resistor is the longest of the tried lengths whose window reaches the design's
+4.0, found by bisection, and M puts 50 MHz at the geometric middle of the window. Where the
+current at 0.3 V lies below the least the tables hold, that least current is used as its
+bound.
+
+| value | chosen |
+|---|---|
+| native follower | W = 5 um, L = 0.9 um, one finger |
+| NMOS diode | W = 2 um, L = 1 um, one finger |
+| resistor | W = 0.69 um, L = 5 um, 15.77 kOhm at the nominal corner |
+| mirror ratio | 3 |
+| window | 4.2, least at VDD at fs, 1.0 V, -40 C, R high; greatest at 0.3 V at sf, 1.0 V, 125 C, R low |
+| margins | f(VDD) at least 1.78 x 50 MHz, f(0.3 V) at most 50 MHz / 2.35 |
+
+The stage current was compared with ngspice operating points of the same stage
+(`cargo test --release --test sizing_kit`). The table below gives the cases.
+
+| corner | VDD (V) | T (C) | Vctl (V) | resistor (um) | predicted (uA) | ngspice (uA) | error |
+|---|---|---|---|---|---|---|---|
+| ss | 1.0 | -40 | 1.0 | 5 | 4.592 | 4.603 | -0.24 % |
+| ss | 1.0 | -40 | 1.0 | 20 (triode) | 5.118 | 5.201 | -1.60 % |
+| ss | 1.0 | -40 | 0.8 | 20 | 3.270 | 3.276 | -0.16 % |
+| ff | 1.0 | 125 | 0.3 | 5 | 0.616 | 0.617 | -0.15 % |
+| ff | 1.4 | -40 | 1.4 | 5 | 20.28 | 20.31 | -0.13 % |
+| tt | 1.2 | 27 | 0.7 | 5 | 2.328 | 2.330 | -0.08 % |
+| tt | 1.2 | 27 | 1.2 | 5 | 13.35 | 13.37 | -0.15 % |
+| tt | 1.2 | 27 | 1.2 | 20 (triode) | 8.849 | 9.371 | -5.57 % |
+
+The triode cases use a follower of four fingers at L = 0.5 um and a diode of two fingers at
+L = 0.5 um, whose follower reaches VDS of about 14 mV in ngspice, below the tables. The
+largest error, -5.6 %, comes from that floor.
+
+The resistor of res_xhigh_po has no temperature coefficient in ngspice (design review, finding
+W2), so the window covers only its process corners. A follower at L = 0.5 um leaves a window
+of at most 2.83 (finding W4).
+
+## 4. Integrator
+
+The comparators see only the sign of VINT - VCM, so RC does not change the decisions of the
+held loop with no delay, and it is sized from the swing ("SNR study of the report's
+expressions", section 5). `sizing::swing` steps the held loop: each comparator samples the sign
+of VINT on its phase edge with no delay and holds its leg for one period, and the input sine
+is integrated exactly between edges. The swing scales exactly as VDD/RC. At zero input the loop
+settles into runs of K highs and K lows, whose swing VDD T / (4 RC) is the hand check of the
+model.
+
+RC is set so that the peak-to-peak swing at -6 dBFS is 0.4 of VDD. R is the least that keeps
+the mean current of the resistors at 1.2 V (every leg at VDD/2 over K R, and Rin carrying the
+tone) within 100 uA and Cint within 1,500 um2 of MIM, whose capacitance per area is read from
+the kit's nominal parameters (2 fF/um2).
+
+| value | chosen |
+|---|---|
+| RC | 22.95 ns |
+| Rin = R | 8 kOhm |
+| feedback leg | 64 kOhm |
+| Cint | 2.868 pF, 1,434 um2 |
+| resistor current at 1.2 V | 98.9 uA |
+
+The swing of this model leaves out the comparator's decision time, which widens the swing, and
+the return-to-zero timings of the loop study, which narrow it about tenfold. The loop study
+may therefore change RC.
+
+## 5. Predictions
+
+The predictions at the corners of the specification are listed below.
+
+| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 480 | 4.00 |
+| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 400 | 4.06 |
+| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 560 | 3.86 |
