@@ -107,7 +107,10 @@ reason.
        25 % proof bar by chance.
      - medium
      - The prediction carries every term; make mc at 400 samples decides.
-     - Not built yet. Rows ``cotilo:bench:offset_mc`` and ``cotilo:build:mc400``.
+     - ``sizing::offset`` carries the input pair's VT and current-factor terms and the latch
+       referred to the input ("Comparator offset model"); the latch nfet's share is 2.6 times
+       low, a listed miss. The Monte Carlo bench is not built yet. Rows
+       ``cotilo:bench:offset_mc`` and ``cotilo:build:mc400``.
    * - 13
      - The report's V-to-I leaves no tuning window at 1.0 V.
      - high
@@ -257,7 +260,7 @@ reason.
        resistor whose value is an expression of the voltage across it, and the ``tc1`` and
        ``tc2`` of its model card (about -2.5e-3 per kelvin) do not act on it. The resistance
        tables of ``cotilo tables`` give the same resistance per length at -40, 27 and 125 C
-       (commit of this entry, 2026-12-23), where the model card would give about +16 % at
+       (``make tables`` at commit 68e98a3, 2026-12-23), where the model card would give about +16 % at
        -40 C and -22 % at 125 C.
      - medium
      - Sign-off simulates the model as it stands, so the sizing uses the measured tables. The

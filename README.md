@@ -72,6 +72,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make tables` | writes the gm/ID tables of the five corners and the resistor tables into `build/gmid/` |
 | `make sizes` | runs `cotilo size` into `build/kd1s/` |
 | `make predict` | prints the predictions of the sized design |
+| `make matching` | reruns the Monte Carlo of device pairs that writes the matching constants, designs/matching_tt_mm.txt (about a minute and 1 GB) |
 | `make table-cases` | rewrites the small tables and faulty tables of the unit tests in `tests/cases/` |
 | `make bench` | times table lookups against ngspice operating points |
 | `make views` | copies the built netlists into `cells/`, where they are committed |
