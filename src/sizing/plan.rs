@@ -128,7 +128,7 @@ pub fn parse_mim_density(file: &str, text: &str) -> Result<f64, String> {
     let value = line
         .split_once('{')
         .and_then(|(_, rest)| {
-            let end = rest.find(|c: char| c == '+' || c == '}').unwrap_or(rest.len());
+            let end = rest.find(['+', '}']).unwrap_or(rest.len());
             rest[..end].trim().parse::<f64>().ok()
         })
         .filter(|value| *value > 0.0 && value.is_finite())

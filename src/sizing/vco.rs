@@ -151,17 +151,17 @@ impl Stage {
     }
 
     // Vctl that carries a current in the linear branch, with the follower at its own VDS
-    fn linear_vctl(&self, condition: &Condition, current_a: f64) -> Result<(f64, f64, f64), String> {
+    fn linear_vctl(&self, condition: &Condition, current_a: f64) -> Result<f64, String> {
         let diode_vgs = self.diode_vgs(condition, current_a)?;
         let source = current_a * self.r_ohm + diode_vgs;
         // A follower left with less than the tables' least VDS carries no more current in
         // this branch; the ceiling takes over there.
         let vds = condition.vdd_v - source;
         if vds < TABLE_VDS_MIN_V {
-            return Ok((f64::INFINITY, diode_vgs, f64::NAN));
+            return Ok(f64::INFINITY);
         }
         let (native_vgs, _) = self.native_point(condition, current_a, source, vds)?;
-        Ok((native_vgs + source, diode_vgs, native_vgs))
+        Ok(native_vgs + source)
     }
 
     // Excess of I R over the room that the saturated follower leaves below VDD
@@ -196,7 +196,7 @@ impl Stage {
             Unsolved::Beyond(message) => VcoError::OutOfTables { vctl_v, message },
         };
 
-        let linear = solve(|current| self.linear_vctl(condition, current).map(|v| v.0 - vctl_v))
+        let linear = solve(|current| self.linear_vctl(condition, current).map(|v| v - vctl_v))
             .map_err(unsolved)?;
         let ceiling = solve(|current| self.ceiling_excess(condition, current).map(|v| v.0))
             .map_err(unsolved)?;

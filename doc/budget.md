@@ -49,10 +49,11 @@ took 191 s on 2 cores, almost all of it the 40 samples of input_shrink on the pa
 
 ## 3. Device tables
 
-`make tables` runs the five corners of the gm/ID tables, two at a time on 2 cores. In the CI
-run of section 4, `cotilo tables` reported 28.7 s of wall time for the five corners, each
-corner taking 9.0 s to 10.3 s. The limit for the tables is 3 minutes on 2 cores. They take
-about 150 MB in build/gmid.
+`make tables` runs the five corners of the gm/ID tables, two at a time on 2 cores, and then the
+three resistor corners. In the CI run of section 4, `cotilo tables` reported 35.1 s of wall
+time for the five corners, each corner taking 11.3 s to 12.7 s, after the body bias was swept
+to 1.4 V for the V-to-I follower. The limit for the tables is 3 minutes on 2 cores. They take
+about 200 MB in build/gmid.
 
 A lookup in a table was compared with an ngspice operating point by `make bench`, which times
 10^6 lookups in the nfet_01v8_lvt table at tt and then 5,000 operating points of the same
@@ -72,15 +73,15 @@ load.
 
 ## 4. CI time
 
-`.ci/run` was run on a clean clone of commit 1dd7782 on 2026-12-23 with an empty HOME, a PATH of
+`.ci/run` was run on a clean clone of commit 786170d on 2026-12-23 with an empty HOME, a PATH of
 /usr/local/bin, /usr/bin and /bin only, and `taskset -c 0,1`:
 
     git clone . /tmp/ci && cd /tmp/ci
     env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
-It ended with SIGNOFF OPEN after 5 min 58 s of wall time (8 min 6 s user). The tables took
-28.7 s, the spec check 91 s and the faults check 181 s. The rest is the crates' download and
-build, the Rust tests (among them the ngspice runs of the offset bench and of the table
-cross-check) and the Magic layout. The run at commit ada0428 on 2026-12-22, before the tables,
-took 5 min 40 s, with 106 s for the spec check and 191 s for the faults check.
+It ended with SIGNOFF OPEN after 8 min 10 s of wall time. The tables took 35.1 s, the spec
+check 94 s and the faults check 185 s. The test binaries report about 2 minutes together,
+most of it the ngspice runs of the sizing tests (the offset suite, which reruns the matching
+deck, 60 s). `cotilo size` takes 10.6 s on 2 cores when run alone (`taskset -c 2,3`, the
+commit after 786170d). The rest is the crates' download and build and the Magic layout. The run at commit 1dd7782 on 2026-12-23, before the sizing, took 5 min 58 s.

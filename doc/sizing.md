@@ -76,6 +76,11 @@ bound.
 | window | 4.2, least at VDD at fs, 1.0 V, -40 C, R high; greatest at 0.3 V at sf, 1.0 V, 125 C, R low |
 | margins | f(VDD) at least 1.78 x 50 MHz, f(0.3 V) at most 50 MHz / 2.35 |
 
+With the short resistor the follower stays in saturation at Vctl = VDD at ss, 1.0 V, -40 C
+(4.59 uA on the linear branch against a ceiling of 10.8 uA at the nominal resistor), so the
+ceiling does not set vco_high. It binds only with long resistors, as in the triode cases
+below.
+
 The stage current was compared with ngspice operating points of the same stage
 (`cargo test --release --test sizing_kit`). The table below gives the cases.
 
@@ -123,7 +128,8 @@ the kit's nominal parameters (2 fF/um2).
 
 The swing of this model leaves out the comparator's decision time, which widens the swing, and
 the return-to-zero timings of the loop study, which narrow it about tenfold. The loop study
-may therefore change RC.
+may therefore change RC. The aim of 38.5 dB SNDR at the worst corner is judged by the
+time-step model of the loop study, which is not built yet, so this sizing predicts no SNDR.
 
 ## 5. Predictions
 
