@@ -83,5 +83,5 @@ load.
 It ended with SIGNOFF OPEN after 8 min 10 s of wall time. The tables took 35.1 s, the spec
 check 94 s and the faults check 185 s. The test binaries report about 2 minutes together,
 most of it the ngspice runs of the sizing tests (the offset suite, which reruns the matching
-deck, 60 s). `cotilo size` takes 10.6 s on 2 cores when run alone (`taskset -c 2,3`, the
-commit after 786170d). The rest is the crates' download and build and the Magic layout. The run at commit 1dd7782 on 2026-12-23, before the sizing, took 5 min 58 s.
+deck, 60 s). `cotilo size` takes 10.6 s on 2 cores when run alone (`taskset -c 2,3`, commit
+33b8833). The rest is the crates' download and build and the Magic layout. The run at commit 1dd7782 on 2026-12-23, before the sizing, took 5 min 58 s.
