@@ -31,11 +31,13 @@ reason.
      - At Vctl = VDD the V-to-I follower leaves saturation, so (Vctl - VTH)/R over-predicts
        the current by about 77 % at tt 1.2 V and 110 % at ss 1.0 V.
      - high
-     - sizing::vco bounds the current above the knee and sizes vco_high from that ceiling at
-       ss, 1.0 V, -40 C.
+     - sizing::vco bounds the current above the knee, and vco_high is sized from the least
+       current at Vctl = VDD over every corner, with the ceiling where it binds. For the
+       chosen stage it does not bind at ss, 1.0 V, -40 C ("Sizing of the KD1S modulator",
+       section 3).
      - sizing::vco takes the lesser of the linear current and the ceiling. The ceiling
-       branch is checked by hand on both sides of the knee (``tests/sizing_vco.rs``), and
-       the stage current against ngspice operating points, two of them with the follower in
+       branch is checked against closed-form calculations on both sides of the knee
+       (``tests/sizing_vco.rs``), and the stage current against ngspice operating points, two of them with the follower in
        triode, within 8 % (``tests/sizing_kit.rs``). The clock generator is not built yet.
        Row ``cotilo:cell:kd1s_vtoi``.
    * - 2

@@ -105,6 +105,19 @@ pub struct Device {
     pub fingers: u32,
 }
 
+impl Device {
+    // As the design and sizing files write it
+    pub fn to_inline_toml(&self) -> String {
+        let float = |value: f64| toml::Value::Float(value).to_string();
+        format!(
+            "{{ w_um = {}, l_um = {}, fingers = {} }}",
+            float(self.w_um),
+            float(self.l_um),
+            self.fingers
+        )
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Comparator {
@@ -469,12 +482,12 @@ impl Design {
             }
         }
 
-        problems.extend(self.check_devices());
+        problems.extend(self.check_plan());
         problems
     }
 
-    // Rules of the sized parts
-    pub fn check_devices(&self) -> Vec<Problem> {
+    // Rules of the sizes and targets that the design file sets
+    pub fn check_plan(&self) -> Vec<Problem> {
         let plan = &self.comparator;
         let mut problems = plan.with_input_width(MIN_INPUT_FINGER_W_UM).problems();
         let mut fail = |key: &str, message: String| problems.push(Problem::new(key, message));
@@ -565,14 +578,7 @@ impl Design {
             float(self.supply.vdd_max_v),
             points.join(", "),
         );
-        let device = |device: &Device| {
-            format!(
-                "{{ w_um = {}, l_um = {}, fingers = {} }}",
-                float(device.w_um),
-                float(device.l_um),
-                device.fingers
-            )
-        };
+        let device = Device::to_inline_toml;
         let plan = &self.comparator;
         let _ = writeln!(out, "{:<15} = {}", "offset_sigma_mv", float(plan.offset_sigma_mv));
         for (group, entry) in plan.with_input_width(0.0).groups() {
@@ -857,7 +863,7 @@ mod tests {
 
     #[test]
     fn builtin_meets_the_device_rules() {
-        assert!(Design::builtin().check_devices().is_empty());
+        assert!(Design::builtin().check_plan().is_empty());
     }
 
     #[test]

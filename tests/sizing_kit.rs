@@ -4,15 +4,19 @@
 // These tests read build/gmid, which `make tables` writes before `cargo test` runs in
 // `make test`. A missing table fails the test.
 
+#[allow(dead_code)]
+mod common;
+
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 
 use cotilo::design::Device;
 use cotilo::gmid::{resistor, table, Bias};
-use cotilo::ngspice::figure;
 use cotilo::sizing::plan::Sizing;
 use cotilo::sizing::vco::{Condition, Solution, Stage};
+
+use common::figure;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -28,25 +32,7 @@ fn models() -> String {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("sizing_kit").join(name);
-    if dir.exists() {
-        std::fs::remove_dir_all(&dir).unwrap();
-    }
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn ngspice(dir: &Path, deck: &str) -> String {
-    std::fs::write(dir.join("deck.sp"), deck).unwrap();
-    let out = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    assert!(out.status.success(), "ngspice failed:\n{log}");
-    log
+    common::scratch("sizing_kit", name)
 }
 
 // ------------------------------------------------------------------------------
@@ -139,7 +125,7 @@ fn simulate(process: &str, cases: &[(usize, &Case)]) -> Vec<(usize, f64)> {
     }
     let _ = writeln!(deck, ".endc\n.end");
 
-    let log = ngspice(&scratch(process), &deck);
+    let log = common::run(&scratch(process), &deck);
     cases
         .iter()
         .map(|(index, _)| {
@@ -255,7 +241,7 @@ fn resistor_table_matches_an_ngspice_operating_point() {
          .control\nset num_threads=1\noption temp = -40\nop\nlet r = 0.05 / (-i(vr))\nprint r\n.endc\n.end\n",
         models()
     );
-    let log = ngspice(&scratch("resistor"), &deck);
+    let log = common::run(&scratch("resistor"), &deck);
     let simulated = figure(&log, "r").unwrap_or_else(|e| panic!("{e}\n{log}"));
     assert!((predicted / simulated - 1.0).abs() < 0.005, "{predicted} against {simulated}");
 }

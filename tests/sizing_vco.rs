@@ -11,7 +11,7 @@ use cotilo::sizing::vco::{Condition, Ring, Stage, VcoError};
 // Exponential devices
 // ------------------------------------------------------------------------------
 // The tables interpolate the logarithm of ID linearly, so a device whose ln(ID) is linear
-// in VGS and VSB is reproduced exactly, and the stage can be solved by hand.
+// in VGS and VSB is reproduced exactly, and the stage has a closed-form solution.
 
 const NATIVE_W_UM: f64 = 5.0;
 const DIODE_W_UM:  f64 = 2.0;
@@ -128,7 +128,7 @@ fn ceiling_bounds_the_current_past_the_knee() {
     let knee = linear_vctl(ceiling_a);
     assert!((knee - 0.693176).abs() < 1e-5, "{knee}");
 
-    // Below the knee: the linear branch, 9 uA by hand
+    // Below the knee: the linear branch, 9 uA in closed form
     let below = stage().current(&condition, linear_vctl(9e-6)).unwrap();
     assert!(linear_vctl(9e-6) < knee);
     assert!(close(below.current_a, 9e-6, 0.005), "{below:?}");

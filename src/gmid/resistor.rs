@@ -4,7 +4,6 @@
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 use super::table::significant;
 
@@ -285,25 +284,8 @@ fn run_corner(
     std::fs::write(folder.join(&deck_name), deck(corner, section, models))
         .map_err(|error| format!("{}: cannot write the deck: {error}", folder.display()))?;
 
-    let output = Command::new("ngspice")
-        .args(["-b", &deck_name])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|error| format!("cannot start ngspice ({error}); it must be on PATH"))?;
-    let log_path = folder.join("ngspice.log");
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log_path, &log)
-        .map_err(|error| format!("{}: cannot write: {error}", log_path.display()))?;
-    let log_file = log_path.display().to_string();
-    if !output.status.success() {
-        return Err(format!("ngspice failed ({}), see {log_file}", output.status));
-    }
-    if let Some(line) = log.lines().find(|line| line.trim_start().starts_with("Error")) {
-        return Err(format!("ngspice reported `{}`, see {log_file}", line.trim()));
-    }
+    let log = crate::ngspice::run_batch(&folder, &deck_name)?;
+    let log_file = folder.join("ngspice.log").display().to_string();
 
     let table = convert(corner, &log_file, &log)?;
     let target = out.join(file_name(corner));

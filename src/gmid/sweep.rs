@@ -4,7 +4,6 @@
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::time::Instant;
@@ -287,26 +286,7 @@ pub fn run_corner(grid: &Grid, corner: &str, options: &Options) -> Result<Vec<Pa
     std::fs::write(folder.join(&deck_name), text)
         .map_err(|error| format!("{}: cannot write the deck: {error}", folder.display()))?;
 
-    let log_path = folder.join("ngspice.log");
-    let log = std::fs::File::create(&log_path)
-        .map_err(|error| format!("{}: {error}", log_path.display()))?;
-    let status = Command::new("ngspice")
-        .args(["-b", &deck_name])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .stdout(log.try_clone().map_err(|error| error.to_string())?)
-        .stderr(log)
-        .status()
-        .map_err(|error| format!("cannot start ngspice ({error}); it must be on PATH"))?;
-    if !status.success() {
-        return Err(format!("ngspice failed ({status}), see {}", log_path.display()));
-    }
-    let log_text = std::fs::read_to_string(&log_path)
-        .map_err(|error| format!("{}: cannot read the ngspice log: {error}", log_path.display()))?;
-    if let Some(line) = log_text.lines().find(|line| line.trim_start().starts_with("Error")) {
-        return Err(format!("ngspice reported `{}`, see {}", line.trim(), log_path.display()));
-    }
+    crate::ngspice::run_batch(&folder, &deck_name)?;
 
     let mut written = Vec::new();
     for (device_index, device) in grid.devices.iter().enumerate() {

@@ -23,6 +23,7 @@ pub const MATCHING_PATH:    &str = "designs/matching_tt_mm.txt";
 
 pub const NATIVE: &str = "nfet_03v3_nvt";
 pub const NFET:   &str = "nfet_01v8_lvt";
+pub const PFET:   &str = "pfet_01v8_lvt";
 
 // Level of the swing figure, as the specification's tone
 pub const TONE_DBFS: f64 = -6.0;
@@ -69,10 +70,17 @@ pub fn spec_points() -> Vec<Point> {
 // Tables
 // ------------------------------------------------------------------------------
 
+// The tables of one process corner: the lvt pair that the offset model reads, and the
+// native device
+pub struct CornerTables {
+    pub mos:    offset::Tables,
+    pub native: Table,
+}
+
 // Tables opened once and kept
 pub struct Kit {
     pub dir:       PathBuf,
-    devices:       HashMap<(String, String), Table>,
+    corners:       HashMap<String, CornerTables>,
     resistors:     HashMap<String, ResistorTable>,
     pub mim_f_um2: f64,
     pub matching:  Matching,
@@ -81,12 +89,11 @@ pub struct Kit {
 impl Kit {
     pub fn open(dir: &Path, pdk_root: &Path, matching: &Path) -> Result<Kit, String> {
         let matching = offset::read_matching(matching).map_err(|e| e.to_string())?;
-        let mut devices = HashMap::new();
+        let mut corners = HashMap::new();
         for corner in CORNERS {
-            for device in [NATIVE, NFET, "pfet_01v8_lvt"] {
-                let table = table::open(dir, device, corner).map_err(|e| e.to_string())?;
-                devices.insert((device.to_string(), corner.to_string()), table);
-            }
+            let mos = offset::Tables::open(dir, corner).map_err(|e| e.to_string())?;
+            let native = table::open(dir, NATIVE, corner).map_err(|e| e.to_string())?;
+            corners.insert(corner.to_string(), CornerTables { mos, native });
         }
         let mut resistors = HashMap::new();
         for (corner, _) in resistor::CORNERS {
@@ -94,17 +101,25 @@ impl Kit {
         }
         Ok(Kit {
             dir: dir.to_path_buf(),
-            devices,
+            corners,
             resistors,
             mim_f_um2: mim_density(pdk_root)?,
             matching,
         })
     }
 
+    pub fn corner(&self, corner: &str) -> Result<&CornerTables, String> {
+        self.corners.get(corner).ok_or_else(|| format!("no tables at the {corner} corner"))
+    }
+
     pub fn device(&self, device: &str, corner: &str) -> Result<&Table, String> {
-        self.devices
-            .get(&(device.to_string(), corner.to_string()))
-            .ok_or_else(|| format!("no {device} table at the {corner} corner"))
+        let tables = self.corner(corner)?;
+        match device {
+            NATIVE => Ok(&tables.native),
+            NFET => Ok(&tables.mos.nfet),
+            PFET => Ok(&tables.mos.pfet),
+            _ => Err(format!("no {device} table at the {corner} corner")),
+        }
     }
 
     pub fn resistor(&self, corner: &str) -> Result<&ResistorTable, String> {
@@ -249,8 +264,31 @@ pub struct Reach {
 }
 
 impl Reach {
+    pub fn empty() -> Reach {
+        Reach {
+            high_a_per_v: f64::INFINITY,
+            high_at:      String::new(),
+            low_a_per_v:  0.0,
+            low_at:       String::new(),
+            low_bounded:  false,
+        }
+    }
+
     pub fn window(&self) -> f64 {
         self.high_a_per_v / self.low_a_per_v
+    }
+
+    // Keeps the lesser high and the greater low
+    pub fn take_worst(&mut self, high_a_per_v: f64, high_at: &str, low_a_per_v: f64, low_at: &str, low_bounded: bool) {
+        if high_a_per_v < self.high_a_per_v {
+            self.high_a_per_v = high_a_per_v;
+            self.high_at = high_at.to_string();
+        }
+        if low_a_per_v > self.low_a_per_v {
+            self.low_a_per_v = low_a_per_v;
+            self.low_at = low_at.to_string();
+            self.low_bounded = low_bounded;
+        }
     }
 }
 
@@ -263,37 +301,17 @@ pub fn reach(kit: &Kit, design: &Design, resistor_l_um: f64) -> Result<Reach, St
             .collect();
         handles.into_iter().map(|handle| handle.join().expect("no worker panics")).collect()
     });
-    let mut whole: Option<Reach> = None;
+    let mut whole = Reach::empty();
     for part in parts {
         let part = part?;
-        whole = Some(match whole {
-            None => part,
-            Some(mut reach) => {
-                if part.high_a_per_v < reach.high_a_per_v {
-                    reach.high_a_per_v = part.high_a_per_v;
-                    reach.high_at = part.high_at;
-                }
-                if part.low_a_per_v > reach.low_a_per_v {
-                    reach.low_a_per_v = part.low_a_per_v;
-                    reach.low_at = part.low_at;
-                    reach.low_bounded = part.low_bounded;
-                }
-                reach
-            }
-        });
+        whole.take_worst(part.high_a_per_v, &part.high_at, part.low_a_per_v, &part.low_at, part.low_bounded);
     }
-    whole.ok_or_else(|| "no process corner to size over".to_string())
+    Ok(whole)
 }
 
 fn reach_at(kit: &Kit, design: &Design, resistor_l_um: f64, process: &str) -> Result<Reach, String> {
     let plan = &design.vtoi;
-    let mut reach = Reach {
-        high_a_per_v: f64::INFINITY,
-        high_at:      String::new(),
-        low_a_per_v:  0.0,
-        low_at:       String::new(),
-        low_bounded:  false,
-    };
+    let mut reach = Reach::empty();
     let native = kit.device(NATIVE, process)?;
     let diode = kit.device(NFET, process)?;
     for &temp_c in &design.temperature.points_c {
@@ -305,20 +323,12 @@ fn reach_at(kit: &Kit, design: &Design, resistor_l_um: f64, process: &str) -> Re
                 let at = format!("{process}, {vdd_v} V, {temp_c} C, R {res}");
 
                 let high = stage.current(&condition, vdd_v).map_err(|e| format!("{at}: {e}"))?;
-                if high.current_a / vdd_v < reach.high_a_per_v {
-                    reach.high_a_per_v = high.current_a / vdd_v;
-                    reach.high_at = at.clone();
-                }
                 let (low, bounded) = match stage.current(&condition, VCTL_MIN_V) {
                     Ok(solution) => (solution.current_a, false),
                     Err(VcoError::BelowTables { bound_a, .. }) => (bound_a, true),
                     Err(error) => return Err(format!("{at}: {error}")),
                 };
-                if low / vdd_v > reach.low_a_per_v {
-                    reach.low_a_per_v = low / vdd_v;
-                    reach.low_at = at;
-                    reach.low_bounded = bounded;
-                }
+                reach.take_worst(high.current_a / vdd_v, &at, low / vdd_v, &at, bounded);
             }
         }
     }
@@ -451,7 +461,7 @@ pub fn resistor_current_a(vdd_v: f64, r_ohm: f64) -> f64 {
 // ------------------------------------------------------------------------------
 
 pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -> Result<Sizing, String> {
-    let problems = design.check_devices();
+    let problems = design.check_plan();
     if !problems.is_empty() {
         let lines: Vec<String> = problems.iter().map(ToString::to_string).collect();
         return Err(lines.join("\n"));
@@ -498,10 +508,10 @@ fn condition(point: &Point) -> offset::Condition<'_> {
 fn input_width(kit: &Kit, design: &Design, point: &Point, target_mv: f64) -> Result<f64, String> {
     let plan = &design.comparator;
     let base = plan.with_input_width(crate::design::MIN_INPUT_FINGER_W_UM);
-    offset::input_width(
+    offset::input_width_with(
+        &kit.corner(&point.process)?.mos,
         &base,
         &kit.matching,
-        &kit.dir,
         &condition(point),
         target_mv,
         plan.input_p.l_um,
@@ -511,7 +521,7 @@ fn input_width(kit: &Kit, design: &Design, point: &Point, target_mv: f64) -> Res
 }
 
 pub fn offset_sigma_mv(kit: &Kit, comparator: &Comparator, point: &Point) -> Result<f64, String> {
-    offset::breakdown(comparator, &kit.matching, &kit.dir, &condition(point))
+    offset::breakdown_with(&kit.corner(&point.process)?.mos, comparator, &kit.matching, &condition(point))
         .map(|breakdown| breakdown.total_mv)
         .map_err(|e| format!("{}: {e}", point.name))
 }
@@ -529,10 +539,6 @@ fn round_up_to(value: f64, step: f64) -> f64 {
 // ------------------------------------------------------------------------------
 // Files
 // ------------------------------------------------------------------------------
-
-fn device_text(device: &Device) -> String {
-    format!("{{ w_um = {:?}, l_um = {:?}, fingers = {} }}", device.w_um, device.l_um, device.fingers)
-}
 
 pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
     let mut out = String::new();
@@ -552,7 +558,7 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
 
     let _ = writeln!(out, "\n[comparator]");
     for (group, device) in sizing.comparator.groups() {
-        let _ = writeln!(out, "{group:<12} = {}", device_text(device));
+        let _ = writeln!(out, "{group:<12} = {}", device.to_inline_toml());
     }
 
     let offset = &sizing.offset;
@@ -562,8 +568,8 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
 
     let vtoi = &sizing.vtoi;
     let _ = writeln!(out, "\n[vtoi]");
-    let _ = writeln!(out, "native        = {}", device_text(&vtoi.native));
-    let _ = writeln!(out, "diode         = {}", device_text(&vtoi.diode));
+    let _ = writeln!(out, "native        = {}", vtoi.native.to_inline_toml());
+    let _ = writeln!(out, "diode         = {}", vtoi.diode.to_inline_toml());
     for (key, value) in [
         ("resistor_w_um", vtoi.resistor_w_um),
         ("resistor_l_um", vtoi.resistor_l_um),
@@ -622,4 +628,28 @@ pub fn sizes_tcl(sizing: &Sizing) -> String {
         let _ = writeln!(out, "{variable:<38} {value}");
     }
     out
+}
+
+// ------------------------------------------------------------------------------
+// Unit tests
+// ------------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_reach_is_kept_in_either_order() {
+        let parts = [(3e-6, "a", 1e-6, "c", false), (2e-6, "b", 2e-6, "d", true)];
+        for order in [[0, 1], [1, 0]] {
+            let mut reach = Reach::empty();
+            for index in order {
+                let (high, high_at, low, low_at, bounded) = parts[index];
+                reach.take_worst(high, high_at, low, low_at, bounded);
+            }
+            assert_eq!((reach.high_a_per_v, reach.high_at.as_str()), (2e-6, "b"));
+            assert_eq!((reach.low_a_per_v, reach.low_at.as_str(), reach.low_bounded), (2e-6, "d", true));
+            assert_eq!(reach.window(), 1.0);
+        }
+    }
 }

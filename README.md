@@ -85,7 +85,7 @@ Sign-off compares the committed netlists with the built ones, so a stale view fa
 
 | path | contents |
 |---|---|
-| designs/ | design files (K, fs, OSR, supply, temperatures, targets and the sizes set by hand) and the gm/ID sweep grid |
+| designs/ | design files (K, fs, OSR, supply, temperatures, the sizing targets and the sizes that no equation sets) and the gm/ID sweep grid |
 | src/ | the `cotilo` crate |
 | cells/ | Magic scripts and committed netlists of the cells |
 | benches/ | ngspice testbenches, and the Rust benchmark of table lookups |

@@ -4,7 +4,7 @@
 
 `cotilo size` reads the design file and the kit's tables and sets every size that an equation
 decides. The design file (`designs/kd1s_k8.toml`) holds the specification's K, fs, OSR, supply
-range and temperatures, the sizes chosen by hand and the targets of the sizing. The gm/ID
+range and temperatures, the sizes that no equation sets and the targets of the sizing. The gm/ID
 tables and the resistance tables come from `cotilo tables`, and the matching constants from
 `make matching` ("Comparator offset model", section 3). The outputs are listed below.
 
