@@ -6,4 +6,5 @@ pub mod design;
 pub mod gmid;
 pub mod netlist;
 pub mod ngspice;
+pub mod post;
 pub mod sizing;

@@ -6,11 +6,12 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use anyhow::{Context, Result};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use cotilo::design;
 use cotilo::gmid::{self, sweep, table, Bias, Target};
 use cotilo::netlist;
+use cotilo::post::{self, Record, RecordHeader};
 use cotilo::sizing::{self, plan};
 
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
@@ -128,6 +129,18 @@ enum Command {
         tables: PathBuf,
     },
 
+    #[command(
+        about = "Analyse the modulator's output bits",
+        long_about = "Analyse the modulator's output bits.\n\n\
+                      `post edges` turns the waveforms that ngspice wrote with wrdata into an \
+                      edge record, and `post fft` prints the SNDR and the capture margins of a \
+                      record. The record format is described in doc/post_fft.md."
+    )]
+    Post {
+        #[command(subcommand)]
+        command: PostCommand,
+    },
+
     #[command(about = "Print the validated design as TOML")]
     Design {
         #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
@@ -147,6 +160,120 @@ enum Command {
               help = "Measured tables [default: the built-in tests/fixtures/report_tables.tsv]")]
         report_tables: Option<PathBuf>,
     },
+}
+
+#[derive(Debug, Subcommand)]
+enum PostCommand {
+    #[command(
+        about = "Print the SNDR and the capture margins of an edge record",
+        long_about = "Print the SNDR and the capture margins of an edge record.\n\n\
+                      Frames one word a CKO period, measures the in-band SNDR of the bitstream \
+                      at K fs and of the 9-level sum at fs, checks that the measured fs keeps \
+                      the tone coherent, and finds the least setup and hold of D at its capture \
+                      edges. Prints `name = value` lines. When any step fails, no figure is \
+                      printed and the command fails. With --wrdata the waveforms are first \
+                      turned into a record as `cotilo post edges` does."
+    )]
+    Fft {
+        #[arg(long, value_name = "FILE", required_unless_present = "wrdata",
+              conflicts_with = "wrdata", help = "Edge record")]
+        record: Option<PathBuf>,
+        #[arg(long, value_name = "FILE", help = WRDATA_HELP)]
+        wrdata: Option<PathBuf>,
+        #[command(flatten)]
+        header: HeaderArgs,
+    },
+
+    #[command(
+        about = "Turn ngspice wrdata waveforms into an edge record",
+        long_about = "Turn ngspice wrdata waveforms into an edge record.\n\n\
+                      Reads a file written with wr_singlescale and wr_vecnames whose columns \
+                      are time, v(cko) and v(d0) to v(dK-1) in any order, finds where each \
+                      crosses the threshold by linear interpolation and writes the edges with \
+                      the header given here. K is the number of d columns."
+    )]
+    Edges {
+        #[arg(long, value_name = "FILE", help = WRDATA_HELP)]
+        wrdata: PathBuf,
+        #[command(flatten)]
+        header: HeaderArgs,
+        #[arg(long, value_name = "FILE", help = "Edge record to write")]
+        out: PathBuf,
+    },
+}
+
+const WRDATA_HELP: &str = "ngspice wrdata file, written with wr_singlescale and wr_vecnames";
+
+// Required with --wrdata; --start defaults to 0.
+#[derive(Debug, Args)]
+struct HeaderArgs {
+    #[arg(long = "threshold", value_name = "V", requires = "wrdata",
+          help = "Level at which the waveforms cross, VDD/2")]
+    threshold_v: Option<f64>,
+    #[arg(long = "fs", value_name = "HZ", requires = "wrdata",
+          help = "fs of one path, from which the tone was set")]
+    fs_hz: Option<f64>,
+    #[arg(long, value_name = "N", requires = "wrdata", help = "Oversampling ratio")]
+    osr: Option<usize>,
+    #[arg(long, value_name = "M", requires = "wrdata", help = "Tone bin, fin = M fs / words")]
+    tone_bin: Option<usize>,
+    #[arg(long, value_name = "N", requires = "wrdata", help = "Words to frame")]
+    words: Option<usize>,
+    #[arg(long = "start", value_name = "S", requires = "wrdata", allow_negative_numbers = true,
+          help = "Period 0 starts at the first CKO rising edge at or after S [default: 0]")]
+    start_s: Option<f64>,
+}
+
+impl HeaderArgs {
+    fn header(&self) -> Result<(RecordHeader, f64)> {
+        let missing: Vec<&str> = [
+            ("--threshold", self.threshold_v.is_none()),
+            ("--fs",        self.fs_hz.is_none()),
+            ("--osr",       self.osr.is_none()),
+            ("--tone-bin",  self.tone_bin.is_none()),
+            ("--words",     self.words.is_none()),
+        ]
+        .into_iter()
+        .filter(|(_, absent)| *absent)
+        .map(|(name, _)| name)
+        .collect();
+        if !missing.is_empty() {
+            anyhow::bail!("--wrdata also needs {}", missing.join(", "));
+        }
+        let header = RecordHeader {
+            fs_hz:    self.fs_hz.unwrap_or_default(),
+            osr:      self.osr.unwrap_or_default(),
+            tone_bin: self.tone_bin.unwrap_or_default(),
+            words:    self.words.unwrap_or_default(),
+            start_s:  self.start_s.unwrap_or(0.0),
+        };
+        Ok((header, self.threshold_v.unwrap_or_default()))
+    }
+
+    fn any(&self) -> bool {
+        self.threshold_v.is_some()
+            || self.fs_hz.is_some()
+            || self.osr.is_some()
+            || self.tone_bin.is_some()
+            || self.words.is_some()
+            || self.start_s.is_some()
+    }
+
+    fn read(&self, wrdata: &std::path::Path) -> Result<Record> {
+        let (header, threshold_v) = self.header()?;
+        let file = wrdata.display().to_string();
+        let text = std::fs::read_to_string(wrdata)
+            .with_context(|| format!("{file}: cannot read"))?;
+        Ok(Record::from_wrdata(&file, &text, header, threshold_v)?)
+    }
+
+    fn options(&self) -> String {
+        let (header, threshold_v) = self.header().expect("checked when the record was read");
+        format!(
+            "--threshold {threshold_v} --fs {} --osr {} --tone-bin {} --words {} --start {}",
+            header.fs_hz, header.osr, header.tone_bin, header.words, header.start_s
+        )
+    }
 }
 
 fn main() -> ExitCode {
@@ -262,6 +389,35 @@ fn run(cli: Cli) -> Result<()> {
                 "# Validated by `cotilo design` from {source}.\n\n{}",
                 loaded.design.to_toml()
             );
+        }
+        Command::Post { command: PostCommand::Fft { record, wrdata, header } } => {
+            let (source, record) = match (record, wrdata) {
+                (Some(path), _) => {
+                    // clap leaves `requires` unchecked beside a conflicting argument.
+                    if header.any() {
+                        anyhow::bail!("the header options go with --wrdata, not with --record");
+                    }
+                    (path.display().to_string(), Record::read(&path)?)
+                }
+                (None, Some(path)) => (path.display().to_string(), header.read(&path)?),
+                (None, None) => anyhow::bail!("give --record or --wrdata"),
+            };
+            let figures = post::analyse(&record).with_context(|| source.clone())?;
+            print!("{}", figures.to_lines());
+        }
+        Command::Post { command: PostCommand::Edges { wrdata, header, out } } => {
+            let record = header.read(&wrdata)?;
+            let command = format!(
+                "cotilo post edges --wrdata {} {} --out {}",
+                wrdata.display(),
+                header.options(),
+                out.display()
+            );
+            let comment = format!("Written by `{command}`. Rerun it rather than edit.");
+            let comment = comment.replace('\n', " ");
+            std::fs::write(&out, record.to_text(&comment))
+                .with_context(|| format!("{}: cannot write", out.display()))?;
+            println!("wrote {}", out.display());
         }
         Command::Snr { report_tables } => {
             let rows = cotilo::sizing::snr::load_measured(report_tables.as_deref())?;

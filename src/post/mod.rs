@@ -1,0 +1,38 @@
+// ==============================================================================
+// mod.rs  Analysis of the modulator's output bits
+// ==============================================================================
+
+pub mod fft;
+pub mod record;
+
+use thiserror::Error;
+
+pub use fft::{
+    analyse, bitstream_sndr_db, frame, margins, sum_sndr_db, FftFigures, Framing, Margins,
+    FS_TOLERANCE,
+};
+pub use record::{Edge, Record, RecordHeader, Signal};
+
+// ------------------------------------------------------------------------------
+// Errors
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Error)]
+pub enum PostError {
+    #[error("{file}: cannot read ({reason})")]
+    Read { file: String, reason: std::io::Error },
+    #[error("{file}:{line}: {message}")]
+    Line { file: String, line: usize, message: String },
+    #[error("{0}")]
+    Record(String),
+    #[error("short record: {0}")]
+    Short(String),
+    #[error("fs is not coherent: measured {measured_hz} Hz against {nominal_hz} Hz is {ppm:+.3} ppm, beyond {limit_ppm} ppm")]
+    Incoherent { measured_hz: f64, nominal_hz: f64, ppm: f64, limit_ppm: f64 },
+    #[error("tone bin {tone_bin} lies outside B (bins 1 to {band_bins})")]
+    ToneOutsideBand { tone_bin: usize, band_bins: usize },
+    #[error("{0}")]
+    Spectrum(String),
+    #[error("no margin figure: {0}")]
+    NoMargin(String),
+}
