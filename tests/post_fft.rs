@@ -939,7 +939,7 @@ fn numpy_agrees() {
         let numpy_sum = figure(&printed, "sum_sndr_db").unwrap();
         let numpy_fs = figure(&printed, "fs_measured_mhz").unwrap();
         println!(
-            "{}: sndr_db {sndr:.4} (numpy {numpy_sndr:.4}), sum_sndr_db {sum:.4} (numpy {numpy_sum:.4})",
+            "{}: sndr_db {sndr:.6} (numpy {numpy_sndr:.6}), sum_sndr_db {sum:.6} (numpy {numpy_sum:.6})",
             path.display()
         );
         assert!(near(sndr, numpy_sndr, 0.01), "{}: {sndr} against {numpy_sndr}", path.display());
