@@ -28,6 +28,7 @@ The table lists the tools that the flow needs on PATH.
 | Magic | draws the cells (`cells/*.tcl`) |
 | netgen, KLayout | called by `signoff` |
 | signoff | the project's sign-off command |
+| python3 with numpy | the test that checks `cotilo post fft` against numpy.fft; `.ci/run` installs Debian's python3-numpy where it is missing |
 
 The sky130A kit must lie in `$PDK_ROOT/sky130A`.
 
@@ -49,6 +50,8 @@ The `cotilo` command has these subcommands.
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
+| `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |
+| `cotilo post edges --wrdata FILE HEADER --out FILE` | the edge record of ngspice wrdata waveforms |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
@@ -64,6 +67,12 @@ from the reach of the VCO over every corner, and the integrator's RC, R and Cint
 swing and the budgets. It prints its progress and fails, writing nothing, when the design or a
 table is refused or a target cannot be reached. The equations and the chosen values are
 described in doc/sizing.md.
+
+`cotilo post fft` frames one K-bit word a CKO period from an edge record and prints the in-band
+SNDR of the bitstream and of the 9-level sum, the measured fs and the least setup and hold of D.
+HEADER stands for `--threshold V --fs HZ --osr N --tone-bin M --words N [--start S]`, which
+`cotilo post edges` writes into the record. It fails, printing no figure, on any fault of the
+record or of the run. The record format and the definitions are given in doc/post_fft.md.
 
 The Makefile has these targets besides `make` and `make test`.
 
