@@ -178,5 +178,5 @@ on 2026-12-23, with numpy 2.4.6.
 | post_numpy_first_order.edges | sum_sndr_db | 33.094204 dB | 33.094204 dB |
 
 At the same commit, `cotilo post fft --record tests/cases/post_numpy_first_order.edges` printed
-setup_ns = 12.1300
-(d7, 1.5 T - 7 T/8 - 370 ps), hold_ns = 0.3000 (d0, its 300 ps delay) and no late decision.
+setup_ns = 12.1300 (d7, 1.5 T - 7 T/8 - 370 ps), hold_ns = 0.3000 (d0, its 300 ps delay) and no
+late decision.
