@@ -17,7 +17,7 @@ TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench test clean
+.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench loop-check test clean FORCE
 .DELETE_ON_ERROR:
 
 all: tables sizes netlists layouts predict
@@ -115,6 +115,58 @@ probe: SECTION = ss
 probe: build/runs/lowv_probe.sp
 	cd build/runs && ngspice -b lowv_probe.sp > lowv_probe.out
 	grep id_ build/runs/lowv_probe.out
+
+# ------------------------------------------------------------------------------
+# Loop check
+# ------------------------------------------------------------------------------
+
+LOOP_DIR    ?= build/loop_check
+LOOP_PHASES := 0 45 90 135 180 225 270 315
+LOOP_OSR    := 64
+LOOP_SET    := $(strip $(if $(WORDS),words=$(WORDS)) $(if $(BIN),bin=$(BIN)) \
+                 $(if $(RIN),rin=$(RIN)) $(if $(RLEG),rleg=$(RLEG)) $(if $(CINT),cint=$(CINT)) \
+                 $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)))
+LOOP_RUNS   := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/results.txt)
+LOOP_EDGES  := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/loop.edges)
+
+# The decks and results are named here so that make keeps them.
+loop-check: build/runs/loop_check.sp $(LOOP_RUNS:results.txt=loop_check.sp) $(LOOP_RUNS) $(LOOP_EDGES)
+
+build/runs/loop_check.sp: SECTION = tt
+
+# The overrides are kept in a sed script that is rewritten only when they change, so a
+# run at other values redoes the decks and a repeated run does nothing.
+$(LOOP_DIR)/params.sed: FORCE
+	mkdir -p $(@D)
+	for pair in $(LOOP_SET); do \
+	  printf 's/^\\.param +%s +=.*/.param %s = %s/\n' "$${pair%%=*}" "$${pair%%=*}" "$${pair#*=}"; \
+	done > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(LOOP_DIR)/phase%/loop_check.sp: build/runs/loop_check.sp $(LOOP_DIR)/params.sed cells/kd1s_comp.spice
+	mkdir -p $(@D)
+	sed -E -f $(LOOP_DIR)/params.sed \
+	  -e 's/^\.param +phase_deg +=.*/.param phase_deg = $*/' \
+	  -e '2a .include $(CURDIR)/cells/kd1s_comp.spice' $< > $@
+
+# ngspice can end without an error code, so the run counts only when every figure is printed.
+$(LOOP_DIR)/phase%/results.txt: $(LOOP_DIR)/phase%/loop_check.sp
+	cd $(@D) && /usr/bin/time -o time.txt -f "wall_s = %e\nuser_s = %U\nsystem_s = %S" \
+	  ngspice -b loop_check.sp > ngspice.log 2>&1
+	grep -E '^[a-z_]+ = ' $(@D)/ngspice.log > $@
+	for key in start_s vint_max_v vint_min_v swing_mv words tone_bin fs_hz threshold_v; do \
+	  grep -q "^$$key = [-0-9]" $@ || { echo "$@: no $$key"; exit 1; }; \
+	done
+
+# The threshold, rate, bin and length are read back from the run, so they are set
+# only in the deck.
+$(LOOP_DIR)/phase%/loop.edges: $(LOOP_DIR)/phase%/results.txt $(COTILO)
+	value() { sed -n "s/^$$1 = //p" $<; }; \
+	$(COTILO) post edges --wrdata $(@D)/loop.txt \
+	  --threshold $$(value threshold_v) --fs $$(value fs_hz) --osr $(LOOP_OSR) \
+	  --tone-bin $$(value tone_bin) --words $$(value words) --start $$(value start_s) --out $@
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Matching constants

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop_bits.py  Bit density, SNDR and delay of loop check runs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PATHS = 8
+
+
+def read_results(folder):
+    values = {}
+    for line in (folder / "results.txt").read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        values[key] = float(value)
+    return values
+
+
+def crossings(time, wave, threshold):
+    above = wave > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    cross = time[index] + fraction * (time[index + 1] - time[index])
+    return cross, above[index + 1]
+
+
+def analyse(folder):
+    run = read_results(folder)
+    data = np.loadtxt(folder / "loop.txt", skiprows=1)
+    time = data[:, 0]
+    threshold = run["threshold_v"]
+    vdd = 2 * threshold
+    words = int(round(run["words"]))
+    tone = int(round(run["tone_bin"]))
+    period = 1 / run["fs_hz"]
+    start = run["start_s"]
+
+    # bits of word n, path i, read half a period after the edge of P[i]
+    word = np.arange(words)
+    bits = np.empty((words, PATHS))
+    for path in range(PATHS):
+        edge = start + word * period + path * period / PATHS
+        bits[:, path] = np.interp(edge + period / 2, time, data[:, 2 + path]) > threshold
+    stream = bits.reshape(-1)
+
+    # input over the record, and the density that it asks of the legs
+    fin = run["fin_hz"]
+    phase = np.radians(run["phase_deg"])
+    amp = run["vin_amp_v"]
+    omega = 2 * np.pi * fin
+    stop = start + words * period
+    input_mean = amp * (np.cos(omega * start + phase) - np.cos(omega * stop + phase)) / (omega * words * period)
+    gain = run["rleg_ohm"] / (PATHS * run["rin_ohm"] * vdd)
+    expected = 0.5 - input_mean * gain
+
+    # coherent FFT, no window, in-band bins 1..N/16
+    spectrum = np.fft.fft(stream)
+    power = np.abs(spectrum) ** 2
+    band = np.arange(1, words // 16 + 1)
+    noise = power[band[band != tone]].sum()
+    sndr = 10 * np.log10(power[tone] / noise)
+
+    # tone of the bits against the input sampled at the decision instants
+    instants = start + np.arange(stream.size) * period / PATHS
+    reference = np.fft.fft(np.sin(omega * instants + phase))[tone]
+    tone_amplitude = 2 * np.abs(spectrum[tone]) / stream.size
+    tone_phase = np.degrees(np.angle(spectrum[tone] / reference))
+
+    # delay from each phase edge to the change of its D
+    rise, fall = [], []
+    for path in range(PATHS):
+        cross, rising = crossings(time, data[:, 2 + path], threshold)
+        keep = (cross > start) & (cross < stop)
+        since = (cross[keep] - start - path * period / PATHS) % period
+        rise += list(since[rising[keep]])
+        fall += list(since[~rising[keep]])
+
+    return {
+        "stream": stream,
+        "density": stream.mean(),
+        "expected": expected,
+        "path_density": bits.mean(axis=0),
+        "sndr": sndr,
+        "tone_amplitude": tone_amplitude,
+        "tone_expected": amp * gain,
+        "tone_phase": tone_phase,
+        "word_density": bits.mean(axis=1),
+        "word_input": amp * np.sin(omega * (start + word * period + period / 2) + phase),
+        "rise": np.array(rise),
+        "fall": np.array(fall),
+    }
+
+
+def main():
+    sndrs = []
+    for name in sys.argv[1:]:
+        folder = Path(name)
+        result = analyse(folder)
+        sndrs.append(result["sndr"])
+        word_fit = np.corrcoef(result["word_density"], result["word_input"])[0, 1]
+        print(f"{folder}")
+        print(f"  density         {result['density']:.5f}  (input asks {result['expected']:.5f})")
+        print(f"  path densities  " + " ".join(f"{x:.3f}" for x in result["path_density"]))
+        print(f"  word density vs input correlation {word_fit:+.3f}")
+        print(f"  tone of bits    {result['tone_amplitude']:.4f}  (input asks {result['tone_expected']:.4f}),"
+              f" phase against input {result['tone_phase']:+.1f} deg")
+        print(f"  sndr_db         {result['sndr']:.2f}")
+        for label, delay in (("rise", result["rise"]), ("fall", result["fall"])):
+            if delay.size:
+                print(f"  td {label} (ns)    median {np.median(delay) * 1e9:.3f}  min {delay.min() * 1e9:.3f}"
+                      f"  max {delay.max() * 1e9:.3f}  edges {delay.size}")
+    if len(sndrs) > 1:
+        print(f"mean sndr_db {np.mean(sndrs):.2f} over {len(sndrs)} runs")
+
+
+if __name__ == "__main__":
+    main()
