@@ -28,6 +28,8 @@
 .param fin       = {bin*fs/words}
 .param tstart    = {tfirst + settle*period}
 .param tstop     = {tstart + words*period}
+* one more period, so that the last word has its two capture edges
+.param tend      = {tstop + period}
 .param pw        = {period/2 - 50p}
 
 .csparam vhalf   = {vdd/2}
@@ -36,6 +38,7 @@
 .csparam bin     = {bin}
 .csparam tstart  = {tstart}
 .csparam tstop   = {tstop}
+.csparam tend    = {tend}
 .csparam period  = {period}
 .csparam amp     = {amp}
 .csparam fin     = {fin}
@@ -113,7 +116,7 @@ set wr_singlescale
 set wr_vecnames
 
 save p0 p1 p2 p3 p4 p5 p6 p7 d0 d1 d2 d3 d4 d5 d6 d7 vint vin sum vcm
-tran 100p $&tstop 0 100p
+tran 100p $&tend 0 100p
 
 * first recorded rising edge of P[0], at VDD/2
 let tfind = tstart - period/4
@@ -122,7 +125,8 @@ meas tran vmax max v(vint) from=$&tedge to=$&tstop
 meas tran vmin min v(vint) from=$&tedge to=$&tstop
 let swing = (vmax - vmin)*1e3
 
-wrdata loop.txt v(p0) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+let cko = v(p0)
+wrdata loop.txt cko v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
 echo "start_s = $&tedge"
 echo "vint_max_v = $&vmax"
