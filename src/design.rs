@@ -71,6 +71,8 @@ pub struct Design {
     pub vtoi:        VtoIPlan,
     pub ring:        RingPlan,
     pub integrator:  IntegratorPlan,
+    #[serde(rename = "loop")]
+    pub loop_plan:   LoopPlan,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -214,6 +216,16 @@ pub struct IntegratorPlan {
     pub swing_fraction:     f64,
     pub resistor_budget_ua: f64,
     pub cint_budget_um2:    f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LoopPlan {
+    pub feedback:            String,
+    pub record_words:        usize,
+    pub amplifier_gain:      f64,
+    pub amplifier_unity_mhz: f64,
+    pub headroom_v:          f64,
 }
 
 impl Comparator {
@@ -539,6 +551,31 @@ impl Design {
                 fail(key, format!("must be above 0, got {value}"));
             }
         }
+
+        let plan = &self.loop_plan;
+        let paths = self.design.paths as usize;
+        match crate::sizing::r#loop::Feedback::parse(&plan.feedback) {
+            Err(error) => fail("loop.feedback", error.to_string()),
+            Ok(feedback) => {
+                if let Some(problem) = feedback.problem(paths) {
+                    fail("loop.feedback", problem);
+                }
+            }
+        }
+        if let Err(error) = crate::sizing::study::tone_bin(paths, plan.record_words, self.design.osr as usize) {
+            fail("loop.record_words", error.to_string());
+        }
+        if !(plan.amplifier_gain > 1.0 && plan.amplifier_gain.is_finite()) {
+            fail("loop.amplifier_gain", format!("must be above 1, got {}", plan.amplifier_gain));
+        }
+        if !positive(plan.amplifier_unity_mhz) {
+            fail("loop.amplifier_unity_mhz", format!("must be above 0 MHz, got {}", plan.amplifier_unity_mhz));
+        }
+        if !(plan.headroom_v > 0.0 && plan.headroom_v < 0.5 * self.supply.vdd_min_v) {
+            fail("loop.headroom_v", format!(
+                "must lie between 0 V and half the lowest supply ({} V), got {}",
+                0.5 * self.supply.vdd_min_v, plan.headroom_v));
+        }
         problems
     }
 
@@ -605,7 +642,14 @@ impl Design {
              [integrator]\n\
              swing_fraction     = {}\n\
              resistor_budget_ua = {}\n\
-             cint_budget_um2    = {}\n",
+             cint_budget_um2    = {}\n\
+             \n\
+             [loop]\n\
+             feedback            = {}\n\
+             record_words        = {}\n\
+             amplifier_gain      = {}\n\
+             amplifier_unity_mhz = {}\n\
+             headroom_v          = {}\n",
             device(&vtoi.native),
             device(&vtoi.diode),
             float(vtoi.resistor_w_um),
@@ -615,6 +659,11 @@ impl Design {
             float(self.integrator.swing_fraction),
             float(self.integrator.resistor_budget_ua),
             float(self.integrator.cint_budget_um2),
+            string(&self.loop_plan.feedback),
+            self.loop_plan.record_words,
+            float(self.loop_plan.amplifier_gain),
+            float(self.loop_plan.amplifier_unity_mhz),
+            float(self.loop_plan.headroom_v),
         );
         out
     }

@@ -57,6 +57,9 @@ enum Command {
         #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
               help = "Matching constants written by `make matching`")]
         matching: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
+              help = "Decision-time laws written by `make comp-law`")]
+        law: PathBuf,
         #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
     },
@@ -77,6 +80,9 @@ enum Command {
         #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
               help = "Matching constants written by `make matching`")]
         matching: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
+              help = "Decision-time laws written by `make comp-law`")]
+        law: PathBuf,
     },
 
     #[command(
@@ -139,6 +145,47 @@ enum Command {
     Post {
         #[command(subcommand)]
         command: PostCommand,
+    },
+
+    #[command(
+        about = "Run the time-step model of the loop over tone bins and phases",
+        long_about = "Run the time-step model of the loop over tone bins and phases.\n\n\
+                      Prints one row a run (bitstream and 9-level SNDR, VINT swing, lost and \
+                      unsettled decisions) and the median, mean, sigma and worst SNDR. With \
+                      --record, writes the edge record of the first run."
+    )]
+    Loop(LoopArgs),
+
+    #[command(
+        about = "Print the tables of the loop study",
+        long_about = "Print the tables of the loop study.\n\n\
+                      Runs the time-step model over the feedback timings, decision times, RC, \
+                      offsets, noise, amplifier, record lengths and tone bins, with the \
+                      comparator's decision-time laws, and prints each table in Markdown."
+    )]
+    LoopStudy {
+        #[arg(long, value_name = "FILE", default_value = "designs/comp_law.tsv", help = "Decision-time laws")]
+        law: PathBuf,
+        #[arg(long, value_name = "TIMING", default_value = "rz:3:1", help = "Timing of the RC, offset and bin tables")]
+        timing: String,
+        #[arg(long = "swing-mv", value_name = "MV", default_value_t = 360.0, help = "Target peak-to-peak swing at ss, 1.0 V, -40 C")]
+        swing_mv: f64,
+        #[arg(long = "r-kohm", value_name = "KOHM", default_value_t = 8.0)]
+        r_kohm: f64,
+        #[arg(long = "a0", value_name = "X", default_value_t = 100.0, help = "Amplifier DC gain")]
+        dc_gain: f64,
+        #[arg(long = "fun-mhz", value_name = "MHZ", default_value_t = 500.0, help = "Amplifier unity-gain frequency")]
+        unity_mhz: f64,
+        #[arg(long = "headroom", value_name = "V", default_value_t = 0.2, help = "VINT range kept from each rail")]
+        headroom_v: f64,
+        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.1)]
+        offset_sigma_mv: f64,
+        #[arg(long, value_name = "N", default_value_t = 1024)]
+        words: usize,
+        #[arg(long, value_name = "N", default_value_t = 16, help = "Tone phases a point")]
+        phases: usize,
+        #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
+        jobs: Option<usize>,
     },
 
     #[command(about = "Print the validated design as TOML")]
@@ -297,10 +344,10 @@ fn run(cli: Cli) -> Result<()> {
             let path = netlist::write_file(&out, netlist::COMP_SPICE_PATH, &spice)?;
             println!("wrote {}", path.display());
         }
-        Command::Size { design, tables, matching, out } => {
+        Command::Size { design, tables, matching, law, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root, &matching).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = plan::Kit::open(&tables, &root, &matching, &law).map_err(|message| anyhow::anyhow!(message))?;
             let progress = |line: &str| eprintln!("{line}");
             let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
                 .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
@@ -315,10 +362,10 @@ fn run(cli: Cli) -> Result<()> {
                 println!("wrote {}", path.display());
             }
         }
-        Command::Predict { sizing, tables, matching } => {
+        Command::Predict { sizing, tables, matching, law } => {
             let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root, &matching).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = plan::Kit::open(&tables, &root, &matching, &law).map_err(|message| anyhow::anyhow!(message))?;
             let text = sizing::report::predictions(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
             print!("{text}");
         }
@@ -419,10 +466,182 @@ fn run(cli: Cli) -> Result<()> {
                 .with_context(|| format!("{}: cannot write", out.display()))?;
             println!("wrote {}", out.display());
         }
+        Command::Loop(args) => run_loop(&args)?,
+        Command::LoopStudy { law, timing, swing_mv, r_kohm, dc_gain, unity_mhz, headroom_v, offset_sigma_mv, words, phases, jobs } => {
+            use cotilo::sizing::r#loop::{Amplifier, Feedback};
+            use cotilo::sizing::study;
+            let design = design::Design::builtin();
+            let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
+            let base = study::Base {
+                paths: design.design.paths as usize,
+                fs_hz: design.design.fs_mhz * 1e6,
+                osr: design.design.osr as usize,
+                r_ohm: r_kohm * 1e3,
+                rc_s: 20e-9,
+                feedback: Feedback::parse(&timing)?,
+                amplifier: Some(Amplifier { dc_gain, unity_hz: unity_mhz * 1e6 }),
+                headroom_v,
+                offset_sigma_v: offset_sigma_mv * 1e-3,
+                words,
+                phases,
+                jobs: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
+            };
+            let lookup = study::law_lookup(&laws);
+            let progress = |line: &str| eprintln!("{line}");
+            let result = study::report(&base, swing_mv * 1e-3, &lookup, &progress)?;
+            print!("{}", result.text);
+        }
         Command::Snr { report_tables } => {
             let rows = cotilo::sizing::snr::load_measured(report_tables.as_deref())?;
             print!("{}", cotilo::sizing::snr::comparison(&rows)?);
         }
+    }
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// Loop model
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, clap::Args)]
+struct LoopArgs {
+    #[arg(long, value_name = "V", default_value_t = 1.2)]
+    vdd: f64,
+    #[arg(long, value_name = "K", help = "Paths [default: the design's]")]
+    paths: Option<usize>,
+    #[arg(long = "fs-mhz", value_name = "MHZ", help = "Per-path rate [default: the design's]")]
+    fs_mhz: Option<f64>,
+    #[arg(long = "rc-ns", value_name = "NS", default_value_t = 20.0, help = "R Cint")]
+    rc_ns: f64,
+    #[arg(long = "r-kohm", value_name = "KOHM", default_value_t = 8.0, help = "R, a leg being K R")]
+    r_kohm: f64,
+    #[arg(long, value_name = "TIMING", default_value = "held",
+          help = "held, retimed:DELAY or rz:DELAY:WIDTH, in phase intervals")]
+    timing: String,
+    #[arg(long = "td-ns", value_name = "NS", conflicts_with = "law", help = "Fixed decision time")]
+    td_ns: Option<f64>,
+    #[arg(long, value_name = "FILE", help = "Decision-time laws (designs/comp_law.tsv)")]
+    law: Option<PathBuf>,
+    #[arg(long, value_name = "NAME", default_value = "tt", help = "Condition of the law")]
+    condition: String,
+    #[arg(long, value_name = "NAME", default_value = "extracted", help = "Netlist of the law")]
+    netlist: String,
+    #[arg(long = "law-scale", value_name = "X", default_value_t = 1.0, help = "Factor on the law's td")]
+    law_scale: f64,
+    #[arg(long, value_name = "N", default_value_t = 1024)]
+    words: usize,
+    #[arg(long, value_name = "LIST", value_delimiter = ',',
+          help = "Tone bins [default: the odd primes of the band]")]
+    bins: Vec<usize>,
+    #[arg(long, value_name = "N", default_value_t = 1, help = "Tone phases, evenly spread")]
+    phases: usize,
+    #[arg(long = "dbfs", value_name = "DB", default_value_t = -6.0, allow_negative_numbers = true)]
+    level_dbfs: f64,
+    #[arg(long = "a0", value_name = "X", help = "Amplifier DC gain [default: ideal]")]
+    dc_gain: Option<f64>,
+    #[arg(long = "fun-mhz", value_name = "MHZ", default_value_t = 1000.0,
+          help = "Amplifier unity-gain frequency, with --a0")]
+    unity_mhz: f64,
+    #[arg(long, value_name = "LOW,HIGH", value_delimiter = ',', help = "VINT output range (V)")]
+    range: Vec<f64>,
+    #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 0.0,
+          help = "Sigma of the per-path offsets, drawn from --seed")]
+    offset_sigma_mv: f64,
+    #[arg(long = "noise-uv", value_name = "UV", default_value_t = 0.0, help = "Input noise per decision (rms)")]
+    noise_uv: f64,
+    #[arg(long, value_name = "N", default_value_t = 1)]
+    seed: u64,
+    #[arg(long, value_name = "N", default_value_t = 8, help = "Integration sub-steps a phase interval")]
+    substeps: u32,
+    #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
+    jobs: Option<usize>,
+    #[arg(long, value_name = "FILE", help = "Write the edge record of the first run")]
+    record: Option<PathBuf>,
+}
+
+fn run_loop(args: &LoopArgs) -> Result<()> {
+    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Random, Tone};
+    use cotilo::sizing::study;
+
+    let design = design::Design::builtin();
+    let paths = args.paths.unwrap_or(design.design.paths as usize);
+    let feedback = Feedback::parse(&args.timing)?;
+    let delay = match (&args.law, args.td_ns) {
+        (Some(path), _) => {
+            let laws = cotilo::sizing::decision::read_laws(path).map_err(anyhow::Error::msg)?;
+            let lookup = study::law_lookup(&laws);
+            let (fall, rise) = lookup(&args.condition, &args.netlist)?;
+            Delay::Law { fall, rise, scale: args.law_scale }
+        }
+        (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
+        (None, None) => Delay::None,
+    };
+    let mut random = Random::new(args.seed.wrapping_add(0x5eed));
+    let offsets_v = if args.offset_sigma_mv > 0.0 {
+        (0..paths).map(|_| args.offset_sigma_mv * 1e-3 * random.gauss()).collect()
+    } else {
+        Vec::new()
+    };
+    let range_v = match args.range.as_slice() {
+        [] => None,
+        [low, high] => Some((*low, *high)),
+        _ => anyhow::bail!("--range takes two voltages, LOW,HIGH"),
+    };
+    let r_ohm = args.r_kohm * 1e3;
+    let model = Loop {
+        paths,
+        fs_hz: args.fs_mhz.unwrap_or(design.design.fs_mhz) * 1e6,
+        osr: design.design.osr as usize,
+        vdd_v: args.vdd,
+        r_ohm,
+        cint_f: args.rc_ns * 1e-9 / r_ohm,
+        feedback,
+        amplifier: args.dc_gain.map(|dc_gain| Amplifier { dc_gain, unity_hz: args.unity_mhz * 1e6 }),
+        range_v,
+        comparators: Comparators { delay, offsets_v, noise_v: args.noise_uv * 1e-6, seed: args.seed },
+        substeps: args.substeps,
+    };
+    model.check()?;
+    let bins = if args.bins.is_empty() {
+        study::odd_prime_bins(model.band_bins(args.words))
+    } else {
+        args.bins.clone()
+    };
+    if args.phases < 1 {
+        anyhow::bail!("--phases must be at least 1");
+    }
+
+    if let Some(path) = &args.record {
+        let tone = Tone { level_dbfs: args.level_dbfs, ..Tone::new(bins[0], args.words, 0.0) };
+        let outcome = model.run(&tone, true)?;
+        let record = outcome.record.expect("a kept record");
+        let command = std::env::args().collect::<Vec<_>>().join(" ");
+        std::fs::write(path, record.to_text(&format!("Edge record written by `{command}`")))
+            .with_context(|| format!("{}: cannot write", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+
+    let jobs = args.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+    let points = study::sweep(&model, &bins, args.phases, args.words, jobs)?;
+    println!("| bin | phase | SNDR (dB) | 9-level SNDR (dB) | swing p-p (mV) | VINT min / max (V) | lost | unsettled | clipped | td median / max (ns) |");
+    println!("|---|---|---|---|---|---|---|---|---|---|");
+    for point in &points {
+        println!(
+            "| {} | {} | {:.2} | {:.2} | {:.1} | {:.3} / {:.3} | {} | {} | {} | {:.2} / {:.2} |",
+            point.bin, point.phase, point.sndr_db, point.sum_sndr_db, point.swing_v * 1e3,
+            point.vint_min_v, point.vint_max_v, point.dropped, point.unsettled, point.clipped,
+            point.td_median_s * 1e9, point.td_max_s * 1e9
+        );
+    }
+    let sndr: Vec<f64> = points.iter().map(|p| p.sndr_db).collect();
+    let sums: Vec<f64> = points.iter().map(|p| p.sum_sndr_db).collect();
+    let swings: Vec<f64> = points.iter().map(|p| p.swing_v * 1e3).collect();
+    for (name, values) in [("sndr_db", &sndr), ("sum_sndr_db", &sums), ("swing_mv", &swings)] {
+        let summary = study::Summary::of(values).context("no run gave a figure")?;
+        println!(
+            "{name}: median {:.2}, mean {:.2}, sigma {:.2}, least {:.2}, greatest {:.2} over {} runs",
+            summary.median, summary.mean, summary.sigma, summary.worst, summary.best, summary.count
+        );
     }
     Ok(())
 }

@@ -2,10 +2,12 @@
 // mod.rs  Sizing equations of the KD1S modulator
 // ==============================================================================
 
+pub mod r#loop;
 pub mod offset;
 pub mod plan;
 pub mod report;
 pub mod settling;
 pub mod snr;
+pub mod study;
 pub mod swing;
 pub mod vco;

@@ -12,7 +12,10 @@ use crate::design::{Comparator, Design, Device};
 use crate::gmid::resistor::{self, ResistorTable};
 use crate::gmid::{table, Table, CORNERS};
 use crate::netlist;
+use crate::sizing::decision::{self, DecisionLaw};
 use crate::sizing::offset::{self, Matching};
+use crate::sizing::r#loop::{Amplifier, Delay, Feedback, Loop};
+use crate::sizing::study;
 use crate::sizing::swing::Integrator;
 use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
 
@@ -27,6 +30,15 @@ pub const PFET:   &str = "pfet_01v8_lvt";
 
 // Level of the swing figure, as the specification's tone
 pub const TONE_DBFS: f64 = -6.0;
+
+// Loop model runs of the sizing: the slowest crossing sets RC, over 16 tone phases of
+// 1,024 words at the tone rule
+pub const SWING_CONDITION: &str = "ss_m40";
+pub const SWING_WORDS:     usize = 1024;
+pub const SWING_PHASES:    usize = 16;
+pub const LOOP_SUBSTEPS:   u32 = 8;
+pub const EXTRACTED:       &str = "extracted";
+pub const LAW_PATH:        &str = decision::LAW_PATH;
 
 // Resistor lengths tried for the V-to-I stage, in um
 const RESISTOR_LENGTHS_UM: [f64; 16] = [
@@ -84,11 +96,13 @@ pub struct Kit {
     resistors:     HashMap<String, ResistorTable>,
     pub mim_f_um2: f64,
     pub matching:  Matching,
+    pub laws:      Vec<DecisionLaw>,
 }
 
 impl Kit {
-    pub fn open(dir: &Path, pdk_root: &Path, matching: &Path) -> Result<Kit, String> {
+    pub fn open(dir: &Path, pdk_root: &Path, matching: &Path, laws: &Path) -> Result<Kit, String> {
         let matching = offset::read_matching(matching).map_err(|e| e.to_string())?;
+        let laws = decision::read_laws(laws)?;
         let mut corners = HashMap::new();
         for corner in CORNERS {
             let mos = offset::Tables::open(dir, corner).map_err(|e| e.to_string())?;
@@ -105,6 +119,7 @@ impl Kit {
             resistors,
             mim_f_um2: mim_density(pdk_root)?,
             matching,
+            laws,
         })
     }
 
@@ -163,6 +178,8 @@ pub struct Sizing {
     pub vtoi:       VtoISizing,
     pub ring:       RingSizing,
     pub integrator: IntegratorSizing,
+    #[serde(rename = "loop")]
+    pub loop_sizing: LoopSizing,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -205,11 +222,25 @@ pub struct RingSizing {
 pub struct IntegratorSizing {
     pub rc_ns:          f64,
     pub r_kohm:         f64,
+    pub rin_kohm:       f64,
     pub leg_kohm:       f64,
     pub cint_pf:        f64,
     pub cint_area_um2:  f64,
     pub resistor_ua:    f64,
     pub swing_fraction: f64,
+    pub swing_mv:       f64,
+}
+
+// The loop's timing, the record of the fft bench and the amplifier the model assumed
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct LoopSizing {
+    pub feedback:            String,
+    pub record_words:        usize,
+    pub tone_bin:            usize,
+    pub osr:                 usize,
+    pub amplifier_gain:      f64,
+    pub amplifier_unity_mhz: f64,
+    pub headroom_v:          f64,
 }
 
 impl Sizing {
@@ -234,6 +265,32 @@ impl Sizing {
             rc_s:  self.integrator.rc_ns * 1e-9,
             vdd_v,
         }
+    }
+
+    // The time-step model of the sized loop at a supply, with the extracted comparator's
+    // decision-time law of a study condition
+    pub fn loop_model(&self, kit: &Kit, condition: &str, vdd_v: f64) -> Result<Loop, String> {
+        let plan = &self.loop_sizing;
+        let feedback = Feedback::parse(&plan.feedback).map_err(|e| e.to_string())?;
+        let lookup = study::law_lookup(&kit.laws);
+        let (fall, rise) = lookup(condition, EXTRACTED).map_err(|e| e.to_string())?;
+        let r_ohm = self.integrator.r_kohm * 1e3;
+        Ok(Loop {
+            paths: self.sized.paths as usize,
+            fs_hz: self.sized.fs_mhz * 1e6,
+            osr: plan.osr,
+            vdd_v,
+            r_ohm,
+            cint_f: self.integrator.cint_pf * 1e-12,
+            feedback,
+            amplifier: Some(Amplifier { dc_gain: plan.amplifier_gain, unity_hz: plan.amplifier_unity_mhz * 1e6 }),
+            range_v: Some((plan.headroom_v, vdd_v - plan.headroom_v)),
+            comparators: crate::sizing::r#loop::Comparators {
+                delay: Delay::Law { fall, rise, scale: 1.0 },
+                ..crate::sizing::r#loop::Comparators::ideal()
+            },
+            substeps: LOOP_SUBSTEPS,
+        })
     }
 
     pub fn load(path: &Path) -> Result<Sizing, String> {
@@ -419,19 +476,51 @@ fn ring_plan(design: &Design) -> Ring {
 // Integrator
 // ------------------------------------------------------------------------------
 
-// RC from the swing at the tone's level. R is the least that keeps both the resistor
+// RC from the swing: the largest peak-to-peak VINT over the tone's phases at -6 dBFS, in
+// the loop model at ss, 1.0 V, -40 C with the extracted comparator's law, is the design's
+// fraction of the amplifier's linear range. R is the least that keeps both the resistor
 // current at typical supply and the area of Cint within their budgets.
 pub fn size_integrator(kit: &Kit, design: &Design) -> Result<IntegratorSizing, String> {
     let plan = &design.integrator;
-    let paths = design.design.paths;
+    let loop_plan = &design.loop_plan;
+    let paths = design.design.paths as usize;
     let fs_hz = design.design.fs_mhz * 1e6;
-    let unit = Integrator { paths, fs_hz, rc_s: 1.0 / fs_hz, vdd_v: 1.0 };
-    let rc_s = unit
-        .rc_for_swing_s(TONE_DBFS, plan.swing_fraction)
-        .map_err(|e| e.to_string())?;
+    let feedback = Feedback::parse(&loop_plan.feedback).map_err(|e| format!("loop.feedback: {e}"))?;
+    let slow = study::condition(SWING_CONDITION).map_err(|e| e.to_string())?;
+    let vdd_v = design.supply.vdd_min_v;
+    let range_v = vdd_v - 2.0 * loop_plan.headroom_v;
+    let target_v = plan.swing_fraction * range_v;
 
+    let lookup = study::law_lookup(&kit.laws);
+    let (fall, rise) = lookup(slow.name, EXTRACTED).map_err(|e| e.to_string())?;
+    let r_trial = 8e3;
+    let model = Loop {
+        paths,
+        fs_hz,
+        osr: design.design.osr as usize,
+        vdd_v,
+        r_ohm: r_trial,
+        cint_f: 20e-9 / r_trial,
+        feedback,
+        amplifier: Some(Amplifier {
+            dc_gain:  loop_plan.amplifier_gain,
+            unity_hz: loop_plan.amplifier_unity_mhz * 1e6,
+        }),
+        range_v: Some((loop_plan.headroom_v, vdd_v - loop_plan.headroom_v)),
+        comparators: crate::sizing::r#loop::Comparators {
+            delay: Delay::Law { fall, rise, scale: 1.0 },
+            ..crate::sizing::r#loop::Comparators::ideal()
+        },
+        substeps: LOOP_SUBSTEPS,
+    };
+    let bin = study::tone_bin(paths, SWING_WORDS, model.osr).map_err(|e| e.to_string())?;
+    let choice = study::rc_for_swing(&model, bin, SWING_WORDS, SWING_PHASES, target_v, 1)
+        .map_err(|e| format!("integrator RC: {e}"))?;
+    let rc_s = choice.rc_s;
+
+    let duty = duty(feedback, paths);
     let vdd_typical = 0.5 * (design.supply.vdd_min_v + design.supply.vdd_max_v);
-    let current_per_ohm = resistor_current_a(vdd_typical, 1.0);
+    let current_per_ohm = resistor_current_a(vdd_typical, 1.0, duty);
     let r_for_current = current_per_ohm / (plan.resistor_budget_ua * 1e-6);
     let cint_max_f = plan.cint_budget_um2 * kit.mim_f_um2;
     let r_for_area = rc_s / cint_max_f;
@@ -441,19 +530,42 @@ pub fn size_integrator(kit: &Kit, design: &Design) -> Result<IntegratorSizing, S
     Ok(IntegratorSizing {
         rc_ns:          round_to(rc_s * 1e9, 0.01),
         r_kohm:         r_ohm / 1e3,
-        leg_kohm:       f64::from(paths) * r_ohm / 1e3,
+        rin_kohm:       round_to(r_ohm * feedback.rin_over_r(paths) / 1e3, 0.001),
+        leg_kohm:       paths as f64 * r_ohm / 1e3,
         cint_pf:        round_to(cint_f * 1e12, 0.001),
         cint_area_um2:  round_to(cint_f / kit.mim_f_um2, 1.0),
-        resistor_ua:    round_to(resistor_current_a(vdd_typical, r_ohm) * 1e6, 0.1),
+        resistor_ua:    round_to(resistor_current_a(vdd_typical, r_ohm, duty) * 1e6, 0.1),
         swing_fraction: plan.swing_fraction,
+        swing_mv:       round_to(choice.swing_v * 1e3, 0.1),
     })
 }
 
-// Mean current of the resistors: every leg carries VDD/2 over K R, and Rin the tone at
-// -6 dBFS, whose mean magnitude is (2/pi) VDD/4 over R.
-pub fn resistor_current_a(vdd_v: f64, r_ohm: f64) -> f64 {
+// Share of the time each leg carries current
+pub fn duty(feedback: Feedback, paths: usize) -> f64 {
+    1.0 / feedback.rin_over_r(paths)
+}
+
+pub fn loop_sizing(design: &Design) -> Result<LoopSizing, String> {
+    let plan = &design.loop_plan;
+    let osr = design.design.osr as usize;
+    let tone_bin = study::tone_bin(design.design.paths as usize, plan.record_words, osr)
+        .map_err(|e| format!("loop.record_words: {e}"))?;
+    Ok(LoopSizing {
+        feedback: plan.feedback.clone(),
+        record_words: plan.record_words,
+        tone_bin,
+        osr,
+        amplifier_gain: plan.amplifier_gain,
+        amplifier_unity_mhz: plan.amplifier_unity_mhz,
+        headroom_v: plan.headroom_v,
+    })
+}
+
+// Mean current of the resistors: every leg carries VDD/2 over K R for its share of the
+// time, and Rin = R / duty the tone at -6 dBFS, whose mean magnitude is (2/pi) VDD/4.
+pub fn resistor_current_a(vdd_v: f64, r_ohm: f64, duty: f64) -> f64 {
     let amplitude = 10f64.powf(TONE_DBFS / 20.0) * 0.5 * vdd_v;
-    0.5 * vdd_v / r_ohm + 2.0 / std::f64::consts::PI * amplitude / r_ohm
+    duty * (0.5 * vdd_v + 2.0 / std::f64::consts::PI * amplitude) / r_ohm
 }
 
 // ------------------------------------------------------------------------------
@@ -478,8 +590,9 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
     progress("size: V-to-I resistor and mirror");
     let (vtoi, _) = size_vtoi(kit, design, progress)?;
 
-    progress("size: integrator RC from the swing");
+    progress("size: integrator RC from the swing in the loop model");
     let integrator = size_integrator(kit, design)?;
+    let loop_sizing = loop_sizing(design)?;
 
     Ok(Sizing {
         sized: SizedTable {
@@ -497,6 +610,7 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
             trip_fraction:     design.ring.trip_fraction,
         },
         integrator,
+        loop_sizing,
     })
 }
 
@@ -599,13 +713,29 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
     for (key, value) in [
         ("rc_ns", integrator.rc_ns),
         ("r_kohm", integrator.r_kohm),
+        ("rin_kohm", integrator.rin_kohm),
         ("leg_kohm", integrator.leg_kohm),
         ("cint_pf", integrator.cint_pf),
         ("cint_area_um2", integrator.cint_area_um2),
         ("resistor_ua", integrator.resistor_ua),
         ("swing_fraction", integrator.swing_fraction),
+        ("swing_mv", integrator.swing_mv),
     ] {
         let _ = writeln!(out, "{key:<14} = {value:?}");
+    }
+
+    let plan = &sizing.loop_sizing;
+    let _ = writeln!(out, "\n[loop]");
+    let _ = writeln!(out, "{:<19} = {}", "feedback", quoted(&plan.feedback));
+    let _ = writeln!(out, "{:<19} = {}", "record_words", plan.record_words);
+    let _ = writeln!(out, "{:<19} = {}", "tone_bin", plan.tone_bin);
+    let _ = writeln!(out, "{:<19} = {}", "osr", plan.osr);
+    for (key, value) in [
+        ("amplifier_gain", plan.amplifier_gain),
+        ("amplifier_unity_mhz", plan.amplifier_unity_mhz),
+        ("headroom_v", plan.headroom_v),
+    ] {
+        let _ = writeln!(out, "{key:<19} = {value:?}");
     }
     out
 }

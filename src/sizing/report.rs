@@ -6,9 +6,14 @@ use std::fmt::Write as _;
 
 use super::plan::{self, Kit, Point, Sizing, NATIVE, NFET, TONE_DBFS};
 use super::snr;
+use super::study::{self, Summary};
 use super::vco::{Condition, VcoError, VCTL_MIN_V};
 
 const BISECTIONS: usize = 40;
+
+// Tone phases of an SNDR prediction, and the record of the datasheet's Row 1 figure
+pub const PREDICT_PHASES: usize = 16;
+pub const LONG_WORDS:     usize = 2048;
 
 // ------------------------------------------------------------------------------
 // Predictions
@@ -23,7 +28,18 @@ pub struct Prediction {
     pub high_triode:    bool,
     pub vctl_target_v:  Option<f64>,
     pub swing_v:        f64,
+    pub sndr:           Summary,
+    pub sndr_long:      Summary,
     pub offset_mv:      f64,
+}
+
+// SNDR over the tone's phases at the tone rule, and the swing, in the loop model
+pub fn loop_prediction(kit: &Kit, sizing: &Sizing, point: &Point, words: usize) -> Result<(Summary, Summary), String> {
+    let model = sizing.loop_model(kit, &point.name, point.vdd_v)?;
+    let bin = study::tone_bin(model.paths, words, model.osr).map_err(|e| e.to_string())?;
+    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
+    let points = study::sweep(&model, &[bin], PREDICT_PHASES, words, jobs).map_err(|e| format!("{}: {e}", point.name))?;
+    study::summary_of(&points).map_err(|e| e.to_string())
 }
 
 // VCO frequency at one control voltage, or the bound that the tables give below their
@@ -71,7 +87,8 @@ pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, 
         Some(0.5 * (low + high))
     };
 
-    let swing = sizing.integrator(point.vdd_v).swing(TONE_DBFS).map_err(|e| e.to_string())?;
+    let (sndr, swing) = loop_prediction(kit, sizing, point, sizing.loop_sizing.record_words)?;
+    let (sndr_long, _) = loop_prediction(kit, sizing, point, LONG_WORDS)?;
     let offset_mv = plan::offset_sigma_mv(kit, &sizing.comparator, point)?;
     Ok(Prediction {
         point: point.clone(),
@@ -80,7 +97,9 @@ pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, 
         f_high_mhz,
         high_triode,
         vctl_target_v,
-        swing_v: swing.peak_to_peak_v,
+        swing_v: swing.median,
+        sndr,
+        sndr_long,
         offset_mv,
     })
 }
@@ -89,9 +108,9 @@ pub fn prediction_table(predictions: &[Prediction]) -> String {
     let mut out = String::new();
     let _ = writeln!(
         out,
-        "| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for fs (V) | swing p-p (mV) | offset sigma (mV) |"
+        "| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for fs (V) | swing p-p (mV) | SNDR median / least (dB) | SNDR, {LONG_WORDS} words (dB) | offset sigma (mV) |"
     );
-    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
     for p in predictions {
         let low = if p.f_low_bounded {
             format!("below {:.3}", p.f_low_mhz)
@@ -102,8 +121,9 @@ pub fn prediction_table(predictions: &[Prediction]) -> String {
         let vctl = p.vctl_target_v.map_or("not reached".to_string(), |v| format!("{v:.3}"));
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {low} | {high} | {vctl} | {:.0} | {:.2} |",
-            p.point.name, p.point.vdd_v, p.point.temp_c, p.point.res, p.swing_v * 1e3, p.offset_mv
+            "| {} | {} | {} | {} | {low} | {high} | {vctl} | {:.0} | {:.1} / {:.1} | {:.1} / {:.1} | {:.2} |",
+            p.point.name, p.point.vdd_v, p.point.temp_c, p.point.res, p.swing_v * 1e3,
+            p.sndr.median, p.sndr.worst, p.sndr_long.median, p.sndr_long.worst, p.offset_mv
         );
     }
     out
@@ -115,10 +135,15 @@ pub fn predictions(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
         rows.push(predict(kit, sizing, &point)?);
     }
     Ok(format!(
-        "Predictions of {} ({}), VCO at fs = {} MHz per path, swing at {TONE_DBFS} dBFS in the held loop\n\n{}",
+        "Predictions of {} ({}), VCO at fs = {} MHz per path; swing (median) and SNDR over {PREDICT_PHASES} \
+         tone phases at {TONE_DBFS} dBFS, tone bin {} of {} words, in the loop model ({} feedback, \
+         extracted comparator's decision-time law)\n\n{}",
         sizing.sized.design,
         sizing.sized.source,
         sizing.sized.fs_mhz,
+        sizing.loop_sizing.tone_bin,
+        sizing.loop_sizing.record_words,
+        sizing.loop_sizing.feedback,
         prediction_table(&rows)
     ))
 }
@@ -187,18 +212,25 @@ pub fn render(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
     let _ = writeln!(out, "## 3. Integrator\n");
     let _ = writeln!(
         out,
-        "RC makes the peak-to-peak swing of VINT at {TONE_DBFS} dBFS in the held loop with no delay \
-         {} of VDD; the swing of that loop scales as 1/RC. R is the least that keeps the mean resistor \
-         current at typical supply and the area of Cint within the design's budgets; each leg is K R.\n",
+        "Each decision drives its leg in the {} timing (\"KD1S loop study\", section 5). RC makes the \
+         largest peak-to-peak swing of VINT at {TONE_DBFS} dBFS over {} tone phases {} of the \
+         amplifier's linear range, in the loop model at ss, 1.0 V, -40 C with the extracted \
+         comparator's decision-time law. R is the least that keeps the mean resistor current at \
+         typical supply and the area of Cint within the design's budgets; each leg is K R, and Rin \
+         keeps full scale at VCM plus or minus VDD/2.\n",
+        sizing.loop_sizing.feedback,
+        plan::SWING_PHASES,
         integrator.swing_fraction
     );
     let _ = writeln!(out, "| value | chosen |\n|---|---|");
     for (name, value) in [
         ("RC", format!("{} ns", integrator.rc_ns)),
-        ("Rin = R", format!("{} kOhm", integrator.r_kohm)),
+        ("R", format!("{} kOhm", integrator.r_kohm)),
+        ("Rin", format!("{} kOhm", integrator.rin_kohm)),
         ("feedback leg", format!("{} kOhm", integrator.leg_kohm)),
         ("Cint", format!("{} pF, {} um2 of MIM", integrator.cint_pf, integrator.cint_area_um2)),
         ("resistor current at typical supply", format!("{} uA", integrator.resistor_ua)),
+        ("swing at ss, 1.0 V, -40 C", format!("{} mV peak to peak", integrator.swing_mv)),
     ] {
         let _ = writeln!(out, "| {name} | {value} |");
     }

@@ -47,3 +47,10 @@ trip_fraction = 0.5
 swing_fraction     = 0.4
 resistor_budget_ua = 100.0
 cint_budget_um2    = 1500.0
+
+[loop]
+feedback            = "rz:3:1"
+record_words        = 256
+amplifier_gain      = 100.0
+amplifier_unity_mhz = 500.0
+headroom_v          = 0.2

@@ -1,0 +1,522 @@
+// ==============================================================================
+// study.rs  Loop runs over tone bins and phases
+// ==============================================================================
+
+use std::f64::consts::PI;
+use std::sync::Mutex;
+
+use super::r#loop::{Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, LoopError, Tone};
+use super::decision::{self, DecisionLaw};
+use crate::post::fft;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub bin:         usize,
+    pub phase:       usize,
+    pub sndr_db:     f64,
+    pub sum_sndr_db: f64,
+    pub swing_v:     f64,
+    pub vint_max_v:  f64,
+    pub vint_min_v:  f64,
+    pub dropped:     usize,
+    pub unsettled:   usize,
+    pub clipped:     usize,
+    pub td_median_s: f64,
+    pub td_max_s:    f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Summary {
+    pub count:  usize,
+    pub median: f64,
+    pub mean:   f64,
+    pub sigma:  f64,
+    pub worst:  f64,
+    pub best:   f64,
+}
+
+impl Summary {
+    pub fn of(values: &[f64]) -> Option<Summary> {
+        if values.is_empty() || values.iter().any(|v| v.is_nan()) {
+            return None;
+        }
+        let mut sorted = values.to_vec();
+        sorted.sort_by(f64::total_cmp);
+        let count = sorted.len();
+        let median = if count % 2 == 1 {
+            sorted[count / 2]
+        } else {
+            0.5 * (sorted[count / 2 - 1] + sorted[count / 2])
+        };
+        let mean = sorted.iter().sum::<f64>() / count as f64;
+        let sigma = if count > 1 {
+            (sorted.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (count - 1) as f64).sqrt()
+        } else {
+            0.0
+        };
+        Some(Summary { count, median, mean, sigma, worst: sorted[0], best: sorted[count - 1] })
+    }
+}
+
+// Odd primes up to the band edge; 2 is left out because its harmonics land on even bins
+pub fn odd_prime_bins(band: usize) -> Vec<usize> {
+    (3..=band).filter(|&n| n % 2 == 1 && (3..).step_by(2).take_while(|d| d * d <= n).all(|d| n % d != 0)).collect()
+}
+
+pub fn phase_rad(phase: usize, phases: usize) -> f64 {
+    2.0 * PI * phase as f64 / phases as f64
+}
+
+pub fn median_of(values: &[f64]) -> f64 {
+    Summary::of(values).map_or(f64::NAN, |summary| summary.median)
+}
+
+pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: usize) -> Result<Point, LoopError> {
+    let tone = Tone::new(bin, words, phase_rad(phase, phases));
+    let outcome = model.run(&tone, false)?;
+    let sndr_db = fft::bitstream_sndr_db(&outcome.words, bin, model.osr)
+        .map_err(|e| LoopError::Setting(e.to_string()))?;
+    let sum_sndr_db = fft::sum_sndr_db(&outcome.words, bin, model.osr)
+        .map_err(|e| LoopError::Setting(e.to_string()))?;
+    let mut td = outcome.td_s.clone();
+    td.sort_by(f64::total_cmp);
+    Ok(Point {
+        bin,
+        phase,
+        sndr_db,
+        sum_sndr_db,
+        swing_v: outcome.swing_v,
+        vint_max_v: outcome.vint_max_v,
+        vint_min_v: outcome.vint_min_v,
+        dropped: outcome.dropped,
+        unsettled: outcome.unsettled,
+        clipped: outcome.clipped,
+        td_median_s: if td.is_empty() { 0.0 } else { td[td.len() / 2] },
+        td_max_s: td.last().copied().unwrap_or(0.0),
+    })
+}
+
+// Every (bin, phase) of the sweep, spread over `jobs` threads, in a fixed order
+pub fn sweep(model: &Loop, bins: &[usize], phases: usize, words: usize, jobs: usize) -> Result<Vec<Point>, LoopError> {
+    let cases: Vec<(usize, usize)> =
+        bins.iter().flat_map(|&bin| (0..phases).map(move |phase| (bin, phase))).collect();
+    let results: Mutex<Vec<Option<Result<Point, LoopError>>>> = Mutex::new(vec![None; cases.len()]);
+    let next = Mutex::new(0usize);
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.max(1).min(cases.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = {
+                    let mut next = next.lock().unwrap();
+                    let index = *next;
+                    *next += 1;
+                    index
+                };
+                let Some(&(bin, phase)) = cases.get(index) else { break };
+                let point = run_point(model, bin, phase, phases, words);
+                results.lock().unwrap()[index] = Some(point);
+            });
+        }
+    });
+    results.into_inner().unwrap().into_iter().map(|point| point.expect("every case runs")).collect()
+}
+
+// ------------------------------------------------------------------------------
+// Tone rule
+// ------------------------------------------------------------------------------
+
+// The largest odd prime bin at or below a third of B, so that the second and third
+// harmonics of the tone fall inside B and count as distortion
+pub fn tone_bin(paths: usize, words: usize, osr: usize) -> Result<usize, LoopError> {
+    if paths < 1 || osr < 1 {
+        return Err(LoopError::Setting("the tone rule needs at least one path and an OSR of 1".into()));
+    }
+    let band = paths * words / (2 * osr);
+    odd_prime_bins(band / 3).last().copied().ok_or_else(|| {
+        LoopError::Setting(format!(
+            "{words} words leave {band} bins in B, too few for an odd prime tone at or below B/3"
+        ))
+    })
+}
+
+// ------------------------------------------------------------------------------
+// RC from the swing
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct RcChoice {
+    pub rc_s:       f64,
+    pub swing_v:    f64,
+    pub iterations: usize,
+}
+
+// The largest peak-to-peak swing over the tone's phases scales about as 1/RC; comparator delay
+// and offsets bend that, so the RC is corrected until the swing lands within 1 % of the target.
+pub fn rc_for_swing(
+    model: &Loop,
+    bin: usize,
+    words: usize,
+    phases: usize,
+    target_v: f64,
+    jobs: usize,
+) -> Result<RcChoice, LoopError> {
+    if !(target_v > 0.0 && target_v.is_finite()) {
+        return Err(LoopError::Setting(format!("target swing {target_v} V must be positive")));
+    }
+    let swing_at = |rc_s: f64| -> Result<f64, LoopError> {
+        let trial = Loop { cint_f: rc_s / model.r_ohm, ..model.clone() };
+        let points = sweep(&trial, &[bin], phases, words, jobs)?;
+        Ok(points.iter().map(|p| p.swing_v).fold(0.0, f64::max))
+    };
+    let mut rc_s = model.rc_s();
+    let mut swing_v = swing_at(rc_s)?;
+    for iteration in 1..=8 {
+        if (swing_v / target_v - 1.0).abs() < 0.01 {
+            return Ok(RcChoice { rc_s, swing_v, iterations: iteration - 1 });
+        }
+        rc_s *= swing_v / target_v;
+        swing_v = swing_at(rc_s)?;
+    }
+    if (swing_v / target_v - 1.0).abs() < 0.01 {
+        Ok(RcChoice { rc_s, swing_v, iterations: 8 })
+    } else {
+        Err(LoopError::Setting(format!(
+            "RC did not settle on a swing of {:.1} mV in 8 steps (last {:.1} mV at {:.3} ns)",
+            target_v * 1e3, swing_v * 1e3, rc_s * 1e9
+        )))
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Study conditions
+// ------------------------------------------------------------------------------
+
+// Conditions of the decision-time laws: the corners of the specification and the slowest
+// crossing, ss at 1.0 V and -40 C
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Condition {
+    pub name:   &'static str,
+    pub vdd_v:  f64,
+    pub temp_c: f64,
+}
+
+pub const CONDITIONS: [Condition; 4] = [
+    Condition { name: "tt",     vdd_v: 1.2, temp_c: 27.0 },
+    Condition { name: "ss",     vdd_v: 1.0, temp_c: 125.0 },
+    Condition { name: "ff",     vdd_v: 1.4, temp_c: -40.0 },
+    Condition { name: "ss_m40", vdd_v: 1.0, temp_c: -40.0 },
+];
+
+pub fn condition(name: &str) -> Result<Condition, LoopError> {
+    CONDITIONS.iter().copied().find(|c| c.name == name).ok_or_else(|| {
+        LoopError::Setting(format!("no study condition {name:?}; known are tt, ss, ff and ss_m40"))
+    })
+}
+
+// Per-path offsets of one draw, in volts
+pub fn offsets_v(paths: usize, sigma_v: f64, seed: u64) -> Vec<f64> {
+    let mut random = super::r#loop::Random::new(seed.wrapping_mul(0x9e37_79b9).wrapping_add(17));
+    (0..paths).map(|_| sigma_v * random.gauss()).collect()
+}
+
+pub fn summary_of(points: &[Point]) -> Result<(Summary, Summary), LoopError> {
+    let sndr: Vec<f64> = points.iter().map(|p| p.sndr_db).collect();
+    let swing: Vec<f64> = points.iter().map(|p| p.swing_v).collect();
+    match (Summary::of(&sndr), Summary::of(&swing)) {
+        (Some(sndr), Some(swing)) => Ok((sndr, swing)),
+        _ => Err(LoopError::Setting("a sweep gave no figure".into())),
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Study report
+// ------------------------------------------------------------------------------
+
+pub type LawLookup<'a> = dyn Fn(&str, &str) -> Result<(LogLaw, LogLaw), LoopError> + Sync + 'a;
+
+// What the study holds fixed: the design's loop and the assumed amplifier
+#[derive(Debug, Clone, PartialEq)]
+pub struct Base {
+    pub paths:         usize,
+    pub fs_hz:         f64,
+    pub osr:           usize,
+    pub r_ohm:         f64,
+    pub rc_s:          f64,
+    pub feedback:      Feedback,
+    pub amplifier:     Option<Amplifier>,
+    pub headroom_v:    f64,
+    pub offset_sigma_v: f64,
+    pub words:         usize,
+    pub phases:        usize,
+    pub jobs:          usize,
+}
+
+impl Base {
+    pub fn model(&self, vdd_v: f64, delay: Delay) -> Loop {
+        Loop {
+            paths:       self.paths,
+            fs_hz:       self.fs_hz,
+            osr:         self.osr,
+            vdd_v,
+            r_ohm:       self.r_ohm,
+            cint_f:      self.rc_s / self.r_ohm,
+            feedback:    self.feedback,
+            amplifier:   self.amplifier,
+            range_v:     Some((self.headroom_v, vdd_v - self.headroom_v)),
+            comparators: Comparators { delay, offsets_v: Vec::new(), noise_v: 0.0, seed: 1 },
+            substeps:    8,
+        }
+    }
+
+    pub fn rule_bin(&self, words: usize) -> Result<usize, LoopError> {
+        tone_bin(self.paths, words, self.osr)
+    }
+
+    // SNDR and swing at the tone rule over the tone's phases, with offset draws if asked
+    pub fn at_rule(&self, model: &Loop, words: usize, draws: usize) -> Result<(Summary, Summary), LoopError> {
+        let bin = self.rule_bin(words)?;
+        let mut points = Vec::new();
+        for draw in 0..draws.max(1) {
+            let mut trial = model.clone();
+            if draws > 0 {
+                trial.comparators.offsets_v = offsets_v(self.paths, self.offset_sigma_v, draw as u64 + 1);
+            }
+            points.extend(sweep(&trial, &[bin], self.phases, words, self.jobs)?);
+        }
+        summary_of(&points)
+    }
+}
+
+// The fitted laws of designs/comp_law.tsv, flat above their largest input
+pub fn law_lookup(laws: &[DecisionLaw]) -> impl Fn(&str, &str) -> Result<(LogLaw, LogLaw), LoopError> + Sync + '_ {
+    move |condition: &str, netlist: &str| {
+        let law = decision::find(laws, condition, netlist).map_err(LoopError::Setting)?;
+        let flat_v = decision::DV_MV[decision::DV_MV.len() - 1] * 1e-3;
+        let log = |fit: &decision::Fit| LogLaw { t1_s: fit.t1_ns * 1e-9, slope_s: fit.slope_ns * 1e-9, flat_v };
+        Ok((log(&law.fall), log(&law.rise)))
+    }
+}
+
+pub fn law_delay(law: &LawLookup, condition: &str, netlist: &str, scale: f64) -> Result<Delay, LoopError> {
+    let (fall, rise) = law(condition, netlist)?;
+    Ok(Delay::Law { fall, rise, scale })
+}
+
+fn cell(summary: &Summary) -> String {
+    format!("{:.1} / {:.1}", summary.median, summary.worst)
+}
+
+fn timings() -> Vec<Feedback> {
+    let mut list = vec![Feedback::Held];
+    list.extend((1..=4).map(|delay| Feedback::Retimed { delay }));
+    list.extend((1..=4).map(|delay| Feedback::ReturnToZero { delay, width: 1 }));
+    list.extend((2..=3).map(|delay| Feedback::ReturnToZero { delay, width: 2 }));
+    list
+}
+
+// RC of a timing at a supply that gives the target swing with instant decisions
+pub fn rc_of_timing(base: &Base, feedback: Feedback, vdd_v: f64, target_v: f64) -> Result<f64, LoopError> {
+    let trial = Base { feedback, ..base.clone() };
+    let model = trial.model(vdd_v, Delay::None);
+    let bin = trial.rule_bin(base.words)?;
+    Ok(rc_for_swing(&model, bin, base.words, base.phases, target_v, base.jobs)?.rc_s)
+}
+
+pub struct Study {
+    pub text:         String,
+    pub needed_scale: Vec<(String, f64)>,
+}
+
+// Every table of the loop study, in the order of its document
+pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn Fn(&str)) -> Result<Study, LoopError> {
+    use std::fmt::Write as _;
+    let mut out = String::new();
+    let words = base.words;
+    let bins_all = odd_prime_bins(base.paths * words / (2 * base.osr));
+    let ideal = Base { amplifier: None, headroom_v: 0.0, feedback: Feedback::Held, ..base.clone() };
+    let unclipped = |model: Loop| Loop { range_v: None, ..model };
+
+    // Reproduction
+    progress("study: reproduction of the first loop study");
+    let _ = writeln!(out, "### Reproduction\n");
+    let _ = writeln!(out, "| case | SNDR median / least (dB) | runs |\n|---|---|---|");
+    let cases: Vec<(&str, Loop)> = vec![
+        ("held, no delay", unclipped(ideal.model(1.2, Delay::None))),
+        ("held, one interval (2.5 ns)", unclipped(ideal.model(1.2, Delay::Fixed { td_s: 2.5e-9 }))),
+        ("held, two intervals (5 ns)", unclipped(ideal.model(1.2, Delay::Fixed { td_s: 5e-9 }))),
+        ("one path at K fs", Loop { paths: 1, fs_hz: base.fs_hz * base.paths as f64, ..unclipped(ideal.model(1.2, Delay::None)) }),
+        ("return to zero, one interval, no delay",
+         unclipped(Base { feedback: Feedback::ReturnToZero { delay: 0, width: 1 }, ..ideal.clone() }.model(1.2, Delay::None))),
+        ("return to zero, one interval from two intervals late",
+         unclipped(Base { feedback: Feedback::ReturnToZero { delay: 2, width: 1 }, ..ideal.clone() }.model(1.2, Delay::None))),
+        ("return to zero, one interval from three intervals late",
+         unclipped(Base { feedback: Feedback::ReturnToZero { delay: 3, width: 1 }, ..ideal.clone() }.model(1.2, Delay::None))),
+        ("held, retimed three intervals late",
+         unclipped(Base { feedback: Feedback::Retimed { delay: 3 }, ..ideal.clone() }.model(1.2, Delay::None))),
+    ];
+    for (name, model) in cases {
+        let bins = odd_prime_bins(model.band_bins(words));
+        let points = sweep(&model, &bins, 8, words, base.jobs)?;
+        let (sndr, _) = summary_of(&points)?;
+        let _ = writeln!(out, "| {name} | {} | {} |", cell(&sndr), sndr.count);
+    }
+
+    // Feasibility at the slowest crossing
+    progress("study: feasibility at ss, 1.0 V, -40 C");
+    let slow = condition("ss_m40")?;
+    let _ = writeln!(out, "\n### Feasibility at ss, 1.0 V, -40 C\n");
+    let _ = writeln!(out, "| timing | RC (ns) | no delay | latch floor | schematic | extracted | extracted, unsettled a decision |\n|---|---|---|---|---|---|---|");
+    for feedback in timings() {
+        let rc_s = rc_of_timing(base, feedback, slow.vdd_v, target_swing_v)?;
+        let trial = Base { feedback, rc_s, ..base.clone() };
+        let mut row = format!("| {} | {:.2} |", feedback.name(), rc_s * 1e9);
+        let (none, _) = trial.at_rule(&trial.model(slow.vdd_v, Delay::None), words, 0)?;
+        let _ = write!(row, " {} |", cell(&none));
+        let mut unsettled = 0.0;
+        for netlist in ["latch_floor", "schematic", "extracted"] {
+            let model = trial.model(slow.vdd_v, law_delay(law, slow.name, netlist, 1.0)?);
+            let (sndr, _) = trial.at_rule(&model, words, 0)?;
+            let _ = write!(row, " {} |", cell(&sndr));
+            if netlist == "extracted" {
+                let bin = trial.rule_bin(words)?;
+                let points = sweep(&model, &[bin], trial.phases, words, trial.jobs)?;
+                let counted: usize = points.iter().map(|p| p.unsettled + p.dropped).sum();
+                unsettled = counted as f64 / (points.len() * words * trial.paths) as f64;
+            }
+        }
+        let _ = writeln!(out, "{row} {:.4} |", unsettled);
+    }
+
+    // Fixed decision time
+    progress("study: SNDR against a fixed decision time");
+    let _ = writeln!(out, "\n### SNDR against a fixed decision time, tt supply\n");
+    let delays_ns = [0.0, 1.25, 2.5, 3.75, 5.0, 6.25, 7.5];
+    let _ = write!(out, "| timing |");
+    for td in delays_ns {
+        let _ = write!(out, " {td} ns |");
+    }
+    let _ = writeln!(out, "\n|---|{}", "---|".repeat(delays_ns.len()));
+    for feedback in [Feedback::Held, Feedback::Retimed { delay: 2 }, Feedback::ReturnToZero { delay: 2, width: 1 }, Feedback::ReturnToZero { delay: 3, width: 1 }] {
+        let rc_s = rc_of_timing(base, feedback, 1.2, target_swing_v)?;
+        let trial = Base { feedback, rc_s, ..base.clone() };
+        let mut row = format!("| {} |", feedback.name());
+        for td in delays_ns {
+            let (sndr, _) = trial.at_rule(&trial.model(1.2, Delay::Fixed { td_s: td * 1e-9 }), words, 0)?;
+            let _ = write!(row, " {} |", cell(&sndr));
+        }
+        let _ = writeln!(out, "{row}");
+    }
+
+    // RC with clipping and offsets at the slowest crossing
+    progress("study: RC, clipping and offsets");
+    let chosen_rc = rc_of_timing(base, base.feedback, slow.vdd_v, target_swing_v)?;
+    let chosen = Base { rc_s: chosen_rc, ..base.clone() };
+    let slow_delay = law_delay(law, slow.name, "extracted", 1.0)?;
+    let _ = writeln!(out, "\n### RC at ss, 1.0 V, -40 C, timing {}, extracted law\n", base.feedback.name());
+    let _ = writeln!(out, "| RC (ns) | swing, largest (mV) | no offsets | offsets of {:.1} mV sigma, 4 draws |\n|---|---|---|---|", base.offset_sigma_v * 1e3);
+    for factor in [0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0] {
+        let trial = Base { rc_s: chosen_rc * factor, ..base.clone() };
+        let model = trial.model(slow.vdd_v, slow_delay);
+        let (plain, swing) = trial.at_rule(&model, words, 0)?;
+        let (offset, _) = trial.at_rule(&model, words, 4)?;
+        let _ = writeln!(out, "| {:.2} | {:.0} | {} | {} |", trial.rc_s * 1e9, swing.best * 1e3, cell(&plain), cell(&offset));
+    }
+
+    // Offsets and noise
+    progress("study: offsets and noise");
+    let _ = writeln!(out, "\n### Offsets and noise at ss, 1.0 V, -40 C, RC {:.2} ns\n", chosen_rc * 1e9);
+    let _ = writeln!(out, "| offset sigma (mV) | SNDR, 4 draws |\n|---|---|");
+    for sigma_mv in [0.0, 2.0, 4.0, 6.0, 10.0, 20.0] {
+        let trial = Base { offset_sigma_v: sigma_mv * 1e-3, ..chosen.clone() };
+        let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay), words, if sigma_mv > 0.0 { 4 } else { 0 })?;
+        let _ = writeln!(out, "| {sigma_mv} | {} |", cell(&sndr));
+    }
+    let _ = writeln!(out, "\n| input noise (mV rms) | SNDR |\n|---|---|");
+    for noise_mv in [0.0, 0.3, 1.0, 3.0] {
+        let mut model = chosen.model(slow.vdd_v, slow_delay);
+        model.comparators.noise_v = noise_mv * 1e-3;
+        let (sndr, _) = chosen.at_rule(&model, words, 0)?;
+        let _ = writeln!(out, "| {noise_mv} | {} |", cell(&sndr));
+    }
+
+    // Amplifier
+    progress("study: amplifier gain and bandwidth");
+    let _ = writeln!(out, "\n### Amplifier at ss, 1.0 V, -40 C\n");
+    let _ = writeln!(out, "| DC gain | 250 MHz | 500 MHz | 1000 MHz |\n|---|---|---|---|");
+    for dc_gain in [30.0, 100.0, 1000.0] {
+        let mut row = format!("| {dc_gain} |");
+        for unity_mhz in [250.0, 500.0, 1000.0] {
+            let trial = Base { amplifier: Some(Amplifier { dc_gain, unity_hz: unity_mhz * 1e6 }), ..chosen.clone() };
+            let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay), words, 0)?;
+            let _ = write!(row, " {} |", cell(&sndr));
+        }
+        let _ = writeln!(out, "{row}");
+    }
+
+    // Record length
+    progress("study: record length");
+    let _ = writeln!(out, "\n### Record length at the tone rule, {} phases\n", base.phases * 4);
+    let lengths = [256usize, 512, 1024, 2048];
+    let _ = write!(out, "| condition |");
+    for n in lengths {
+        let _ = write!(out, " {n} words: median, sigma (dB) |");
+    }
+    let _ = writeln!(out, "\n|---|{}", "---|".repeat(lengths.len()));
+    for condition in CONDITIONS {
+        let trial = Base { phases: base.phases * 4, ..chosen.clone() };
+        let model = trial.model(condition.vdd_v, law_delay(law, condition.name, "extracted", 1.0)?);
+        let mut row = format!("| {} |", condition.name);
+        for n in lengths {
+            let (sndr, _) = trial.at_rule(&model, n, 0)?;
+            let _ = write!(row, " {:.1}, {:.2} |", sndr.median, sndr.sigma);
+        }
+        let _ = writeln!(out, "{row}");
+    }
+
+    // Every tone bin
+    progress("study: every odd prime bin");
+    let _ = writeln!(out, "\n### Every odd prime bin of B, {words} words, 8 phases each\n");
+    let _ = writeln!(out, "| condition | all bins median / least | rule bin {} median / least | swing, largest (mV) |\n|---|---|---|---|", chosen.rule_bin(words)?);
+    for condition in CONDITIONS {
+        let model = chosen.model(condition.vdd_v, law_delay(law, condition.name, "extracted", 1.0)?);
+        let points = sweep(&model, &bins_all, 8, words, base.jobs)?;
+        let (all, swing) = summary_of(&points)?;
+        let (rule, _) = chosen.at_rule(&model, words, 0)?;
+        let _ = writeln!(out, "| {} | {} | {} | {:.0} |", condition.name, cell(&all), cell(&rule), swing.best * 1e3);
+    }
+
+    // Decision time that the chosen timing needs
+    progress("study: decision time needed");
+    let _ = writeln!(out, "\n### Decision time needed\n");
+    let _ = writeln!(out, "| condition | SNDR, no delay | largest law scale within 1 dB | extracted td at 1 mV, fall / rise (ns) | needed at 1 mV (ns) |\n|---|---|---|---|---|");
+    let mut needed_scale = Vec::new();
+    for condition in CONDITIONS {
+        let (none, _) = chosen.at_rule(&chosen.model(condition.vdd_v, Delay::None), words, 0)?;
+        let (fall, rise) = law(condition.name, "extracted")?;
+        // A law so slow that every decision is lost leaves no tone, which counts as a miss
+        let median_at = |scale: f64| -> Result<f64, LoopError> {
+            let model = chosen.model(condition.vdd_v, law_delay(law, condition.name, "extracted", scale)?);
+            Ok(chosen.at_rule(&model, words, 0).map_or(f64::NEG_INFINITY, |(sndr, _)| sndr.median))
+        };
+        let (mut low, mut high) = (0.0f64, 4.0f64);
+        if median_at(high)? >= none.median - 1.0 {
+            low = high;
+        } else {
+            for _ in 0..10 {
+                let middle = 0.5 * (low + high);
+                if median_at(middle)? >= none.median - 1.0 {
+                    low = middle;
+                } else {
+                    high = middle;
+                }
+            }
+        }
+        needed_scale.push((condition.name.to_string(), low));
+        let _ = writeln!(
+            out,
+            "| {} | {:.1} | {:.2} | {:.2} / {:.2} | {:.2} / {:.2} |",
+            condition.name, none.median, low, fall.td_s(1e-3) * 1e9, rise.td_s(1e-3) * 1e9,
+            low * fall.td_s(1e-3) * 1e9, low * rise.td_s(1e-3) * 1e9
+        );
+    }
+    Ok(Study { text: out, needed_scale })
+}

@@ -1,0 +1,264 @@
+// ==============================================================================
+// sizing_loop.rs  Tests of the time-step loop model
+// ==============================================================================
+
+use cotilo::sizing::r#loop::{
+    amplifier_matrix, amplifier_step, Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, Random, Tone,
+};
+use cotilo::sizing::study::{self, Summary};
+use cotilo::sizing::swing::Integrator;
+
+fn ideal(paths: usize, fs_hz: f64) -> Loop {
+    Loop {
+        paths,
+        fs_hz,
+        osr: 64,
+        vdd_v: 1.2,
+        r_ohm: 8e3,
+        cint_f: 2.5e-12,
+        feedback: Feedback::Held,
+        amplifier: None,
+        range_v: None,
+        comparators: Comparators::ideal(),
+        substeps: 8,
+    }
+}
+
+fn k8() -> Loop {
+    ideal(8, 50e6)
+}
+
+fn median_sndr(model: &Loop, words: usize, phases: usize) -> Summary {
+    let bins = study::odd_prime_bins(model.band_bins(words));
+    let points = study::sweep(model, &bins, phases, words, 2).unwrap();
+    Summary::of(&points.iter().map(|p| p.sndr_db).collect::<Vec<_>>()).unwrap()
+}
+
+// ------------------------------------------------------------------------------
+// Ideal limits
+// ------------------------------------------------------------------------------
+
+// One path at K fs is the textbook first-order loop: 6.02 + 1.76 - 5.17 + 30 log10(64)
+// - 6 = 50.8 dB at -6 dBFS.
+#[test]
+fn one_path_meets_the_first_order_limit() {
+    let model = ideal(1, 400e6);
+    let summary = median_sndr(&model, 8192, 4);
+    let limit = 6.02 + 1.76 - 5.17 + 30.0 * 64f64.log10() - 6.0;
+    assert!((summary.median - limit).abs() < 3.0, "median {:.2} dB against {limit:.2} dB", summary.median);
+}
+
+// Zero input settles into runs of K highs and K lows: VDD T / (4 RC).
+#[test]
+fn idle_swing_matches_the_hand_calculation() {
+    let model = k8();
+    let tone = Tone { level_dbfs: -300.0, ..Tone::new(5, 256, 0.0) };
+    let outcome = model.run(&tone, false).unwrap();
+    let hand = 1.2 / (4.0 * model.rc_s() * 50e6);
+    assert!((outcome.swing_v / hand - 1.0).abs() < 0.01, "{} V against {hand} V", outcome.swing_v);
+}
+
+#[test]
+fn swing_at_six_dbfs_matches_the_swing_estimate() {
+    let model = k8();
+    let outcome = model.run(&Tone::new(5, 256, 0.0), false).unwrap();
+    let estimate = Integrator { paths: 8, fs_hz: 50e6, rc_s: model.rc_s(), vdd_v: 1.2 }.swing(-6.0).unwrap();
+    let ratio = outcome.swing_v / estimate.peak_to_peak_v;
+    assert!((ratio - 1.0).abs() < 0.03, "model {} V, estimate {} V", outcome.swing_v, estimate.peak_to_peak_v);
+}
+
+// The comparators see only the sign of VINT, so RC scales the swing and no decision.
+#[test]
+fn rc_scales_the_swing_and_keeps_the_bits() {
+    let model = k8();
+    let doubled = Loop { cint_f: 2.0 * model.cint_f, ..model.clone() };
+    let tone = Tone::new(7, 256, 0.3);
+    let first = model.run(&tone, false).unwrap();
+    let second = doubled.run(&tone, false).unwrap();
+    assert_eq!(first.words, second.words);
+    assert!((first.swing_v / second.swing_v - 2.0).abs() < 1e-6);
+}
+
+#[test]
+fn halving_the_substep_keeps_every_bit() {
+    let amplified = Loop {
+        amplifier: Some(Amplifier { dc_gain: 100.0, unity_hz: 500e6 }),
+        comparators: Comparators { delay: Delay::Fixed { td_s: 1.3e-9 }, ..Comparators::ideal() },
+        ..k8()
+    };
+    for model in [k8(), amplified] {
+        let fine = Loop { substeps: 16, ..model.clone() };
+        let tone = Tone::new(13, 512, 1.0);
+        assert_eq!(model.run(&tone, false).unwrap().words, fine.run(&tone, false).unwrap().words);
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Amplifier
+// ------------------------------------------------------------------------------
+
+// Held for twenty times A0 RC, a constant current I gives S = I/G and X = -A0 I/G.
+#[test]
+fn amplifier_settles_to_its_dc_gain() {
+    let amplifier = Amplifier { dc_gain: 50.0, unity_hz: 200e6 };
+    let (g, c, current) = (1.0 / 8e3, 2.5e-12, 10e-6);
+    let matrix = amplifier_matrix(amplifier, g, c, 20e-6);
+    let (x, s) = amplifier_step(&matrix, c, (0.0, 0.0), (current, current), 20e-6);
+    assert!((s - current / g).abs() < 1e-6 * current / g, "S = {s}");
+    assert!((x + 50.0 * current / g).abs() < 1e-6 * 50.0 * current / g, "X = {x}");
+}
+
+// A large gain and bandwidth integrate as the ideal amplifier: X = -I t / C.
+#[test]
+fn amplifier_of_large_gain_integrates() {
+    let amplifier = Amplifier { dc_gain: 1e6, unity_hz: 1e13 };
+    let (c, current, dt) = (2.5e-12, 10e-6, 1e-9);
+    let matrix = amplifier_matrix(amplifier, 1.0 / 8e3, c, dt);
+    let (x, _) = amplifier_step(&matrix, c, (0.0, 0.0), (current, current), dt);
+    let hand = -current * dt / c;
+    assert!((x / hand - 1.0).abs() < 1e-3, "X = {x} against {hand}");
+}
+
+#[test]
+fn clipping_holds_vint_in_its_range() {
+    let model = Loop { range_v: Some((0.45, 0.75)), cint_f: 0.5e-12, ..k8() };
+    let outcome = model.run(&Tone::new(5, 256, 0.0), false).unwrap();
+    assert!(outcome.clipped > 0);
+    assert!(outcome.vint_max_v <= 0.75 + 1e-12 && outcome.vint_min_v >= 0.45 - 1e-12);
+}
+
+// ------------------------------------------------------------------------------
+// Feedback timings
+// ------------------------------------------------------------------------------
+
+#[test]
+fn retimed_with_no_delay_is_the_held_loop() {
+    let held = k8();
+    let retimed = Loop { feedback: Feedback::Retimed { delay: 0 }, ..k8() };
+    let tone = Tone::new(11, 256, 0.7);
+    assert_eq!(held.run(&tone, false).unwrap().words, retimed.run(&tone, false).unwrap().words);
+}
+
+#[test]
+fn a_decision_later_than_the_retiming_edge_is_unsettled() {
+    let settled = Loop {
+        feedback: Feedback::Retimed { delay: 1 },
+        comparators: Comparators { delay: Delay::Fixed { td_s: 2.4e-9 }, ..Comparators::ideal() },
+        ..k8()
+    };
+    let late = Loop {
+        comparators: Comparators { delay: Delay::Fixed { td_s: 2.6e-9 }, ..Comparators::ideal() },
+        ..settled.clone()
+    };
+    let tone = Tone::new(5, 128, 0.0);
+    assert_eq!(settled.run(&tone, false).unwrap().unsettled, 0);
+    assert!(late.run(&tone, false).unwrap().unsettled > 0);
+}
+
+#[test]
+fn a_decision_slower_than_the_high_clock_is_lost() {
+    let at = |td_s: f64| Loop {
+        comparators: Comparators { delay: Delay::Fixed { td_s }, ..Comparators::ideal() },
+        ..k8()
+    };
+    let tone = Tone::new(5, 128, 0.0);
+    assert_eq!(at(9.99e-9).run(&tone, false).unwrap().dropped, 0);
+    assert!(at(10.01e-9).run(&tone, false).unwrap().dropped > 0);
+}
+
+// Return to zero for one interval delivers an eighth of the held charge, with Rin = 8 R.
+#[test]
+fn return_to_zero_scales_rin_and_shrinks_the_swing() {
+    let held = k8();
+    let pulsed = Loop { feedback: Feedback::ReturnToZero { delay: 2, width: 1 }, ..k8() };
+    assert_eq!(pulsed.rin_ohm(), 8.0 * held.rin_ohm());
+    let tone = Tone::new(5, 256, 0.0);
+    let ratio = held.run(&tone, false).unwrap().swing_v / pulsed.run(&tone, false).unwrap().swing_v;
+    assert!(ratio > 4.0, "held over pulsed swing {ratio}");
+}
+
+#[test]
+fn the_law_slows_small_inputs_and_stays_flat_above_its_range() {
+    let law = LogLaw { t1_s: 3e-9, slope_s: 0.4e-9, flat_v: 0.3 };
+    assert!((law.td_s(1e-3) - 3e-9).abs() < 1e-18);
+    assert!(law.td_s(0.5e-3) > law.td_s(1e-3));
+    assert_eq!(law.td_s(0.3), law.td_s(0.31));
+    assert!(law.td_s(0.299) > law.td_s(0.3));
+    assert_eq!(law.td_s(0.0), f64::INFINITY);
+}
+
+// ------------------------------------------------------------------------------
+// Refused settings
+// ------------------------------------------------------------------------------
+
+#[test]
+fn timings_parse_and_garbled_ones_fail() {
+    assert_eq!(Feedback::parse("held").unwrap(), Feedback::Held);
+    assert_eq!(Feedback::parse("retimed:3").unwrap(), Feedback::Retimed { delay: 3 });
+    assert_eq!(Feedback::parse("rz:2:1").unwrap(), Feedback::ReturnToZero { delay: 2, width: 1 });
+    for garbled in ["", "rz:2", "held:1", "rz:a:1", "retimed:-1", "late:2"] {
+        assert!(Feedback::parse(garbled).is_err(), "{garbled:?} accepted");
+    }
+}
+
+#[test]
+fn settings_past_their_limits_fail() {
+    let tone = Tone::new(5, 256, 0.0);
+    let refused = |model: Loop| assert!(model.run(&tone, false).is_err(), "{model:?} accepted");
+    refused(Loop { comparators: Comparators { delay: Delay::Fixed { td_s: -1e-12 }, ..Comparators::ideal() }, ..k8() });
+    refused(Loop { feedback: Feedback::Retimed { delay: 8 }, ..k8() });
+    refused(Loop { feedback: Feedback::ReturnToZero { delay: 2, width: 0 }, ..k8() });
+    refused(Loop { feedback: Feedback::ReturnToZero { delay: 2, width: 9 }, ..k8() });
+    refused(Loop { range_v: Some((0.61, 0.9)), ..k8() });
+    refused(Loop { comparators: Comparators { offsets_v: vec![0.0; 7], ..Comparators::ideal() }, ..k8() });
+    refused(Loop { cint_f: 0.0, ..k8() });
+    refused(Loop { substeps: 0, ..k8() });
+    assert!(Loop { feedback: Feedback::Retimed { delay: 7 }, ..k8() }.run(&tone, false).is_ok());
+    assert!(Loop { feedback: Feedback::ReturnToZero { delay: 0, width: 8 }, ..k8() }.run(&tone, false).is_ok());
+}
+
+// B holds bins 1 to K N / (2 OSR): 16 for 256 words.
+#[test]
+fn a_tone_outside_the_band_fails() {
+    let model = k8();
+    assert!(model.run(&Tone::new(16, 256, 0.0), false).is_ok());
+    assert!(model.run(&Tone::new(17, 256, 0.0), false).is_err());
+    assert!(model.run(&Tone::new(0, 256, 0.0), false).is_err());
+    assert!(model.run(&Tone { level_dbfs: 0.1, ..Tone::new(5, 256, 0.0) }, false).is_err());
+    assert!(model.run(&Tone::new(1, 1, 0.0), false).is_err());
+}
+
+// ------------------------------------------------------------------------------
+// Summaries and draws
+// ------------------------------------------------------------------------------
+
+#[test]
+fn summary_picks_the_least_in_either_order() {
+    for values in [[31.0, 40.0, 38.0, 45.0], [45.0, 38.0, 40.0, 31.0]] {
+        let summary = Summary::of(&values).unwrap();
+        assert_eq!(summary.worst, 31.0);
+        assert_eq!(summary.best, 45.0);
+        assert_eq!(summary.median, 39.0);
+    }
+    assert!(Summary::of(&[]).is_none());
+    assert!(Summary::of(&[1.0, f64::NAN]).is_none());
+}
+
+#[test]
+fn odd_prime_bins_of_a_band() {
+    assert_eq!(study::odd_prime_bins(16), vec![3, 5, 7, 11, 13]);
+    assert_eq!(study::odd_prime_bins(64).len(), 17);
+}
+
+#[test]
+fn draws_repeat_for_a_seed() {
+    let mut first = Random::new(7);
+    let mut second = Random::new(7);
+    let a: Vec<f64> = (0..5).map(|_| first.gauss()).collect();
+    let b: Vec<f64> = (0..5).map(|_| second.gauss()).collect();
+    assert_eq!(a, b);
+    let mut random = Random::new(3);
+    let draws: Vec<f64> = (0..20000).map(|_| random.gauss()).collect();
+    let summary = Summary::of(&draws).unwrap();
+    assert!(summary.mean.abs() < 0.03 && (summary.sigma - 1.0).abs() < 0.03);
+}
