@@ -17,7 +17,8 @@ TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench test clean
+.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench test clean \
+        latch-floor comp-law law-runs
 .DELETE_ON_ERROR:
 
 all: tables sizes netlists layouts predict
@@ -115,6 +116,58 @@ probe: SECTION = ss
 probe: build/runs/lowv_probe.sp
 	cd build/runs && ngspice -b lowv_probe.sp > lowv_probe.out
 	grep id_ build/runs/lowv_probe.out
+
+# ------------------------------------------------------------------------------
+# Decision-time law
+# ------------------------------------------------------------------------------
+
+# comp_law on the extracted and the schematic comparator at the three corners and at ss,
+# 1.0 V, -40 C (ss_m40), and the latch floor at ss_m40 and tt. Each run keeps its log as
+# build/law/CONDITION-NETLIST.log for `cotilo law`, and its wall time beside it.
+LAW_CONDITIONS := tt ss ff ss_m40
+LAW_LOGS := $(foreach netlist,extracted schematic,$(LAW_CONDITIONS:%=build/law/%-$(netlist).log)) \
+            build/law/ss_m40-latch_floor.log build/law/tt-latch_floor.log
+LAW_TIME  = /usr/bin/time -o $(CURDIR)/$(@:.log=.time) -f "%e s wall"
+LAW_SIM   = signoff sim signoff/kd1s.toml comp_law -j 1 --corner $(firstword $(subst _, ,$*)) \
+            $(if $(findstring _m40,$*),--at vdd=1.0 --at temp=-40)
+
+# Every signoff sim gets its own folder, because a run empties its folder first.
+build/law/%-extracted.log: benches/comp_law.sp signoff/kd1s.toml $(LAYOUTS) cells/kd1s_comp.spice
+	mkdir -p build/law
+	$(LAW_TIME) $(LAW_SIM) --out build/law/$*-extracted > build/law/$*-extracted.sim
+	cp build/law/$*-extracted/spec/comp_law/*/run.log $@
+
+build/law/%-schematic.log: benches/comp_law.sp signoff/kd1s.toml cells/kd1s_comp.spice
+	mkdir -p build/law
+	$(LAW_TIME) $(LAW_SIM) --schematic --out build/law/$*-schematic > build/law/$*-schematic.sim
+	cp build/law/$*-schematic/spec/comp_law/*/run.log $@
+
+build/runs/latch_floor_ss_m40.sp: SECTION = ss
+build/runs/latch_floor_ss_m40.sp: CONDITION = .temp -40\n.param vdd=1.0
+build/runs/latch_floor_tt.sp:     SECTION = tt
+build/runs/latch_floor_tt.sp:     CONDITION = .temp 27\n.param vdd=1.2
+
+build/runs/latch_floor_%.sp: benches/latch_floor.sp Makefile
+	mkdir -p build/runs
+	{ sed -n 1p $<; echo ".lib $(MODELS) $(SECTION)"; printf '$(CONDITION)\n'; sed 1d $<; echo ".end"; } > $@
+
+.PRECIOUS: build/runs/latch_floor_%.sp
+
+build/law/%-latch_floor.log: build/runs/latch_floor_%.sp
+	mkdir -p build/law
+	cd build/runs && $(LAW_TIME) ngspice -b latch_floor_$*.sp > latch_floor_$*.out
+	cp build/runs/latch_floor_$*.out $@
+
+latch-floor: build/law/ss_m40-latch_floor.log build/law/tt-latch_floor.log
+	grep -H td_ $^
+
+law-runs: $(LAW_LOGS)
+
+# Two runs at a time, each one ngspice of one thread. The layouts are made first and the
+# runs take them as they are, so the second make never starts the flow twice.
+comp-law: $(COTILO) $(LAYOUTS)
+	$(MAKE) -j 2 $(LAYOUTS:%=-o %) law-runs
+	$(COTILO) law --runs build/law --out designs/comp_law.tsv
 
 # ------------------------------------------------------------------------------
 # Matching constants

@@ -11,6 +11,7 @@ use clap::{Parser, Subcommand};
 use cotilo::design;
 use cotilo::gmid::{self, sweep, table, Bias, Target};
 use cotilo::netlist;
+use cotilo::sizing::decision::{self, Sense};
 use cotilo::sizing::{self, plan};
 
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
@@ -126,6 +127,22 @@ enum Command {
         id_per_w: Option<f64>,
         #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
         tables: PathBuf,
+    },
+
+    #[command(
+        about = "Fit the comparator's decision-time law to its runs",
+        long_about = "Fit the comparator's decision-time law to its runs.\n\n\
+                      Reads CONDITION-NETLIST.log in RUNS for every run of `make comp-law` \
+                      (comp_law on the extracted and schematic comparator at tt, ss, ff and \
+                      ss_m40, the latch floor at ss_m40 and tt), fits td against ln dv for \
+                      each sense and writes the table to OUT. Nothing is written when a run \
+                      is missing or refused."
+    )]
+    Law {
+        #[arg(long, value_name = "DIR", default_value = "build/law", help = "Folder of the run logs")]
+        runs: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = decision::LAW_PATH, help = "Table to write")]
+        out: PathBuf,
     },
 
     #[command(about = "Print the validated design as TOML")]
@@ -262,6 +279,24 @@ fn run(cli: Cli) -> Result<()> {
                 "# Validated by `cotilo design` from {source}.\n\n{}",
                 loaded.design.to_toml()
             );
+        }
+        Command::Law { runs, out } => {
+            let laws = decision::collect(&runs).map_err(|message| anyhow::anyhow!(message))?;
+            let out_name = out.display().to_string();
+            std::fs::write(&out, decision::render_laws(&laws))
+                .with_context(|| format!("{out_name}: cannot write the table"))?;
+            println!("wrote {out_name}");
+            println!("{:<9} {:<12} {:<5} {:>8} {:>9} {:>12} {:>9}", "condition", "netlist", "sense",
+                     "t1 (ns)", "slope", "residual", "of td");
+            for law in &laws {
+                for sense in Sense::BOTH {
+                    let fit = law.fit(sense);
+                    let note = if law.fit_is_poor(sense) { "  poor fit, read the measured form" } else { "" };
+                    println!("{:<9} {:<12} {:<5} {:>8.3} {:>9.3} {:>12.3} {:>8.1}%{note}", law.condition,
+                             law.netlist, sense.name(), fit.t1_ns, fit.slope_ns, fit.residual_ns,
+                             100.0 * law.worst_share(sense));
+                }
+            }
         }
         Command::Snr { report_tables } => {
             let rows = cotilo::sizing::snr::load_measured(report_tables.as_deref())?;

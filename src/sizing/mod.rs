@@ -2,6 +2,7 @@
 // mod.rs  Sizing equations of the KD1S modulator
 // ==============================================================================
 
+pub mod decision;
 pub mod offset;
 pub mod plan;
 pub mod report;
