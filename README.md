@@ -49,6 +49,7 @@ The `cotilo` command has these subcommands.
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
+| `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
@@ -65,6 +66,10 @@ swing and the budgets. It prints its progress and fails, writing nothing, when t
 table is refused or a target cannot be reached. The equations and the chosen values are
 described in doc/sizing.md.
 
+`cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and
+netlist, and fails, writing nothing, when a log is missing, voided by an ngspice error or
+lacks a figure. The law and its two forms are described in doc/kd1s_comp.md, section 7.
+
 The Makefile has these targets besides `make` and `make test`.
 
 | target | does |
@@ -78,6 +83,8 @@ The Makefile has these targets besides `make` and `make test`.
 | `make views` | copies the built netlists into `cells/`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
+| `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
+| `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |
 
 Sign-off compares the committed netlists with the built ones, so a stale view fails CI.
 
