@@ -52,6 +52,7 @@ The `cotilo` command has these subcommands.
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 | `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |
 | `cotilo post edges --wrdata FILE HEADER --out FILE` | the edge record of ngspice wrdata waveforms |
+| `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
@@ -74,6 +75,10 @@ HEADER stands for `--threshold V --fs HZ --osr N --tone-bin M --words N [--start
 `cotilo post edges` writes into the record. It fails, printing no figure, on any fault of the
 record or of the run. The record format and the definitions are given in doc/post_fft.md.
 
+`cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and
+netlist, and fails, writing nothing, when a log is missing, voided by an ngspice error or
+lacks a figure. The law and its two forms are described in doc/kd1s_comp.md, section 7.
+
 The Makefile has these targets besides `make` and `make test`.
 
 | target | does |
@@ -88,6 +93,8 @@ The Makefile has these targets besides `make` and `make test`.
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
 | `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md) |
+| `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
+| `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |
 
 Sign-off compares the committed netlists with the built ones, so a stale view fails CI.
 
