@@ -552,18 +552,22 @@ impl Design {
             }
         }
 
+        // A refused path count or OSR is reported once, under its own key
         let plan = &self.loop_plan;
         let paths = self.design.paths as usize;
+        let osr = self.design.osr as usize;
         match crate::sizing::r#loop::Feedback::parse(&plan.feedback) {
             Err(error) => fail("loop.feedback", error.to_string()),
             Ok(feedback) => {
-                if let Some(problem) = feedback.problem(paths) {
+                if let Some(problem) = feedback.problem(paths).filter(|_| paths >= 1) {
                     fail("loop.feedback", problem);
                 }
             }
         }
-        if let Err(error) = crate::sizing::study::tone_bin(paths, plan.record_words, self.design.osr as usize) {
-            fail("loop.record_words", error.to_string());
+        if paths >= 1 && osr >= 1 {
+            if let Err(error) = crate::sizing::study::tone_bin(paths, plan.record_words, osr) {
+                fail("loop.record_words", error.to_string());
+            }
         }
         if !(plan.amplifier_gain > 1.0 && plan.amplifier_gain.is_finite()) {
             fail("loop.amplifier_gain", format!("must be above 1, got {}", plan.amplifier_gain));

@@ -70,7 +70,12 @@ fn bad_inputs_are_refused() {
 
 #[test]
 fn resistor_current_matches_the_hand_calculation() {
-    // 1.2 V, 8 kOhm: legs 0.6 V / 8 kOhm = 75 uA, Rin (2/pi)(0.5012 x 0.6 V) / 8 kOhm = 23.9 uA
-    let current = resistor_current_a(1.2, 8e3);
+    // 1.2 V, 8 kOhm, held: legs 0.6 V / 8 kOhm = 75 uA, Rin (2/pi)(0.5012 x 0.6 V) / 8 kOhm = 23.9 uA
+    let current = resistor_current_a(1.2, 8e3, 1.0);
     assert!(close(current, 98.93e-6, 1e-3), "{current}");
+
+    // Return to zero for one interval in eight: each leg conducts an eighth of the time and
+    // Rin is 8 R, so the current falls to an eighth
+    let pulsed = resistor_current_a(1.2, 8e3, 0.125);
+    assert!(close(pulsed, 12.37e-6, 1e-3), "{pulsed}");
 }

@@ -49,7 +49,7 @@ resistor_budget_ua = 100.0
 cint_budget_um2    = 1500.0
 
 [loop]
-feedback            = "rz:3:1"
+feedback            = "held"
 record_words        = 256
 amplifier_gain      = 100.0
 amplifier_unity_mhz = 500.0

@@ -47,10 +47,21 @@ load_ff           = 30.0
 trip_fraction     = 0.5
 
 [integrator]
-rc_ns          = 22.95
-r_kohm         = 8.0
-leg_kohm       = 64.0
-cint_pf        = 2.868
-cint_area_um2  = 1434.0
-resistor_ua    = 98.9
-swing_fraction = 0.4
+rc_ns          = 4.97
+r_kohm         = 1.7
+rin_kohm       = 13.6
+leg_kohm       = 13.6
+cint_pf        = 2.926
+cint_area_um2  = 1463.0
+resistor_ua    = 58.2
+swing_fraction = 0.6
+swing_mv       = 356.9
+
+[loop]
+feedback            = "rz:3:1"
+record_words        = 256
+tone_bin            = 5
+osr                 = 64
+amplifier_gain      = 100.0
+amplifier_unity_mhz = 500.0
+headroom_v          = 0.2
