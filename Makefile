@@ -17,7 +17,7 @@ TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench loop-check test clean \
+.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench loop-check loop-cases test clean \
         latch-floor comp-law law-runs FORCE
 .DELETE_ON_ERROR:
 
@@ -166,6 +166,20 @@ $(LOOP_DIR)/phase%/loop.edges: $(LOOP_DIR)/phase%/results.txt $(COTILO)
 	$(COTILO) post edges --wrdata $(@D)/loop.txt \
 	  --threshold $$(value threshold_v) --fs $$(value fs_hz) --osr $(LOOP_OSR) \
 	  --tone-bin $$(value tone_bin) --words $$(value words) --start $$(value start_s) --out $@
+
+# The records and results of a loop check are copied to tests/cases, where the loop
+# model's cross-check reads them; CASE names the set.
+CASE ?= loop_check_tt
+
+loop-cases: loop-check
+	for phase in $(LOOP_PHASES); do \
+	  cp $(LOOP_DIR)/phase$$phase/loop.edges tests/cases/$(CASE)_phase$$phase.edges; \
+	  { echo "# Results of benches/loop_check.sp at phase_deg = $$phase, copied by \`make loop-cases\`"; \
+	    echo "# with the deck's .param lines. Rerun it rather than edit."; \
+	    cat $(LOOP_DIR)/phase$$phase/results.txt; \
+	    grep -E '^\.param +(cint|a0|fun|rz|delay|width) ' $(LOOP_DIR)/phase$$phase/loop_check.sp; \
+	  } > tests/cases/$(CASE)_phase$$phase.txt; \
+	done
 
 FORCE:
 

@@ -91,7 +91,11 @@ reason.
      - A 256-word FFT has about 1.5 dB of spread, and an fs error of 1e-3 leaks the tone.
      - high
      - Sizing aims at 38.5 dB; the post step fails a record whose fs is off by more than 1e-4.
-     - Not built yet. Rows ``cotilo:bench:fft`` and ``cotilo:build:bitstream_check``.
+     - ``cotilo post fft`` fails a record whose fs is off by more than 1e-4 and passes one at
+       0.99e-4 (``tests/post_fft.rs``), and its SNDR agrees with numpy within 0.01 dB. The loop
+       model puts the spread of a 256-word record at 5.0 dB (one sigma over the tone's phase,
+       "KD1S loop study", section 5.4), more than the review's figure. The fft bench is not
+       built yet. Row ``cotilo:bench:fft``.
    * - 10
      - A view written in place makes [[rebuilt]] compare a file with itself.
      - medium
@@ -128,15 +132,18 @@ reason.
      - Severity
      - Fix
      - Cover
-   * - R1
+   * - 14
      - The modulator has no clock output, so a user can neither tune VCTL to 50 MHz nor frame
        the eight decisions into words. The benches pass only because they probe CK0 to CK7.
      - high
      - The modulator gets a buffered clock output taken from one phase, with the capturing
        edge of each D[i] stated, and the fft bench tunes and captures through ports only.
-     - Not built yet. The rule stands in the reasons of rows ``cotilo:cell:kd1s`` and
-       ``cotilo:bench:fft``.
-   * - R2
+     - ``cotilo post fft`` frames the words on the CKO edges of the rule and prints the
+       least setup and hold margins and the count of late decisions from the same record,
+       checked on hand-built records to 0.5 ps (``tests/post_fft.rs``). The clock output and
+       the fft bench are not built yet; the rule stands in the reasons of rows
+       ``cotilo:cell:kd1s`` and ``cotilo:bench:fft``.
+   * - 15
      - With both inputs low, each NAND non-overlap stage gives both outputs low, and the
        crossover passes two equal levels, so all phases low is a stable state of the ring at
        any VCTL. Every clocked bench hides it with .ic.
@@ -145,18 +152,19 @@ reason.
        .ic, and one starts with all phases low, at the range crossings.
      - Not built yet. The rule stands in the reasons of rows ``cotilo:cell:kd1s_clkgen`` and
        ``cotilo:bench:phases``.
-   * - R3
+   * - 16
      - The locked ss corner is at 125 C, so no converter row runs at ss, 1.0 V, -40 C, where
        the plan expects the slowest devices, and make crossings as planned runs only the vco
        and AC benches.
      - high
      - make crossings runs fft and phases on the extracted modulator at the range crossings,
        ss, 1.0 V, -40 C first, held to the locked limits, and must pass before release.
-     - The comparator's decision time at ss, 1.0 V, -40 C is measured ("kd1s_comp: clocked
-       comparator", section 6).
+     - The comparator's decision time at ss, 1.0 V, -40 C is measured against the input
+       difference ("kd1s_comp: clocked comparator", section 7), and the loop study runs the
+       loop model at that corner ("KD1S loop study", section 3).
        The converter runs are not built yet; the rule stands in the reason of row
        ``cotilo:build:crossings``.
-   * - R4
+   * - 17
      - Comparators see only the sign of VINT - VCM, so scaling RC changes no decision and the
        report's SNR term in RC sizes nothing. Solved for 38.5 dB with 30 log10(8) at
        fs = 50 MHz it gives RC = 7.26 ns (finding W3), whose swing at -6 dBFS is about 1.3 VDD
@@ -166,12 +174,14 @@ reason.
      - RC is sized from the swing, and SNDR is predicted by a time-step model of the eight
        paths with held decisions, clipping and offsets. The report's equation is printed for
        comparison only.
-     - ``cotilo size`` sets RC from the swing of the held loop at -6 dBFS ("Sizing of the
-       KD1S modulator", section 4), and prints the report's expression at that RC for
-       comparison only; "SNR study of the report's expressions" recomputes both expressions.
-       The swing prediction against the fft bench is row ``kd1s:spec:proof_swing``; the SNDR
-       prediction by the time-step model belongs to the loop study, row ``kd1s:spec:sndr``.
-   * - R5
+     - ``cotilo size`` sets RC so that the loop model swings 0.6 of the amplifier's linear
+       range at ss, 1.0 V, -40 C with the extracted comparator's decision times (4.97 ns), and
+       prints the report's expression at that RC (41.8 dB) for comparison only ("KD1S loop
+       study", section 4). The model's swing and SNDR agree with an ngspice run of eight
+       schematic comparators (``tests/loop_cross_check.rs``, "KD1S loop study", section 6),
+       and an RC off by 2 fails that check. The swing prediction against the fft bench is row
+       ``kd1s:spec:proof_swing``.
+   * - 18
      - Row 1 sits near the loop's median. A time-step model of the held loop gives a median of
        40.2 dB and a worst tone near 31 dB, one phase interval of comparator delay lowers the
        median to 35 dB, and a 256-word record scatters by about 3.7 dB over the tone's phase.
@@ -179,8 +189,12 @@ reason.
      - A loop study chooses RC, the comparator's decision time at each corner, the tone rule
        and the CI record length; the datasheet's Row 1 figure is a 2,048-word run; a miss
        after analysis and three recorded attempts stays listed with its best figure.
-     - Not built yet (loop study). Row ``kd1s:spec:sndr``.
-   * - R6
+     - The loop study ("KD1S loop study", sections 3 to 5) chose the return-to-zero timing,
+       RC, the tone rule (the largest odd prime bin at or below B/3) and a CI record of 256
+       words. No length up to 2,048 words reaches the aim of 35 dB plus 2.3 sigma, and at 256
+       words the model puts 40 % to 50 % of tone phases below 35 dB at each corner, the rate
+       of false fails written down for Row 1. Row ``kd1s:spec:sndr``.
+   * - 19
      - Eight extracted comparators cost 70.8 core-seconds per simulated microsecond at a
        100 ps step, so the planned fft runs break their line of the budget.
      - medium
@@ -198,21 +212,24 @@ reason.
      - Severity
      - Fix
      - Cover
-   * - V1
+   * - 20
      - A start-up circuit that acts on any equal state of a stage acts in every non-overlap
        gap, twice a period, and pushes the wrong rail at one of the two transitions.
      - medium
      - A time-gated starter acts only when a stage's rails stay equal far longer than the
        longest gap; the phases bench counts its firings, which must be zero in normal running.
      - Not built yet. Rows ``cotilo:cell:kd1s_clkgen`` and ``cotilo:bench:phases``.
-   * - V2
+   * - 21
      - A 1 us capture run leaves about 40 decisions after search and settling, too few to
        show a late decision, and a 4 us ramp holds two counts where a dead zone needs five.
      - medium
      - Capture margins come from the fft run's settled record and are bounded from the
        comparator bench; the ramp runs six counts after settling.
-     - Not built yet. Rows ``cotilo:bench:fft`` and ``cotilo:bench:ramp``.
-   * - V3
+     - ``cotilo post fft`` takes the margins and the late decisions from the record it
+       analyses, and the comparator bench comp_law gives td at 1 mV and 300 mV at each
+       condition. The fft and ramp benches are not built yet. Rows ``cotilo:bench:fft`` and
+       ``cotilo:bench:ramp``.
+   * - 22
      - At Vctl = 0.3 V the V-to-I stage is below threshold, so the ring may run near 0.1 MHz
        at ss, -40 C and an edge count in a short window finds no edge.
      - high
@@ -220,21 +237,27 @@ reason.
        runs over the points whose predicted current is at least a quarter of the 50 MHz
        current.
      - Not built yet. Rows ``cotilo:bench:vco`` and ``kd1s:spec:proof_vco``.
-   * - V4
+   * - 23
      - The held loop needs about 0.75 ns from clock to decision at ss, 1.0 V, -40 C, and a
        minimum latch alone needs 2.1 ns there.
      - high
      - The loop study starts with a feasibility check at that corner; where the held loop
        misses, the loop timing changes (return-to-zero feedback from a later phase edge).
-     - The decision time of the extracted comparator is measured ("kd1s_comp: clocked
-       comparator", section 6). The loop study is not built yet. Row ``kd1s:spec:sndr``.
-   * - V5
+     - The feasibility check ("KD1S loop study", section 3) found the held loop below 35 dB
+       in the median at that corner even with the latch floor's decision times, and chose
+       return to zero for one interval from the edge three intervals after sampling, which
+       every decision above 0.3 mV settles for (39.4 dB median, 34.5 dB least at the tone
+       rule, 1,024 words). The return-to-zero driver is built in the slice issue. Row
+       ``kd1s:spec:sndr``.
+   * - 24
      - The budget's lines add up to about 60 wall minutes on 2 cores before the build.
      - high
      - The budget is kept in wall minutes with the build counted, same_phase_sndr runs on an
        own SNDR row at tt only, and the CI record length is set by the loop study.
-     - Each issue measures its CI run ("Simulation and CI budget", section 4). Rows
-       ``kd1s:faults:same_phase_sndr`` and ``cotilo:bench:fft``.
+     - Each issue measures its CI run ("Simulation and CI budget", section 4). The loop study
+       set the CI record at 256 words (5.6 us a corner) and wrote down its false-fail rate
+       ("KD1S loop study", section 4). Rows ``kd1s:faults:same_phase_sndr`` and
+       ``cotilo:bench:fft``.
 
 .. list-table:: Found while building
    :header-rows: 1
@@ -277,7 +300,7 @@ reason.
        gives 7.26 ns; 3.6 ns is its value at 100 MHz.
      - low
      - None needed in the design, because RC is sized from the swing. The figure is corrected
-       in finding R4 and in "SNR study of the report's expressions", section 2.
+       in finding 17 and in "SNR study of the report's expressions", section 2.
      - ``tests/sizing_snr.rs`` checks the inverse against the hand calculation.
    * - W4
      - With the native follower at L = 0.5 um, the V-to-I window between the least current at

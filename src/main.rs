@@ -164,26 +164,37 @@ enum Command {
                       offsets, noise, amplifier, record lengths and tone bins, with the \
                       comparator's decision-time laws, and prints each table in Markdown."
     )]
-    LoopStudy {
-        #[arg(long, value_name = "FILE", default_value = "designs/comp_law.tsv", help = "Decision-time laws")]
+    #[command(
+        about = "Compare the loop model with ngspice runs of the loop check deck",
+        long_about = "Compare the loop model with ngspice runs of the loop check deck.\n\n\
+                      Reads PREFIX_phaseN.edges and PREFIX_phaseN.txt (the run's results and \
+                      its deck's parameters), runs the model at each run's tone phase with the \
+                      given decision-time law, and prints both SNDRs and swings. Fails when the \
+                      mean SNDR differs by more than 2 dB or the mean swing by more than 15 %."
+    )]
+    LoopCheck {
+        #[arg(long, value_name = "PREFIX", default_value = "tests/cases/loop_check_tt", help = "Run files")]
+        runs: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH, help = "Decision-time laws")]
         law: PathBuf,
-        #[arg(long, value_name = "TIMING", default_value = "rz:3:1", help = "Timing of the RC, offset and bin tables")]
-        timing: String,
-        #[arg(long = "swing-mv", value_name = "MV", default_value_t = 360.0, help = "Target peak-to-peak swing at ss, 1.0 V, -40 C")]
-        swing_mv: f64,
-        #[arg(long = "r-kohm", value_name = "KOHM", default_value_t = 8.0)]
-        r_kohm: f64,
-        #[arg(long = "a0", value_name = "X", default_value_t = 100.0, help = "Amplifier DC gain")]
-        dc_gain: f64,
-        #[arg(long = "fun-mhz", value_name = "MHZ", default_value_t = 500.0, help = "Amplifier unity-gain frequency")]
-        unity_mhz: f64,
-        #[arg(long = "headroom", value_name = "V", default_value_t = 0.2, help = "VINT range kept from each rail")]
-        headroom_v: f64,
-        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.1)]
+        #[arg(long, value_name = "NAME", default_value = "tt", help = "Condition of the law")]
+        condition: String,
+        #[arg(long, value_name = "NAME", default_value = "schematic", help = "Netlist of the law")]
+        netlist: String,
+    },
+
+    LoopStudy {
+        #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
+              help = "Sizes written by `cotilo size`: R, timing, amplifier and swing")]
+        sizing: PathBuf,
+        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH, help = "Decision-time laws")]
+        law: PathBuf,
+        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.09,
+              help = "Offset sigma of the draws [default: the extracted comparator's]")]
         offset_sigma_mv: f64,
         #[arg(long, value_name = "N", default_value_t = 1024)]
         words: usize,
-        #[arg(long, value_name = "N", default_value_t = 16, help = "Tone phases a point")]
+        #[arg(long, value_name = "N", default_value_t = 32, help = "Tone phases a point")]
         phases: usize,
         #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
         jobs: Option<usize>,
@@ -484,20 +495,49 @@ fn run(cli: Cli) -> Result<()> {
             println!("wrote {}", out.display());
         }
         Command::Loop(args) => run_loop(&args)?,
-        Command::LoopStudy { law, timing, swing_mv, r_kohm, dc_gain, unity_mhz, headroom_v, offset_sigma_mv, words, phases, jobs } => {
+        Command::LoopCheck { runs, law, condition, netlist } => {
+            use cotilo::sizing::study;
+            let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
+            let lookup = study::law_lookup(&laws);
+            let pair = lookup(&condition, &netlist)?;
+            let loaded = study::read_check_runs(&runs)?;
+            let check = study::cross_check(&loaded, pair, 1.0)?;
+            println!("| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) |");
+            println!("|---|---|---|---|---|");
+            for row in &check.rows {
+                println!("| {:.0} | {:.2} | {:.2} | {:.1} | {:.1} |", row.0, row.1, row.2, row.3 * 1e3, row.4 * 1e3);
+            }
+            println!(
+                "| mean | {:.2} | {:.2} | {:.1} | {:.1} |",
+                check.ngspice_sndr_db, check.model_sndr_db, check.ngspice_swing_v * 1e3, check.model_swing_v * 1e3
+            );
+            println!("sndr_error_db = {:.2}", check.sndr_error_db());
+            println!("swing_error_pct = {:.1}", 100.0 * check.swing_error());
+            if !check.passes() {
+                anyhow::bail!(
+                    "the model misses ngspice: SNDR {:+.2} dB (limit {} dB), swing {:+.1} % (limit {} %)",
+                    check.sndr_error_db(), study::CHECK_SNDR_DB, 100.0 * check.swing_error(), 100.0 * study::CHECK_SWING
+                );
+            }
+        }
+        Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs } => {
             use cotilo::sizing::r#loop::{Amplifier, Feedback};
             use cotilo::sizing::study;
-            let design = design::Design::builtin();
+            let sized = plan::Sizing::load(&sizing).map_err(anyhow::Error::msg)?;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
+            let plan_loop = &sized.loop_sizing;
             let base = study::Base {
-                paths: design.design.paths as usize,
-                fs_hz: design.design.fs_mhz * 1e6,
-                osr: design.design.osr as usize,
-                r_ohm: r_kohm * 1e3,
-                rc_s: 20e-9,
-                feedback: Feedback::parse(&timing)?,
-                amplifier: Some(Amplifier { dc_gain, unity_hz: unity_mhz * 1e6 }),
-                headroom_v,
+                paths: sized.sized.paths as usize,
+                fs_hz: sized.sized.fs_mhz * 1e6,
+                osr: plan_loop.osr,
+                r_ohm: sized.integrator.r_kohm * 1e3,
+                rc_s: sized.integrator.rc_ns * 1e-9,
+                feedback: Feedback::parse(&plan_loop.feedback)?,
+                amplifier: Some(Amplifier {
+                    dc_gain: plan_loop.amplifier_gain,
+                    unity_hz: plan_loop.amplifier_unity_mhz * 1e6,
+                }),
+                headroom_v: plan_loop.headroom_v,
                 offset_sigma_v: offset_sigma_mv * 1e-3,
                 words,
                 phases,
@@ -505,7 +545,7 @@ fn run(cli: Cli) -> Result<()> {
             };
             let lookup = study::law_lookup(&laws);
             let progress = |line: &str| eprintln!("{line}");
-            let result = study::report(&base, swing_mv * 1e-3, &lookup, &progress)?;
+            let result = study::report(&base, sized.integrator.swing_mv * 1e-3, &lookup, &progress)?;
             print!("{}", result.text);
         }
         Command::Law { runs, out } => {

@@ -5,7 +5,7 @@
 use std::f64::consts::PI;
 use std::sync::Mutex;
 
-use super::r#loop::{Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, LoopError, Tone};
+use super::r#loop::{Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, LoopError, Tone, SETTLE_WORDS};
 use super::decision::{self, DecisionLaw};
 use crate::post::fft;
 
@@ -454,22 +454,41 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
 
     // Record length
     progress("study: record length");
-    let _ = writeln!(out, "\n### Record length at the tone rule, {} phases\n", base.phases * 4);
+    let trial = Base { phases: base.phases * 4, ..chosen.clone() };
     let lengths = [256usize, 512, 1024, 2048];
+    let _ = writeln!(out, "\n### Record length at the tone rule, {} phases\n", trial.phases);
     let _ = write!(out, "| condition |");
     for n in lengths {
-        let _ = write!(out, " {n} words: median, sigma (dB) |");
+        let _ = write!(out, " {n} words: median, sigma (dB), below 35 dB |");
     }
     let _ = writeln!(out, "\n|---|{}", "---|".repeat(lengths.len()));
+    let mut per_length: Vec<Vec<(f64, f64, f64)>> = vec![Vec::new(); lengths.len()];
     for condition in CONDITIONS {
-        let trial = Base { phases: base.phases * 4, ..chosen.clone() };
         let model = trial.model(condition.vdd_v, law_delay(law, condition.name, "extracted", 1.0)?);
         let mut row = format!("| {} |", condition.name);
-        for n in lengths {
-            let (sndr, _) = trial.at_rule(&model, n, 0)?;
-            let _ = write!(row, " {:.1}, {:.2} |", sndr.median, sndr.sigma);
+        for (index, n) in lengths.iter().enumerate() {
+            let bin = trial.rule_bin(*n)?;
+            let points = sweep(&model, &[bin], trial.phases, *n, trial.jobs)?;
+            let (sndr, _) = summary_of(&points)?;
+            let below = points.iter().filter(|p| p.sndr_db < 35.0).count() as f64 / points.len() as f64;
+            per_length[index].push((sndr.median, sndr.sigma, below));
+            let _ = write!(row, " {:.1}, {:.2}, {:.0} % |", sndr.median, sndr.sigma, below * 100.0);
         }
         let _ = writeln!(out, "{row}");
+    }
+    let _ = writeln!(out, "\n| words | largest sigma (dB) | aim, 35 dB + 2.3 sigma | least median (dB) | aim reached | largest share below 35 dB | simulated per corner (us) |\n|---|---|---|---|---|---|---|");
+    for (index, n) in lengths.iter().enumerate() {
+        let sigma = per_length[index].iter().map(|v| v.1).fold(0.0, f64::max);
+        let median = per_length[index].iter().map(|v| v.0).fold(f64::INFINITY, f64::min);
+        let below = per_length[index].iter().map(|v| v.2).fold(0.0, f64::max);
+        let aim = 35.0 + 2.3 * sigma;
+        let simulated_us = (SETTLE_WORDS + n + 1) as f64 / base.fs_hz * 1e6;
+        let _ = writeln!(
+            out,
+            "| {n} | {sigma:.2} | {aim:.1} | {median:.1} | {} | {:.0} % | {simulated_us:.1} |",
+            if median >= aim { "yes" } else { "no" },
+            below * 100.0
+        );
     }
 
     // Every tone bin
@@ -519,4 +538,189 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
         );
     }
     Ok(Study { text: out, needed_scale })
+}
+
+// ------------------------------------------------------------------------------
+// Second simulation
+// ------------------------------------------------------------------------------
+
+// Agreement that the loop model must show with the ngspice loop check
+pub const CHECK_SNDR_DB:  f64 = 2.0;
+pub const CHECK_SWING:    f64 = 0.15;
+
+// One ngspice run of benches/loop_check.sp: its edge record and the figures and
+// parameters of its results file
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckRun {
+    pub name:    String,
+    pub record:  crate::post::Record,
+    pub figures: std::collections::HashMap<String, f64>,
+}
+
+impl CheckRun {
+    pub fn value(&self, key: &str) -> Result<f64, LoopError> {
+        self.figures
+            .get(key)
+            .copied()
+            .ok_or_else(|| LoopError::Setting(format!("{}: no {key} in the results", self.name)))
+    }
+}
+
+// SPICE number with an optional scale suffix (2.5p, 64k, 1g, 50meg)
+pub fn spice_number(text: &str) -> Option<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let (digits, scale) = if let Some(stem) = lower.strip_suffix("meg") {
+        (stem, 1e6)
+    } else {
+        match lower.chars().last()? {
+            'f' => (&lower[..lower.len() - 1], 1e-15),
+            'p' => (&lower[..lower.len() - 1], 1e-12),
+            'n' => (&lower[..lower.len() - 1], 1e-9),
+            'u' => (&lower[..lower.len() - 1], 1e-6),
+            'm' => (&lower[..lower.len() - 1], 1e-3),
+            'k' => (&lower[..lower.len() - 1], 1e3),
+            'g' => (&lower[..lower.len() - 1], 1e9),
+            _ => (lower.as_str(), 1.0),
+        }
+    };
+    digits.parse::<f64>().ok().filter(|v| v.is_finite()).map(|v| v * scale)
+}
+
+// Results file: `name = value` lines that the deck printed and the `.param` lines of the deck
+pub fn parse_results(file: &str, text: &str) -> Result<std::collections::HashMap<String, f64>, LoopError> {
+    let mut figures = std::collections::HashMap::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') || line.starts_with('*') {
+            continue;
+        }
+        let body = line.strip_prefix(".param").unwrap_or(line);
+        let garbled = || LoopError::Setting(format!("{file}:{}: cannot read {line:?}", index + 1));
+        let (key, value) = body.split_once('=').ok_or_else(garbled)?;
+        let value = value.trim();
+        // Expressions of the deck are derived values, which the check never reads
+        if value.starts_with('{') {
+            continue;
+        }
+        let number = spice_number(value).ok_or_else(garbled)?;
+        if figures.insert(key.trim().to_string(), number).is_some() {
+            return Err(LoopError::Setting(format!("{file}:{}: {} given twice", index + 1, key.trim())));
+        }
+    }
+    Ok(figures)
+}
+
+// Every PREFIX_phaseN.edges with its PREFIX_phaseN.txt
+pub fn read_check_runs(prefix: &std::path::Path) -> Result<Vec<CheckRun>, LoopError> {
+    let folder = prefix.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(std::path::Path::new("."));
+    let stem = prefix.file_name().and_then(|n| n.to_str()).unwrap_or_default().to_string() + "_phase";
+    let entries = std::fs::read_dir(folder)
+        .map_err(|e| LoopError::Setting(format!("{}: cannot read ({e})", folder.display())))?;
+    let mut names: Vec<String> = entries
+        .filter_map(|entry| entry.ok()?.file_name().into_string().ok())
+        .filter(|name| name.starts_with(&stem) && name.ends_with(".edges"))
+        .collect();
+    let phase_of = |name: &String| name[stem.len()..name.len() - ".edges".len()].parse::<u32>().unwrap_or(u32::MAX);
+    names.sort_by_key(|name| (phase_of(name), name.clone()));
+    if names.is_empty() {
+        return Err(LoopError::Setting(format!("no {}N.edges in {}", stem, folder.display())));
+    }
+    let mut runs = Vec::new();
+    for name in names {
+        let edges = folder.join(&name);
+        let results = edges.with_extension("txt");
+        let record = crate::post::Record::read(&edges).map_err(|e| LoopError::Setting(e.to_string()))?;
+        let text = std::fs::read_to_string(&results)
+            .map_err(|e| LoopError::Setting(format!("{}: cannot read ({e})", results.display())))?;
+        let figures = parse_results(&results.display().to_string(), &text)?;
+        runs.push(CheckRun { name: edges.display().to_string(), record, figures });
+    }
+    Ok(runs)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CrossCheck {
+    pub runs:            usize,
+    pub ngspice_sndr_db: f64,
+    pub model_sndr_db:   f64,
+    pub ngspice_swing_v: f64,
+    pub model_swing_v:   f64,
+    pub rows:            Vec<(f64, f64, f64, f64, f64)>,
+}
+
+impl CrossCheck {
+    pub fn sndr_error_db(&self) -> f64 {
+        self.model_sndr_db - self.ngspice_sndr_db
+    }
+
+    pub fn swing_error(&self) -> f64 {
+        self.model_swing_v / self.ngspice_swing_v - 1.0
+    }
+
+    pub fn passes(&self) -> bool {
+        self.sndr_error_db().abs() <= CHECK_SNDR_DB && self.swing_error().abs() <= CHECK_SWING
+    }
+}
+
+// The model at each run's tone phase and parameters, against ngspice's SNDR and swing. Every
+// run must share one tone, record length and loop. `cint_scale` is for showing that a wrong RC
+// fails the check.
+pub fn cross_check(runs: &[CheckRun], law: (LogLaw, LogLaw), cint_scale: f64) -> Result<CrossCheck, LoopError> {
+    let first = runs.first().ok_or_else(|| LoopError::Setting("no ngspice runs to compare".into()))?;
+    let keys = ["rin_ohm", "rleg_ohm", "cint", "a0", "fun", "threshold_v", "tone_bin", "words"];
+    for run in runs {
+        for key in keys {
+            if run.value(key)? != first.value(key)? {
+                return Err(LoopError::Setting(format!("{}: {key} differs from {}", run.name, first.name)));
+            }
+        }
+    }
+    let paths = first.record.paths;
+    let r_ohm = first.value("rleg_ohm")? / paths as f64;
+    let feedback = match first.figures.get("rz").copied().unwrap_or(0.0) {
+        value if value == 0.0 => Feedback::Held,
+        _ => Feedback::ReturnToZero {
+            delay: first.value("delay")?.round() as u32,
+            width: first.value("width")?.round() as u32,
+        },
+    };
+    let expected_rin = r_ohm * feedback.rin_over_r(paths);
+    if (first.value("rin_ohm")? / expected_rin - 1.0).abs() > 1e-6 {
+        return Err(LoopError::Setting(format!(
+            "{}: Rin = {} ohm where the {} timing needs {expected_rin} ohm",
+            first.name, first.value("rin_ohm")?, feedback.name())));
+    }
+    let model = Loop {
+        paths,
+        fs_hz: first.record.fs_hz,
+        osr: first.record.osr,
+        vdd_v: 2.0 * first.value("threshold_v")?,
+        r_ohm,
+        cint_f: first.value("cint")? * cint_scale,
+        feedback,
+        amplifier: Some(Amplifier { dc_gain: first.value("a0")?, unity_hz: first.value("fun")? }),
+        range_v: None,
+        comparators: Comparators { delay: Delay::Law { fall: law.0, rise: law.1, scale: 1.0 }, ..Comparators::ideal() },
+        substeps: 8,
+    };
+
+    let mut rows = Vec::new();
+    for run in runs {
+        let phase_rad = run.value("phase_deg")?.to_radians();
+        let tone = Tone::new(run.record.tone_bin, run.record.words, phase_rad);
+        let outcome = model.run(&tone, false)?;
+        let model_db = fft::bitstream_sndr_db(&outcome.words, tone.bin, model.osr)
+            .map_err(|e| LoopError::Setting(e.to_string()))?;
+        let figures = fft::analyse(&run.record).map_err(|e| LoopError::Setting(format!("{}: {e}", run.name)))?;
+        rows.push((run.value("phase_deg")?, figures.sndr_db, model_db, run.value("swing_mv")? * 1e-3, outcome.swing_v));
+    }
+    let mean = |pick: fn(&(f64, f64, f64, f64, f64)) -> f64| rows.iter().map(pick).sum::<f64>() / rows.len() as f64;
+    Ok(CrossCheck {
+        runs: rows.len(),
+        ngspice_sndr_db: mean(|r| r.1),
+        model_sndr_db: mean(|r| r.2),
+        ngspice_swing_v: mean(|r| r.3),
+        model_swing_v: mean(|r| r.4),
+        rows,
+    })
 }

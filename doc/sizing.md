@@ -105,31 +105,31 @@ of at most 2.83 (finding W4).
 
 ## 4. Integrator
 
-The comparators see only the sign of VINT - VCM, so RC does not change the decisions of the
-held loop with no delay, and it is sized from the swing ("SNR study of the report's
-expressions", section 5). `sizing::swing` steps the held loop: each comparator samples the sign
-of VINT on its phase edge with no delay and holds its leg for one period, and the input sine
-is integrated exactly between edges. The swing scales exactly as VDD/RC. At zero input the loop
-settles into runs of K highs and K lows, whose swing VDD T / (4 RC) is the hand check of the
-model.
+Each decision drives its 8R leg for one phase interval, from the phase edge three intervals after
+its sampling edge, and the leg floats otherwise ("KD1S loop study", section 4). Rin is then
+8R, so full scale stays VCM plus or minus VDD/2.
 
-RC is set so that the peak-to-peak swing at -6 dBFS is 0.4 of VDD. R is the least that keeps
-the mean current of the resistors at 1.2 V (every leg at VDD/2 over K R, and Rin carrying the
+The comparators see only the sign of VINT - VCM, so RC is sized from the swing. `cotilo size`
+runs the loop model (`sizing::loop`) at ss, 1.0 V, -40 C with the extracted comparator's
+decision-time law and the amplifier targets of the design file (DC gain 100, unity-gain
+frequency 500 MHz, 0.2 V of headroom at each rail), over 16 tone phases of 1,024 words at the
+tone rule. RC is corrected until the largest peak-to-peak swing of VINT at -6 dBFS is 0.6 of
+the amplifier's linear range (357 mV of 0.6 V). R is the least that keeps the mean current of
+the resistors at 1.2 V (each leg carries VDD/2 over K R for an eighth of the time, and Rin the
 tone) within 100 uA and Cint within 1,500 um2 of MIM, whose capacitance per area is read from
-the kit's nominal parameters (2 fF/um2).
+the kit's nominal parameters (2 fF/um2). Cint binds.
 
 | value | chosen |
 |---|---|
-| RC | 22.95 ns |
-| Rin = R | 8 kOhm |
-| feedback leg | 64 kOhm |
-| Cint | 2.868 pF, 1,434 um2 |
-| resistor current at 1.2 V | 98.9 uA |
+| RC | 4.97 ns |
+| R | 1.7 kOhm |
+| Rin, feedback leg | 13.6 kOhm each |
+| Cint | 2.926 pF, 1,463 um2 |
+| resistor current at 1.2 V | 58.2 uA |
+| swing at ss, 1.0 V, -40 C | 356.9 mV peak to peak |
 
-The swing of this model leaves out the comparator's decision time, which widens the swing, and
-the return-to-zero timings of the loop study, which narrow it about tenfold. The loop study
-may therefore change RC. The aim of 38.5 dB SNDR at the worst corner is judged by the
-time-step model of the loop study, which is not built yet, so this sizing predicts no SNDR.
+`sizing::swing` keeps the held loop's swing with no delay as a closed-form check of the model
+(VDD T / (4 RC) at zero input).
 
 ## 5. Predictions
 
