@@ -546,6 +546,12 @@ fn run(cli: Cli) -> Result<()> {
             let lookup = study::law_lookup(&laws);
             let progress = |line: &str| eprintln!("{line}");
             let result = study::report(&base, sized.integrator.swing_mv * 1e-3, &lookup, &progress)?;
+            println!(
+                "# Tables of the loop study\n\nWritten by `cotilo loop-study --sizing {} --law {} --words {words} \
+                 --phases {phases}` from the sizes and decision-time laws named. Regenerate rather than edit.\n",
+                sizing.display(),
+                law.display()
+            );
             print!("{}", result.text);
         }
         Command::Law { runs, out } => {
