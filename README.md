@@ -45,14 +45,17 @@ The `cotilo` command has these subcommands.
 |---|---|
 | `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
 | `cotilo lookup --device NAME --l UM --vds V (--vgs V \| --gm-id X \| --id-per-w X)` | one point of a table, on standard output |
-| `cotilo size [--design FILE] [--tables DIR] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md |
-| `cotilo predict [--sizing FILE] [--tables DIR]` | predicted VCO frequency, integrator swing and offset sigma at tt, ss and ff, on standard output |
+| `cotilo size [--design FILE] [--tables DIR] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md |
+| `cotilo predict [--sizing FILE] [--tables DIR] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 | `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |
 | `cotilo post edges --wrdata FILE HEADER --out FILE` | the edge record of ngspice wrdata waveforms |
 | `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
+| `cotilo loop [--timing T] [--rc-ns NS] [--law FILE --condition C] [--words N] [--bins LIST] [--phases N] [--record FILE] ...` | SNDR and swing of the loop model over tone bins and phases, on standard output; with `--record`, the edge record of the first run |
+| `cotilo loop-study [--sizing FILE] [--law FILE]` | the tables of the loop study, in Markdown, on standard output |
+| `cotilo loop-check [--runs PREFIX] [--law FILE]` | the loop model against ngspice runs of the loop check; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
@@ -75,6 +78,12 @@ HEADER stands for `--threshold V --fs HZ --osr N --tone-bin M --words N [--start
 `cotilo post edges` writes into the record. It fails, printing no figure, on any fault of the
 record or of the run. The record format and the definitions are given in doc/post_fft.md.
 
+`cotilo loop` runs `sizing::loop`, the time-step model of the eight paths, with a feedback timing
+(`held`, `retimed:D` or `rz:D:W`, in phase intervals), a fixed decision time or the comparator's
+law, offsets, noise, clipping and a one-pole amplifier. `cotilo loop-study` prints every table of
+the loop study from the sized design. The model and the study are described in
+doc/loop_study.md.
+
 `cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and
 netlist, and fails, writing nothing, when a log is missing, voided by an ngspice error or
 lacks a figure. The law and its two forms are described in doc/kd1s_comp.md, section 7.
@@ -93,6 +102,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
 | `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md) |
+| `make loop-cases CASE=NAME` | copies the records and results of a loop check into `tests/cases/NAME_phaseN.*`, where `cotilo loop-check` and its test read them |
 | `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
 | `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |
 

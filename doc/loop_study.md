@@ -274,7 +274,7 @@ The figures were made by the runs below, all on 2026-12-23.
 | figures | command | commit |
 |---|---|---|
 | decision-time laws | `make comp-law` (designs/comp_law.tsv) | 714672d |
-| sections 2 to 5 | `make sizes`, then `cotilo loop-study` (its tables are kept in doc/loop_study_tables.md) | 1b0c441 |
+| sections 2 to 5 | `make sizes`, then `cotilo loop-study` (its tables are kept in doc/loop_study_tables.md) | 7bd5e8b, the same tables as at 1b0c441 |
 | clusters of section 5.4 | `cotilo loop --vdd 1.2 --rc-ns 4.97 --r-kohm 1.7 --timing rz:3:1 --law designs/comp_law.tsv --condition tt --a0 100 --fun-mhz 500 --range 0.2,1.0 --words 256 --bins 5 --phases 64` | 1b0c441 |
 | all-bin medians of section 5.7 | `cotilo loop --vdd 1.0 --words 1024 --phases 8 --timing rz:3:1 --rc-ns 4.97 --r-kohm 1.7 --range 0.2,0.8 --law designs/comp_law.tsv --condition ss_m40`, with and without `--a0 100 --fun-mhz F` | 1b0c441 |
 | section 6 | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
