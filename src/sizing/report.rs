@@ -11,8 +11,11 @@ use super::vco::{Condition, VcoError, VCTL_MIN_V};
 
 const BISECTIONS: usize = 40;
 
-// Tone phases of an SNDR prediction, and the record of the datasheet's Row 1 figure
-pub const PREDICT_PHASES: usize = 16;
+// Tone phases of an SNDR prediction at the CI record and at the 2,048-word record of the
+// datasheet's Row 1 figure. A short record falls into a few clusters of SNDR, so its median
+// needs many phases.
+pub const PREDICT_PHASES: usize = 128;
+pub const LONG_PHASES:    usize = 32;
 pub const LONG_WORDS:     usize = 2048;
 
 // ------------------------------------------------------------------------------
@@ -34,11 +37,11 @@ pub struct Prediction {
 }
 
 // SNDR over the tone's phases at the tone rule, and the swing, in the loop model
-pub fn loop_prediction(kit: &Kit, sizing: &Sizing, point: &Point, words: usize) -> Result<(Summary, Summary), String> {
+pub fn loop_prediction(kit: &Kit, sizing: &Sizing, point: &Point, words: usize, phases: usize) -> Result<(Summary, Summary), String> {
     let model = sizing.loop_model(kit, &point.name, point.vdd_v)?;
     let bin = study::tone_bin(model.paths, words, model.osr).map_err(|e| e.to_string())?;
     let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
-    let points = study::sweep(&model, &[bin], PREDICT_PHASES, words, jobs).map_err(|e| format!("{}: {e}", point.name))?;
+    let points = study::sweep(&model, &[bin], phases, words, jobs).map_err(|e| format!("{}: {e}", point.name))?;
     study::summary_of(&points).map_err(|e| e.to_string())
 }
 
@@ -87,8 +90,8 @@ pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, 
         Some(0.5 * (low + high))
     };
 
-    let (sndr, swing) = loop_prediction(kit, sizing, point, sizing.loop_sizing.record_words)?;
-    let (sndr_long, _) = loop_prediction(kit, sizing, point, LONG_WORDS)?;
+    let (sndr, swing) = loop_prediction(kit, sizing, point, sizing.loop_sizing.record_words, PREDICT_PHASES)?;
+    let (sndr_long, _) = loop_prediction(kit, sizing, point, LONG_WORDS, LONG_PHASES)?;
     let offset_mv = plan::offset_sigma_mv(kit, &sizing.comparator, point)?;
     Ok(Prediction {
         point: point.clone(),
@@ -136,8 +139,8 @@ pub fn predictions(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
     }
     Ok(format!(
         "Predictions of {} ({}), VCO at fs = {} MHz per path; swing (median) and SNDR over {PREDICT_PHASES} \
-         tone phases at {TONE_DBFS} dBFS, tone bin {} of {} words, in the loop model ({} feedback, \
-         extracted comparator's decision-time law)\n\n{}",
+         tone phases at {TONE_DBFS} dBFS, tone bin {} of {} words ({LONG_PHASES} phases at {LONG_WORDS} \
+         words), in the loop model ({} feedback, extracted comparator's decision-time law)\n\n{}",
         sizing.sized.design,
         sizing.sized.source,
         sizing.sized.fs_mhz,
