@@ -15,9 +15,9 @@ tables and the resistance tables come from `cotilo tables`, and the matching con
 | build/kd1s/sizing.md | the sizing report: each chosen value, the equation that chose it, and the predictions |
 
 `cotilo predict` prints, at the three corners of the specification, the VCO frequency at
-Vctl = 0.3 V and at VDD, the Vctl that gives 50 MHz, the peak-to-peak swing of VINT at -6 dBFS
-and the comparator's offset sigma. `make` runs both. The figures in this document were made by
-`make sizes predict` at commit 68e98a3 on 2026-12-23.
+Vctl = 0.3 V and at VDD, the Vctl that gives 50 MHz, the peak-to-peak swing of VINT at -6 dBFS,
+the SNDR of the loop model and the comparator's offset sigma. `make` runs both. The figures in
+this document were made by `make sizes predict` at commit ef8b939 on 2026-12-23.
 
 ## 2. Comparator
 
@@ -133,10 +133,19 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 
 ## 5. Predictions
 
-The predictions at the corners of the specification are listed below.
+The predictions at the corners of the specification are listed below. The swing is the median
+over the tone's phases and is the figure that proof_swing will hold against the fft bench. The
+SNDR is the median and the least over 128 tone phases of the CI record (256 words, bin 5), and
+over 32 phases of 2,048 words (bin 41), in the loop model with the extracted comparator's
+decision-time law of each corner ("KD1S loop study", section 1).
 
-| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | offset sigma (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 480 | 4.00 |
-| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 400 | 4.06 |
-| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 560 | 3.86 |
+| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | SNDR, 256 words (dB) | SNDR, 2,048 words (dB) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 424 | 35.0 / 26.3 | 40.2 / 34.8 | 4.00 |
+| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 353 | 35.0 / 26.3 | 40.4 / 35.0 | 4.06 |
+| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 495 | 35.0 / 26.3 | 40.2 / 34.8 | 3.86 |
+
+The SNDR is the same at the three corners because every decision settles before its retiming
+latch's edge and the loop scales with VDD. A 256-word record reads below 35 dB for about half of
+the tone's phases, which is the predicted rate of false fails of Row 1 in CI ("KD1S loop study",
+section 4).
