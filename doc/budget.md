@@ -73,15 +73,16 @@ load.
 
 ## 4. CI time
 
-`.ci/run` was run on a clean clone of commit 786170d on 2026-12-23 with an empty HOME, a PATH of
+`.ci/run` was run on a clean clone of commit ad955f3 on 2026-12-23 with an empty HOME, a PATH of
 /usr/local/bin, /usr/bin and /bin only, and `taskset -c 0,1`:
 
     git clone . /tmp/ci && cd /tmp/ci
     env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
-It ended with SIGNOFF OPEN after 8 min 10 s of wall time. The tables took 35.1 s, the spec
-check 94 s and the faults check 185 s. The test binaries report about 2 minutes together,
-most of it the ngspice runs of the sizing tests (the offset suite, which reruns the matching
-deck, 60 s). `cotilo size` takes 10.6 s on 2 cores when run alone (`taskset -c 2,3`, commit
-33b8833). The rest is the crates' download and build and the Magic layout. The run at commit 1dd7782 on 2026-12-23, before the sizing, took 5 min 58 s.
+It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The tables took about 13 s a
+corner. The loop model's work adds three parts: the decision-law tests, which run comp_law in
+ngspice (48 s), the loop cross-check, which builds a patched copy of the crate for the sign
+fault (39 s), and the loop model runs of `cotilo size` and `cotilo predict` (about 10 s each on
+2 cores). The offset suite, which reruns the matching deck, takes 61 s. The run at commit 786170d
+took 8 min 10 s and the run at 1dd7782, before the sizing, 5 min 58 s.

@@ -85,7 +85,7 @@ defaults takes its values from the deck alone. Each folder holds the following f
 | ngspice.log | ngspice's output |
 | results.txt | `key = value` lines printed by the deck |
 | time.txt | wall, user and system time of ngspice |
-| loop.txt | wrdata of v(p0) and v(d0) to v(d7) over the whole run, one time column |
+| loop.txt | wrdata of cko (v(p0)) and v(d0) to v(d7) over the whole run, one time column |
 | loop.edges | the edge record of `cotilo post edges` |
 
 results.txt gives start_s (the first recorded rising edge of P[0]), vint_max_v, vint_min_v and
@@ -111,7 +111,13 @@ defaults were made four at a time, and took 1,008 s of wall time together:
     taskset -c 4-7 make -j4 -k build/loop_check/phase{0,45,90,135,180,225,270,315}/results.txt
     python3 benches/loop_bits.py build/loop_check/phase*
 
-`make loop-check` then stopped at the conversion, because `cotilo post edges` is not built yet.
+`make loop-check` then stopped at the conversion, because `cotilo post edges` was not built
+yet at that commit. The deck was then given a column named cko for the converter and one more
+period at the end, so that the last word has both capture edges (commit ba017a8), and the eight
+runs were made again with it on 2026-12-23. Their swings and the SNDR that `cotilo post fft`
+reads from their records equal the figures below, because the extra period only follows the
+recorded words. `make loop-cases` copied them to tests/cases/loop_check_tt_phaseN.*, where the
+loop model is checked against them ("KD1S loop study", section 6).
 
 ### 5.1 Short run
 
