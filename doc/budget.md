@@ -80,9 +80,9 @@ load.
     env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
-It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The tables took about 13 s a
-corner. The loop model's work adds three parts: the decision-law tests, which run comp_law in
+It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The five table corners took
+11 s to 13 s each, two at a time. The loop model's work adds three parts: the decision-law tests, which run comp_law in
 ngspice (48 s), the loop cross-check, which builds a patched copy of the crate for the sign
-fault (39 s), and the loop model runs of `cotilo size` and `cotilo predict` (about 10 s each on
-2 cores). The offset suite, which reruns the matching deck, takes 61 s. The run at commit 786170d
+fault (39 s), and the loop model runs of `cotilo size` and `cotilo predict` (15 s and 11 s on 2 cores,
+`taskset -c 0,1`, commit 5767fbc, each run alone). The offset suite, which reruns the matching deck, takes 61 s. The run at commit 786170d
 took 8 min 10 s and the run at 1dd7782, before the sizing, 5 min 58 s.
