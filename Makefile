@@ -177,7 +177,7 @@ loop-cases: loop-check
 	  { echo "# Results of benches/loop_check.sp at phase_deg = $$phase, copied by \`make loop-cases\`"; \
 	    echo "# with the deck's .param lines. Rerun it rather than edit."; \
 	    cat $(LOOP_DIR)/phase$$phase/results.txt; \
-	    grep -E '^\.param +(cint|a0|fun|rz|delay|width) ' $(LOOP_DIR)/phase$$phase/loop_check.sp; \
+	    grep -E '^\.param +(cint|a0|fun) ' $(LOOP_DIR)/phase$$phase/loop_check.sp; \
 	  } > tests/cases/$(CASE)_phase$$phase.txt; \
 	done
 

@@ -668,6 +668,12 @@ impl CrossCheck {
 pub fn cross_check(runs: &[CheckRun], law: (LogLaw, LogLaw), cint_scale: f64) -> Result<CrossCheck, LoopError> {
     let first = runs.first().ok_or_else(|| LoopError::Setting("no ngspice runs to compare".into()))?;
     let keys = ["rin_ohm", "rleg_ohm", "cint", "a0", "fun", "threshold_v", "tone_bin", "words"];
+    let timing = |run: &CheckRun| ["rz", "delay_phases", "width_phases"].map(|key| run.figures.get(key).copied());
+    for run in runs {
+        if timing(run) != timing(first) {
+            return Err(LoopError::Setting(format!("{}: the feedback timing differs from {}", run.name, first.name)));
+        }
+    }
     for run in runs {
         for key in keys {
             if run.value(key)? != first.value(key)? {
@@ -680,8 +686,8 @@ pub fn cross_check(runs: &[CheckRun], law: (LogLaw, LogLaw), cint_scale: f64) ->
     let feedback = match first.figures.get("rz").copied().unwrap_or(0.0) {
         value if value == 0.0 => Feedback::Held,
         _ => Feedback::ReturnToZero {
-            delay: first.value("delay")?.round() as u32,
-            width: first.value("width")?.round() as u32,
+            delay: first.value("delay_phases")?.round() as u32,
+            width: first.value("width_phases")?.round() as u32,
         },
     };
     let expected_rin = r_ohm * feedback.rin_over_r(paths);
