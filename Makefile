@@ -125,7 +125,21 @@ LOOP_PHASES := 0 45 90 135 180 225 270 315
 LOOP_OSR    := 64
 LOOP_SET    := $(strip $(if $(WORDS),words=$(WORDS)) $(if $(BIN),bin=$(BIN)) \
                  $(if $(RIN),rin=$(RIN)) $(if $(RLEG),rleg=$(RLEG)) $(if $(CINT),cint=$(CINT)) \
-                 $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)))
+                 $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)) \
+                 $(if $(filter rz,$(TIMING)),rz=1) $(if $(DELAY),delay=$(DELAY)) $(if $(WIDTH),width=$(WIDTH)))
+
+# With TIMING=rz the deck sets Rin to RLEG/WIDTH itself, so a RIN given as well would be
+# dropped without notice. DELAY and WIDTH act only on the return-to-zero timing.
+ifneq ($(filter-out held rz,$(TIMING)),)
+$(error TIMING is held or rz, not $(TIMING))
+endif
+ifneq ($(filter rz,$(TIMING)),)
+ifneq ($(RIN),)
+$(error RIN is set from RLEG/WIDTH when TIMING=rz, so leave it out)
+endif
+else ifneq ($(DELAY)$(WIDTH),)
+$(error DELAY and WIDTH need TIMING=rz)
+endif
 LOOP_RUNS   := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/results.txt)
 LOOP_EDGES  := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/loop.edges)
 
@@ -136,11 +150,16 @@ build/runs/loop_check.sp: SECTION = tt
 
 # The overrides are kept in a sed script that is rewritten only when they change, so a
 # run at other values redoes the decks and a repeated run does nothing.
+# ngspice keeps every model of the kit when a deck holds .if, and the tt section then
+# fails on parameters that it never defines. TIMING=rz therefore swaps the circuit in
+# the text: the held comparators, Rin and legs are commented out and the lines marked
+# *rz are taken in.
 $(LOOP_DIR)/params.sed: FORCE
 	mkdir -p $(@D)
 	for pair in $(LOOP_SET); do \
 	  printf 's/^\\.param +%s +=.*/.param %s = %s/\n' "$${pair%%=*}" "$${pair%%=*}" "$${pair#*=}"; \
 	done > $@.new
+	$(if $(filter rz,$(TIMING)),printf '%s\n' '/^(X[0-7]|RL[0-7]|RIN) /s/^/*held /' 's/^\*rz //' >> $@.new)
 	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 $(LOOP_DIR)/phase%/loop_check.sp: build/runs/loop_check.sp $(LOOP_DIR)/params.sed cells/kd1s_comp.spice

@@ -27,6 +27,17 @@ def crossings(time, wave, threshold):
     return cross, above[index + 1]
 
 
+def edge_delays(time, columns, threshold, start, stop, period):
+    rise, fall = [], []
+    for path in range(PATHS):
+        cross, rising = crossings(time, columns[:, path], threshold)
+        keep = (cross > start) & (cross < stop)
+        since = (cross[keep] - start - path * period / PATHS) % period
+        rise += list(since[rising[keep]])
+        fall += list(since[~rising[keep]])
+    return np.array(rise), np.array(fall)
+
+
 def analyse(folder):
     run = read_results(folder)
     data = np.loadtxt(folder / "loop.txt", skiprows=1)
@@ -53,7 +64,9 @@ def analyse(folder):
     omega = 2 * np.pi * fin
     stop = start + words * period
     input_mean = amp * (np.cos(omega * start + phase) - np.cos(omega * stop + phase)) / (omega * words * period)
-    gain = run["rleg_ohm"] / (PATHS * run["rin_ohm"] * vdd)
+    # with return to zero, width legs conduct at a time rather than all eight
+    legs = run["width_phases"] if run.get("rz", 0) else PATHS
+    gain = run["rleg_ohm"] / (legs * run["rin_ohm"] * vdd)
     expected = 0.5 - input_mean * gain
 
     # coherent FFT, no window, in-band bins 1..N/16
@@ -69,14 +82,13 @@ def analyse(folder):
     tone_amplitude = 2 * np.abs(spectrum[tone]) / stream.size
     tone_phase = np.degrees(np.angle(spectrum[tone] / reference))
 
-    # delay from each phase edge to the change of its D
-    rise, fall = [], []
-    for path in range(PATHS):
-        cross, rising = crossings(time, data[:, 2 + path], threshold)
-        keep = (cross > start) & (cross < stop)
-        since = (cross[keep] - start - path * period / PATHS) % period
-        rise += list(since[rising[keep]])
-        fall += list(since[~rising[keep]])
+    # delay from each phase edge to the change of its D, and of the comparator
+    # itself when the run wrote comp.txt
+    rise, fall = edge_delays(time, data[:, 2:], threshold, start, stop, period)
+    comp_rise, comp_fall = np.array([]), np.array([])
+    if (folder / "comp.txt").exists():
+        comp = np.loadtxt(folder / "comp.txt", skiprows=1)
+        comp_rise, comp_fall = edge_delays(comp[:, 0], comp[:, 2:], threshold, start, stop, period)
 
     return {
         "stream": stream,
@@ -89,8 +101,10 @@ def analyse(folder):
         "tone_phase": tone_phase,
         "word_density": bits.mean(axis=1),
         "word_input": amp * np.sin(omega * (start + word * period + period / 2) + phase),
-        "rise": np.array(rise),
-        "fall": np.array(fall),
+        "rise": rise,
+        "fall": fall,
+        "comp_rise": comp_rise,
+        "comp_fall": comp_fall,
     }
 
 
@@ -108,9 +122,11 @@ def main():
         print(f"  tone of bits    {result['tone_amplitude']:.4f}  (input asks {result['tone_expected']:.4f}),"
               f" phase against input {result['tone_phase']:+.1f} deg")
         print(f"  sndr_db         {result['sndr']:.2f}")
-        for label, delay in (("rise", result["rise"]), ("fall", result["fall"])):
+        for label, key in (("td rise", "rise"), ("td fall", "fall"),
+                           ("comparator td rise", "comp_rise"), ("comparator td fall", "comp_fall")):
+            delay = result[key]
             if delay.size:
-                print(f"  td {label} (ns)    median {np.median(delay) * 1e9:.3f}  min {delay.min() * 1e9:.3f}"
+                print(f"  {label + ' (ns)':<24}median {np.median(delay) * 1e9:.3f}  min {delay.min() * 1e9:.3f}"
                       f"  max {delay.max() * 1e9:.3f}  edges {delay.size}")
     if len(sndrs) > 1:
         print(f"mean sndr_db {np.mean(sndrs):.2f} over {len(sndrs)} runs")
