@@ -178,12 +178,16 @@ $(LOOP_DIR)/phase%/results.txt: $(LOOP_DIR)/phase%/loop_check.sp
 	done
 
 # The threshold, rate, bin and length are read back from the run, so they are set
-# only in the deck.
+# only in the deck. start_s is the first recorded CKO edge itself, and the crossing
+# found in loop.txt can fall a few attoseconds before the six digits that ngspice
+# prints, which loses the first word. The frame is therefore opened a quarter period
+# earlier, and period 0 still starts at that edge.
 $(LOOP_DIR)/phase%/loop.edges: $(LOOP_DIR)/phase%/results.txt $(COTILO)
 	value() { sed -n "s/^$$1 = //p" $<; }; \
+	start=$$(awk -v start=$$(value start_s) -v fs=$$(value fs_hz) 'BEGIN { printf "%.9e", start - 0.25/fs }'); \
 	$(COTILO) post edges --wrdata $(@D)/loop.txt \
 	  --threshold $$(value threshold_v) --fs $$(value fs_hz) --osr $(LOOP_OSR) \
-	  --tone-bin $$(value tone_bin) --words $$(value words) --start $$(value start_s) --out $@
+	  --tone-bin $$(value tone_bin) --words $$(value words) --start $$start --out $@
 
 FORCE:
 

@@ -87,7 +87,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make views` | copies the built netlists into `cells/`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
-| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md) |
+| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing |
 
 Sign-off compares the committed netlists with the built ones, so a stale view fails CI.
 

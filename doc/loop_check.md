@@ -9,7 +9,8 @@ node SUM through Rin. Each comparator output D[i] (0 or VDD) returns to SUM thro
 of 8R, and Cint closes the amplifier from SUM to its output VINT. Comparator i compares VINT
 with VCM on the rising edge of its phase P[i] and holds D[i] for one period. D[i] is high when
 VINT is above VCM, which drives current into SUM and pulls VINT down, because the amplifier
-inverts.
+inverts. This held timing is the default. Section 6 describes the return-to-zero timing, in
+which a latch retimes each decision and its leg conducts for part of the period only.
 
 The phases are ideal pulses from 0 to VDD at fs = 50 MHz with 50 ps edges. P[i] rises
 i x 2.5 ns after P[0], and P[0] first rises at 1 ns. Each phase is high for 9.95 ns between the
@@ -43,6 +44,9 @@ that override them.
 | bin | 7 | BIN | tone bin (fin = 683.6 kHz at the defaults) |
 | phase_deg | 0 | | tone phase, set per run by `make loop-check` |
 | settle | 24 | | periods before the record |
+| rz | 0 | TIMING=rz | 1 selects the return-to-zero timing (section 6) |
+| delay | 3 | DELAY | phase intervals from P[i] to the latch edge of path i |
+| width | 1 | WIDTH | phase intervals for which a leg conducts, 1 to 7 |
 
 ## 3. Amplifier model
 
@@ -76,7 +80,8 @@ and the tone of the bits is inverted against the input, with an amplitude of A R
 
 `make loop-check` runs the deck at the eight tone phases 0, 45, ..., 315 degrees, each in its
 own folder build/loop_check/phaseN/, and then converts each run into an edge record with
-`cotilo post edges`. Only the make variables that are set change the deck, so a run at the
+`cotilo post edges`. The frame of the record is opened a quarter period before start_s, so
+that period 0 starts at the first recorded edge of P[0] however start_s was rounded. Only the make variables that are set change the deck, so a run at the
 defaults takes its values from the deck alone. Each folder holds the following files.
 
 | file | contents |
@@ -87,6 +92,7 @@ defaults takes its values from the deck alone. Each folder holds the following f
 | time.txt | wall, user and system time of ngspice |
 | loop.txt | wrdata of v(p0) and v(d0) to v(d7) over the whole run, one time column |
 | loop.edges | the edge record of `cotilo post edges` |
+| comp.txt | wrdata of v(p0) and the comparator outputs v(c0) to v(c7), return-to-zero runs only |
 
 results.txt gives start_s (the first recorded rising edge of P[0]), vint_max_v, vint_min_v and
 swing_mv over the recorded periods, and the threshold, rate, tone bin, length and input of the
@@ -96,7 +102,8 @@ benches/loop_bits.py checks the bits of a run folder without the Rust code. It r
 a period after the edge of P[i] and orders the bits of each period from D[0] to D[7], giving a
 bitstream of 8 x words bits. The SNDR is taken from its FFT, coherent and without a window, over
 the in-band bins 1 to words/16 with DC and the tone bin left out of the noise. The script also
-gives the delay from each phase edge to the change of its D, both at VDD/2.
+gives the delay from each phase edge to the change of its D, both at VDD/2, and from the same
+edge to the change of the comparator output when the folder holds comp.txt.
 
 ## 5. Results
 
@@ -148,3 +155,159 @@ bits lies between -179.5 and -179.0 degrees against the input, with an amplitude
 so the feedback has the sign that the circuit intends. The median delay from phase edge to D
 is 0.88 ns to 0.89 ns for a rise and 1.12 ns for a fall in every run, with the longest at
 2.32 ns.
+
+## 6. Return-to-zero timing
+
+### 6.1 Circuit
+
+In the return-to-zero timing each comparator drives its own net C[i], and a retiming latch
+sits between the comparator and its leg. The latch of path i samples C[i] on the rising edge of
+P[(i + delay) mod 8], which comes `delay` phase intervals after P[i], and holds the level on
+D[i] (0 or VDD) for one period. The leg of 8R runs from D[i] to SUM through an ideal switch,
+which is closed from that same edge for `width` phase intervals and open otherwise. Rin is
+8R/width, so the full scale stays at VCM +/- VDD/2, and with width 1 Rin equals the leg
+resistance. The feedback has the sense of the held timing, so a high D[i] pulls VINT down.
+
+The recorded D ports are the latch outputs, and CKO is still P[0]. The amplifier, the input,
+the phases, the settling and the record are those of the held timing.
+
+Each path has a pulse source W[i] with the edges of the phases. It rises with P[(i + delay)
+mod 8] and is high for width x 2.5 ns at VDD/2. W[i] clocks the latch and closes the switch.
+The parts are given in the table below.
+
+| part | model | values |
+|---|---|---|
+| latch | XSPICE d_dff, data and clock through adc_bridge at VDD/2 | 1 ps clock, output and bridge delays |
+| latch output | XSPICE dac_bridge | 0 or VDD, 10 ps ramps |
+| leg switch | sw, controlled by W[i] | Ron = 1 ohm, Roff = 1e12 ohm, threshold VDD/2, no hysteresis |
+
+D[i] crosses VDD/2 8 to 9 ps after W[i] does, which is 7.508 to 7.509 ns after P[i] at
+delay 3. The first 9 ps of each window therefore still carry the previous bit of the path. The
+XSPICE default delays of 1 ns would have made this a whole ns. The comparator outputs C[i]
+drive only the bridge, which draws no current, whereas in the held timing each drives its leg.
+
+At delay 3 and width 1 the windows of the eight legs follow one another without gap or
+overlap. The table below gives the latch edge and the window of each path at these values,
+counted from the rising edge of P[0] that starts the period of the decision.
+
+| path | latch edge | window (ns) |
+|---|---|---|
+| 0 | P[3] | 7.5 to 10.0 |
+| 1 | P[4] | 10.0 to 12.5 |
+| 2 | P[5] | 12.5 to 15.0 |
+| 3 | P[6] | 15.0 to 17.5 |
+| 4 | P[7] | 17.5 to 20.0 |
+| 5 | P[0] | 20.0 to 22.5 |
+| 6 | P[1] | 22.5 to 25.0 |
+| 7 | P[2] | 25.0 to 27.5 |
+
+The edge record frames the latch outputs as it frames the comparators of the held timing
+("Bitstream analysis", section 4). D[3] and D[7] change 5 ns before their capture edges, and D[0]
+and D[4] 7.5 ns after the capture edges of the previous word, so at delay 3 the least setup is
+4.99 ns and the least hold 7.51 ns.
+
+### 6.2 Running
+
+The timing is selected with make variables, which the table below lists.
+
+| make variable | deck parameter | values |
+|---|---|---|
+| TIMING | rz | held (default) or rz |
+| DELAY | delay | phase intervals, default 3 |
+| WIDTH | width | 1 to 7 phase intervals, default 1 |
+
+With TIMING=rz the deck sets Rin to RLEG/WIDTH itself. make stops when RIN is given with
+TIMING=rz, when DELAY or WIDTH is given without it, and when TIMING has another value.
+
+The deck cannot choose its circuit with `.if`. ngspice keeps every model of the kit when a deck
+holds `.if`, and the tt section of sky130.lib.spice then fails on model parameters that it never
+defines (rrdl, rcrdlcon, cp1f and others). TIMING=rz therefore edits the text of each run's
+deck. It comments out the held comparators, Rin and legs with `*held` and takes in the lines
+marked `*rz`. Setting rz = 1 in the deck by hand does neither.
+
+A return-to-zero run also writes comp.txt and three more lines to results.txt (rz = 1,
+delay_phases and width_phases). benches/loop_bits.py takes the gain of the legs from them.
+With Rin = 8R/width the density that the input asks is
+
+    density = 1/2 - mean(VIN - VCM) Rleg / (width Rin VDD) = 1/2 - mean(VIN - VCM) / VDD
+
+and the tone of the bits has an amplitude of A/VDD (0.2506).
+
+### 6.3 Results
+
+The figures were made at commit 88b131c on 2026-12-23, on two cores of an 8-core machine, with
+the loop of the time-step model: Rleg = 16 kOhm (R = 2 kOhm), Rin = 16 kOhm, Cint = 2.5 pF
+(R Cint = 5 ns), a0 = 100 and fun = 500 MHz, at delay 3 and width 1. Each run simulates the
+settling, the record and the extra period, 10.741 us at 512 words.
+
+#### 6.3.1 Short run
+
+The short run was
+
+    taskset -c 2,3 make LOOP_DIR=build/loop_rz_short TIMING=rz RLEG=16k A0=100 FUN=500meg \
+      WORDS=32 BIN=1 build/loop_rz_short/phase0/loop.edges
+
+with the tone at bin 1. The loop stayed stable, with VINT between 0.401 V and 0.811 V (410 mV
+of swing). Its 256 bits have a density of 0.4961, one bit from the 0.5000 that the input asks,
+and the density of each word follows the input with a correlation of -0.60. The tone of the
+bits lies at +179.8 degrees against the input, with an amplitude of 0.2423, so a high D still
+pulls VINT down. The comparator outputs change a median 0.90 ns after their phase edge when
+they rise and 1.18 ns when they fall, with the longest at 1.86 ns, and the latch outputs
+7.508 to 7.509 ns after it. The run took 107.7 s of wall time for 1.141 us.
+
+The held short run of section 5.1 was repeated at the same commit and gave the same VINT
+extremes (0.287695 V and 0.865588 V) and the same figures of benches/loop_bits.py, in 56.3 s.
+
+#### 6.3.2 Eight tone phases
+
+The eight runs were made two at a time, and took 4,126 s of wall time together:
+
+    taskset -c 2,3 make -j2 -k LOOP_DIR=build/loop_rz TIMING=rz RLEG=16k A0=100 FUN=500meg loop-check
+    python3 benches/loop_bits.py build/loop_rz/phase*
+    target/release/cotilo post fft --record build/loop_rz/phaseN/loop.edges
+
+No run failed, and no log holds an error or a warning. The records were converted again with
+the conversion rule that opens the frame a quarter period early (section 4). With the rule of
+commit 88b131c, `cotilo post fft` refused the records of 90, 180 and 270 degrees as one word
+short, because their first CKO edge fell a few attoseconds before the printed start_s. The
+other five records kept the same figures.
+
+The table gives the swing of VINT over the recorded periods and the cost of each run. CPU time
+is user plus system time.
+
+| phase (deg) | swing (mV) | VINT max (V) | VINT min (V) | wall (s) | CPU (s) | wall per us (s) | CPU per us (s) |
+|---|---|---|---|---|---|---|---|
+| 0 | 423.9 | 0.8109 | 0.3870 | 1079.8 | 1068.7 | 100.5 | 99.5 |
+| 45 | 426.9 | 0.8131 | 0.3863 | 1020.3 | 1010.6 | 95.0 | 94.1 |
+| 90 | 427.3 | 0.8139 | 0.3866 | 1017.4 | 1015.7 | 94.7 | 94.6 |
+| 135 | 427.1 | 0.8133 | 0.3862 | 971.0 | 970.8 | 90.4 | 90.4 |
+| 180 | 424.5 | 0.8132 | 0.3887 | 970.2 | 970.0 | 90.3 | 90.3 |
+| 225 | 424.9 | 0.8128 | 0.3879 | 989.9 | 989.8 | 92.2 | 92.2 |
+| 270 | 424.0 | 0.8122 | 0.3883 | 1080.5 | 1080.2 | 100.6 | 100.6 |
+| 315 | 424.9 | 0.8123 | 0.3874 | 1084.5 | 1084.4 | 101.0 | 101.0 |
+
+A run costs about twice a held run per simulated us (section 5.2). The table below gives the
+figures of `cotilo post fft` for each record.
+
+| phase (deg) | sndr_db | sum_sndr_db | setup_ns | hold_ns | late_decisions |
+|---|---|---|---|---|---|
+| 0 | 36.74 | 30.88 | 4.990 | 7.508 | 0 |
+| 45 | 32.51 | 28.59 | 4.990 | 7.508 | 0 |
+| 90 | 40.15 | 33.48 | 4.990 | 7.508 | 0 |
+| 135 | 39.35 | 30.91 | 4.990 | 7.508 | 0 |
+| 180 | 32.17 | 29.70 | 4.990 | 7.508 | 0 |
+| 225 | 36.11 | 32.29 | 4.990 | 7.508 | 0 |
+| 270 | 39.04 | 31.82 | 4.990 | 7.508 | 0 |
+| 315 | 29.02 | 27.29 | 4.990 | 7.508 | 0 |
+| mean | 35.64 | 30.62 | 4.990 | 7.508 | 0 |
+
+The SNDR spreads from 29.02 dB to 40.15 dB over the eight phases, and benches/loop_bits.py
+finds the same SNDR in every run to 0.01 dB. The densities lie within 3 bits of 4,096 of the
+0.50000 that the input asks. In every run the tone of the bits lies within 0.2 degrees of
+opposition to the input, with an amplitude of 0.2482 to 0.2505, and the density of each word
+follows the input with a correlation of -0.566 to -0.585. The comparator outputs change a
+median 0.90 ns after their phase edge when they rise and 1.18 ns when they fall, with the
+longest at 2.41 ns, and the latch outputs 7.508 to 7.509 ns after it.
+
+The records and the VINT figures are kept as test cases, tests/cases/loop_rz_tt_phaseN.edges
+and tests/cases/loop_rz_tt.tsv.
