@@ -101,7 +101,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make views` | copies the built netlists into `cells/`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
-| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md) |
+| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing |
 | `make loop-cases CASE=NAME` | copies the records and results of a loop check into `tests/cases/NAME_phaseN.*`, where `cotilo loop-check` and its test read them |
 | `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
 | `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |
