@@ -45,6 +45,16 @@ fn model_meets_the_held_loop_check() {
     assert!(held.passes());
 }
 
+#[test]
+fn model_meets_the_return_to_zero_check() {
+    let pulsed = check("tests/cases/loop_rz_tt", 1.0);
+    report("return to zero", &pulsed);
+    assert!(pulsed.passes());
+    for scale in [2.0, 0.5] {
+        assert!(!check("tests/cases/loop_rz_tt", scale).passes(), "Cint x {scale} passes");
+    }
+}
+
 // Doubling or halving Cint halves or doubles the swing, which the 15 % bar must catch.
 #[test]
 fn an_rc_off_by_two_fails_the_check() {

@@ -315,5 +315,6 @@ follows the input with a correlation of -0.566 to -0.585. The comparator outputs
 median 0.90 ns after their phase edge when they rise and 1.18 ns when they fall, with the
 longest at 2.41 ns, and the latch outputs 7.508 to 7.509 ns after it.
 
-The records and the VINT figures are kept as test cases, tests/cases/loop_rz_tt_phaseN.edges
-and tests/cases/loop_rz_tt.tsv.
+The records and the results of the runs, with the deck's Cint and amplifier lines, are kept as
+test cases by `make loop-cases CASE=loop_rz_tt` (tests/cases/loop_rz_tt_phaseN.edges and .txt),
+where the loop model is checked against them ("KD1S loop study", section 6).

@@ -265,7 +265,26 @@ decision time (1.12 ns) matches the deck's. With Cint doubled or halved the mode
 43 % low or 112 % high, and with the feedback sign inverted by a patch of the model
 (tests/faults/loop_sign.patch) the check fails (`tests/loop_cross_check.rs`).
 
-The return-to-zero timing in ngspice is reported in section 6.1 when its runs are in.
+The return-to-zero timing of the design was run in the same deck with an XSPICE retiming latch
+on the phase edge three intervals after sampling and an ideal switch that connects each leg for
+one interval ("Loop check bench", section 6): Rin = legs = 16 kOhm, Cint = 2.5 pF (RC = 5 ns),
+a DC gain of 100 and a unity-gain frequency of 500 MHz, 512 words with the tone in bin 7.
+
+| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) |
+|---|---|---|---|---|
+| 0 | 36.74 | 37.03 | 423.9 | 425.1 |
+| 45 | 32.51 | 32.16 | 426.9 | 422.8 |
+| 90 | 40.15 | 37.03 | 427.3 | 424.6 |
+| 135 | 39.35 | 32.66 | 427.1 | 423.5 |
+| 180 | 32.17 | 33.30 | 424.5 | 424.2 |
+| 225 | 36.11 | 37.16 | 424.9 | 422.5 |
+| 270 | 39.04 | 43.31 | 424.0 | 425.1 |
+| 315 | 29.02 | 41.34 | 424.9 | 423.6 |
+| mean | 35.64 | 36.75 | 425.4 | 423.9 |
+
+The model reads 1.11 dB high in the mean and its swing 0.4 % low, inside the check's bars. Every
+decision arrived at its latch 7.51 ns after the phase edge, with no late decision
+(`cotilo post fft` gives a setup margin of 4.99 ns and a hold margin of 7.51 ns in every run).
 
 ## 7. Runs
 
@@ -277,4 +296,5 @@ The figures were made by the runs below, all on 2026-12-23.
 | sections 2 to 5 | `make sizes`, then `cotilo loop-study` (its tables are kept in doc/loop_study_tables.md) | 7bd5e8b, the same tables as at 1b0c441 |
 | clusters of section 5.4 | `cotilo loop --vdd 1.2 --rc-ns 4.97 --r-kohm 1.7 --timing rz:3:1 --law designs/comp_law.tsv --condition tt --a0 100 --fun-mhz 500 --range 0.2,1.0 --words 256 --bins 5 --phases 64` | 1b0c441 |
 | all-bin medians of section 5.7 | `cotilo loop --vdd 1.0 --words 1024 --phases 8 --timing rz:3:1 --rc-ns 4.97 --r-kohm 1.7 --range 0.2,0.8 --law designs/comp_law.tsv --condition ss_m40`, with and without `--a0 100 --fun-mhz F` | 1b0c441 |
-| section 6 | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
+| section 6, held | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
+| section 6, return to zero | `make loop-check LOOP_DIR=build/loop_rz TIMING=rz RLEG=16k A0=100 FUN=500meg` (deck of 88b131c), `make loop-cases CASE=loop_rz_tt` with the same settings, then `cotilo loop-check --runs tests/cases/loop_rz_tt` | 4cf9404 |
