@@ -247,8 +247,9 @@ reason.
        in the median at that corner even with the latch floor's decision times, and chose
        return to zero for one interval from the edge three intervals after sampling, which
        every decision above 0.3 mV settles for (39.4 dB median, 34.5 dB least at the tone
-       rule, 1,024 words). The return-to-zero driver is built in the slice issue. Row
-       ``kd1s:spec:sndr``.
+       rule, 1,024 words). Eight schematic comparators in that timing in ngspice at tt agree
+       with the model within 1.1 dB and 0.4 % of swing (``tests/loop_cross_check.rs``). The
+       return-to-zero driver is built in the slice issue. Row ``kd1s:spec:sndr``.
    * - 24
      - The budget's lines add up to about 60 wall minutes on 2 cores before the build.
      - high
