@@ -53,14 +53,8 @@ enum Command {
     Size {
         #[arg(long, value_name = "FILE", help = DESIGN_HELP)]
         design: Option<PathBuf>,
-        #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
-        tables: PathBuf,
-        #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
-              help = "Matching constants written by `make matching`")]
-        matching: PathBuf,
-        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
-              help = "Decision-time laws written by `make comp-law`")]
-        law: PathBuf,
+        #[command(flatten)]
+        kit: KitArgs,
         #[arg(long, value_name = "DIR", default_value = "build", help = "Output folder")]
         out: PathBuf,
     },
@@ -76,14 +70,8 @@ enum Command {
         #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
               help = "Sizes written by `cotilo size`")]
         sizing: PathBuf,
-        #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
-        tables: PathBuf,
-        #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
-              help = "Matching constants written by `make matching`")]
-        matching: PathBuf,
-        #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
-              help = "Decision-time laws written by `make comp-law`")]
-        law: PathBuf,
+        #[command(flatten)]
+        kit: KitArgs,
     },
 
     #[command(
@@ -372,14 +360,13 @@ fn run(cli: Cli) -> Result<()> {
             let path = netlist::write_file(&out, netlist::COMP_SPICE_PATH, &spice)?;
             println!("wrote {}", path.display());
         }
-        Command::Size { design, tables, matching, law, out } => {
+        Command::Size { design, kit, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
-            let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root, &matching, &law).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = kit.open(pdk_root.as_deref())?;
             let progress = |line: &str| eprintln!("{line}");
             let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
                 .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
-            let tables_name = tables.display().to_string();
+            let tables_name = kit.dir.display().to_string();
             let report = sizing::report::render(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
             for (relative, text) in [
                 (plan::SIZING_TOML_PATH, plan::sizing_toml(&sized, &tables_name)),
@@ -390,10 +377,9 @@ fn run(cli: Cli) -> Result<()> {
                 println!("wrote {}", path.display());
             }
         }
-        Command::Predict { sizing, tables, matching, law } => {
+        Command::Predict { sizing, kit } => {
             let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
-            let root = pdk_root.context("PDK_ROOT is not set")?;
-            let kit = plan::Kit::open(&tables, &root, &matching, &law).map_err(|message| anyhow::anyhow!(message))?;
+            let kit = kit.open(pdk_root.as_deref())?;
             let text = sizing::report::predictions(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
             print!("{text}");
         }
@@ -498,10 +484,9 @@ fn run(cli: Cli) -> Result<()> {
         Command::LoopCheck { runs, law, condition, netlist } => {
             use cotilo::sizing::study;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
-            let lookup = study::law_lookup(&laws);
-            let pair = lookup(&condition, &netlist)?;
+            let delay = study::law_delay(&laws, &condition, &netlist, 1.0)?;
             let loaded = study::read_check_runs(&runs)?;
-            let check = study::cross_check(&loaded, pair, 1.0)?;
+            let check = study::cross_check(&loaded, delay, 1.0)?;
             println!("| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) |");
             println!("|---|---|---|---|---|");
             for row in &check.rows {
@@ -521,31 +506,18 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
         Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs } => {
-            use cotilo::sizing::r#loop::{Amplifier, Feedback};
             use cotilo::sizing::study;
             let sized = plan::Sizing::load(&sizing).map_err(anyhow::Error::msg)?;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
-            let plan_loop = &sized.loop_sizing;
             let base = study::Base {
-                paths: sized.sized.paths as usize,
-                fs_hz: sized.sized.fs_mhz * 1e6,
-                osr: plan_loop.osr,
-                r_ohm: sized.integrator.r_kohm * 1e3,
-                rc_s: sized.integrator.rc_ns * 1e-9,
-                feedback: Feedback::parse(&plan_loop.feedback)?,
-                amplifier: Some(Amplifier {
-                    dc_gain: plan_loop.amplifier_gain,
-                    unity_hz: plan_loop.amplifier_unity_mhz * 1e6,
-                }),
-                headroom_v: plan_loop.headroom_v,
                 offset_sigma_v: offset_sigma_mv * 1e-3,
                 words,
                 phases,
                 jobs: jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
+                ..sized.loop_base().map_err(anyhow::Error::msg)?
             };
-            let lookup = study::law_lookup(&laws);
             let progress = |line: &str| eprintln!("{line}");
-            let result = study::report(&base, sized.integrator.swing_mv * 1e-3, &lookup, &progress)?;
+            let result = study::report(&base, sized.integrator.swing_mv * 1e-3, &laws, &progress)?;
             println!(
                 "# Tables of the loop study\n\nWritten by `cotilo loop-study --sizing {} --law {} --words {words} \
                  --phases {phases}` from the sizes and decision-time laws named. Regenerate rather than edit.\n",
@@ -578,6 +550,29 @@ fn run(cli: Cli) -> Result<()> {
         }
     }
     Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// Kit inputs of sizing and prediction
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, clap::Args)]
+struct KitArgs {
+    #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
+    tables: PathBuf,
+    #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
+          help = "Matching constants written by `make matching`")]
+    matching: PathBuf,
+    #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
+          help = "Decision-time laws written by `make comp-law`")]
+    law: PathBuf,
+}
+
+impl KitArgs {
+    fn open(&self, pdk_root: Option<&std::path::Path>) -> Result<plan::Kit> {
+        let root = pdk_root.context("PDK_ROOT is not set")?;
+        plan::Kit::open(&self.tables, root, &self.matching, &self.law).map_err(anyhow::Error::msg)
+    }
 }
 
 // ------------------------------------------------------------------------------
@@ -641,7 +636,7 @@ struct LoopArgs {
 }
 
 fn run_loop(args: &LoopArgs) -> Result<()> {
-    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Random, Tone};
+    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Tone};
     use cotilo::sizing::study;
 
     let design = design::Design::builtin();
@@ -650,16 +645,13 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     let delay = match (&args.law, args.td_ns) {
         (Some(path), _) => {
             let laws = cotilo::sizing::decision::read_laws(path).map_err(anyhow::Error::msg)?;
-            let lookup = study::law_lookup(&laws);
-            let (fall, rise) = lookup(&args.condition, &args.netlist)?;
-            Delay::Law { fall, rise, scale: args.law_scale }
+            study::law_delay(&laws, &args.condition, &args.netlist, args.law_scale)?
         }
         (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
         (None, None) => Delay::None,
     };
-    let mut random = Random::new(args.seed.wrapping_add(0x5eed));
     let offsets_v = if args.offset_sigma_mv > 0.0 {
-        (0..paths).map(|_| args.offset_sigma_mv * 1e-3 * random.gauss()).collect()
+        study::offsets_v(paths, args.offset_sigma_mv * 1e-3, args.seed)
     } else {
         Vec::new()
     };

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use cotilo::sizing::decision;
+use cotilo::sizing::r#loop::Delay;
 use cotilo::sizing::study::{self, CrossCheck};
 
 const LAWS: &str = "designs/comp_law.tsv";
@@ -15,11 +16,14 @@ fn root() -> PathBuf {
 }
 
 fn check(prefix: &str, cint_scale: f64) -> CrossCheck {
-    let laws = decision::read_laws(&root().join(LAWS)).unwrap();
-    let lookup = study::law_lookup(&laws);
     let runs = study::read_check_runs(&root().join(prefix)).unwrap();
     assert_eq!(runs.len(), 8, "eight tone phases");
-    study::cross_check(&runs, lookup("tt", "schematic").unwrap(), cint_scale).unwrap()
+    study::cross_check(&runs, schematic_tt(), cint_scale).unwrap()
+}
+
+fn schematic_tt() -> Delay {
+    let laws = decision::read_laws(&root().join(LAWS)).unwrap();
+    study::law_delay(&laws, "tt", "schematic", 1.0).unwrap()
 }
 
 fn report(name: &str, check: &CrossCheck) {
@@ -153,13 +157,11 @@ fn results_files_refuse_garbled_and_repeated_lines() {
 #[test]
 fn missing_runs_and_missing_figures_fail() {
     assert!(study::read_check_runs(&root().join("tests/cases/loop_check_nokit")).is_err());
-    let laws = decision::read_laws(&root().join(LAWS)).unwrap();
-    let lookup = study::law_lookup(&laws);
     let mut runs = study::read_check_runs(&root().join("tests/cases/loop_check_tt")).unwrap();
     runs[3].figures.remove("swing_mv");
-    assert!(study::cross_check(&runs, lookup("tt", "schematic").unwrap(), 1.0).is_err());
+    assert!(study::cross_check(&runs, schematic_tt(), 1.0).is_err());
     let mut runs = study::read_check_runs(&root().join("tests/cases/loop_check_tt")).unwrap();
     runs[5].figures.insert("cint".into(), 3e-12);
-    assert!(study::cross_check(&runs, lookup("tt", "schematic").unwrap(), 1.0).is_err());
-    assert!(study::cross_check(&[], lookup("tt", "schematic").unwrap(), 1.0).is_err());
+    assert!(study::cross_check(&runs, schematic_tt(), 1.0).is_err());
+    assert!(study::cross_check(&[], schematic_tt(), 1.0).is_err());
 }

@@ -2,8 +2,11 @@
 // sizing_loop.rs  Tests of the time-step loop model
 // ==============================================================================
 
+use std::path::Path;
+
+use cotilo::sizing::decision::{self, DecisionLaw, Form};
 use cotilo::sizing::r#loop::{
-    amplifier_matrix, amplifier_step, Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, Random, Tone,
+    amplifier_matrix, amplifier_step, Amplifier, Comparators, Delay, Feedback, Loop, Random, Tone,
 };
 use cotilo::sizing::study::{self, Summary};
 use cotilo::sizing::swing::Integrator;
@@ -177,14 +180,36 @@ fn return_to_zero_scales_rin_and_shrinks_the_swing() {
     assert!(ratio > 4.0, "held over pulsed swing {ratio}");
 }
 
+// The comparator rows fit ln dv well and are read through the fit; a poor fit (the latch
+// floor) is read through its measured points.
 #[test]
-fn the_law_slows_small_inputs_and_stays_flat_above_its_range() {
-    let law = LogLaw { t1_s: 3e-9, slope_s: 0.4e-9, flat_v: 0.3 };
-    assert!((law.td_s(1e-3) - 3e-9).abs() < 1e-18);
-    assert!(law.td_s(0.5e-3) > law.td_s(1e-3));
-    assert_eq!(law.td_s(0.3), law.td_s(0.31));
-    assert!(law.td_s(0.299) > law.td_s(0.3));
-    assert_eq!(law.td_s(0.0), f64::INFINITY);
+fn the_law_takes_its_fit_unless_the_fit_is_poor() {
+    let laws = decision::read_laws(&Path::new(env!("CARGO_MANIFEST_DIR")).join(decision::LAW_PATH)).unwrap();
+    for (condition, netlist, form) in [
+        ("ss_m40", "extracted", Form::LogFit),
+        ("tt", "schematic", Form::LogFit),
+        ("ss_m40", "latch_floor", Form::Measured),
+    ] {
+        match study::law_delay(&laws, condition, netlist, 1.0).unwrap() {
+            Delay::Law { form: taken, .. } => assert_eq!(taken, form, "{condition} {netlist}"),
+            other => panic!("{other:?}"),
+        }
+    }
+    assert!(study::law_delay(&laws, "nokit", "extracted", 1.0).is_err());
+}
+
+// A law that gives td at or below zero stops the run instead of deciding at once.
+#[test]
+fn a_law_below_zero_fails_the_run() {
+    let steep = DecisionLaw::new("tt", "extracted", [[1.0, 0.8, 0.5, 0.3, 0.1, 0.02]; 2]);
+    let model = Loop {
+        comparators: Comparators {
+            delay: Delay::Law { law: steep, form: Form::LogFit, scale: 1.0 },
+            ..Comparators::ideal()
+        },
+        ..k8()
+    };
+    assert!(model.run(&Tone::new(5, 128, 0.0), false).is_err());
 }
 
 // ------------------------------------------------------------------------------

@@ -8,6 +8,7 @@ use std::f64::consts::PI;
 use thiserror::Error;
 
 use crate::post::record::{Edge, Record, Signal};
+use crate::sizing::decision::{DecisionLaw, Form, Sense};
 
 // ------------------------------------------------------------------------------
 // Errors
@@ -96,38 +97,23 @@ impl Feedback {
     }
 }
 
-// td = t1 - slope ln(dv / 1 mV), flat above the largest measured input
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct LogLaw {
-    pub t1_s:    f64,
-    pub slope_s: f64,
-    pub flat_v:  f64,
-}
-
-impl LogLaw {
-    pub fn td_s(&self, dv_v: f64) -> f64 {
-        if dv_v <= 0.0 {
-            return f64::INFINITY;
-        }
-        let dv = dv_v.min(self.flat_v);
-        (self.t1_s - self.slope_s * (dv / 1e-3).ln()).max(0.0)
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
+// Decision time of a comparator: none, one fixed value, or its measured law (designs/comp_law.tsv)
+// in one of its forms, times a scale
+#[derive(Debug, Clone, PartialEq)]
 pub enum Delay {
     None,
     Fixed { td_s: f64 },
-    Law { fall: LogLaw, rise: LogLaw, scale: f64 },
+    Law { law: DecisionLaw, form: Form, scale: f64 },
 }
 
 impl Delay {
-    fn td_s(&self, dv_v: f64, rising: bool) -> f64 {
+    fn td_s(&self, dv_v: f64, rising: bool) -> Result<f64, LoopError> {
         match self {
-            Delay::None => 0.0,
-            Delay::Fixed { td_s } => *td_s,
-            Delay::Law { fall, rise, scale } => {
-                scale * if rising { rise.td_s(dv_v) } else { fall.td_s(dv_v) }
+            Delay::None => Ok(0.0),
+            Delay::Fixed { td_s } => Ok(*td_s),
+            Delay::Law { law, form, scale } => {
+                let sense = if rising { Sense::Rise } else { Sense::Fall };
+                law.td_s_in(dv_v, sense, *form).map(|td| scale * td).map_err(LoopError::Setting)
             }
         }
     }
@@ -179,6 +165,9 @@ pub struct Tone {
 }
 
 pub const SETTLE_WORDS: usize = 24;
+
+// Integration sub-steps a phase interval; halving the step keeps every bit
+pub const SUBSTEPS: u32 = 8;
 
 impl Tone {
     pub fn new(bin: usize, words: usize, phase_rad: f64) -> Tone {
@@ -251,20 +240,13 @@ impl Loop {
         if !(self.comparators.noise_v.is_finite() && self.comparators.noise_v >= 0.0) {
             return Err(LoopError::Setting("the comparator noise must be zero or positive".into()));
         }
-        match self.comparators.delay {
+        match &self.comparators.delay {
             Delay::None => {}
-            Delay::Fixed { td_s } if td_s.is_finite() && td_s >= 0.0 => {}
+            Delay::Fixed { td_s } if td_s.is_finite() && *td_s >= 0.0 => {}
             Delay::Fixed { td_s } => {
                 return Err(LoopError::Setting(format!("decision time {td_s} s must be zero or positive")))
             }
-            Delay::Law { fall, rise, scale } => {
-                for law in [fall, rise] {
-                    if !(law.t1_s.is_finite() && law.slope_s.is_finite() && law.slope_s >= 0.0 && law.flat_v > 0.0) {
-                        return Err(LoopError::Setting(format!("decision-time law {law:?} is not usable")));
-                    }
-                }
-                positive("decision-time scale", scale)?;
-            }
+            Delay::Law { scale, .. } => positive("decision-time scale", *scale)?,
         }
         Ok(())
     }
@@ -305,7 +287,7 @@ impl Loop {
         let mut state = State::new(self, tone, keep_record);
         let periods = tone.settle_words + tone.words + 1;
         for interval in 0..periods * self.paths {
-            state.sample(interval);
+            state.sample(interval)?;
             let start = interval as f64 * state.h;
             state.advance(start, start + state.h);
         }
@@ -428,7 +410,7 @@ impl<'a> State<'a> {
     }
 
     // Comparator of this interval's path decides on its rising phase edge
-    fn sample(&mut self, interval: usize) {
+    fn sample(&mut self, interval: usize) -> Result<(), LoopError> {
         let paths = self.model.paths;
         let path = interval % paths;
         let period = interval / paths;
@@ -447,7 +429,7 @@ impl<'a> State<'a> {
 
         let mut level = self.raw[path];
         if decision != self.raw[path] {
-            let td = comparators.delay.td_s(difference.abs(), decision);
+            let td = comparators.delay.td_s(difference.abs(), decision)?;
             // A decision slower than the clock's high time is lost when the latch resets.
             if td <= 0.5 * self.period_s {
                 self.schedule(time_s + td, Action::Raw { path, level: decision });
@@ -466,6 +448,7 @@ impl<'a> State<'a> {
                 self.schedule(time_s + f64::from(delay) * self.h, Action::Retime { path });
             }
         }
+        Ok(())
     }
 
     fn apply(&mut self, event: Event) {

@@ -14,7 +14,7 @@ use crate::gmid::{table, Table, CORNERS};
 use crate::netlist;
 use crate::sizing::decision::{self, DecisionLaw};
 use crate::sizing::offset::{self, Matching};
-use crate::sizing::r#loop::{Amplifier, Delay, Feedback, Loop};
+use crate::sizing::r#loop::{Amplifier, Feedback, Loop};
 use crate::sizing::study;
 use crate::sizing::swing::Integrator;
 use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
@@ -36,7 +36,6 @@ pub const TONE_DBFS: f64 = -6.0;
 pub const SWING_CONDITION: &str = "ss_m40";
 pub const SWING_WORDS:     usize = 1024;
 pub const SWING_PHASES:    usize = 16;
-pub const LOOP_SUBSTEPS:   u32 = 8;
 pub const EXTRACTED:       &str = "extracted";
 pub const LAW_PATH:        &str = decision::LAW_PATH;
 
@@ -267,30 +266,24 @@ impl Sizing {
         }
     }
 
+    pub fn loop_base(&self) -> Result<study::Base, String> {
+        loop_base(
+            self.sized.paths as usize,
+            self.sized.fs_mhz * 1e6,
+            &self.loop_sizing,
+            self.integrator.r_kohm * 1e3,
+            self.integrator.rc_ns * 1e-9,
+        )
+    }
+
     // The time-step model of the sized loop at a supply, with the extracted comparator's
     // decision-time law of a study condition
     pub fn loop_model(&self, kit: &Kit, condition: &str, vdd_v: f64) -> Result<Loop, String> {
-        let plan = &self.loop_sizing;
-        let feedback = Feedback::parse(&plan.feedback).map_err(|e| e.to_string())?;
-        let lookup = study::law_lookup(&kit.laws);
-        let (fall, rise) = lookup(condition, EXTRACTED).map_err(|e| e.to_string())?;
-        let r_ohm = self.integrator.r_kohm * 1e3;
-        Ok(Loop {
-            paths: self.sized.paths as usize,
-            fs_hz: self.sized.fs_mhz * 1e6,
-            osr: plan.osr,
-            vdd_v,
-            r_ohm,
-            cint_f: self.integrator.cint_pf * 1e-12,
-            feedback,
-            amplifier: Some(Amplifier { dc_gain: plan.amplifier_gain, unity_hz: plan.amplifier_unity_mhz * 1e6 }),
-            range_v: Some((plan.headroom_v, vdd_v - plan.headroom_v)),
-            comparators: crate::sizing::r#loop::Comparators {
-                delay: Delay::Law { fall, rise, scale: 1.0 },
-                ..crate::sizing::r#loop::Comparators::ideal()
-            },
-            substeps: LOOP_SUBSTEPS,
-        })
+        let delay = study::law_delay(&kit.laws, condition, EXTRACTED, 1.0).map_err(|e| e.to_string())?;
+        let mut model = self.loop_base()?.model(vdd_v, delay);
+        // Cint as sized, which RC in the file rounds
+        model.cint_f = self.integrator.cint_pf * 1e-12;
+        Ok(model)
     }
 
     pub fn load(path: &Path) -> Result<Sizing, String> {
@@ -480,39 +473,18 @@ fn ring_plan(design: &Design) -> Ring {
 // the loop model at ss, 1.0 V, -40 C with the extracted comparator's law, is the design's
 // fraction of the amplifier's linear range. R is the least that keeps both the resistor
 // current at typical supply and the area of Cint within their budgets.
-pub fn size_integrator(kit: &Kit, design: &Design) -> Result<IntegratorSizing, String> {
+pub fn size_integrator(kit: &Kit, design: &Design, loop_sizing: &LoopSizing) -> Result<IntegratorSizing, String> {
     let plan = &design.integrator;
-    let loop_plan = &design.loop_plan;
     let paths = design.design.paths as usize;
-    let fs_hz = design.design.fs_mhz * 1e6;
-    let feedback = Feedback::parse(&loop_plan.feedback).map_err(|e| format!("loop.feedback: {e}"))?;
+    let feedback = Feedback::parse(&loop_sizing.feedback).map_err(|e| format!("loop.feedback: {e}"))?;
     let slow = study::condition(SWING_CONDITION).map_err(|e| e.to_string())?;
     let vdd_v = design.supply.vdd_min_v;
-    let range_v = vdd_v - 2.0 * loop_plan.headroom_v;
+    let range_v = vdd_v - 2.0 * loop_sizing.headroom_v;
     let target_v = plan.swing_fraction * range_v;
 
-    let lookup = study::law_lookup(&kit.laws);
-    let (fall, rise) = lookup(slow.name, EXTRACTED).map_err(|e| e.to_string())?;
-    let r_trial = 8e3;
-    let model = Loop {
-        paths,
-        fs_hz,
-        osr: design.design.osr as usize,
-        vdd_v,
-        r_ohm: r_trial,
-        cint_f: 20e-9 / r_trial,
-        feedback,
-        amplifier: Some(Amplifier {
-            dc_gain:  loop_plan.amplifier_gain,
-            unity_hz: loop_plan.amplifier_unity_mhz * 1e6,
-        }),
-        range_v: Some((loop_plan.headroom_v, vdd_v - loop_plan.headroom_v)),
-        comparators: crate::sizing::r#loop::Comparators {
-            delay: Delay::Law { fall, rise, scale: 1.0 },
-            ..crate::sizing::r#loop::Comparators::ideal()
-        },
-        substeps: LOOP_SUBSTEPS,
-    };
+    let delay = study::law_delay(&kit.laws, slow.name, EXTRACTED, 1.0).map_err(|e| e.to_string())?;
+    let base = loop_base(paths, design.design.fs_mhz * 1e6, loop_sizing, 8e3, 20e-9)?;
+    let model = base.model(vdd_v, delay);
     let bin = study::tone_bin(paths, SWING_WORDS, model.osr).map_err(|e| e.to_string())?;
     let choice = study::rc_for_swing(&model, bin, SWING_WORDS, SWING_PHASES, target_v, 1)
         .map_err(|e| format!("integrator RC: {e}"))?;
@@ -537,6 +509,24 @@ pub fn size_integrator(kit: &Kit, design: &Design) -> Result<IntegratorSizing, S
         resistor_ua:    round_to(resistor_current_a(vdd_typical, r_ohm, duty) * 1e6, 0.1),
         swing_fraction: plan.swing_fraction,
         swing_mv:       round_to(choice.swing_v * 1e3, 0.1),
+    })
+}
+
+// The loop study's base of a loop: its timing and the amplifier that the model assumes
+pub fn loop_base(paths: usize, fs_hz: f64, plan: &LoopSizing, r_ohm: f64, rc_s: f64) -> Result<study::Base, String> {
+    Ok(study::Base {
+        paths,
+        fs_hz,
+        osr: plan.osr,
+        r_ohm,
+        rc_s,
+        feedback: Feedback::parse(&plan.feedback).map_err(|e| e.to_string())?,
+        amplifier: Some(Amplifier { dc_gain: plan.amplifier_gain, unity_hz: plan.amplifier_unity_mhz * 1e6 }),
+        headroom_v: plan.headroom_v,
+        offset_sigma_v: 0.0,
+        words: SWING_WORDS,
+        phases: SWING_PHASES,
+        jobs: 1,
     })
 }
 
@@ -591,8 +581,8 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
     let (vtoi, _) = size_vtoi(kit, design, progress)?;
 
     progress("size: integrator RC from the swing in the loop model");
-    let integrator = size_integrator(kit, design)?;
     let loop_sizing = loop_sizing(design)?;
+    let integrator = size_integrator(kit, design, &loop_sizing)?;
 
     Ok(Sizing {
         sized: SizedTable {

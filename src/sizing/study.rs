@@ -5,8 +5,8 @@
 use std::f64::consts::PI;
 use std::sync::Mutex;
 
-use super::r#loop::{Amplifier, Comparators, Delay, Feedback, LogLaw, Loop, LoopError, Tone, SETTLE_WORDS};
-use super::decision::{self, DecisionLaw};
+use super::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, LoopError, Tone, SETTLE_WORDS, SUBSTEPS};
+use super::decision::{self, DecisionLaw, Form, Sense};
 use crate::post::fft;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -231,8 +231,6 @@ pub fn summary_of(points: &[Point]) -> Result<(Summary, Summary), LoopError> {
 // Study report
 // ------------------------------------------------------------------------------
 
-pub type LawLookup<'a> = dyn Fn(&str, &str) -> Result<(LogLaw, LogLaw), LoopError> + Sync + 'a;
-
 // What the study holds fixed: the design's loop and the assumed amplifier
 #[derive(Debug, Clone, PartialEq)]
 pub struct Base {
@@ -263,7 +261,7 @@ impl Base {
             amplifier:   self.amplifier,
             range_v:     Some((self.headroom_v, vdd_v - self.headroom_v)),
             comparators: Comparators { delay, offsets_v: Vec::new(), noise_v: 0.0, seed: 1 },
-            substeps:    8,
+            substeps:    SUBSTEPS,
         }
     }
 
@@ -286,19 +284,13 @@ impl Base {
     }
 }
 
-// The fitted laws of designs/comp_law.tsv, flat above their largest input
-pub fn law_lookup(laws: &[DecisionLaw]) -> impl Fn(&str, &str) -> Result<(LogLaw, LogLaw), LoopError> + Sync + '_ {
-    move |condition: &str, netlist: &str| {
-        let law = decision::find(laws, condition, netlist).map_err(LoopError::Setting)?;
-        let flat_v = decision::DV_MV[decision::DV_MV.len() - 1] * 1e-3;
-        let log = |fit: &decision::Fit| LogLaw { t1_s: fit.t1_ns * 1e-9, slope_s: fit.slope_ns * 1e-9, flat_v };
-        Ok((log(&law.fall), log(&law.rise)))
-    }
-}
-
-pub fn law_delay(law: &LawLookup, condition: &str, netlist: &str, scale: f64) -> Result<Delay, LoopError> {
-    let (fall, rise) = law(condition, netlist)?;
-    Ok(Delay::Law { fall, rise, scale })
+// The law of a condition and netlist in its log fit, or in its measured form where the fit
+// is poor in either sense (the latch floor)
+pub fn law_delay(laws: &[DecisionLaw], condition: &str, netlist: &str, scale: f64) -> Result<Delay, LoopError> {
+    let law = decision::find(laws, condition, netlist).map_err(LoopError::Setting)?;
+    let poor = Sense::BOTH.iter().any(|&sense| law.fit_is_poor(sense));
+    let form = if poor { Form::Measured } else { Form::LogFit };
+    Ok(Delay::Law { law: law.clone(), form, scale })
 }
 
 fn cell(summary: &Summary) -> String {
@@ -327,7 +319,7 @@ pub struct Study {
 }
 
 // Every table of the loop study, in the order of its document
-pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn Fn(&str)) -> Result<Study, LoopError> {
+pub fn report(base: &Base, target_swing_v: f64, laws: &[DecisionLaw], progress: &dyn Fn(&str)) -> Result<Study, LoopError> {
     use std::fmt::Write as _;
     let mut out = String::new();
     let words = base.words;
@@ -373,7 +365,7 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
         let _ = write!(row, " {} |", cell(&none));
         let mut unsettled = 0.0;
         for netlist in ["latch_floor", "schematic", "extracted"] {
-            let model = trial.model(slow.vdd_v, law_delay(law, slow.name, netlist, 1.0)?);
+            let model = trial.model(slow.vdd_v, law_delay(laws, slow.name, netlist, 1.0)?);
             let (sndr, _) = trial.at_rule(&model, words, 0)?;
             let _ = write!(row, " {} |", cell(&sndr));
             if netlist == "extracted" {
@@ -410,12 +402,12 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
     progress("study: RC, clipping and offsets");
     let chosen_rc = rc_of_timing(base, base.feedback, slow.vdd_v, target_swing_v)?;
     let chosen = Base { rc_s: chosen_rc, ..base.clone() };
-    let slow_delay = law_delay(law, slow.name, "extracted", 1.0)?;
+    let slow_delay = law_delay(laws, slow.name, "extracted", 1.0)?;
     let _ = writeln!(out, "\n### RC at ss, 1.0 V, -40 C, timing {}, extracted law\n", base.feedback.name());
     let _ = writeln!(out, "| RC (ns) | swing, largest (mV) | no offsets | offsets of {:.1} mV sigma, 4 draws |\n|---|---|---|---|", base.offset_sigma_v * 1e3);
     for factor in [0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0] {
         let trial = Base { rc_s: chosen_rc * factor, ..base.clone() };
-        let model = trial.model(slow.vdd_v, slow_delay);
+        let model = trial.model(slow.vdd_v, slow_delay.clone());
         let (plain, swing) = trial.at_rule(&model, words, 0)?;
         let (offset, _) = trial.at_rule(&model, words, 4)?;
         let _ = writeln!(out, "| {:.2} | {:.0} | {} | {} |", trial.rc_s * 1e9, swing.best * 1e3, cell(&plain), cell(&offset));
@@ -427,12 +419,12 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
     let _ = writeln!(out, "| offset sigma (mV) | SNDR, 4 draws |\n|---|---|");
     for sigma_mv in [0.0, 2.0, 4.0, 6.0, 10.0, 20.0] {
         let trial = Base { offset_sigma_v: sigma_mv * 1e-3, ..chosen.clone() };
-        let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay), words, if sigma_mv > 0.0 { 4 } else { 0 })?;
+        let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay.clone()), words, if sigma_mv > 0.0 { 4 } else { 0 })?;
         let _ = writeln!(out, "| {sigma_mv} | {} |", cell(&sndr));
     }
     let _ = writeln!(out, "\n| input noise (mV rms) | SNDR |\n|---|---|");
     for noise_mv in [0.0, 0.3, 1.0, 3.0] {
-        let mut model = chosen.model(slow.vdd_v, slow_delay);
+        let mut model = chosen.model(slow.vdd_v, slow_delay.clone());
         model.comparators.noise_v = noise_mv * 1e-3;
         let (sndr, _) = chosen.at_rule(&model, words, 0)?;
         let _ = writeln!(out, "| {noise_mv} | {} |", cell(&sndr));
@@ -446,7 +438,7 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
         let mut row = format!("| {dc_gain} |");
         for unity_mhz in [250.0, 500.0, 1000.0] {
             let trial = Base { amplifier: Some(Amplifier { dc_gain, unity_hz: unity_mhz * 1e6 }), ..chosen.clone() };
-            let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay), words, 0)?;
+            let (sndr, _) = trial.at_rule(&trial.model(slow.vdd_v, slow_delay.clone()), words, 0)?;
             let _ = write!(row, " {} |", cell(&sndr));
         }
         let _ = writeln!(out, "{row}");
@@ -464,7 +456,7 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
     let _ = writeln!(out, "\n|---|{}", "---|".repeat(lengths.len()));
     let mut per_length: Vec<Vec<(f64, f64, f64)>> = vec![Vec::new(); lengths.len()];
     for condition in CONDITIONS {
-        let model = trial.model(condition.vdd_v, law_delay(law, condition.name, "extracted", 1.0)?);
+        let model = trial.model(condition.vdd_v, law_delay(laws, condition.name, "extracted", 1.0)?);
         let mut row = format!("| {} |", condition.name);
         for (index, n) in lengths.iter().enumerate() {
             let bin = trial.rule_bin(*n)?;
@@ -496,7 +488,7 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
     let _ = writeln!(out, "\n### Every odd prime bin of B, {words} words, 8 phases each\n");
     let _ = writeln!(out, "| condition | all bins median / least | rule bin {} median / least | swing, largest (mV) |\n|---|---|---|---|", chosen.rule_bin(words)?);
     for condition in CONDITIONS {
-        let model = chosen.model(condition.vdd_v, law_delay(law, condition.name, "extracted", 1.0)?);
+        let model = chosen.model(condition.vdd_v, law_delay(laws, condition.name, "extracted", 1.0)?);
         let points = sweep(&model, &bins_all, 8, words, base.jobs)?;
         let (all, swing) = summary_of(&points)?;
         let (rule, _) = chosen.at_rule(&model, words, 0)?;
@@ -510,10 +502,12 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
     let mut needed_scale = Vec::new();
     for condition in CONDITIONS {
         let (none, _) = chosen.at_rule(&chosen.model(condition.vdd_v, Delay::None), words, 0)?;
-        let (fall, rise) = law(condition.name, "extracted")?;
+        let extracted = decision::find(laws, condition.name, "extracted").map_err(LoopError::Setting)?;
+        let at_1mv = |sense: Sense| extracted.td_s(1e-3, sense).map_err(LoopError::Setting);
+        let (fall_s, rise_s) = (at_1mv(Sense::Fall)?, at_1mv(Sense::Rise)?);
         // A law so slow that every decision is lost leaves no tone, which counts as a miss
         let median_at = |scale: f64| -> Result<f64, LoopError> {
-            let model = chosen.model(condition.vdd_v, law_delay(law, condition.name, "extracted", scale)?);
+            let model = chosen.model(condition.vdd_v, law_delay(laws, condition.name, "extracted", scale)?);
             Ok(chosen.at_rule(&model, words, 0).map_or(f64::NEG_INFINITY, |(sndr, _)| sndr.median))
         };
         let (mut low, mut high) = (0.0f64, 4.0f64);
@@ -533,8 +527,7 @@ pub fn report(base: &Base, target_swing_v: f64, law: &LawLookup, progress: &dyn 
         let _ = writeln!(
             out,
             "| {} | {:.1} | {:.2} | {:.2} / {:.2} | {:.2} / {:.2} |",
-            condition.name, none.median, low, fall.td_s(1e-3) * 1e9, rise.td_s(1e-3) * 1e9,
-            low * fall.td_s(1e-3) * 1e9, low * rise.td_s(1e-3) * 1e9
+            condition.name, none.median, low, fall_s * 1e9, rise_s * 1e9, low * fall_s * 1e9, low * rise_s * 1e9
         );
     }
     Ok(Study { text: out, needed_scale })
@@ -665,7 +658,7 @@ impl CrossCheck {
 // The model at each run's tone phase and parameters, against ngspice's SNDR and swing. Every
 // run must share one tone, record length and loop. `cint_scale` is for showing that a wrong RC
 // fails the check.
-pub fn cross_check(runs: &[CheckRun], law: (LogLaw, LogLaw), cint_scale: f64) -> Result<CrossCheck, LoopError> {
+pub fn cross_check(runs: &[CheckRun], delay: Delay, cint_scale: f64) -> Result<CrossCheck, LoopError> {
     let first = runs.first().ok_or_else(|| LoopError::Setting("no ngspice runs to compare".into()))?;
     let keys = ["rin_ohm", "rleg_ohm", "cint", "a0", "fun", "threshold_v", "tone_bin", "words"];
     let timing = |run: &CheckRun| ["rz", "delay_phases", "width_phases"].map(|key| run.figures.get(key).copied());
@@ -706,8 +699,8 @@ pub fn cross_check(runs: &[CheckRun], law: (LogLaw, LogLaw), cint_scale: f64) ->
         feedback,
         amplifier: Some(Amplifier { dc_gain: first.value("a0")?, unity_hz: first.value("fun")? }),
         range_v: None,
-        comparators: Comparators { delay: Delay::Law { fall: law.0, rise: law.1, scale: 1.0 }, ..Comparators::ideal() },
-        substeps: 8,
+        comparators: Comparators { delay, ..Comparators::ideal() },
+        substeps: SUBSTEPS,
     };
 
     let mut rows = Vec::new();
