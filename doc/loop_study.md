@@ -7,8 +7,10 @@ input reaches SUM through Rin, each decision D[i] through its 8R leg, and Cint c
 amplifier from SUM to VINT. Comparator i samples VINT - VCM, less its offset and plus a noise
 draw, on the rising edge of P[i]. Its output changes td after the edge, where td follows the
 decision-time law of the comparator ("kd1s_comp: clocked comparator", section 7) at the input
-difference it saw, for the rising or the falling sense. A decision slower than the clock's high
-time (10 ns) is lost, and the output keeps its previous level.
+difference it saw, for the rising or the falling sense. The law is read through its log fit,
+or through its measured points where the fit is poor (the latch floor), and a law that gives a
+time at or below zero stops the run. A decision slower than the clock's high time (10 ns) is
+lost, and the output keeps its previous level.
 
 The feedback timing is a setting of the model.
 
@@ -68,22 +70,23 @@ Summing a word's eight bits into one sample reads 8 to 10 dB below the bitstream
 At ss, 1.0 V, -40 C the extracted comparator decides 1 mV in 6.68 ns (falling) and 5.42 ns
 (rising), and even 300 mV takes 3.37 ns and 4.47 ns. The table gives the SNDR at the tone rule
 (bin 19 of 1,024 words, 32 tone phases, median / least) for each timing, with the decision-time
-law of the latch floor, the schematic and the extracted comparator. The amplifier has a DC gain
+law of the latch floor (read through its measured points, because its log fit is poor), the
+schematic and the extracted comparator. The amplifier has a DC gain
 of 100 and a unity-gain frequency of 500 MHz, with 0.2 V of headroom. RC is set for each timing
 so that the swing with instant decisions is 357 mV peak to peak.
 
 | timing | RC (ns) | no delay | latch floor | schematic | extracted | unsettled share, extracted |
 |---|---|---|---|---|---|---|
-| held | 27.57 | 33.8 / 29.0 | 35.7 / 30.8 | 33.0 / 28.3 | 32.5 / 26.7 | 0.0001 |
+| held | 27.57 | 33.8 / 29.0 | 35.3 / 30.4 | 33.0 / 28.3 | 32.5 / 26.7 | 0.0001 |
 | retimed:1 | 40.86 | 33.2 / 28.9 | 33.0 / 27.2 | 21.8 / 19.0 | 26.8 / 23.3 | 0.3204 |
-| retimed:2 | 53.01 | 34.0 / 28.0 | 36.8 / 28.9 | 36.2 / 27.8 | 34.4 / 26.3 | 0.0484 |
+| retimed:2 | 53.01 | 34.0 / 28.0 | 36.9 / 28.9 | 36.2 / 27.8 | 34.4 / 26.3 | 0.0484 |
 | retimed:3 | 64.99 | 32.8 / 25.7 | 33.6 / 25.6 | 33.6 / 25.6 | 31.5 / 26.7 | 0.0008 |
 | retimed:4 | 75.97 | 30.0 / 24.8 | 32.0 / 24.7 | 32.0 / 24.7 | 32.8 / 24.7 | 0.0001 |
-| rz:1:1 | 2.44 | 41.0 / 38.0 | 41.0 / 38.0 | 23.0 / 21.4 | 19.4 / 16.2 | 0.5370 |
-| rz:2:1 | 3.91 | 41.1 / 35.1 | 41.1 / 35.1 | 40.0 / 35.1 | 38.1 / 34.4 | 0.0785 |
+| rz:1:1 | 2.44 | 41.0 / 38.0 | 39.2 / 37.8 | 23.0 / 21.4 | 19.4 / 16.2 | 0.5370 |
+| rz:2:1 | 3.91 | 41.1 / 35.1 | 40.4 / 35.1 | 40.0 / 35.1 | 38.1 / 34.4 | 0.0785 |
 | rz:3:1 | 4.97 | 39.0 / 34.7 | 39.0 / 34.7 | 39.0 / 34.7 | 39.4 / 34.5 | 0.0009 |
 | rz:4:1 | 6.30 | 37.5 / 29.5 | 37.5 / 29.5 | 37.5 / 29.5 | 37.5 / 29.5 | 0.0001 |
-| rz:2:2 | 8.27 | 37.4 / 34.3 | 37.4 / 34.3 | 37.9 / 34.4 | 37.0 / 31.7 | 0.0787 |
+| rz:2:2 | 8.27 | 37.4 / 34.3 | 37.8 / 34.3 | 37.9 / 34.4 | 37.0 / 31.7 | 0.0787 |
 | rz:3:2 | 11.25 | 38.0 / 32.2 | 38.0 / 32.2 | 38.0 / 32.2 | 37.7 / 29.8 | 0.0009 |
 
 The held loop stays below 35 dB in the median at this corner even with the latch floor's decision
@@ -293,7 +296,7 @@ The figures were made by the runs below, all on 2026-12-23.
 | figures | command | commit |
 |---|---|---|
 | decision-time laws | `make comp-law` (designs/comp_law.tsv) | 714672d |
-| sections 2 to 5 | `make sizes`, then `cotilo loop-study` (its tables are kept in doc/loop_study_tables.md) | 7bd5e8b, the same tables as at 1b0c441 |
+| sections 2 to 5 | `make sizes`, then `cotilo loop-study` (its tables are kept in doc/loop_study_tables.md) | 335f7c5; the comparator columns equal those of 1b0c441 |
 | clusters of section 5.4 | `cotilo loop --vdd 1.2 --rc-ns 4.97 --r-kohm 1.7 --timing rz:3:1 --law designs/comp_law.tsv --condition tt --a0 100 --fun-mhz 500 --range 0.2,1.0 --words 256 --bins 5 --phases 64` | 1b0c441 |
 | all-bin medians of section 5.7 | `cotilo loop --vdd 1.0 --words 1024 --phases 8 --timing rz:3:1 --rc-ns 4.97 --r-kohm 1.7 --range 0.2,0.8 --law designs/comp_law.tsv --condition ss_m40`, with and without `--a0 100 --fun-mhz F` | 1b0c441 |
 | section 6, held | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
