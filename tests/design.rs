@@ -110,7 +110,7 @@ fn zero_paths_are_refused() {
     assert_fails(
         "design_paths_zero.toml",
         "design.paths",
-        "must be at least 1, got 0",
+        "0 paths: must be an even count from 4 to 16",
     );
 }
 
@@ -267,7 +267,7 @@ fn every_problem_is_reported_at_once() {
     let err = design::parse_and_check("two.toml", &text, Some(&fake_pdk_root())).unwrap_err();
     let msg = err.to_string();
     assert!(
-        msg.contains("two.toml: design.paths: must be at least 1, got 0"),
+        msg.contains("two.toml: design.paths: 0 paths: must be an even count from 4 to 16"),
         "{msg}"
     );
     assert!(msg.contains("two.toml: supply.vdd_max_v: 1.5 V"), "{msg}");
@@ -310,6 +310,55 @@ fn missing_file_is_refused_with_its_path() {
 }
 
 // ------------------------------------------------------------------------------
+// Path count, widths, missing tables and encodings
+// ------------------------------------------------------------------------------
+
+#[test]
+fn path_counts_outside_the_bound_are_refused() {
+    for (name, count) in [
+        ("design_paths_1000.toml", 1000),
+        ("design_paths_18.toml", 18),
+        ("design_paths_2.toml", 2),
+        ("design_paths_7.toml", 7),
+    ] {
+        assert_fails(name, "design.paths", &format!("{count} paths"));
+        assert_fails(name, "design.paths", "an even count from 4 to 16");
+    }
+}
+
+#[test]
+fn sixteen_paths_are_accepted() {
+    let loaded = load(&case("design_paths_16.toml")).expect("16 paths lie at the bound");
+    assert_eq!(loaded.design.design.paths, 16);
+}
+
+#[test]
+fn infinite_width_is_named_as_such() {
+    assert_fails("design_width_inf.toml", "comparator.clock_n.w_um", "must be a finite width");
+    let message = load(&case("design_width_inf.toml")).unwrap_err().to_string();
+    assert!(!message.contains("below"), "{message}");
+    assert!(message.contains("(line 31)"), "{message}");
+}
+
+#[test]
+fn missing_table_is_named_with_its_keys_and_a_line() {
+    assert_fails("design_no_loop_table.toml", "loop", "missing table [loop]");
+    let message = load(&case("design_no_loop_table.toml")).unwrap_err().to_string();
+    for key in ["feedback", "record_words", "amplifier_gain", "amplifier_unity_mhz", "headroom_v"] {
+        assert!(message.contains(key), "{message}");
+    }
+    assert!(message.contains("(line "), "{message}");
+}
+
+#[test]
+fn file_that_is_not_utf8_names_its_line() {
+    let file = case("design_not_utf8.toml");
+    let message = load(&file).unwrap_err().to_string();
+    assert!(message.starts_with(&format!("{file}: ")), "{message}");
+    assert!(message.contains("not UTF-8") && message.contains("line 2"), "{message}");
+}
+
+// ------------------------------------------------------------------------------
 // Command line
 // ------------------------------------------------------------------------------
 
@@ -332,6 +381,9 @@ fn cli_refuses_every_bad_case_naming_file_and_key() {
         ("design_nfet_l_014.toml", "comparator.clock_n.l_um"),
         ("design_finger_040.toml", "comparator.inv_n.w_um"),
         ("design_fingers_zero.toml", "comparator.buf_p.fingers"),
+        ("design_paths_1000.toml", "design.paths"),
+        ("design_width_inf.toml", "comparator.clock_n.w_um"),
+        ("design_no_loop_table.toml", "loop"),
     ];
     for (name, key) in cases {
         let file = case(name);

@@ -571,3 +571,41 @@ fn lookup_without_a_table_names_the_file() {
     assert!(!output.status.success());
     assert!(stderr.contains("gmid_small/nfet_01v8_lvt-ss.tsv: cannot read the table"), "{stderr}");
 }
+
+#[test]
+fn lookup_of_an_unknown_device_names_the_known_ones() {
+    let output = cotilo(&[
+        "lookup", "--tables", "tests/cases/gmid_small", "--device", "nokit",
+        "--l", "0.15", "--vds", "0.6", "--vgs", "0.6",
+    ]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(output.stdout.is_empty());
+    assert!(stderr.contains("unknown device \"nokit\""), "{stderr}");
+    assert!(stderr.contains("nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt"), "{stderr}");
+    assert!(!stderr.contains("cannot read"), "{stderr}");
+}
+
+#[test]
+fn negative_pfet_voltage_is_explained_as_a_magnitude() {
+    for (option, value) in [("--vds", "-0.6"), ("--vgs", "-0.6"), ("--vsb", "-0.1")] {
+        let mut args: Vec<String> = ["lookup", "--tables", "tests/cases/gmid_small", "--device", "pfet_01v8_lvt", "--l", "0.35"]
+            .iter()
+            .map(|arg| arg.to_string())
+            .collect();
+        for name in ["--vds", "--vgs"] {
+            if name != option {
+                args.extend([name.to_string(), "0.6".to_string()]);
+            }
+        }
+        args.push(format!("{option}={value}"));
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_cotilo"))
+            .args(&args)
+            .current_dir(env!("CARGO_MANIFEST_DIR"))
+            .output()
+            .unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{option}: {stderr}");
+        assert!(stderr.contains("pfet voltages are magnitudes"), "{option}: {stderr}");
+    }
+}

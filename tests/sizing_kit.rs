@@ -321,3 +321,22 @@ fn size_refuses_a_follower_that_leaves_no_window() {
     assert!(stderr.contains(file) && stderr.contains("no resistor length reaches the window of 4"), "{stderr}");
     assert!(!out_dir.exists(), "{} was created", out_dir.display());
 }
+
+#[test]
+fn size_into_a_blocked_output_writes_nothing() {
+    let dir = scratch("blocked");
+    std::fs::create_dir_all(dir.join("kd1s/sizes.tcl")).unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
+        .args(["size", "--tables", &tables().display().to_string(), "--out", &dir.display().to_string()])
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("sizes.tcl") && stderr.contains("is a folder"), "{stderr}");
+    for file in ["kd1s/sizing.toml", "kd1s/sizing.md"] {
+        assert!(!dir.join(file).exists(), "{file} was written");
+    }
+    let left: Vec<_> = std::fs::read_dir(dir.join("kd1s")).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(left.len(), 1, "{left:?}");
+}

@@ -4,7 +4,7 @@
 [design]
 name         = "kd1s_k8"
 kit          = "sky130A"
-paths        = 1
+paths        = 4
 fs_mhz       = 50.0
 osr          = 1
 

@@ -1,0 +1,243 @@
+// ==============================================================================
+// cli.rs  Refused runs and help of the command line
+// ==============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("cli").join(name);
+    if dir.exists() {
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn cotilo(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_cotilo"))
+        .args(args)
+        .current_dir(root())
+        .output()
+        .expect("cotilo runs")
+}
+
+// Explicit loop settings, so that no sizing file is read
+const LOOP: [&str; 7] = ["loop", "--timing", "rz:3:1", "--rc-ns", "4.97", "--r-kohm", "1.7"];
+
+fn loop_run(extra: &[&str]) -> Output {
+    let args: Vec<&str> = LOOP.iter().chain(extra).copied().collect();
+    cotilo(&args)
+}
+
+// A refused run exits 1 with one clear message, prints nothing and leaves no file.
+fn assert_refused(output: &Output, what: &str, record: Option<&Path>) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "exit code, stderr:\n{stderr}");
+    assert!(stderr.contains(what), "stderr should say `{what}`:\n{stderr}");
+    assert!(!stderr.contains("panicked"), "{stderr}");
+    assert!(output.stdout.is_empty(), "stdout:\n{}", String::from_utf8_lossy(&output.stdout));
+    if let Some(path) = record {
+        assert!(!path.exists(), "{} was written", path.display());
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Loop model
+// ------------------------------------------------------------------------------
+
+#[test]
+fn record_without_a_tone_bin_is_refused() {
+    let dir = scratch("no_bin");
+    let record = dir.join("r.edges");
+    let path = record.display().to_string();
+
+    // 47 words leave 2 bins in B at K = 8 and OSR 64; 48 words leave 3, the first odd prime
+    for words in ["16", "47"] {
+        let output = loop_run(&["--words", words, "--record", &path]);
+        assert_refused(&output, "no odd prime tone bin", Some(&record));
+    }
+    let output = loop_run(&["--words", "48", "--record", &path]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(record.is_file());
+}
+
+#[test]
+fn one_path_without_a_tone_bin_is_refused() {
+    let dir = scratch("one_path");
+    let record = dir.join("r.edges");
+    let output = loop_run(&["--paths", "1", "--words", "256", "--record", &record.display().to_string()]);
+    assert_refused(&output, "no odd prime tone bin", Some(&record));
+}
+
+#[test]
+fn zero_words_are_refused_before_any_output() {
+    assert_refused(&loop_run(&["--words", "0"]), "--words", None);
+}
+
+#[test]
+fn failed_sweep_leaves_no_record() {
+    let dir = scratch("failed_sweep");
+    let record = dir.join("r.edges");
+    let output = loop_run(&["--td-ns", "1e6", "--words", "256", "--record", &record.display().to_string()]);
+    assert_refused(&output, "no power at the tone bin", Some(&record));
+}
+
+#[test]
+fn out_of_range_settings_are_refused_by_option() {
+    for (args, what) in [
+        (vec!["--offset-sigma-mv=-5"], "--offset-sigma-mv"),
+        (vec!["--noise-uv=-1"], "--noise-uv"),
+        (vec!["--dbfs", "nan"], "--dbfs must be a finite level"),
+        (vec!["--dbfs", "0.5"], "--dbfs"),
+        (vec!["--rc-ns=-1"], "--rc-ns must be"),
+        (vec!["--r-kohm", "0"], "--r-kohm must be"),
+        (vec!["--phases", "0"], "--phases"),
+        (vec!["--substeps", "0"], "--substeps"),
+        (vec!["--paths", "1000"], "1 to 16 paths"),
+        (vec!["--paths", "17"], "1 to 16 paths"),
+        (vec!["--fs-mhz=-50"], "--fs-mhz"),
+        (vec!["--vdd", "0.9"], "--vdd"),
+        (vec!["--condition", "ss"], "--law"),
+        (vec!["--law-scale", "2"], "--law"),
+    ] {
+        let mut all = args.clone();
+        all.extend(["--words", "64"]);
+        let output = loop_run(&all);
+        assert_refused(&output, what, None);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!stderr.contains("Cint"), "{args:?}: {stderr}");
+    }
+}
+
+#[test]
+fn settings_at_their_limits_run() {
+    for args in [
+        vec!["--offset-sigma-mv", "0"],
+        vec!["--dbfs", "0"],
+        vec!["--paths", "16"],
+        vec!["--vdd", "1.0"],
+        vec!["--vdd", "1.4"],
+    ] {
+        let mut all = args.clone();
+        all.extend(["--words", "64"]);
+        let output = loop_run(&all);
+        assert!(output.status.success(), "{args:?}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+}
+
+#[test]
+fn loop_prints_the_tone_phase_in_degrees() {
+    let output = loop_run(&["--words", "64", "--bins", "3", "--phases", "4"]);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("| bin | tone phase (deg) |"), "{stdout}");
+    for degrees in ["| 3 | 0 |", "| 3 | 90 |", "| 3 | 180 |", "| 3 | 270 |"] {
+        assert!(stdout.contains(degrees), "{degrees}:\n{stdout}");
+    }
+}
+
+#[test]
+fn loop_without_sizes_names_what_to_give() {
+    let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_no_such_file.toml", "--words", "64"]);
+    assert_refused(&output, "tests/cases/sizing_no_such_file.toml", None);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("--timing, --rc-ns and --r-kohm"), "{stderr}");
+}
+
+#[test]
+fn loop_study_refuses_zero_phases_by_option() {
+    let output = cotilo(&["loop-study", "--sizing", "tests/cases/sizing_no_such_file.toml", "--phases", "0"]);
+    assert_refused(&output, "--phases must be at least 1", None);
+    let output = cotilo(&["loop-study", "--sizing", "tests/cases/sizing_no_such_file.toml", "--words", "0"]);
+    assert_refused(&output, "--words", None);
+}
+
+// ------------------------------------------------------------------------------
+// Help
+// ------------------------------------------------------------------------------
+
+// Every option line of a subcommand's help carries a description after its value name.
+fn options_without_help(command: &str) -> Vec<String> {
+    let output = cotilo(&[command, "--help"]);
+    assert!(output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    let mut bare = Vec::new();
+    let lines: Vec<&str> = text.lines().collect();
+    for (index, line) in lines.iter().enumerate() {
+        let trimmed = line.trim_start();
+        if !trimmed.starts_with("--") && !trimmed.starts_with("-h") && !trimmed.starts_with("-V") {
+            continue;
+        }
+        let described = trimmed.split("  ").filter(|part| !part.trim().is_empty()).count() > 1;
+        let continued = lines.get(index + 1).is_some_and(|next| {
+            let indent = next.len() - next.trim_start().len();
+            !next.trim().is_empty() && indent > line.len() - trimmed.len() && !next.trim_start().starts_with('-')
+        });
+        if !described && !continued {
+            bare.push(trimmed.to_string());
+        }
+    }
+    bare
+}
+
+#[test]
+fn every_option_has_help() {
+    for command in ["lookup", "loop", "loop-study", "predict", "size", "loop-check"] {
+        let bare = options_without_help(command);
+        assert!(bare.is_empty(), "{command}: options without help: {bare:?}");
+    }
+}
+
+#[test]
+fn top_level_help_describes_every_subcommand() {
+    let output = cotilo(&["--help"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    let mut seen = 0;
+    for line in text.lines().skip_while(|line| !line.starts_with("Commands:")).skip(1) {
+        if line.trim().is_empty() {
+            break;
+        }
+        seen += 1;
+        assert!(line.trim().split_whitespace().count() > 1, "no description: {line:?}\n{text}");
+    }
+    assert!(seen >= 12, "{text}");
+    assert!(text.contains("loop-study  Print the tables of the loop study"), "{text}");
+}
+
+#[test]
+fn predict_help_explains_the_sndr_columns() {
+    let output = cotilo(&["predict", "--help"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    for words in ["median", "least", "tone phases", "256", "2,048", "sndr"] {
+        assert!(text.contains(words), "predict --help should say `{words}`:\n{text}");
+    }
+}
+
+#[test]
+fn loop_takes_the_sized_timing_rc_and_r_by_default() {
+    let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_k8.toml", "--words", "64"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    assert!(stderr.contains("rz:3:1 feedback, RC 4.97 ns, R 1.7 kOhm"), "{stderr}");
+
+    // an option still overrides the sizes
+    let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_k8.toml", "--words", "64", "--timing", "held"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("held feedback, RC 4.97 ns"), "{stderr}");
+}
+
+#[test]
+fn tone_level_reaches_every_run_of_the_sweep() {
+    let swing = |level: &str| {
+        let output = loop_run(&["--words", "64", "--bins", "3", "--dbfs", level]);
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+        stdout.lines().find(|line| line.starts_with("sndr_db:")).unwrap().to_string()
+    };
+    assert_ne!(swing("-6"), swing("-20"));
+}
