@@ -5,12 +5,14 @@
 use std::fmt;
 use std::fmt::Write as _;
 use std::ops::Range;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use serde::Deserialize;
 use thiserror::Error;
 use toml::de::{DeTable, DeValue, Deserializer};
 use toml::Spanned;
+
+use crate::kit::{kit_problem, RESISTOR_WIDTHS_UM, TEMP_MAX_C, TEMP_MIN_C};
 
 // ------------------------------------------------------------------------------
 // Defaults and limits
@@ -19,12 +21,12 @@ use toml::Spanned;
 pub const DEFAULT_DESIGN_TOML: &str = include_str!("../designs/kd1s_k8.toml");
 pub const DEFAULT_DESIGN_PATH: &str = "designs/kd1s_k8.toml";
 
-pub const KNOWN_KIT:       &str = "sky130A";
 pub const VDD_MIN_V:       f64  = 1.0;
 pub const VDD_MAX_V:       f64  = 1.4;
-pub const TEMP_MIN_C:      f64  = -40.0;
-pub const TEMP_MAX_C:      f64  = 125.0;
 pub const MIN_FINGER_W_UM: f64  = 0.42;
+
+// Even path counts that the ring of K/2 stages and the planned compiles cover
+pub const PATHS: std::ops::RangeInclusive<u32> = 4..=16;
 
 // One input device shrunk fourfold must still be 0.42 um wide, the narrowest width the
 // kit's models cover.
@@ -265,7 +267,9 @@ impl Comparator {
         for (group, device) in self.groups() {
             let key = format!("comparator.{group}");
             let transistor = transistor(group);
-            if !(device.w_um >= MIN_FINGER_W_UM && device.w_um.is_finite()) {
+            if !device.w_um.is_finite() {
+                fail(format!("{key}.w_um"), format!("must be a finite width in um, got {}", device.w_um));
+            } else if device.w_um < MIN_FINGER_W_UM {
                 let message = format!(
                     "{} um is below the minimum finger width of {MIN_FINGER_W_UM} um, \
                      the smallest width the kit's models cover",
@@ -281,7 +285,9 @@ impl Comparator {
                 );
                 fail(format!("{key}.w_um"), message);
             }
-            if !(device.l_um >= transistor.min_l_um && device.l_um.is_finite()) {
+            if !device.l_um.is_finite() {
+                fail(format!("{key}.l_um"), format!("must be a finite length in um, got {}", device.l_um));
+            } else if device.l_um < transistor.min_l_um {
                 let message = format!(
                     "{} um is below the {} minimum of {} um",
                     device.l_um, transistor.device, transistor.min_l_um
@@ -330,11 +336,10 @@ impl fmt::Display for Problem {
 
 #[derive(Debug, Error)]
 pub enum DesignError {
-    #[error("{file}: cannot read the design file")]
+    #[error("{message}")]
     Read {
         file: String,
-        #[source]
-        source: std::io::Error,
+        message: String,
     },
     #[error("{file}: not valid TOML at line {line}, column {column}: {message}")]
     Syntax {
@@ -374,12 +379,6 @@ pub struct LoadedDesign {
     pub design: Design,
 }
 
-pub fn pdk_root_from_env() -> Option<PathBuf> {
-    std::env::var_os("PDK_ROOT")
-        .filter(|value| !value.is_empty())
-        .map(PathBuf::from)
-}
-
 pub fn load(path: Option<&Path>, pdk_root: Option<&Path>) -> Result<LoadedDesign, DesignError> {
     let Some(path) = path else {
         let label = format!("{DEFAULT_DESIGN_PATH} (built in)");
@@ -390,9 +389,9 @@ pub fn load(path: Option<&Path>, pdk_root: Option<&Path>) -> Result<LoadedDesign
         });
     };
     let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|source| DesignError::Read {
+    let text = crate::files::read_text(path).map_err(|message| DesignError::Read {
         file: file.clone(),
-        source,
+        message: message.replacen(": cannot read", ": cannot read the design file", 1),
     })?;
     let design = parse_and_check(&file, &text, pdk_root)?;
     Ok(LoadedDesign { source: file, design })
@@ -444,8 +443,12 @@ impl Design {
         if let Some(message) = kit_problem(&table.kit, pdk_root) {
             fail("design.kit", message);
         }
-        if table.paths < 1 {
-            fail("design.paths", format!("must be at least 1, got {}", table.paths));
+        let paths_ok = PATHS.contains(&table.paths) && table.paths % 2 == 0;
+        if !paths_ok {
+            fail("design.paths", format!(
+                "{} paths: must be an even count from {} to {}, because the ring runs K/2 \
+                 non-overlap stages and the phase bus is planned for the K = 4, 8 and 16 compiles",
+                table.paths, PATHS.start(), PATHS.end()));
         }
         if !(table.fs_mhz > 0.0 && table.fs_mhz.is_finite()) {
             let message = format!("must be a finite rate above 0 MHz, got {}", table.fs_mhz);
@@ -494,7 +497,9 @@ impl Design {
             }
         }
 
-        problems.extend(self.check_plan());
+        problems.extend(self.check_plan().into_iter().filter(|problem| {
+            paths_ok || !matches!(problem.key.as_str(), "loop.feedback" | "loop.record_words")
+        }));
         problems
     }
 
@@ -511,7 +516,9 @@ impl Design {
 
         let vtoi = &self.vtoi;
         for (name, device) in [("native", &vtoi.native), ("diode", &vtoi.diode)] {
-            if !(device.w_um >= MIN_FINGER_W_UM && device.w_um.is_finite()) {
+            if !device.w_um.is_finite() {
+                fail(&format!("vtoi.{name}.w_um"), format!("must be a finite width in um, got {}", device.w_um));
+            } else if device.w_um < MIN_FINGER_W_UM {
                 fail(&format!("vtoi.{name}.w_um"), format!(
                     "{} um is below the minimum finger width of {MIN_FINGER_W_UM} um", device.w_um));
             }
@@ -522,10 +529,10 @@ impl Design {
                 fail(&format!("vtoi.{name}.fingers"), format!("must be at least 1, got {}", device.fingers));
             }
         }
-        if !crate::gmid::resistor::WIDTHS_UM.contains(&vtoi.resistor_w_um) {
+        if !RESISTOR_WIDTHS_UM.contains(&vtoi.resistor_w_um) {
             fail("vtoi.resistor_w_um", format!(
                 "{} um is not one of the tabled resistor widths {:?} um",
-                vtoi.resistor_w_um, crate::gmid::resistor::WIDTHS_UM));
+                vtoi.resistor_w_um, RESISTOR_WIDTHS_UM));
         }
         if !(vtoi.window > 1.0 && vtoi.window.is_finite()) {
             fail("vtoi.window", format!("must be above 1, got {}", vtoi.window));
@@ -673,29 +680,6 @@ impl Design {
     }
 }
 
-pub(crate) fn kit_problem(kit: &str, pdk_root: Option<&Path>) -> Option<String> {
-    if kit != KNOWN_KIT {
-        return Some(format!(
-            "unknown kit {kit:?}; the only kit Cotilo knows is {KNOWN_KIT:?}"
-        ));
-    }
-    let Some(root) = pdk_root else {
-        return Some(format!(
-            "PDK_ROOT is not set, so the {KNOWN_KIT} kit cannot be found; \
-             set PDK_ROOT to the folder that holds {KNOWN_KIT}/"
-        ));
-    };
-    let folder = root.join(kit);
-    if !folder.is_dir() {
-        return Some(format!(
-            "kit folder {} does not exist (PDK_ROOT is {})",
-            folder.display(),
-            root.display()
-        ));
-    }
-    None
-}
-
 // ------------------------------------------------------------------------------
 // Parsing
 // ------------------------------------------------------------------------------
@@ -790,6 +774,15 @@ impl<'a> Document<'a> {
         let raw = error.message().trim();
 
         let (key, message) = if let Some(field) = backticked(raw, "missing field ") {
+            let keys = builtin_keys(field);
+            if found.is_empty() && !keys.is_empty() {
+                let line = self.text.lines().count().max(1);
+                let message = format!(
+                    "missing table [{field}]; the file ends at line {line} without it, and it must hold {}",
+                    keys.join(", ")
+                );
+                return Problem { key: field.to_string(), message, line: Some(line) };
+            }
             (join_key(found, field), "missing key".to_string())
         } else if let Some(field) = backticked(raw, "unknown field ") {
             let key = if found == field || found.ends_with(&format!(".{field}")) {
@@ -808,6 +801,18 @@ impl<'a> Document<'a> {
             line: span.map(|span| line_col(self.text, span.start).0),
         }
     }
+}
+
+// Keys of a top-level table of the built-in design, or none for another name
+fn builtin_keys(table: &str) -> Vec<String> {
+    let tree = DeTable::parse(DEFAULT_DESIGN_TOML).expect("the built-in design parses");
+    let keys = tree.get_ref().iter().find(|(key, _)| key.get_ref() == table).map(|(_, value)| {
+        match value.get_ref() {
+            DeValue::Table(inner) => inner.iter().map(|(name, _)| name.get_ref().to_string()).collect(),
+            _ => Vec::new(),
+        }
+    });
+    keys.unwrap_or_default()
 }
 
 fn join_key(parent: &str, field: &str) -> String {

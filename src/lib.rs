@@ -3,7 +3,9 @@
 // ==============================================================================
 
 pub mod design;
+pub mod files;
 pub mod gmid;
+pub mod kit;
 pub mod netlist;
 pub mod ngspice;
 pub mod post;

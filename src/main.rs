@@ -63,8 +63,13 @@ enum Command {
         about = "Print the predictions of the sized design at tt, ss and ff",
         long_about = "Print the predictions of the sized design at tt, ss and ff.\n\n\
                       For each corner of the specification: the VCO frequency at Vctl = 0.3 V \
-                      and at VDD, the Vctl that gives the design's fs, the integrator's \
-                      peak-to-peak swing at -6 dBFS and the comparator's offset sigma."
+                      (row fvco_low) and at VDD (row fvco_high), the Vctl that gives the design's \
+                      fs, the integrator's peak-to-peak swing at -6 dBFS, the SNDR of the loop \
+                      model (row sndr) and the comparator's offset sigma (row offset).\n\n\
+                      The SNDR columns give the median and the least over tone phases at the \
+                      tone rule's bin: 128 phases at the CI record of 256 words, and 32 phases \
+                      at the long record of 2,048 words that the crossings run uses. The median \
+                      is the expected reading of a run; the least is the worst phase."
     )]
     Predict {
         #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
@@ -109,16 +114,19 @@ enum Command {
         temp: f64,
         #[arg(long = "l", value_name = "UM", help = "Length, one of the swept values")]
         l_um: f64,
-        #[arg(long = "vsb", value_name = "V", default_value_t = 0.0)]
+        #[arg(long = "vsb", value_name = "V", default_value_t = 0.0, allow_negative_numbers = true,
+              help = "Source-bulk voltage (VBS for a pfet)")]
         vsb_v: f64,
-        #[arg(long = "vds", value_name = "V")]
+        #[arg(long = "vds", value_name = "V", allow_negative_numbers = true,
+              help = "Drain-source voltage (VSD for a pfet)")]
         vds_v: f64,
         #[arg(long = "vgs", value_name = "V", allow_negative_numbers = true,
-              conflicts_with_all = ["gm_id", "id_per_w"])]
+              conflicts_with_all = ["gm_id", "id_per_w"], help = "Gate-source voltage (VSG for a pfet)")]
         vgs_v: Option<f64>,
-        #[arg(long = "gm-id", value_name = "PER_V", conflicts_with = "id_per_w")]
+        #[arg(long = "gm-id", value_name = "PER_V", conflicts_with = "id_per_w",
+              help = "gm/ID to solve VGS for, on the strong-inversion side of its peak")]
         gm_id: Option<f64>,
-        #[arg(long = "id-per-w", value_name = "A_PER_UM")]
+        #[arg(long = "id-per-w", value_name = "A_PER_UM", help = "Drain current per width to solve VGS for")]
         id_per_w: Option<f64>,
         #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
         tables: PathBuf,
@@ -146,13 +154,6 @@ enum Command {
     Loop(LoopArgs),
 
     #[command(
-        about = "Print the tables of the loop study",
-        long_about = "Print the tables of the loop study.\n\n\
-                      Runs the time-step model over the feedback timings, decision times, RC, \
-                      offsets, noise, amplifier, record lengths and tone bins, with the \
-                      comparator's decision-time laws, and prints each table in Markdown."
-    )]
-    #[command(
         about = "Compare the loop model with ngspice runs of the loop check deck",
         long_about = "Compare the loop model with ngspice runs of the loop check deck.\n\n\
                       Reads PREFIX_phaseN.edges and PREFIX_phaseN.txt (the run's results and \
@@ -171,16 +172,23 @@ enum Command {
         netlist: String,
     },
 
+    #[command(
+        about = "Print the tables of the loop study",
+        long_about = "Print the tables of the loop study.\n\n\
+                      Runs the time-step model over the feedback timings, decision times, RC, \
+                      offsets, noise, amplifier, record lengths and tone bins, with the \
+                      comparator's decision-time laws, and prints each table in Markdown."
+    )]
     LoopStudy {
         #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
               help = "Sizes written by `cotilo size`: R, timing, amplifier and swing")]
         sizing: PathBuf,
         #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH, help = "Decision-time laws")]
         law: PathBuf,
-        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.09,
+        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.09, allow_negative_numbers = true,
               help = "Offset sigma of the draws [default: the extracted comparator's]")]
         offset_sigma_mv: f64,
-        #[arg(long, value_name = "N", default_value_t = 1024)]
+        #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length of the tables, in words")]
         words: usize,
         #[arg(long, value_name = "N", default_value_t = 32, help = "Tone phases a point")]
         phases: usize,
@@ -325,8 +333,7 @@ impl HeaderArgs {
     fn read(&self, wrdata: &std::path::Path) -> Result<Record> {
         let (header, threshold_v) = self.header()?;
         let file = wrdata.display().to_string();
-        let text = std::fs::read_to_string(wrdata)
-            .with_context(|| format!("{file}: cannot read"))?;
+        let text = cotilo::files::read_text(wrdata).map_err(anyhow::Error::msg)?;
         Ok(Record::from_wrdata(&file, &text, header, threshold_v)?)
     }
 
@@ -350,7 +357,7 @@ fn main() -> ExitCode {
 }
 
 fn run(cli: Cli) -> Result<()> {
-    let pdk_root = design::pdk_root_from_env();
+    let pdk_root = cotilo::kit::pdk_root_from_env();
     match cli.command {
         Command::Netlist { sizing, out } => {
             let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
@@ -363,25 +370,32 @@ fn run(cli: Cli) -> Result<()> {
         Command::Size { design, kit, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
             let kit = kit.open(pdk_root.as_deref())?;
+            let outputs = [plan::SIZING_TOML_PATH, plan::SIZES_TCL_PATH, plan::REPORT_PATH].map(|relative| out.join(relative));
+            cotilo::files::check_destinations(outputs.iter().map(|path| path.as_path())).map_err(anyhow::Error::msg)?;
+
             let progress = |line: &str| eprintln!("{line}");
             let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
                 .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
+            let predictions = sizing::report::predict_all(&kit, &sized, &progress).map_err(anyhow::Error::msg)?;
             let tables_name = kit.dir.display().to_string();
-            let report = sizing::report::render(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
-            for (relative, text) in [
-                (plan::SIZING_TOML_PATH, plan::sizing_toml(&sized, &tables_name)),
-                (plan::SIZES_TCL_PATH, plan::sizes_tcl(&sized)),
-                (plan::REPORT_PATH, report),
-            ] {
-                let path = netlist::write_file(&out, relative, &text)?;
+            let report = sizing::report::render(&tables_name, &sized, &predictions).map_err(anyhow::Error::msg)?;
+            let [toml_path, tcl_path, report_path] = outputs;
+            let files = [
+                (toml_path, plan::sizing_toml(&sized, &tables_name)),
+                (tcl_path, plan::sizes_tcl(&sized)),
+                (report_path, report),
+            ];
+            cotilo::files::write_all(&files).map_err(anyhow::Error::msg)?;
+            for (path, _) in &files {
                 println!("wrote {}", path.display());
             }
         }
         Command::Predict { sizing, kit } => {
             let sized = plan::Sizing::load(&sizing).map_err(|message| anyhow::anyhow!(message))?;
             let kit = kit.open(pdk_root.as_deref())?;
-            let text = sizing::report::predictions(&kit, &sized).map_err(|message| anyhow::anyhow!(message))?;
-            print!("{text}");
+            let progress = |line: &str| eprintln!("{line}");
+            let predictions = sizing::report::predict_all(&kit, &sized, &progress).map_err(anyhow::Error::msg)?;
+            print!("{}", sizing::report::predictions(&sized, &predictions));
         }
         Command::Tables { grid, out, corners, jobs } => {
             let loaded = gmid::grid::load(grid.as_deref(), pdk_root.as_deref())?;
@@ -416,6 +430,16 @@ fn run(cli: Cli) -> Result<()> {
         Command::Lookup {
             device, corner, temp, l_um, vsb_v, vds_v, vgs_v, gm_id, id_per_w, tables,
         } => {
+            let pfet = gmid::grid::model(&device).is_some_and(|model| model.polarity == gmid::Polarity::P);
+            let negative = [("--vsb", Some(vsb_v)), ("--vds", Some(vds_v)), ("--vgs", vgs_v)]
+                .into_iter()
+                .find(|(_, value)| value.is_some_and(|v| v < 0.0));
+            if let (true, Some((option, Some(value)))) = (pfet, negative) {
+                anyhow::bail!(
+                    "{option} {value}: pfet voltages are magnitudes (VSG, VSD, VBS), so give {option} {}",
+                    -value
+                );
+            }
             let table = table::open(&tables, &device, &corner)?;
             let mut bias = Bias { temp_c: temp, l_um, vsb_v, vgs_v: 0.0, vds_v };
             bias.vgs_v = match (vgs_v, gm_id, id_per_w) {
@@ -476,8 +500,7 @@ fn run(cli: Cli) -> Result<()> {
             );
             let comment = format!("Written by `{command}`. Rerun it rather than edit.");
             let comment = comment.replace('\n', " ");
-            std::fs::write(&out, record.to_text(&comment))
-                .with_context(|| format!("{}: cannot write", out.display()))?;
+            cotilo::files::write_all(&[(out.clone(), record.to_text(&comment))]).map_err(anyhow::Error::msg)?;
             println!("wrote {}", out.display());
         }
         Command::Loop(args) => run_loop(&args)?,
@@ -507,6 +530,16 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs } => {
             use cotilo::sizing::study;
+            if phases < 1 {
+                anyhow::bail!("--phases must be at least 1");
+            }
+            if words < 2 {
+                anyhow::bail!("--words must be at least 2, got {words}");
+            }
+            if jobs == Some(0) {
+                anyhow::bail!("--jobs must be at least 1");
+            }
+            settled_option("--offset-sigma-mv", offset_sigma_mv)?;
             let sized = plan::Sizing::load(&sizing).map_err(anyhow::Error::msg)?;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
             let base = study::Base {
@@ -529,8 +562,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Law { runs, out } => {
             let laws = decision::collect(&runs).map_err(|message| anyhow::anyhow!(message))?;
             let out_name = out.display().to_string();
-            std::fs::write(&out, decision::render_laws(&laws))
-                .with_context(|| format!("{out_name}: cannot write the table"))?;
+            cotilo::files::write_all(&[(out.clone(), decision::render_laws(&laws))]).map_err(anyhow::Error::msg)?;
             println!("wrote {out_name}");
             println!("{:<9} {:<12} {:<5} {:>8} {:>9} {:>12} {:>9}", "condition", "netlist", "sense",
                      "t1 (ns)", "slope", "residual", "of td");
@@ -581,51 +613,63 @@ impl KitArgs {
 
 #[derive(Debug, clap::Args)]
 struct LoopArgs {
-    #[arg(long, value_name = "V", default_value_t = 1.2)]
+    #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
+          help = "Sizes written by `cotilo size`, read for the timing, RC, R, paths and fs that are not given")]
+    sizing: PathBuf,
+    #[arg(long, value_name = "V", default_value_t = 1.2, help = "Supply, 1.0 V to 1.4 V")]
     vdd: f64,
-    #[arg(long, value_name = "K", help = "Paths [default: the design's]")]
+    #[arg(long, value_name = "K", help = "Paths, 1 to 16 [default: the sized design's]")]
     paths: Option<usize>,
-    #[arg(long = "fs-mhz", value_name = "MHZ", help = "Per-path rate [default: the design's]")]
+    #[arg(long = "fs-mhz", value_name = "MHZ", allow_negative_numbers = true,
+          help = "Per-path rate [default: the sized design's]")]
     fs_mhz: Option<f64>,
-    #[arg(long = "rc-ns", value_name = "NS", default_value_t = 20.0, help = "R Cint")]
-    rc_ns: f64,
-    #[arg(long = "r-kohm", value_name = "KOHM", default_value_t = 8.0, help = "R, a leg being K R")]
-    r_kohm: f64,
-    #[arg(long, value_name = "TIMING", default_value = "held",
-          help = "held, retimed:DELAY or rz:DELAY:WIDTH, in phase intervals")]
-    timing: String,
-    #[arg(long = "td-ns", value_name = "NS", conflicts_with = "law", help = "Fixed decision time")]
+    #[arg(long = "rc-ns", value_name = "NS", allow_negative_numbers = true,
+          help = "R Cint [default: the sized design's]")]
+    rc_ns: Option<f64>,
+    #[arg(long = "r-kohm", value_name = "KOHM", allow_negative_numbers = true,
+          help = "R, a leg being K R [default: the sized design's]")]
+    r_kohm: Option<f64>,
+    #[arg(long, value_name = "TIMING",
+          help = "held, retimed:DELAY or rz:DELAY:WIDTH, in phase intervals [default: the sized design's]")]
+    timing: Option<String>,
+    #[arg(long = "td-ns", value_name = "NS", conflicts_with = "law", allow_negative_numbers = true,
+          help = "Fixed decision time [default: instant decisions]")]
     td_ns: Option<f64>,
     #[arg(long, value_name = "FILE", help = "Decision-time laws (designs/comp_law.tsv)")]
     law: Option<PathBuf>,
-    #[arg(long, value_name = "NAME", default_value = "tt", help = "Condition of the law")]
-    condition: String,
-    #[arg(long, value_name = "NAME", default_value = "extracted", help = "Netlist of the law")]
-    netlist: String,
-    #[arg(long = "law-scale", value_name = "X", default_value_t = 1.0, help = "Factor on the law's td")]
-    law_scale: f64,
-    #[arg(long, value_name = "N", default_value_t = 1024)]
+    #[arg(long, value_name = "NAME", help = "Condition of the law: tt, ss, ff or ss_m40 [default: tt]")]
+    condition: Option<String>,
+    #[arg(long, value_name = "NAME", help = "Netlist of the law: extracted or schematic [default: extracted]")]
+    netlist: Option<String>,
+    #[arg(long = "law-scale", value_name = "X", allow_negative_numbers = true,
+          help = "Factor on the law's td [default: 1]")]
+    law_scale: Option<f64>,
+    #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length, in words of K bits")]
     words: usize,
     #[arg(long, value_name = "LIST", value_delimiter = ',',
           help = "Tone bins [default: the odd primes of the band]")]
     bins: Vec<usize>,
     #[arg(long, value_name = "N", default_value_t = 1, help = "Tone phases, evenly spread")]
     phases: usize,
-    #[arg(long = "dbfs", value_name = "DB", default_value_t = -6.0, allow_negative_numbers = true)]
+    #[arg(long = "dbfs", value_name = "DB", default_value_t = -6.0, allow_negative_numbers = true,
+          help = "Tone level, at or below full scale")]
     level_dbfs: f64,
-    #[arg(long = "a0", value_name = "X", help = "Amplifier DC gain [default: ideal]")]
+    #[arg(long = "a0", value_name = "X", allow_negative_numbers = true,
+          help = "Amplifier DC gain [default: ideal]")]
     dc_gain: Option<f64>,
-    #[arg(long = "fun-mhz", value_name = "MHZ", default_value_t = 1000.0,
+    #[arg(long = "fun-mhz", value_name = "MHZ", default_value_t = 1000.0, allow_negative_numbers = true,
           help = "Amplifier unity-gain frequency, with --a0")]
     unity_mhz: f64,
-    #[arg(long, value_name = "LOW,HIGH", value_delimiter = ',', help = "VINT output range (V)")]
+    #[arg(long, value_name = "LOW,HIGH", value_delimiter = ',', allow_negative_numbers = true,
+          help = "VINT output range (V) [default: unclipped]")]
     range: Vec<f64>,
-    #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 0.0,
+    #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 0.0, allow_negative_numbers = true,
           help = "Sigma of the per-path offsets, drawn from --seed")]
     offset_sigma_mv: f64,
-    #[arg(long = "noise-uv", value_name = "UV", default_value_t = 0.0, help = "Input noise per decision (rms)")]
+    #[arg(long = "noise-uv", value_name = "UV", default_value_t = 0.0, allow_negative_numbers = true,
+          help = "Input noise per decision (rms)")]
     noise_uv: f64,
-    #[arg(long, value_name = "N", default_value_t = 1)]
+    #[arg(long, value_name = "N", default_value_t = 1, help = "Seed of the offset and noise draws")]
     seed: u64,
     #[arg(long, value_name = "N", default_value_t = 8, help = "Integration sub-steps a phase interval")]
     substeps: u32,
@@ -635,75 +679,182 @@ struct LoopArgs {
     record: Option<PathBuf>,
 }
 
+// A number that must be finite and above zero, named by its option
+fn positive_option(option: &str, value: f64) -> Result<f64> {
+    if value > 0.0 && value.is_finite() {
+        Ok(value)
+    } else {
+        anyhow::bail!("{option} must be a finite value above 0, got {value}")
+    }
+}
+
+fn settled_option(option: &str, value: f64) -> Result<f64> {
+    if value >= 0.0 && value.is_finite() {
+        Ok(value)
+    } else {
+        anyhow::bail!("{option} must be a finite value of 0 or more, got {value}")
+    }
+}
+
 fn run_loop(args: &LoopArgs) -> Result<()> {
-    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Tone};
+    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Tone, MAX_PATHS};
     use cotilo::sizing::study;
 
-    let design = design::Design::builtin();
-    let paths = args.paths.unwrap_or(design.design.paths as usize);
-    let feedback = Feedback::parse(&args.timing)?;
-    let delay = match (&args.law, args.td_ns) {
-        (Some(path), _) => {
-            let laws = cotilo::sizing::decision::read_laws(path).map_err(anyhow::Error::msg)?;
-            study::law_delay(&laws, &args.condition, &args.netlist, args.law_scale)?
+    // Options, every one refused before any output
+    if !(design::VDD_MIN_V..=design::VDD_MAX_V).contains(&args.vdd) {
+        anyhow::bail!(
+            "--vdd must lie within the specification's {} V to {} V, got {}",
+            design::VDD_MIN_V, design::VDD_MAX_V, args.vdd
+        );
+    }
+    if args.law.is_none() {
+        for (option, given) in [
+            ("--condition", args.condition.is_some()),
+            ("--netlist", args.netlist.is_some()),
+            ("--law-scale", args.law_scale.is_some()),
+        ] {
+            if given {
+                anyhow::bail!("{option} chooses or scales a row of the decision-time laws, so it needs --law FILE");
+            }
         }
-        (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
-        (None, None) => Delay::None,
-    };
-    let offsets_v = if args.offset_sigma_mv > 0.0 {
-        study::offsets_v(paths, args.offset_sigma_mv * 1e-3, args.seed)
-    } else {
-        Vec::new()
-    };
+    }
+    if args.phases < 1 {
+        anyhow::bail!("--phases must be at least 1");
+    }
+    if args.substeps < 1 {
+        anyhow::bail!("--substeps must be at least 1");
+    }
+    if args.jobs == Some(0) {
+        anyhow::bail!("--jobs must be at least 1");
+    }
+    if !args.level_dbfs.is_finite() || args.level_dbfs > 0.0 {
+        anyhow::bail!("--dbfs must be a finite level at or below 0 dBFS, got {}", args.level_dbfs);
+    }
+    let offset_sigma_v = settled_option("--offset-sigma-mv", args.offset_sigma_mv)? * 1e-3;
+    let noise_v = settled_option("--noise-uv", args.noise_uv)? * 1e-6;
+    if let Some(td_ns) = args.td_ns {
+        settled_option("--td-ns", td_ns)?;
+    }
+    if let Some(scale) = args.law_scale {
+        positive_option("--law-scale", scale)?;
+    }
+    if let Some(dc_gain) = args.dc_gain {
+        if !(dc_gain > 1.0 && dc_gain.is_finite()) {
+            anyhow::bail!("--a0 must be a finite gain above 1, got {dc_gain}");
+        }
+        positive_option("--fun-mhz", args.unity_mhz)?;
+    }
     let range_v = match args.range.as_slice() {
         [] => None,
         [low, high] => Some((*low, *high)),
         _ => anyhow::bail!("--range takes two voltages, LOW,HIGH"),
     };
-    let r_ohm = args.r_kohm * 1e3;
+
+    // Timing, RC, R, paths and fs from the sizes where not given
+    let given = (args.timing.clone(), args.rc_ns, args.r_kohm);
+    let sized = match given {
+        (Some(_), Some(_), Some(_)) => None,
+        _ => Some(plan::Sizing::load(&args.sizing).map_err(|message| {
+            anyhow::anyhow!("{message}, or give --timing, --rc-ns and --r-kohm")
+        })?),
+    };
+    let design = design::Design::builtin();
+    let timing = args.timing.clone().or_else(|| sized.as_ref().map(|s| s.loop_sizing.feedback.clone())).unwrap_or_default();
+    let rc_ns = positive_option("--rc-ns", args.rc_ns.or_else(|| sized.as_ref().map(|s| s.integrator.rc_ns)).unwrap_or_default())?;
+    let r_kohm = positive_option("--r-kohm", args.r_kohm.or_else(|| sized.as_ref().map(|s| s.integrator.r_kohm)).unwrap_or_default())?;
+    let paths = args.paths.unwrap_or(sized.as_ref().map_or(design.design.paths, |s| s.sized.paths) as usize);
+    let fs_mhz = positive_option("--fs-mhz", args.fs_mhz.unwrap_or(sized.as_ref().map_or(design.design.fs_mhz, |s| s.sized.fs_mhz)))?;
+    if !(1..=MAX_PATHS).contains(&paths) {
+        anyhow::bail!("--paths: the loop model runs 1 to {MAX_PATHS} paths, got {paths}");
+    }
+    let feedback = Feedback::parse(&timing).with_context(|| format!("--timing {timing}"))?;
+
+    let delay = match (&args.law, args.td_ns) {
+        (Some(path), _) => {
+            let laws = cotilo::sizing::decision::read_laws(path).map_err(anyhow::Error::msg)?;
+            let condition = args.condition.as_deref().unwrap_or("tt");
+            let netlist = args.netlist.as_deref().unwrap_or("extracted");
+            study::law_delay(&laws, condition, netlist, args.law_scale.unwrap_or(1.0))?
+        }
+        (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
+        (None, None) => Delay::None,
+    };
+    let offsets_v = if offset_sigma_v > 0.0 {
+        study::offsets_v(paths, offset_sigma_v, args.seed)
+    } else {
+        Vec::new()
+    };
+    let r_ohm = r_kohm * 1e3;
     let model = Loop {
         paths,
-        fs_hz: args.fs_mhz.unwrap_or(design.design.fs_mhz) * 1e6,
+        fs_hz: fs_mhz * 1e6,
         osr: design.design.osr as usize,
         vdd_v: args.vdd,
         r_ohm,
-        cint_f: args.rc_ns * 1e-9 / r_ohm,
+        cint_f: rc_ns * 1e-9 / r_ohm,
         feedback,
         amplifier: args.dc_gain.map(|dc_gain| Amplifier { dc_gain, unity_hz: args.unity_mhz * 1e6 }),
         range_v,
-        comparators: Comparators { delay, offsets_v, noise_v: args.noise_uv * 1e-6, seed: args.seed },
+        comparators: Comparators { delay, offsets_v, noise_v, seed: args.seed },
         substeps: args.substeps,
     };
     model.check()?;
+
+    // Tone bins inside B
+    let band = model.band_bins(args.words);
     let bins = if args.bins.is_empty() {
-        study::odd_prime_bins(model.band_bins(args.words))
+        let bins = study::odd_prime_bins(band);
+        if bins.is_empty() {
+            let least = (3 * 2 * model.osr).div_ceil(paths);
+            anyhow::bail!(
+                "no odd prime tone bin in B: --words {} gives B = {band} at K = {paths} and OSR {}; \
+                 give --words {least} or more",
+                args.words, model.osr
+            );
+        }
+        bins
     } else {
         args.bins.clone()
     };
-    if args.phases < 1 {
-        anyhow::bail!("--phases must be at least 1");
+    if let Some(bin) = bins.iter().find(|&&bin| bin < 1 || bin > band) {
+        anyhow::bail!("--bins: tone bin {bin} lies outside B, bins 1 to {band} of {} words", args.words);
     }
 
+    if args.record.is_some() && paths % 2 != 0 {
+        anyhow::bail!("--record frames half the paths on each CKO edge, so --paths must be even, got {paths}");
+    }
+
+    let source = match &sized {
+        Some(_) => format!(" (sizes from {})", args.sizing.display()),
+        None => String::new(),
+    };
+    eprintln!(
+        "loop: {timing} feedback, RC {rc_ns} ns, R {r_kohm} kOhm, {paths} paths at {fs_mhz} MHz, \
+         VDD {} V{source}",
+        args.vdd
+    );
+
+    // The record is written only once the sweep and its own run have succeeded.
+    let jobs = args.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+    let points = study::sweep_at(&model, &bins, args.phases, args.words, args.level_dbfs, jobs)?;
     if let Some(path) = &args.record {
         let tone = Tone { level_dbfs: args.level_dbfs, ..Tone::new(bins[0], args.words, 0.0) };
         let outcome = model.run(&tone, true)?;
-        let record = outcome.record.expect("a kept record");
+        let record = outcome.record.context("the model kept no record")?;
         let command = std::env::args().collect::<Vec<_>>().join(" ");
-        std::fs::write(path, record.to_text(&format!("Edge record written by `{command}`")))
-            .with_context(|| format!("{}: cannot write", path.display()))?;
+        let text = record.to_text(&format!("Edge record written by `{command}`"));
+        cotilo::files::write_all(&[(path.clone(), text)]).map_err(anyhow::Error::msg)?;
         println!("wrote {}", path.display());
     }
 
-    let jobs = args.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    let points = study::sweep(&model, &bins, args.phases, args.words, jobs)?;
-    println!("| bin | phase | SNDR (dB) | 9-level SNDR (dB) | swing p-p (mV) | VINT min / max (V) | lost | unsettled | clipped | td median / max (ns) |");
+    println!("| bin | tone phase (deg) | SNDR (dB) | 9-level SNDR (dB) | swing p-p (mV) | VINT min / max (V) | lost | unsettled | clipped | td median / max (ns) |");
     println!("|---|---|---|---|---|---|---|---|---|---|");
     for point in &points {
         println!(
-            "| {} | {} | {:.2} | {:.2} | {:.1} | {:.3} / {:.3} | {} | {} | {} | {:.2} / {:.2} |",
-            point.bin, point.phase, point.sndr_db, point.sum_sndr_db, point.swing_v * 1e3,
-            point.vint_min_v, point.vint_max_v, point.dropped, point.unsettled, point.clipped,
-            point.td_median_s * 1e9, point.td_max_s * 1e9
+            "| {} | {:.0} | {:.2} | {:.2} | {:.1} | {:.3} / {:.3} | {} | {} | {} | {:.2} / {:.2} |",
+            point.bin, 360.0 * point.phase as f64 / args.phases as f64, point.sndr_db, point.sum_sndr_db,
+            point.swing_v * 1e3, point.vint_min_v, point.vint_max_v, point.dropped, point.unsettled,
+            point.clipped, point.td_median_s * 1e9, point.td_max_s * 1e9
         );
     }
     let sndr: Vec<f64> = points.iter().map(|p| p.sndr_db).collect();

@@ -26,8 +26,8 @@ fn cotilo(args: &[&str]) -> Output {
         .expect("cotilo runs")
 }
 
-// Explicit loop settings, so that no sizing file is read
-const LOOP: [&str; 7] = ["loop", "--timing", "rz:3:1", "--rc-ns", "4.97", "--r-kohm", "1.7"];
+// Timing, RC and R from a committed sizing file, so that no build is needed
+const LOOP: [&str; 3] = ["loop", "--sizing", "tests/cases/sizing_k8.toml"];
 
 fn loop_run(extra: &[&str]) -> Output {
     let args: Vec<&str> = LOOP.iter().chain(extra).copied().collect();
@@ -61,7 +61,10 @@ fn record_without_a_tone_bin_is_refused() {
         let output = loop_run(&["--words", words, "--record", &path]);
         assert_refused(&output, "no odd prime tone bin", Some(&record));
     }
+    // 48 words pass the tone rule, though B then holds too few bins to carry noise
     let output = loop_run(&["--words", "48", "--record", &path]);
+    assert!(!String::from_utf8_lossy(&output.stderr).contains("no odd prime tone bin"));
+    let output = loop_run(&["--words", "64", "--record", &path]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(record.is_file());
 }
@@ -70,7 +73,7 @@ fn record_without_a_tone_bin_is_refused() {
 fn one_path_without_a_tone_bin_is_refused() {
     let dir = scratch("one_path");
     let record = dir.join("r.edges");
-    let output = loop_run(&["--paths", "1", "--words", "256", "--record", &record.display().to_string()]);
+    let output = loop_run(&["--paths", "1", "--timing", "held", "--words", "256", "--record", &record.display().to_string()]);
     assert_refused(&output, "no odd prime tone bin", Some(&record));
 }
 
@@ -163,7 +166,9 @@ fn loop_study_refuses_zero_phases_by_option() {
 
 // Every option line of a subcommand's help carries a description after its value name.
 fn options_without_help(command: &str) -> Vec<String> {
-    let output = cotilo(&[command, "--help"]);
+    let mut args: Vec<&str> = command.split(' ').collect();
+    args.push("--help");
+    let output = cotilo(&args);
     assert!(output.status.success());
     let text = String::from_utf8_lossy(&output.stdout).into_owned();
     let mut bare = Vec::new();
@@ -187,7 +192,7 @@ fn options_without_help(command: &str) -> Vec<String> {
 
 #[test]
 fn every_option_has_help() {
-    for command in ["lookup", "loop", "loop-study", "predict", "size", "loop-check"] {
+    for command in ["netlist", "size", "predict", "tables", "lookup", "loop", "loop-check", "loop-study", "law", "design", "snr", "post fft", "post edges"] {
         let bare = options_without_help(command);
         assert!(bare.is_empty(), "{command}: options without help: {bare:?}");
     }

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::design;
+use crate::kit::{self, TEMP_MAX_C, TEMP_MIN_C};
 
 pub const DEFAULT_GRID_TOML: &str = include_str!("../../designs/gmid_grid.toml");
 pub const DEFAULT_GRID_PATH: &str = "designs/gmid_grid.toml";
@@ -141,10 +141,13 @@ pub fn load(path: Option<&Path>, pdk_root: Option<&Path>) -> Result<LoadedGrid, 
         None => (DEFAULT_GRID_PATH.to_string(), DEFAULT_GRID_TOML.to_string()),
         Some(path) => {
             let file = path.display().to_string();
-            let text = std::fs::read_to_string(path).map_err(|error| GridError {
+            let text = crate::files::read(path).map_err(|failure| GridError {
                 file: file.clone(),
-                line: None,
-                problems: vec![format!("cannot read the grid file: {error}")],
+                line: match failure {
+                    crate::files::ReadFailure::NotUtf8 { line, .. } => Some(line),
+                    crate::files::ReadFailure::Io(_) => None,
+                },
+                problems: vec![failure.to_string().replacen("cannot read", "cannot read the grid file", 1)],
             })?;
             (file, text)
         }
@@ -192,7 +195,7 @@ impl Grid {
         let mut problems = Vec::new();
         let mut fail = |message: String| problems.push(message);
 
-        if let Some(message) = design::kit_problem(&self.kit, pdk_root) {
+        if let Some(message) = kit::kit_problem(&self.kit, pdk_root) {
             fail(format!("kit: {message}"));
         }
 
@@ -202,12 +205,12 @@ impl Grid {
             fail(format!("sweep.temps_c: {message}"));
         }
         for &celsius in &sweep.temps_c {
-            if !(design::TEMP_MIN_C..=design::TEMP_MAX_C).contains(&celsius) {
+            if !(TEMP_MIN_C..=TEMP_MAX_C).contains(&celsius) {
                 fail(format!(
                     "sweep.temps_c: {celsius} C is outside the specification's range of \
                      {} C to {} C",
-                    design::TEMP_MIN_C,
-                    design::TEMP_MAX_C
+                    TEMP_MIN_C,
+                    TEMP_MAX_C
                 ));
             }
         }

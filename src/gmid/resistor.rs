@@ -6,6 +6,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::table::significant;
+use crate::kit::RESISTOR_WIDTHS_UM;
 
 pub const DEVICE: &str = "res_xhigh_po";
 pub const MODEL:  &str = "sky130_fd_pr__res_xhigh_po";
@@ -15,7 +16,7 @@ pub const CORNERS: [(&str, &str); 3] = [("low", "ll"), ("nom", "tt"), ("high", "
 
 // Drawn widths of the kit's resistor, and the two lengths that split each resistance into
 // a part per length and a fixed part for both ends
-pub const WIDTHS_UM:  [f64; 5] = [0.35, 0.69, 1.41, 2.85, 5.73];
+pub const WIDTHS_UM:  [f64; 5] = RESISTOR_WIDTHS_UM;
 pub const LENGTHS_UM: [f64; 2] = [5.0, 50.0];
 pub const TEMPS_C:    [f64; 3] = [-40.0, 27.0, 125.0];
 
@@ -152,8 +153,10 @@ pub fn open(dir: &Path, corner: &str) -> Result<ResistorTable, String> {
     }
     let path = dir.join(file_name(corner));
     let file = path.display().to_string();
-    let text = std::fs::read_to_string(&path)
-        .map_err(|error| format!("{file}: cannot read ({error}); run `make tables` first"))?;
+    let text = crate::files::read(&path).map_err(|failure| match failure {
+        crate::files::ReadFailure::Io(_) => format!("{file}: {failure}; run `make tables` first"),
+        crate::files::ReadFailure::NotUtf8 { .. } => format!("{file}: {failure}"),
+    })?;
     let table = ResistorTable::parse(&file, &text)?;
     if table.corner != corner {
         return Err(format!("{file}: holds the {} corner, not {corner}", table.corner));

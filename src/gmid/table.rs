@@ -7,7 +7,8 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::grid::{self, snap, Polarity};
-use crate::design::KNOWN_KIT;
+use crate::files::ReadFailure;
+use crate::kit::KNOWN_KIT;
 
 pub const COLUMNS: [&str; 11] = [
     "temp_c",
@@ -270,10 +271,17 @@ impl Table {
 
     pub fn load(path: &Path) -> Result<Table, TableError> {
         let file = path.display().to_string();
-        let text = std::fs::read_to_string(path).map_err(|error| TableError {
-            file: file.clone(),
-            line: None,
-            message: format!("cannot read the table: {error}"),
+        let text = crate::files::read(path).map_err(|failure| match failure {
+            ReadFailure::Io(error) => TableError {
+                file: file.clone(),
+                line: None,
+                message: format!("cannot read the table: {error}"),
+            },
+            ReadFailure::NotUtf8 { line, .. } => TableError {
+                file: file.clone(),
+                line: Some(line),
+                message: failure.to_string(),
+            },
         })?;
         Table::parse(&file, &text)
     }
@@ -575,6 +583,14 @@ pub fn path(dir: &Path, device: &str, corner: &str) -> PathBuf {
 // A table whose header does not name the device and corner of its file name is refused.
 pub fn open(dir: &Path, device: &str, corner: &str) -> Result<Table, TableError> {
     let file = path(dir, device, corner);
+    let refuse = |message: String| TableError { file: file.display().to_string(), line: None, message };
+    if grid::model(device).is_none() {
+        let known: Vec<&str> = grid::MODELS.iter().map(|model| model.device).collect();
+        return Err(refuse(format!("unknown device {device:?}; the tables know {}", known.join(", "))));
+    }
+    if !grid::CORNERS.contains(&corner) {
+        return Err(refuse(format!("unknown corner {corner:?}; the tables hold {}", grid::CORNERS.join(", "))));
+    }
     let table = Table::load(&file)?;
     if table.device != device || table.corner != corner {
         return Err(TableError {

@@ -77,8 +77,12 @@ const KEYS: [&str; 6] = ["paths", "fs_hz", "osr", "tone_bin", "words", "start_s"
 impl Record {
     pub fn read(path: &Path) -> Result<Record, PostError> {
         let file = path.display().to_string();
-        let text = std::fs::read_to_string(path)
-            .map_err(|reason| PostError::Read { file: file.clone(), reason })?;
+        let text = crate::files::read(path).map_err(|failure| match failure {
+            crate::files::ReadFailure::Io(reason) => PostError::Read { file: file.clone(), reason },
+            crate::files::ReadFailure::NotUtf8 { line, .. } => {
+                PostError::Line { file: file.clone(), line, message: failure.to_string() }
+            }
+        })?;
         Record::parse(&file, &text)
     }
 

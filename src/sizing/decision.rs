@@ -259,8 +259,13 @@ pub fn collect(folder: &Path) -> Result<Vec<DecisionLaw>, String> {
     for (condition, netlist) in RUNS {
         let path = folder.join(format!("{condition}-{netlist}.log"));
         let source = path.display().to_string();
-        let law = std::fs::read_to_string(&path)
-            .map_err(|error| format!("{source}: cannot read the run ({error}); `make comp-law` writes it"))
+        let law = crate::files::read(&path)
+            .map_err(|failure| match failure {
+                crate::files::ReadFailure::Io(error) => {
+                    format!("{source}: cannot read the run ({error}); `make comp-law` writes it")
+                }
+                crate::files::ReadFailure::NotUtf8 { .. } => format!("{source}: {failure}"),
+            })
             .and_then(|log| law_from_log(condition, netlist, &source, &log));
         match law {
             Ok(law) => laws.push(law),
@@ -302,8 +307,12 @@ pub fn render_laws(laws: &[DecisionLaw]) -> String {
 
 pub fn read_laws(path: &Path) -> Result<Vec<DecisionLaw>, String> {
     let source = path.display().to_string();
-    let text = std::fs::read_to_string(path)
-        .map_err(|error| format!("{source}: cannot read the decision laws ({error}); `make comp-law` writes them"))?;
+    let text = crate::files::read(path).map_err(|failure| match failure {
+        crate::files::ReadFailure::Io(error) => {
+            format!("{source}: cannot read the decision laws ({error}); `make comp-law` writes them")
+        }
+        crate::files::ReadFailure::NotUtf8 { .. } => format!("{source}: {failure}"),
+    })?;
     parse_laws(&source, &text)
 }
 

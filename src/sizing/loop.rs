@@ -166,6 +166,9 @@ pub struct Tone {
 
 pub const SETTLE_WORDS: usize = 24;
 
+// Most paths a model runs, the largest planned compile
+pub const MAX_PATHS: usize = 16;
+
 // Integration sub-steps a phase interval; halving the step keeps every bit
 pub const SUBSTEPS: u32 = 8;
 
@@ -203,8 +206,9 @@ impl Loop {
     }
 
     pub fn check(&self) -> Result<(), LoopError> {
-        if self.paths < 1 {
-            return Err(LoopError::Setting("K = 0 paths; at least one is needed".into()));
+        if !(1..=MAX_PATHS).contains(&self.paths) {
+            return Err(LoopError::Setting(format!(
+                "K = {} paths; the model runs 1 to {MAX_PATHS} paths", self.paths)));
         }
         positive("fs", self.fs_hz)?;
         positive("VDD", self.vdd_v)?;
@@ -264,7 +268,10 @@ impl Loop {
             return Err(LoopError::Setting(format!(
                 "tone bin {} lies outside B (bins 1 to {band} of {} words)", tone.bin, tone.words)));
         }
-        if !(tone.level_dbfs.is_finite() && tone.level_dbfs <= 0.0) {
+        if !tone.level_dbfs.is_finite() {
+            return Err(LoopError::Setting(format!("the tone level must be finite, got {} dBFS", tone.level_dbfs)));
+        }
+        if tone.level_dbfs > 0.0 {
             return Err(LoopError::Setting(format!("{} dBFS lies above full scale", tone.level_dbfs)));
         }
         if !tone.phase_rad.is_finite() {

@@ -74,9 +74,9 @@ pub struct Matching {
 
 pub fn read_matching(path: &Path) -> Result<Matching, OffsetError> {
     let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|source| OffsetError::Read {
-        file: file.clone(),
-        source,
+    let text = crate::files::read(path).map_err(|failure| match failure {
+        crate::files::ReadFailure::Io(source) => OffsetError::Read { file: file.clone(), source },
+        crate::files::ReadFailure::NotUtf8 { .. } => OffsetError::Matching { file: file.clone(), message: failure.to_string() },
     })?;
     parse_matching(&file, &text)
 }

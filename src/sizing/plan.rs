@@ -288,8 +288,10 @@ impl Sizing {
 
     pub fn load(path: &Path) -> Result<Sizing, String> {
         let file = path.display().to_string();
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| format!("{file}: cannot read ({e}); run `cotilo size` first"))?;
+        let text = crate::files::read(path).map_err(|failure| match failure {
+            crate::files::ReadFailure::Io(_) => format!("{file}: {failure}; run `cotilo size` first"),
+            crate::files::ReadFailure::NotUtf8 { .. } => format!("{file}: {failure}"),
+        })?;
         Sizing::parse(&file, &text)
     }
 

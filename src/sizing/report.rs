@@ -132,12 +132,18 @@ pub fn prediction_table(predictions: &[Prediction]) -> String {
     out
 }
 
-pub fn predictions(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+// Every corner of the specification, computed before anything is formatted
+pub fn predict_all(kit: &Kit, sizing: &Sizing, progress: &dyn Fn(&str)) -> Result<Vec<Prediction>, String> {
     let mut rows = Vec::new();
     for point in plan::spec_points() {
+        progress(&format!("predict: {} at {} V, {} C", point.name, point.vdd_v, point.temp_c));
         rows.push(predict(kit, sizing, &point)?);
     }
-    Ok(format!(
+    Ok(rows)
+}
+
+pub fn predictions(sizing: &Sizing, predictions: &[Prediction]) -> String {
+    format!(
         "Predictions of {} ({}), VCO at fs = {} MHz per path; swing (median) and SNDR over {PREDICT_PHASES} \
          tone phases at {TONE_DBFS} dBFS, tone bin {} of {} words ({LONG_PHASES} phases at {LONG_WORDS} \
          words), in the loop model ({} feedback, extracted comparator's decision-time law)\n\n{}",
@@ -147,15 +153,15 @@ pub fn predictions(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
         sizing.loop_sizing.tone_bin,
         sizing.loop_sizing.record_words,
         sizing.loop_sizing.feedback,
-        prediction_table(&rows)
-    ))
+        prediction_table(predictions)
+    )
 }
 
 // ------------------------------------------------------------------------------
 // Report
 // ------------------------------------------------------------------------------
 
-pub fn render(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
+pub fn render(tables: &str, sizing: &Sizing, predictions: &[Prediction]) -> Result<String, String> {
     let mut out = String::new();
     let comparator = &sizing.comparator;
     let vtoi = &sizing.vtoi;
@@ -165,9 +171,8 @@ pub fn render(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
     let _ = writeln!(out, "# Sizing of {}\n", sizing.sized.design);
     let _ = writeln!(
         out,
-        "Written by `cotilo size` from {} and the tables in {}. Regenerate, do not edit.\n",
-        sizing.sized.source,
-        kit.dir.display()
+        "Written by `cotilo size` from {} and the tables in {tables}. Regenerate, do not edit.\n",
+        sizing.sized.source
     );
 
     let _ = writeln!(out, "## 1. Comparator\n");
@@ -254,10 +259,6 @@ pub fn render(kit: &Kit, sizing: &Sizing) -> Result<String, String> {
 
     let _ = writeln!(out, "## 4. Predictions\n");
     let _ = writeln!(out, "The predictions at the corners of the specification are listed below.\n");
-    let mut rows = Vec::new();
-    for point in plan::spec_points() {
-        rows.push(predict(kit, sizing, &point)?);
-    }
-    out.push_str(&prediction_table(&rows));
+    out.push_str(&prediction_table(predictions));
     Ok(out)
 }

@@ -373,10 +373,13 @@ pub fn load_measured(path: Option<&Path>) -> Result<Vec<MeasuredRow>, TablesErro
         None => parse_measured(REPORT_TABLES_PATH, REPORT_TABLES_TSV),
         Some(path) => {
             let file = path.display().to_string();
-            let text = std::fs::read_to_string(path).map_err(|error| TablesError {
+            let text = crate::files::read(path).map_err(|failure| TablesError {
                 file: file.clone(),
-                line: None,
-                message: format!("cannot read the tables: {error}"),
+                line: match failure {
+                    crate::files::ReadFailure::NotUtf8 { line, .. } => Some(line),
+                    crate::files::ReadFailure::Io(_) => None,
+                },
+                message: failure.to_string().replacen("cannot read", "cannot read the tables", 1),
             })?;
             parse_measured(&file, &text)
         }

@@ -71,8 +71,8 @@ pub fn median_of(values: &[f64]) -> f64 {
     Summary::of(values).map_or(f64::NAN, |summary| summary.median)
 }
 
-pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: usize) -> Result<Point, LoopError> {
-    let tone = Tone::new(bin, words, phase_rad(phase, phases));
+pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: usize, level_dbfs: f64) -> Result<Point, LoopError> {
+    let tone = Tone { level_dbfs, ..Tone::new(bin, words, phase_rad(phase, phases)) };
     let outcome = model.run(&tone, false)?;
     let sndr_db = fft::bitstream_sndr_db(&outcome.words, bin, model.osr)
         .map_err(|e| LoopError::Setting(e.to_string()))?;
@@ -96,8 +96,19 @@ pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: u
     })
 }
 
-// Every (bin, phase) of the sweep, spread over `jobs` threads, in a fixed order
+// Every (bin, phase) of the sweep at -6 dBFS, spread over `jobs` threads, in a fixed order
 pub fn sweep(model: &Loop, bins: &[usize], phases: usize, words: usize, jobs: usize) -> Result<Vec<Point>, LoopError> {
+    sweep_at(model, bins, phases, words, Tone::new(1, words, 0.0).level_dbfs, jobs)
+}
+
+pub fn sweep_at(
+    model: &Loop,
+    bins: &[usize],
+    phases: usize,
+    words: usize,
+    level_dbfs: f64,
+    jobs: usize,
+) -> Result<Vec<Point>, LoopError> {
     let cases: Vec<(usize, usize)> =
         bins.iter().flat_map(|&bin| (0..phases).map(move |phase| (bin, phase))).collect();
     let results: Mutex<Vec<Option<Result<Point, LoopError>>>> = Mutex::new(vec![None; cases.len()]);
@@ -112,7 +123,7 @@ pub fn sweep(model: &Loop, bins: &[usize], phases: usize, words: usize, jobs: us
                     index
                 };
                 let Some(&(bin, phase)) = cases.get(index) else { break };
-                let point = run_point(model, bin, phase, phases, words);
+                let point = run_point(model, bin, phase, phases, words, level_dbfs);
                 results.lock().unwrap()[index] = Some(point);
             });
         }
@@ -623,8 +634,7 @@ pub fn read_check_runs(prefix: &std::path::Path) -> Result<Vec<CheckRun>, LoopEr
         let edges = folder.join(&name);
         let results = edges.with_extension("txt");
         let record = crate::post::Record::read(&edges).map_err(|e| LoopError::Setting(e.to_string()))?;
-        let text = std::fs::read_to_string(&results)
-            .map_err(|e| LoopError::Setting(format!("{}: cannot read ({e})", results.display())))?;
+        let text = crate::files::read_text(&results).map_err(LoopError::Setting)?;
         let figures = parse_results(&results.display().to_string(), &text)?;
         runs.push(CheckRun { name: edges.display().to_string(), record, figures });
     }
