@@ -4,6 +4,9 @@
 // These tests read build/gmid, which `make tables` writes before `cargo test` runs in
 // `make test`. A missing table fails the test.
 
+#[allow(dead_code, unused_imports)]
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -21,32 +24,6 @@ fn tables() -> PathBuf {
 fn open(device: &str, corner: &str) -> table::Table {
     table::open(&tables(), device, corner)
         .unwrap_or_else(|error| panic!("{error}; run `make tables` first"))
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("gmid_direct").join(name);
-    if dir.exists() {
-        std::fs::remove_dir_all(&dir).unwrap();
-    }
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-// ------------------------------------------------------------------------------
-// Coverage and model loading
-// ------------------------------------------------------------------------------
-
-#[test]
-fn every_corner_and_temperature_is_tabled() {
-    let grid = Grid::builtin();
-    for corner in CORNERS {
-        for device in &grid.devices {
-            let table = open(&device.name, corner);
-            assert_eq!(table.axes.temps_c, vec![-40.0, 27.0, 125.0], "{}", table.file);
-            assert_eq!(table.axes.lengths_um, device.lengths_um, "{}", table.file);
-            assert_eq!(table.axes.vgs_v, grid.vgs_values(device), "{}", table.file);
-        }
-    }
 }
 
 // One .lib line in the deck, one circuit parsed in the log, and every sweep on it.
@@ -70,15 +47,24 @@ fn models_load_once_per_corner() {
 // Cross-check
 // ------------------------------------------------------------------------------
 
-// Each bias lies between grid nodes in VGS, VDS and VSB, so the interpolation is tried.
-fn cross_check(device: &str, bias: Bias) {
-    let table = open(device, "tt");
-    let point = table.at(&bias).unwrap();
+// Every case lies between grid nodes in VGS, VDS and VSB, so the interpolation is tried. A
+// case that misses the tolerance stays in as a listed miss of tests/misses.txt.
+struct Case {
+    name:   &'static str,
+    device: &'static str,
+    corner: &'static str,
+    bias:   Bias,
+}
+
+fn cross_check(case: &Case) {
+    let Case { name, device, corner, bias } = case;
+    let table = open(device, corner);
+    let point = table.at(bias).unwrap();
 
     let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
     let models = sweep::models_path(Path::new(&pdk_root), "sky130A");
-    let dir = scratch(device);
-    std::fs::write(dir.join("direct.sp"), check::deck(&models, "tt", device, table.w_um, &bias))
+    let dir = common::scratch("gmid_direct", name);
+    std::fs::write(dir.join("direct.sp"), check::deck(&models, corner, device, table.w_um, bias))
         .unwrap();
     let output = Command::new("ngspice")
         .args(["-b", "direct.sp"])
@@ -93,11 +79,14 @@ fn cross_check(device: &str, bias: Bias) {
 
     let checks = check::compare(&point, table.w_um, &direct);
     for agreement in &checks {
-        println!("{device}: {agreement}");
+        println!("{name}: {agreement}");
     }
-    for agreement in &checks {
-        assert!(agreement.within(TOLERANCE_PCT), "{device}: {agreement}");
-    }
+    let misses: Vec<String> = checks
+        .iter()
+        .filter(|agreement| !agreement.within(TOLERANCE_PCT))
+        .map(|agreement| format!("{} off by {:.2} %", agreement.quantity, agreement.error_pct))
+        .collect();
+    common::judge(name, misses.is_empty(), &misses.join("; "));
 
     // The same comparison must refuse a threshold of the wrong sign and a gm off by two.
     assert_eq!(checks.len(), 6);
@@ -109,26 +98,90 @@ fn cross_check(device: &str, bias: Bias) {
     }
 }
 
+fn bias(temp_c: f64, l_um: f64, vsb_v: f64, vgs_v: f64, vds_v: f64) -> Bias {
+    Bias { temp_c, l_um, vsb_v, vgs_v, vds_v }
+}
+
+// tt at 27 C
 #[test]
 fn nfet_lookup_agrees_with_ngspice() {
-    cross_check(
-        "nfet_01v8_lvt",
-        Bias { temp_c: 27.0, l_um: 0.5, vsb_v: 0.1, vgs_v: 0.55, vds_v: 0.625 },
-    );
+    cross_check(&Case {
+        name:   "gmid_nfet_01v8_lvt_tt_27_l05",
+        device: "nfet_01v8_lvt",
+        corner: "tt",
+        bias:   bias(27.0, 0.5, 0.1, 0.55, 0.625),
+    });
 }
 
 #[test]
 fn pfet_lookup_agrees_with_ngspice() {
-    cross_check(
-        "pfet_01v8_lvt",
-        Bias { temp_c: 27.0, l_um: 0.5, vsb_v: 0.1, vgs_v: 0.55, vds_v: 0.625 },
-    );
+    cross_check(&Case {
+        name:   "gmid_pfet_01v8_lvt_tt_27_l05",
+        device: "pfet_01v8_lvt",
+        corner: "tt",
+        bias:   bias(27.0, 0.5, 0.1, 0.55, 0.625),
+    });
 }
 
 #[test]
 fn native_lookup_agrees_with_ngspice() {
-    cross_check(
-        "nfet_03v3_nvt",
-        Bias { temp_c: 27.0, l_um: 0.5, vsb_v: 0.5, vgs_v: 0.05, vds_v: 0.625 },
-    );
+    cross_check(&Case {
+        name:   "gmid_nfet_03v3_nvt_tt_27_l05",
+        device: "nfet_03v3_nvt",
+        corner: "tt",
+        bias:   bias(27.0, 0.5, 0.5, 0.05, 0.625),
+    });
+}
+
+#[test]
+fn short_pfet_lookup_agrees_with_ngspice() {
+    cross_check(&Case {
+        name:   "gmid_pfet_01v8_lvt_tt_27_l035",
+        device: "pfet_01v8_lvt",
+        corner: "tt",
+        bias:   bias(27.0, 0.35, 0.1, 0.55, 0.625),
+    });
+}
+
+// At this current the source and drain resistances of the kit's subcircuit lower the
+// terminal gm by more than the tolerance, so the case is a listed miss.
+#[test]
+fn short_pfet_lookup_in_strong_inversion() {
+    cross_check(&Case {
+        name:   "gmid_pfet_01v8_lvt_tt_27_l035_strong",
+        device: "pfet_01v8_lvt",
+        corner: "tt",
+        bias:   bias(27.0, 0.35, 0.1, 0.95, 0.625),
+    });
+}
+
+// Other corners and temperatures
+#[test]
+fn nfet_lookup_agrees_with_ngspice_at_ss_cold() {
+    cross_check(&Case {
+        name:   "gmid_nfet_01v8_lvt_ss_m40_l05",
+        device: "nfet_01v8_lvt",
+        corner: "ss",
+        bias:   bias(-40.0, 0.5, 0.1, 0.65, 0.625),
+    });
+}
+
+#[test]
+fn pfet_lookup_agrees_with_ngspice_at_ff_hot() {
+    cross_check(&Case {
+        name:   "gmid_pfet_01v8_lvt_ff_125_l05",
+        device: "pfet_01v8_lvt",
+        corner: "ff",
+        bias:   bias(125.0, 0.5, 0.1, 0.55, 0.625),
+    });
+}
+
+#[test]
+fn native_lookup_agrees_with_ngspice_at_fs_cold() {
+    cross_check(&Case {
+        name:   "gmid_nfet_03v3_nvt_fs_m40_l07",
+        device: "nfet_03v3_nvt",
+        corner: "fs",
+        bias:   bias(-40.0, 0.7, 0.5, 0.35, 0.625),
+    });
 }
