@@ -76,6 +76,11 @@ bound.
 | window | 4.2, least at VDD at fs, 1.0 V, -40 C, R high; greatest at 0.3 V at sf, 1.0 V, 125 C, R low |
 | margins | f(VDD) at least 1.78 x 50 MHz, f(0.3 V) at most 50 MHz / 2.35 |
 
+The corners are the kit's section names. By its parameters the fs section holds the slowest
+nfet and native device and the sf section the fastest, against the library's header text
+("gm/ID tables", section 1), which places the ends of the window at fs and sf rather than at ss
+and ff.
+
 With the short resistor the follower stays in saturation at Vctl = VDD at ss, 1.0 V, -40 C
 (4.59 uA on the linear branch against a ceiling of 10.8 uA at the nominal resistor), so the
 ceiling does not set vco_high. It binds only with long resistors, as in the triode cases
