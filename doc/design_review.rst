@@ -155,10 +155,13 @@ reason.
    * - 16
      - The locked ss corner is at 125 C, so no converter row runs at ss, 1.0 V, -40 C, where
        the plan expects the slowest devices, and make crossings as planned runs only the vco
-       and AC benches.
+       and AC benches. By its parameters the kit's sf section holds a slower pfet than ss and
+       its fs section a slower nfet ("gm/ID tables", section 1), so the slowest devices lie
+       at those sections.
      - high
      - make crossings runs fft and phases on the extracted modulator at the range crossings,
-       ss, 1.0 V, -40 C first, held to the locked limits, and must pass before release.
+       ss, 1.0 V, -40 C first, held to the locked limits, and must pass before release. The
+       crossings configuration holds sf and fs at 1.0 V, -40 C beside it.
      - The comparator's decision time at ss, 1.0 V, -40 C is measured against the input
        difference ("kd1s_comp: clocked comparator", section 7), and the loop study runs the
        loop model at that corner ("KD1S loop study", section 3).
@@ -279,8 +282,9 @@ reason.
      - medium
      - The gm/ID tables add the overlap outputs ``cgso``, ``cgdo`` and ``cgbo`` to ``cgg``.
      - The table cross-check compares Cgg with the small-signal gate current of a direct
-       ngspice run at tt for each device ("gm/ID tables", section 5); the largest error is
-       0.45 %.
+       ngspice run for each device at tt and at one other corner and temperature ("gm/ID
+       tables", section 5). The largest Cgg error is 1.77 %, for pfet_01v8_lvt at L = 0.35 um
+       and VSG = 0.95 V (tt, 27 C); it is 0.58 % or less at every other case.
    * - W2
      - The kit's res_xhigh_po shows no temperature coefficient in ngspice. Its body is a
        resistor whose value is an expression of the voltage across it, and the ``tc1`` and
@@ -316,3 +320,19 @@ reason.
        16 kOhm), window 4.2.
      - ``tests/sizing_kit.rs`` requires that sizing refuses the short follower and that the
        built-in design reaches its window, and compares the stage current with ngspice.
+   * - W5
+     - The gm/ID tables hold the model's own ``gm`` and ``gds``, taken behind the source and
+       drain resistances that the kit's subcircuit adds outside the model (nrs = nrd =
+       0.14/w squares, 117 Ohm each for pfet_01v8_lvt at W = 2 um). For pfet_01v8_lvt at
+       L = 0.35 um, tt, 27 C and 54 uA the table's gm lies 2.73 % above the central
+       difference at the terminals (``cargo test --release --locked --test gmid_tables`` at
+       commit 56c1c6a, 2026-12-23), and probes at grid nodes put it 1.0 % to 5.0 % above
+       from 10 uA to 190 uA. gm/gds moves by 0.12 % or less.
+     - low
+     - None yet. The sizing credits a device in strong inversion with a few per cent more gm
+       than its terminals give. The offset model reads gm/ID of the comparator's devices for
+       the current-factor term and the latch referral, which move by the same share. The
+       amplifier of the integrator issue will be sized from gm and must take the terminal
+       figure or hold a margin of 5 % on it.
+     - The cross-check case ``gmid_pfet_01v8_lvt_tt_27_l035_strong`` is a listed miss
+       (``tests/misses.txt``) and fails CI once it passes, so that the list stays true.
