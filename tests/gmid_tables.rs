@@ -185,3 +185,47 @@ fn native_lookup_agrees_with_ngspice_at_fs_cold() {
         bias:   bias(-40.0, 0.7, 0.5, 0.35, 0.625),
     });
 }
+
+// ------------------------------------------------------------------------------
+// Statements of the tables' document
+// ------------------------------------------------------------------------------
+
+fn vth(device: &str, corner: &str, temp_c: f64, l_um: f64, vds_v: f64, vgs_v: f64) -> f64 {
+    let bias = Bias { temp_c, l_um, vsb_v: 0.0, vgs_v, vds_v };
+    open(device, corner).at(&bias).unwrap().vth_v
+}
+
+fn id_per_w(device: &str, corner: &str) -> f64 {
+    let bias = Bias { temp_c: 27.0, l_um: 0.5, vsb_v: 0.0, vgs_v: 0.8, vds_v: 0.8 };
+    open(device, corner).at(&bias).unwrap().id_per_w_a_um
+}
+
+// The native threshold changes sign with the model bin and the temperature ("gm/ID tables",
+// section 3).
+#[test]
+fn native_threshold_changes_sign_with_length_and_temperature() {
+    let native = "nfet_03v3_nvt";
+    assert!((vth(native, "tt", 27.0, 0.9, 0.05, 0.0) - 0.036).abs() < 0.002);
+    assert!((vth(native, "fs", -40.0, 0.7, 0.05, 0.0) - 0.161).abs() < 0.002);
+    for (corner, temp_c) in [("tt", -40.0), ("tt", 27.0), ("tt", 125.0), ("fs", -40.0), ("sf", 125.0)] {
+        assert!(vth(native, corner, temp_c, 0.5, 0.05, 0.0) < 0.0, "{corner} {temp_c} C");
+    }
+    for corner in ["tt", "fs", "sf"] {
+        assert!(vth(native, corner, 125.0, 0.9, 0.05, 0.0) < 0.0, "{corner}");
+        assert!(vth(native, corner, -40.0, 0.9, 0.05, 0.0) > 0.0, "{corner}");
+    }
+}
+
+// By its parameters the sf section holds a faster nfet than ff and a slower pfet than ss
+// ("gm/ID tables", section 1).
+#[test]
+fn sf_section_holds_the_fastest_nfet_and_the_slowest_pfet() {
+    let nfet = "nfet_01v8_lvt";
+    let pfet = "pfet_01v8_lvt";
+    assert!(id_per_w(nfet, "sf") > id_per_w(nfet, "ff"));
+    assert!(id_per_w(pfet, "sf") < id_per_w(pfet, "ss"));
+    assert!(id_per_w(nfet, "fs") < id_per_w(nfet, "ss"));
+    assert!(id_per_w(pfet, "fs") > id_per_w(pfet, "ff"));
+    assert!((id_per_w(nfet, "sf") * 1e6 - 25.98).abs() < 0.05);
+    assert!((id_per_w(pfet, "sf") * 1e6 - 4.58).abs() < 0.05);
+}
