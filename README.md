@@ -44,22 +44,24 @@ The `cotilo` command has these subcommands.
 | command | writes |
 |---|---|
 | `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
-| `cotilo lookup --device NAME --l UM --vds V (--vgs V \| --gm-id X \| --id-per-w X)` | one point of a table, on standard output |
-| `cotilo size [--design FILE] [--tables DIR] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md |
-| `cotilo predict [--sizing FILE] [--tables DIR] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
+| `cotilo lookup --device NAME [--corner C] [--temp T] --l UM [--vsb V] --vds V (--vgs V \| --gm-id X \| --id-per-w X) [--tables DIR]` | one point of a table, on standard output; pfet voltages are magnitudes |
+| `cotilo size [--design FILE] [--tables DIR] [--matching FILE] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md, all three or none |
+| `cotilo predict [--sizing FILE] [--tables DIR] [--matching FILE] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 | `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |
 | `cotilo post edges --wrdata FILE HEADER --out FILE` | the edge record of ngspice wrdata waveforms |
 | `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
-| `cotilo loop [--timing T] [--rc-ns NS] [--law FILE --condition C] [--words N] [--bins LIST] [--phases N] [--record FILE] ...` | SNDR and swing of the loop model over tone bins and phases, on standard output; with `--record`, the edge record of the first run |
-| `cotilo loop-study [--sizing FILE] [--law FILE]` | the tables of the loop study, in Markdown, on standard output |
-| `cotilo loop-check [--runs PREFIX] [--law FILE]` | the loop model against ngspice runs of the loop check; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
+| `cotilo loop [OPTIONS]` | SNDR and swing of the loop model over tone bins and phases, on standard output; with `--record`, the edge record of the first run |
+| `cotilo loop-study [--sizing FILE] [--law FILE] [--offset-sigma-mv MV] [--words N] [--phases N] [--jobs N]` | the tables of the loop study, in Markdown, on standard output |
+| `cotilo loop-check [--runs PREFIX] [--law FILE] [--condition C] [--netlist N]` | the loop model against ngspice runs of the loop check; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
-with the file and the key named, and nothing is written. `cotilo tables` runs one ngspice per
+with the file and the key named, and nothing is written. A design's path count K must be even and lie
+from 4 to 16, because the ring runs K/2 non-overlap stages and the phase bus is planned for the
+K = 4, 8 and 16 compiles. `cotilo tables` runs one ngspice per
 corner, as many at once as there are cores, and prints each corner as it ends. A corner that
 fails is reported at the end and leaves the tables of the other corners in place. It also
 writes the resistance tables of res_xhigh_po at its low, nominal and high corners. The tables
@@ -78,11 +80,28 @@ HEADER stands for `--threshold V --fs HZ --osr N --tone-bin M --words N [--start
 `cotilo post edges` writes into the record. It fails, printing no figure, on any fault of the
 record or of the run. The record format and the definitions are given in doc/post_fft.md.
 
-`cotilo loop` runs `sizing::loop`, the time-step model of the eight paths, with a feedback timing
-(`held`, `retimed:D` or `rz:D:W`, in phase intervals), a fixed decision time or the comparator's
-law, offsets, noise, clipping and a one-pole amplifier. `cotilo loop-study` prints every table of
-the loop study from the sized design. The model and the study are described in
-doc/loop_study.md.
+`cotilo loop` runs `sizing::loop`, the time-step model of the paths. Its options are listed
+below. The timing, RC, R, paths and fs that are not given are read from the sizes of
+`cotilo size` (`--sizing`, build/kd1s/sizing.toml by default), and the command names the file
+and stops when it cannot read them. Every option is checked before any output, and the record
+is written only after the whole sweep has run. `cotilo loop-study` prints every table of the
+loop study from the sized design. The model and the study are described in doc/loop_study.md.
+
+| option | default | sets |
+|---|---|---|
+| `--sizing FILE` | build/kd1s/sizing.toml | sizes read for the settings below that are not given |
+| `--timing T` | the sized design's | `held`, `retimed:D` or `rz:D:W`, in phase intervals |
+| `--rc-ns NS`, `--r-kohm KOHM` | the sized design's | R Cint and R; each leg is K R |
+| `--paths K`, `--fs-mhz MHZ` | the sized design's | paths (1 to 16) and the rate of one path |
+| `--vdd V` | 1.2 | supply, 1.0 V to 1.4 V |
+| `--td-ns NS` | instant | a fixed decision time |
+| `--law FILE`, `--condition C`, `--netlist N`, `--law-scale X` | none, tt, extracted, 1 | the comparator's decision-time law (designs/comp_law.tsv) and a factor on it |
+| `--words N`, `--bins LIST`, `--phases N`, `--dbfs DB` | 1024, the odd primes of B, 1, -6 | record length, tone bins, tone phases and tone level |
+| `--a0 X`, `--fun-mhz MHZ` | ideal, 1000 | the one-pole amplifier's DC gain and unity-gain frequency |
+| `--range LOW,HIGH` | unclipped | the output range of VINT |
+| `--offset-sigma-mv MV`, `--noise-uv UV`, `--seed N` | 0, 0, 1 | per-path offsets and input noise, drawn from the seed |
+| `--substeps N`, `--jobs N` | 8, the cores | integration sub-steps an interval, and runs at once |
+| `--record FILE` | none | the edge record of the first run (even K only) |
 
 `cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and
 netlist, and fails, writing nothing, when a log is missing, voided by an ngspice error or
