@@ -63,7 +63,7 @@ enum Command {
         about = "Print the predictions of the sized design at tt, ss and ff",
         long_about = "Print the predictions of the sized design at tt, ss and ff.\n\n\
                       For each corner of the specification: the VCO frequency at Vctl = 0.3 V \
-                      (row fvco_low) and at VDD (row fvco_high), the Vctl that gives the design's \
+                      (row vco_low) and at VDD (row vco_high), the Vctl that gives the design's \
                       fs, the integrator's peak-to-peak swing at -6 dBFS, the SNDR of the loop \
                       model (row sndr) and the comparator's offset sigma (row offset).\n\n\
                       The SNDR columns give the median and the least over tone phases at the \
