@@ -2,6 +2,32 @@
 # Makefile  Cotilo flow for the KD1S modulator
 # ==============================================================================
 
+# ------------------------------------------------------------------------------
+# Toolchain and kit
+# ------------------------------------------------------------------------------
+
+# The defaults are those of .ci/run, so that a login with an empty environment builds as
+# CI does. The environment or the command line overrides each of them.
+RUSTUP_HOME ?= /root/.rustup
+CARGO_HOME  ?= $(CURDIR)/build/cargo
+CARGO_BIN   ?= /root/.cargo/bin
+PDK_ROOT    ?= /opt/pdk
+export RUSTUP_HOME CARGO_HOME PDK_ROOT
+
+ifeq ($(shell command -v cargo),)
+export PATH := $(CARGO_BIN):$(PATH)
+endif
+
+# Stop before the first recipe, with one line, when the toolchain or the kit is missing.
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(shell cargo --version 2>/dev/null),)
+$(error cargo does not run, so set CARGO_BIN (now $(CARGO_BIN)) to the folder that holds cargo and RUSTUP_HOME (now $(RUSTUP_HOME)) to a rustup folder with a default toolchain)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT (now $(PDK_ROOT)) holds no sky130A, so set it to the folder that holds sky130A)
+endif
+endif
+
 DESIGN  ?= designs/kd1s_k8.toml
 GRID    ?= designs/gmid_grid.toml
 COTILO  := target/release/cotilo
