@@ -8,14 +8,115 @@ after "The KD1S Modulator" (Santiago, 2020). The specification is `signoff/kd1s.
 
 ## 1. Set-up
 
-The whole flow is two commands, run from the repository's root:
+Every command is run from the repository's root. A new checkout is built and tested with two
+commands.
 
-    make          # gm/ID tables, netlists and layouts from source
+    make          # gm/ID tables, sizes, the comparator's netlist and layout, predictions
     make test     # the tables, cargo test, the flow, signoff run, then signoff/pending
 
-The Rust tests of the tables read `build/gmid/`, so `cargo test` alone needs `make tables` first.
+### 1.1 Machine and environment
 
-`.ci/run` calls `make test` after installing what it needs.
+The tools of section 2 must be installed, and the first build must reach crates.io to fetch the
+crates. The Makefile gives four variables the values that `.ci/run` uses whenever they are not
+set, so a login with an empty environment needs no set-up. The defaults are listed below.
+
+| variable | default | use |
+|---|---|---|
+| RUSTUP_HOME | /root/.rustup | rustup's folder, whose default toolchain runs cargo |
+| CARGO_HOME | build/cargo under the root | the crates that cargo fetches |
+| CARGO_BIN | /root/.cargo/bin | put ahead of PATH when PATH holds no cargo |
+| PDK_ROOT | /opt/pdk | the folder that holds sky130A |
+
+A value in the environment or on the command line (`make PDK_ROOT=/path/to/pdk`) takes the place
+of the default. When cargo does not run or `$PDK_ROOT/sky130A` is missing, make stops before its
+first recipe with one line that names the variable to set. `make clean` checks neither. Note
+that `make clean` also removes build/cargo, so the next build fetches the crates again.
+
+### 1.2 Build
+
+`make` builds the part of the design that exists today. It writes the gm/ID tables of the five
+corners and the resistor tables into build/gmid/, runs `cotilo size` into build/kd1s/, writes the
+comparator's netlist (build/cells/kd1s_comp.spice), draws its layout in Magic
+(build/gds/kd1s_comp.gds) and prints the predictions of section 1.5. The whole modulator, with
+its clock generator, integrator and K-slice array, is planned but not built, and its parts stand
+on signoff/pending.
+
+The table gives the cost of `env -i HOME=/tmp/empty_home PATH=/usr/local/bin:/usr/bin:/bin
+taskset -c 6 make` on one core, in a fresh clone of commit 46751d2 on 2026-12-23.
+
+| figure | value |
+|---|---|
+| wall time | 170 s, of which 53 s for cargo build and 67 s for the tables |
+| peak memory | 0.34 GB |
+| clone after the run | 294 MB |
+| build/ | 222 MB, of which build/gmid 202 MB and build/cargo 20 MB |
+| target/ | 68 MB |
+
+### 1.3 Test
+
+`make test` writes the tables, runs `cargo test --release`, runs `make` and then
+`signoff run signoff/kd1s.toml`. It prints signoff/pending last, whatever the verdict, and exits
+with the exit code of `signoff run`. The Rust tests of the tables read build/gmid/, so
+`cargo test` alone needs `make tables` first. `.ci/run` installs the Debian packages that are
+missing and calls `make test`.
+
+The table gives the cost of `env -i HOME=/tmp/empty_home PATH=/usr/local/bin:/usr/bin:/bin
+taskset -c 6,7 make test` on two cores, in the clone of section 1.2 right after its `make`
+(commit 46751d2, 2026-12-23). The run ended with SIGNOFF OPEN and exit 0.
+
+| figure | value |
+|---|---|
+| wall time | 508 s, of which 97 s for the spec group and 194 s for the faults group of `signoff run` |
+| peak memory | 0.93 GB |
+| clone after the run | 397 MB |
+| build/ | 227 MB, of which build/signoff 5.4 MB |
+| target/ | 167 MB |
+
+`CI=true taskset -c 6,7 bash .ci/run` took 637 s on two cores in another fresh clone of commit
+46751d2 on 2026-12-23, and ended with SIGNOFF OPEN and exit 0.
+
+### 1.4 Verdict
+
+The last line of `signoff run` holds the verdict. The verdicts and their exit codes are listed
+below.
+
+| last line | meaning | exit code |
+|---|---|---|
+| SIGNOFF PASS | every check passed or had nothing to judge, and the design is signed off | 0 |
+| SIGNOFF OPEN | every failure stands on signoff/pending, so the design is not signed off yet | 0 |
+| SIGNOFF FAIL | a check failed that signoff/pending does not hold | 1 |
+| SIGNOFF ERROR | a configuration cannot be read | 2 |
+
+Only SIGNOFF PASS is signed off. The report of the run, with the verdict, the figures and the
+items of every check, is written to build/signoff/kd1s/report.json, and each tool's script,
+command line and log lie beside it. Every run empties that folder first.
+
+### 1.5 Predictions
+
+`make predict` prints the predictions of the sized design at the three corners of the
+specification (tt 1.2 V 27 C, ss 1.0 V 125 C, ff 1.4 V -40 C), from the gm/ID tables and the
+loop model with the extracted comparator's decision-time law. Its title line states the tone,
+the number of phases and the feedback timing. The columns and the rows of
+signoff/kd1s.limits.toml that they answer are listed below.
+
+| column | contents | specification row |
+|---|---|---|
+| corner, VDD (V), T (C), R | the corner, with its resistor corner | the `[[corner]]` entries |
+| f at 0.3 V (MHz) | path frequency at Vctl = 0.3 V, given as "below" a bound when the current falls under the tables | vco_low, proof_vco |
+| f at VDD (MHz) | path frequency at Vctl = VDD, marked "(ceiling)" where the V-to-I current is held by its upper bound | vco_high, proof_vco |
+| Vctl for fs (V) | control voltage for 50 MHz per path, or "not reached" | fft_clock, phases_clock, supply_clock |
+| swing p-p (mV) | median peak-to-peak integrator swing over the 256-word phases | proof_swing |
+| SNDR median / least (dB) | median and least SNDR over 128 tone phases of a 256-word record, as in CI | sndr |
+| SNDR, 2048 words (dB) | median and least SNDR over 32 tone phases of a 2,048-word record, the long form of the crossings run | sndr (kd1s_crossings) |
+| offset sigma (mV) | Pelgrom sigma of the comparator's input offset | offset, offset_window, proof_offset |
+
+The clock rows hold the benches to 50 MHz after their Vctl search within 0.3 V to VDD, so a
+"not reached" means that the search will fail. A short record falls into a few clusters of
+SNDR, so the median at 256 words needs many phases and the least lies well below it. At commit
+46751d2 the 256-word columns read 35.0 dB median and 26.3 dB least at every corner, and the
+2,048-word columns 40.2 dB to 40.4 dB median and 34.8 dB to 35.0 dB least. The target took
+12 s on one core (`taskset -c 6 make predict` in the clone of section 1.2, commit 46751d2,
+2026-12-23).
 
 ## 2. Tools
 
@@ -23,19 +124,16 @@ The table lists the tools that the flow needs on PATH.
 
 | tool | use |
 |---|---|
-| cargo (Rust 1.95) | builds the `cotilo` command; crates come from crates.io |
+| cargo (Rust 1.95, through rustup) | builds the `cotilo` command; crates come from crates.io |
 | ngspice | gm/ID tables, benches and the bench tests |
 | Magic | draws the cells (`cells/*.tcl`) |
 | netgen, KLayout | called by `signoff` |
 | signoff | the project's sign-off command |
+| make, patch, rsync | the flow and `signoff`, which applies each fault's patch with `patch -p1`; `.ci/run` installs the Debian packages where they are missing |
 | python3 with numpy | the test that checks `cotilo post fft` against numpy.fft; `.ci/run` installs Debian's python3-numpy where it is missing |
 
-The sky130A kit must lie in `$PDK_ROOT/sky130A`.
-
 `signoff` judges what the flow has built: DRC, LVS and extraction of every cell, every row of the
-specification on the extracted netlists, the committed views and the planted faults. Only
-`SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list, so the design is not signed off yet.
+specification on the extracted netlists, the committed views and the planted faults.
 
 ## 3. Commands
 
