@@ -292,6 +292,7 @@ fn predict_refuses_a_missing_or_garbled_sizing_file() {
         ("tests/cases/sizing_no_such_file.toml", "cannot read"),
         ("tests/cases/sizing_garbled.toml", "TOML parse error"),
         ("tests/cases/sizing_missing_key.toml", "mirror_ratio"),
+        ("tests/cases/sizing_no_loop_table.toml", "missing table [loop]"),
     ] {
         let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
             .args(["predict", "--sizing", file, "--tables", &tables().display().to_string()])

@@ -296,7 +296,16 @@ impl Sizing {
     }
 
     pub fn parse(file: &str, text: &str) -> Result<Sizing, String> {
-        toml::from_str(text).map_err(|e| format!("{file}: {}", e.to_string().trim()))
+        toml::from_str(text).map_err(|error: toml::de::Error| {
+            // A missing table has no place in the file, so serde points at its first byte.
+            let table = error.message().strip_prefix("missing field `").and_then(|rest| rest.split('`').next());
+            match (table, error.span()) {
+                (Some(table), Some(span)) if span.start == 0 => format!(
+                    "{file}: missing table [{table}]; run `cotilo size` again to write it"
+                ),
+                _ => format!("{file}: {}", error.to_string().trim()),
+            }
+        })
     }
 }
 
