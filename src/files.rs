@@ -19,6 +19,23 @@ impl std::fmt::Display for ReadFailure {
     }
 }
 
+impl ReadFailure {
+    pub fn line(&self) -> Option<usize> {
+        match self {
+            ReadFailure::Io(_) => None,
+            ReadFailure::NotUtf8 { line, .. } => Some(*line),
+        }
+    }
+
+    // For a message whose file name already carries the line
+    pub fn without_line(&self) -> String {
+        match self {
+            ReadFailure::Io(error) => format!("cannot read: {error}"),
+            ReadFailure::NotUtf8 { column, .. } => format!("not UTF-8 text at column {column}"),
+        }
+    }
+}
+
 // The file as text; a byte that is not UTF-8 is placed by line and column
 pub fn read(path: &Path) -> Result<String, ReadFailure> {
     let bytes = std::fs::read(path).map_err(ReadFailure::Io)?;

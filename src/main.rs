@@ -15,6 +15,9 @@ use cotilo::post::{self, Record, RecordHeader};
 use cotilo::sizing::decision::{self, Sense};
 use cotilo::sizing::{self, plan};
 
+// Longest record of the loop model, 32 times the long form of the crossings run
+const MAX_WORDS: usize = 65536;
+
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
 const GRID_HELP: &str = "Sweep grid [default: the built-in designs/gmid_grid.toml]";
 
@@ -400,6 +403,9 @@ fn run(cli: Cli) -> Result<()> {
         Command::Tables { grid, out, corners, jobs } => {
             let loaded = gmid::grid::load(grid.as_deref(), pdk_root.as_deref())?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
+            if jobs == Some(0) {
+                anyhow::bail!("--jobs must be at least 1");
+            }
             let jobs = jobs.unwrap_or_else(|| {
                 std::thread::available_parallelism().map_or(1, |cores| cores.get())
             });
@@ -533,8 +539,8 @@ fn run(cli: Cli) -> Result<()> {
             if phases < 1 {
                 anyhow::bail!("--phases must be at least 1");
             }
-            if words < 2 {
-                anyhow::bail!("--words must be at least 2, got {words}");
+            if !(2..=MAX_WORDS).contains(&words) {
+                anyhow::bail!("--words must lie from 2 to {MAX_WORDS}, got {words}");
             }
             if jobs == Some(0) {
                 anyhow::bail!("--jobs must be at least 1");
@@ -720,6 +726,9 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     }
     if args.phases < 1 {
         anyhow::bail!("--phases must be at least 1");
+    }
+    if args.words > MAX_WORDS {
+        anyhow::bail!("--words: the model runs records of at most {MAX_WORDS} words, got {}", args.words);
     }
     if args.substeps < 1 {
         anyhow::bail!("--substeps must be at least 1");

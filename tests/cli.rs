@@ -103,11 +103,15 @@ fn out_of_range_settings_are_refused_by_option() {
         (vec!["--paths", "17"], "1 to 16 paths"),
         (vec!["--fs-mhz=-50"], "--fs-mhz"),
         (vec!["--vdd", "0.9"], "--vdd"),
+        (vec!["--words", "65537"], "at most 65536 words"),
+        (vec!["--jobs", "0"], "--jobs"),
         (vec!["--condition", "ss"], "--law"),
         (vec!["--law-scale", "2"], "--law"),
     ] {
         let mut all = args.clone();
-        all.extend(["--words", "64"]);
+        if !args.contains(&"--words") {
+            all.extend(["--words", "64"]);
+        }
         let output = loop_run(&all);
         assert_refused(&output, what, None);
         let stderr = String::from_utf8_lossy(&output.stderr);
@@ -243,4 +247,29 @@ fn tone_level_reaches_every_run_of_the_sweep() {
         stdout.lines().find(|line| line.starts_with("sndr_db:")).unwrap().to_string()
     };
     assert_ne!(swing("-6"), swing("-20"));
+}
+
+#[test]
+fn other_readers_place_a_byte_that_is_not_utf8() {
+    for args in [
+        vec!["snr", "--report-tables", "tests/cases/design_not_utf8.toml"],
+        vec!["post", "fft", "--record", "tests/cases/design_not_utf8.toml"],
+        vec!["predict", "--sizing", "tests/cases/design_not_utf8.toml"],
+        vec!["loop-check", "--runs", "tests/cases/loop_check_tt", "--law", "tests/cases/design_not_utf8.toml"],
+    ] {
+        let output = cotilo(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{args:?}: {stderr}");
+        assert!(stderr.contains("design_not_utf8.toml"), "{args:?}: {stderr}");
+        assert!(stderr.contains("not UTF-8 text"), "{args:?}: {stderr}");
+        assert!(stderr.contains(":2: ") || stderr.contains("line 2"), "{args:?}: {stderr}");
+    }
+}
+
+#[test]
+fn tables_refuse_zero_jobs_before_any_run() {
+    let dir = scratch("zero_jobs");
+    let output = cotilo(&["tables", "--jobs", "0", "--corners", "tt", "--out", &dir.display().to_string()]);
+    assert_refused(&output, "--jobs must be at least 1", None);
+    assert_eq!(std::fs::read_dir(&dir).unwrap().count(), 0);
 }

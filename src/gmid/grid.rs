@@ -143,11 +143,8 @@ pub fn load(path: Option<&Path>, pdk_root: Option<&Path>) -> Result<LoadedGrid, 
             let file = path.display().to_string();
             let text = crate::files::read(path).map_err(|failure| GridError {
                 file: file.clone(),
-                line: match failure {
-                    crate::files::ReadFailure::NotUtf8 { line, .. } => Some(line),
-                    crate::files::ReadFailure::Io(_) => None,
-                },
-                problems: vec![failure.to_string().replacen("cannot read", "cannot read the grid file", 1)],
+                line: failure.line(),
+                problems: vec![failure.without_line().replacen("cannot read", "cannot read the grid file", 1)],
             })?;
             (file, text)
         }

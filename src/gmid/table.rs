@@ -7,7 +7,6 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::grid::{self, snap, Polarity};
-use crate::files::ReadFailure;
 use crate::kit::KNOWN_KIT;
 
 pub const COLUMNS: [&str; 11] = [
@@ -271,17 +270,10 @@ impl Table {
 
     pub fn load(path: &Path) -> Result<Table, TableError> {
         let file = path.display().to_string();
-        let text = crate::files::read(path).map_err(|failure| match failure {
-            ReadFailure::Io(error) => TableError {
-                file: file.clone(),
-                line: None,
-                message: format!("cannot read the table: {error}"),
-            },
-            ReadFailure::NotUtf8 { line, .. } => TableError {
-                file: file.clone(),
-                line: Some(line),
-                message: failure.to_string(),
-            },
+        let text = crate::files::read(path).map_err(|failure| TableError {
+            file: file.clone(),
+            line: failure.line(),
+            message: failure.without_line().replacen("cannot read", "cannot read the table", 1),
         })?;
         Table::parse(&file, &text)
     }

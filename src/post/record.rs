@@ -80,7 +80,7 @@ impl Record {
         let text = crate::files::read(path).map_err(|failure| match failure {
             crate::files::ReadFailure::Io(reason) => PostError::Read { file: file.clone(), reason },
             crate::files::ReadFailure::NotUtf8 { line, .. } => {
-                PostError::Line { file: file.clone(), line, message: failure.to_string() }
+                PostError::Line { file: file.clone(), line, message: failure.without_line() }
             }
         })?;
         Record::parse(&file, &text)

@@ -375,11 +375,8 @@ pub fn load_measured(path: Option<&Path>) -> Result<Vec<MeasuredRow>, TablesErro
             let file = path.display().to_string();
             let text = crate::files::read(path).map_err(|failure| TablesError {
                 file: file.clone(),
-                line: match failure {
-                    crate::files::ReadFailure::NotUtf8 { line, .. } => Some(line),
-                    crate::files::ReadFailure::Io(_) => None,
-                },
-                message: failure.to_string().replacen("cannot read", "cannot read the tables", 1),
+                line: failure.line(),
+                message: failure.without_line().replacen("cannot read", "cannot read the tables", 1),
             })?;
             parse_measured(&file, &text)
         }
