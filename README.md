@@ -194,7 +194,7 @@ loop study from the sized design. The model and the study are described in doc/l
 | `--vdd V` | 1.2 | supply, 1.0 V to 1.4 V |
 | `--td-ns NS` | instant | a fixed decision time |
 | `--law FILE`, `--condition C`, `--netlist N`, `--law-scale X` | none, tt, extracted, 1 | the comparator's decision-time law (designs/comp_law.tsv) and a factor on it |
-| `--words N`, `--bins LIST`, `--phases N`, `--dbfs DB` | 1024, the odd primes of B, 1, -6 | record length, tone bins, tone phases and tone level |
+| `--words N`, `--bins LIST`, `--phases N`, `--dbfs DB` | 1024, the odd primes of B, 1, -6 | record length (at most 65,536 words), tone bins, tone phases and tone level (at most 0 dBFS) |
 | `--a0 X`, `--fun-mhz MHZ` | ideal, 1000 | the one-pole amplifier's DC gain and unity-gain frequency |
 | `--range LOW,HIGH` | unclipped | the output range of VINT |
 | `--offset-sigma-mv MV`, `--noise-uv UV`, `--seed N` | 0, 0, 1 | per-path offsets and input noise, drawn from the seed |
