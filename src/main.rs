@@ -760,12 +760,12 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     };
 
     // Timing, RC, R, paths and fs from the sizes where not given
-    let given = (args.timing.clone(), args.rc_ns, args.r_kohm);
-    let sized = match given {
-        (Some(_), Some(_), Some(_)) => None,
-        _ => Some(plan::Sizing::load(&args.sizing).map_err(|message| {
-            anyhow::anyhow!("{message}, or give --timing, --rc-ns and --r-kohm")
-        })?),
+    let sized = if args.timing.is_some() && args.rc_ns.is_some() && args.r_kohm.is_some() {
+        None
+    } else {
+        let sized = plan::Sizing::load(&args.sizing)
+            .map_err(|message| anyhow::anyhow!("{message}, or give --timing, --rc-ns and --r-kohm"))?;
+        Some(sized)
     };
     let design = design::Design::builtin();
     let timing = args.timing.clone().or_else(|| sized.as_ref().map(|s| s.loop_sizing.feedback.clone())).unwrap_or_default();

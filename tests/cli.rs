@@ -6,23 +6,13 @@
 mod common;
 
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+use std::process::Output;
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("cli", name)
 }
 
-fn cotilo(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_cotilo"))
-        .args(args)
-        .current_dir(root())
-        .output()
-        .expect("cotilo runs")
-}
+use common::cotilo;
 
 // Timing, RC and R from a committed sizing file, so that no build is needed
 const LOOP: [&str; 3] = ["loop", "--sizing", "tests/cases/sizing_k8.toml"];

@@ -33,13 +33,7 @@ fn scratch(name: &str) -> PathBuf {
     common::scratch("post_fft", name)
 }
 
-fn cotilo(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_cotilo"))
-        .args(args)
-        .current_dir(root())
-        .output()
-        .expect("cotilo runs")
-}
+use common::cotilo;
 
 fn stdout(output: &Output) -> String {
     String::from_utf8_lossy(&output.stdout).into_owned()

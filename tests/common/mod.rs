@@ -9,6 +9,16 @@ pub use cotilo::ngspice::figure;
 
 pub const COMPARATOR: &str = include_str!("../../cells/kd1s_comp.spice");
 
+// The command, run from the package root as typed there
+#[allow(dead_code)]
+pub fn cotilo(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_cotilo"))
+        .args(args)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .expect("cotilo runs")
+}
+
 pub fn scratch(group: &str, name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
     if dir.exists() {
