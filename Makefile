@@ -150,7 +150,7 @@ probe: build/runs/lowv_probe.sp
 LOOP_DIR    ?= build/loop_check
 LOOP_PHASES := 0 45 90 135 180 225 270 315
 LOOP_OSR    := 64
-LOOP_SET    := $(strip $(if $(WORDS),words=$(WORDS)) $(if $(BIN),bin=$(BIN)) \
+LOOP_SET    := $(strip $(if $(WORDS),words=$(WORDS)) $(if $(BIN),bin=$(BIN)) $(if $(VDD),vdd=$(VDD)) \
                  $(if $(RIN),rin=$(RIN)) $(if $(RLEG),rleg=$(RLEG)) $(if $(CINT),cint=$(CINT)) \
                  $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)) \
                  $(if $(filter rz,$(TIMING)),rz=1) $(if $(DELAY),delay=$(DELAY)) $(if $(WIDTH),width=$(WIDTH)))
@@ -167,6 +167,13 @@ endif
 else ifneq ($(DELAY)$(WIDTH),)
 $(error DELAY and WIDTH need TIMING=rz)
 endif
+ifneq ($(filter-out tt ss ff,$(CORNER)),)
+$(error CORNER is tt, ss or ff, not $(CORNER))
+endif
+ifneq ($(filter-out schematic extracted,$(COMP)),)
+$(error COMP is schematic or extracted, not $(COMP))
+endif
+LOOP_COMP   := $(if $(filter extracted,$(COMP)),build/extracted/kd1s_comp.spice,cells/kd1s_comp.spice)
 LOOP_RUNS   := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/results.txt)
 LOOP_EDGES  := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/loop.edges)
 
@@ -187,13 +194,15 @@ $(LOOP_DIR)/params.sed: FORCE
 	  printf 's/^\\.param +%s +=.*/.param %s = %s/\n' "$${pair%%=*}" "$${pair%%=*}" "$${pair#*=}"; \
 	done > $@.new
 	$(if $(filter rz,$(TIMING)),printf '%s\n' '/^(X[0-7]|RL[0-7]|RIN) /s/^/*held /' 's/^\*rz //' >> $@.new)
+	$(if $(CORNER),printf '%s\n' 's/^(\.lib .*) tt$$/\1 $(CORNER)/' >> $@.new)
+	$(if $(TEMP),printf '%s\n' 's/^\.temp .*/.temp $(TEMP)/' >> $@.new)
+	printf '%s\n' '2a .include $(CURDIR)/$(LOOP_COMP)' >> $@.new
 	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-$(LOOP_DIR)/phase%/loop_check.sp: build/runs/loop_check.sp $(LOOP_DIR)/params.sed cells/kd1s_comp.spice
+$(LOOP_DIR)/phase%/loop_check.sp: build/runs/loop_check.sp $(LOOP_DIR)/params.sed $(LOOP_COMP)
 	mkdir -p $(@D)
 	sed -E -f $(LOOP_DIR)/params.sed \
-	  -e 's/^\.param +phase_deg +=.*/.param phase_deg = $*/' \
-	  -e '2a .include $(CURDIR)/cells/kd1s_comp.spice' $< > $@
+	  -e 's/^\.param +phase_deg +=.*/.param phase_deg = $*/' $< > $@
 
 # ngspice can end without an error code, so the run counts only when every figure is printed.
 $(LOOP_DIR)/phase%/results.txt: $(LOOP_DIR)/phase%/loop_check.sp
