@@ -152,7 +152,7 @@ LOOP_PHASES := 0 45 90 135 180 225 270 315
 LOOP_OSR    := 64
 LOOP_SET    := $(strip $(if $(WORDS),words=$(WORDS)) $(if $(BIN),bin=$(BIN)) $(if $(VDD),vdd=$(VDD)) \
                  $(if $(RIN),rin=$(RIN)) $(if $(RLEG),rleg=$(RLEG)) $(if $(CINT),cint=$(CINT)) \
-                 $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)) \
+                 $(if $(A0),a0=$(A0)) $(if $(FUN),fun=$(FUN)) $(if $(STEP),step=$(STEP)) \
                  $(if $(filter rz,$(TIMING)),rz=1) $(if $(DELAY),delay=$(DELAY)) $(if $(WIDTH),width=$(WIDTH)))
 
 # With TIMING=rz the deck sets Rin to RLEG/WIDTH itself, so a RIN given as well would be

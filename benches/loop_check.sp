@@ -22,6 +22,7 @@
 .param phase_deg = 0
 .param settle    = 24
 .param tfirst    = 1n
+.param step      = 100p
 * return-to-zero timing, in phase intervals. `make TIMING=rz` sets rz = 1 and also
 * swaps in the lines marked *rz, which setting rz by hand does not do.
 .param rz        = 0
@@ -49,6 +50,7 @@
 .csparam tstart  = {tstart}
 .csparam tstop   = {tstop}
 .csparam tend    = {tend}
+.csparam step    = {step}
 .csparam period  = {period}
 .csparam amp     = {amp}
 .csparam fin     = {fin}
@@ -196,7 +198,7 @@ save p0 p1 p2 p3 p4 p5 p6 p7 d0 d1 d2 d3 d4 d5 d6 d7 vint vin sum vcm
 if $&rz > 0
   save c0 c1 c2 c3 c4 c5 c6 c7
 end
-tran 100p $&tend 0 100p
+tran $&step $&tend 0 $&step
 
 * first recorded rising edge of P[0], at VDD/2
 let tfind = tstart - period/4
@@ -225,6 +227,7 @@ echo "fin_hz = $&fin"
 echo "phase_deg = $&phase"
 echo "rin_ohm = $&rin"
 echo "rleg_ohm = $&rleg"
+echo "step_s = $&step"
 if $&rz > 0
   echo "rz = $&rz"
   echo "delay_phases = $&delay"
