@@ -176,9 +176,11 @@ endif
 LOOP_COMP   := $(if $(filter extracted,$(COMP)),build/extracted/kd1s_comp.spice,cells/kd1s_comp.spice)
 LOOP_RUNS   := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/results.txt)
 LOOP_EDGES  := $(LOOP_PHASES:%=$(LOOP_DIR)/phase%/loop.edges)
+LOOP_COMP_EDGES := $(if $(filter rz,$(TIMING)),$(LOOP_PHASES:%=$(LOOP_DIR)/phase%/comp.edges))
 
 # The decks and results are named here so that make keeps them.
-loop-check: build/runs/loop_check.sp $(LOOP_RUNS:results.txt=loop_check.sp) $(LOOP_RUNS) $(LOOP_EDGES)
+loop-check: build/runs/loop_check.sp $(LOOP_RUNS:results.txt=loop_check.sp) $(LOOP_RUNS) $(LOOP_EDGES) \
+            $(LOOP_COMP_EDGES)
 
 build/runs/loop_check.sp: SECTION = tt
 
@@ -218,25 +220,41 @@ $(LOOP_DIR)/phase%/results.txt: $(LOOP_DIR)/phase%/loop_check.sp
 # found in loop.txt can fall a few attoseconds before the six digits that ngspice
 # prints, which loses the first word. The frame is therefore opened a quarter period
 # earlier, and period 0 still starts at that edge.
+LOOP_FRAME = value() { sed -n "s/^$$1 = //p" $(@D)/results.txt; }; \
+  start=$$(awk -v start=$$(value start_s) -v fs=$$(value fs_hz) 'BEGIN { printf "%.9e", start - 0.25/fs }'); \
+  frame="--threshold $$(value threshold_v) --fs $$(value fs_hz) --osr $(LOOP_OSR)"; \
+  frame="$$frame --tone-bin $$(value tone_bin) --words $$(value words) --start $$start"
+
 $(LOOP_DIR)/phase%/loop.edges: $(LOOP_DIR)/phase%/results.txt $(COTILO)
-	value() { sed -n "s/^$$1 = //p" $<; }; \
-	start=$$(awk -v start=$$(value start_s) -v fs=$$(value fs_hz) 'BEGIN { printf "%.9e", start - 0.25/fs }'); \
-	$(COTILO) post edges --wrdata $(@D)/loop.txt \
-	  --threshold $$(value threshold_v) --fs $$(value fs_hz) --osr $(LOOP_OSR) \
-	  --tone-bin $$(value tone_bin) --words $$(value words) --start $$start --out $@
+	$(LOOP_FRAME); \
+	$(COTILO) post edges --wrdata $(@D)/loop.txt $$frame --out $@
+
+# The comparator outputs C[i] of a return-to-zero run, in the frame of loop.edges. The
+# converter reads only the columns cko and d0 to d7, so c0 to c7 are renamed on the way
+# in, and the d signals of comp.edges are the comparators, not the latches. The pipe
+# would hide a missing comp.txt, so that is tested first.
+$(LOOP_DIR)/phase%/comp.edges: $(LOOP_DIR)/phase%/results.txt $(COTILO)
+	test -s $(@D)/comp.txt || { echo "$(@D): no comp.txt from the return-to-zero run"; exit 1; }
+	$(LOOP_FRAME); \
+	sed '1s/v(c\([0-9]*\))/v(d\1)/g' $(@D)/comp.txt | \
+	  $(COTILO) post edges --wrdata /dev/stdin $$frame --out $@
 
 # The records and results of a loop check are copied to tests/cases, where the loop
 # model's cross-check reads them; CASE names the set.
 CASE ?= loop_check_tt
 
+# A return-to-zero run must have its comp.edges as well.
 loop-cases: loop-check
-	for phase in $(LOOP_PHASES); do \
+	set -e; for phase in $(LOOP_PHASES); do \
 	  cp $(LOOP_DIR)/phase$$phase/loop.edges tests/cases/$(CASE)_phase$$phase.edges; \
 	  { echo "# Results of benches/loop_check.sp at phase_deg = $$phase, copied by \`make loop-cases\`"; \
 	    echo "# with the deck's .param lines. Rerun it rather than edit."; \
 	    cat $(LOOP_DIR)/phase$$phase/results.txt; \
 	    grep -E '^\.param +(cint|a0|fun) ' $(LOOP_DIR)/phase$$phase/loop_check.sp; \
 	  } > tests/cases/$(CASE)_phase$$phase.txt; \
+	  if grep -q '^rz = 1$$' $(LOOP_DIR)/phase$$phase/results.txt; then \
+	    cp $(LOOP_DIR)/phase$$phase/comp.edges tests/cases/$(CASE)_phase$$phase.comp.edges; \
+	  fi; \
 	done
 
 FORCE:
