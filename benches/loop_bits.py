@@ -38,6 +38,21 @@ def edge_delays(time, columns, threshold, start, stop, period):
     return np.array(rise), np.array(fall)
 
 
+# A change of C[i] belongs to the decision of the last edge of P[i] at or before it. It
+# misses its latch when it comes more than delay intervals after that edge.
+def late_changes(time, columns, threshold, start, words, period, delay):
+    late = changes = 0
+    for path in range(PATHS):
+        cross, _ = crossings(time, columns[:, path], threshold)
+        since = cross - start - path * period / PATHS
+        word = np.floor(since / period)
+        keep = (word >= 0) & (word < words)
+        after_edge = since[keep] - word[keep] * period
+        late += int(np.count_nonzero(after_edge > delay * period / PATHS))
+        changes += int(np.count_nonzero(keep))
+    return late, changes
+
+
 def analyse(folder):
     run = read_results(folder)
     data = np.loadtxt(folder / "loop.txt", skiprows=1)
@@ -86,9 +101,12 @@ def analyse(folder):
     # itself when the run wrote comp.txt
     rise, fall = edge_delays(time, data[:, 2:], threshold, start, stop, period)
     comp_rise, comp_fall = np.array([]), np.array([])
+    late = None
     if (folder / "comp.txt").exists():
         comp = np.loadtxt(folder / "comp.txt", skiprows=1)
         comp_rise, comp_fall = edge_delays(comp[:, 0], comp[:, 2:], threshold, start, stop, period)
+        if run.get("rz", 0):
+            late = late_changes(comp[:, 0], comp[:, 2:], threshold, start, words, period, run["delay_phases"])
 
     return {
         "stream": stream,
@@ -105,6 +123,8 @@ def analyse(folder):
         "fall": fall,
         "comp_rise": comp_rise,
         "comp_fall": comp_fall,
+        "late": late,
+        "decisions": words * PATHS,
     }
 
 
@@ -128,6 +148,10 @@ def main():
             if delay.size:
                 print(f"  {label + ' (ns)':<24}median {np.median(delay) * 1e9:.3f}  min {delay.min() * 1e9:.3f}"
                       f"  max {delay.max() * 1e9:.3f}  edges {delay.size}")
+        if result["late"] is not None:
+            late, changes = result["late"]
+            print(f"  late decisions  {late} of {result['decisions']} ({100 * late / result['decisions']:.2f} %),"
+                  f" comparator changes {changes}")
     if len(sndrs) > 1:
         print(f"mean sndr_db {np.mean(sndrs):.2f} over {len(sndrs)} runs")
 
