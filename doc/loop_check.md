@@ -2,8 +2,8 @@
 
 ## 1. Circuit
 
-benches/loop_check.sp closes the KD1S loop in ngspice around eight schematic kd1s_comp
-comparators. It is a study bench for the time-step model of the loop, so its sources,
+benches/loop_check.sp closes the KD1S loop in ngspice around eight kd1s_comp comparators,
+from the schematic netlist or from the extracted layout. It is a study bench for the time-step model of the loop, so its sources,
 resistors and amplifier are ideal and it is never signed off. The input VIN reaches the summing
 node SUM through Rin. Each comparator output D[i] (0 or VDD) returns to SUM through its own leg
 of 8R, and Cint closes the amplifier from SUM to its output VINT. Comparator i compares VINT
@@ -17,15 +17,16 @@ i x 2.5 ns after P[0], and P[0] first rises at 1 ns. Each phase is high for 9.95
 ends of its edges, which is 10 ns at VDD/2. The comparator's clock of the edge record (CKO) is
 P[0] itself, with no buffer delay.
 
-The bench runs at tt, 27 C and VDD = 1.2 V, with VCM = VDD/2 from an ideal source and one
-ngspice thread. The input is
+The bench runs at tt, 27 C and VDD = 1.2 V unless the make variables of sections 2 and 6.2
+say otherwise, with VCM = VDD/2 from an ideal source and one ngspice thread. The input is
 
     VIN = VCM + A sin(2 pi fin t + phase),   A = 10^(-6/20) VDD/2,   fin = bin fs / words
 
 where t is the simulation time. The loop runs 24 periods to settle and then `words` recorded
 periods. The record starts at the 25th rising edge of P[0] at VDD/2 (481.025 ns) and the run
-ends `words` periods later. The transient has a maximum step of 100 ps, the step of
-`make rate` ("Simulation and CI budget", section 1).
+ends `words` periods later. The parameter step (100 ps) is both the step and the maximum step of
+the transient. The largest step that keeps the bits of a 10 ps run is given in "Simulation and
+CI budget", section 5.
 
 ## 2. Parameters
 
@@ -34,6 +35,7 @@ that override them.
 
 | parameter | default | make variable | use |
 |---|---|---|---|
+| vdd | 1.2 V | VDD | supply, phase and D levels (VCM = VDD/2) |
 | rin | 8 kOhm | RIN | input resistor Rin (= R) |
 | rleg | 64 kOhm | RLEG | feedback leg, 8R |
 | cint | 2.5 pF | CINT | integrating capacitor (Rin Cint = 20 ns) |
@@ -44,9 +46,13 @@ that override them.
 | bin | 7 | BIN | tone bin (fin = 683.6 kHz at the defaults) |
 | phase_deg | 0 | | tone phase, set per run by `make loop-check` |
 | settle | 24 | | periods before the record |
+| step | 100 ps | STEP | step and maximum step of the transient |
 | rz | 0 | TIMING=rz | 1 selects the return-to-zero timing (section 6) |
 | delay | 3 | DELAY | phase intervals from P[i] to the latch edge of path i |
 | width | 1 | WIDTH | phase intervals for which a leg conducts, 1 to 7 |
+
+The model corner, the temperature and the comparator netlist are not parameters. They are set
+by CORNER, TEMP and COMP, which section 6.2 lists.
 
 ## 3. Amplifier model
 
@@ -93,17 +99,23 @@ defaults takes its values from the deck alone. Each folder holds the following f
 | loop.txt | wrdata of cko (v(p0)) and v(d0) to v(d7) over the whole run, one time column |
 | loop.edges | the edge record of `cotilo post edges` |
 | comp.txt | wrdata of v(p0) and the comparator outputs v(c0) to v(c7), return-to-zero runs only |
+| comp.edges | the edge record of comp.txt in the frame of loop.edges, return-to-zero runs only |
 
 results.txt gives start_s (the first recorded rising edge of P[0]), vint_max_v, vint_min_v and
-swing_mv over the recorded periods, and the threshold, rate, tone bin, length and input of the
-run, which the conversion reads back. A run counts only when every figure is printed.
+swing_mv over the recorded periods, the threshold, rate, tone bin, length and input of the
+run, which the conversion reads back, and the transient step (step_s). A run counts only when
+every figure is printed.
 
 benches/loop_bits.py checks the bits of a run folder without the Rust code. It reads D[i] half
 a period after the edge of P[i] and orders the bits of each period from D[0] to D[7], giving a
 bitstream of 8 x words bits. The SNDR is taken from its FFT, coherent and without a window, over
 the in-band bins 1 to words/16 with DC and the tone bin left out of the noise. The script also
 gives the delay from each phase edge to the change of its D, both at VDD/2, and from the same
-edge to the change of the comparator output when the folder holds comp.txt.
+edge to the change of the comparator output when the folder holds comp.txt. For a
+return-to-zero run it also counts the late decisions, the changes of C[i] that come more than
+delay_phases x T/8 after the edge of P[i] and so miss the retiming latch (section 6.1). Each
+change is given to the last edge of its phase at or before it, and only the changes of the
+recorded words count. The share is taken over words x 8 decisions.
 
 ## 5. Results
 
@@ -214,16 +226,22 @@ and D[4] 7.5 ns after the capture edges of the previous word, so at delay 3 the 
 
 ### 6.2 Running
 
-The timing is selected with make variables, which the table below lists.
+The timing is selected with make variables, and so are the corner, the temperature and the
+comparator netlist, which are lines of the deck rather than parameters. The table below lists
+them.
 
-| make variable | deck parameter | values |
+| make variable | deck parameter or line | values |
 |---|---|---|
 | TIMING | rz | held (default) or rz |
 | DELAY | delay | phase intervals, default 3 |
 | WIDTH | width | 1 to 7 phase intervals, default 1 |
+| CORNER | section of the `.lib` line | tt (default), ss or ff |
+| TEMP | `.temp` | degrees C, default 27 |
+| COMP | `.include` of kd1s_comp | schematic (cells/kd1s_comp.spice, default) or extracted (build/extracted/kd1s_comp.spice) |
 
 With TIMING=rz the deck sets Rin to RLEG/WIDTH itself. make stops when RIN is given with
-TIMING=rz, when DELAY or WIDTH is given without it, and when TIMING has another value.
+TIMING=rz, when DELAY or WIDTH is given without it, and when TIMING, CORNER or COMP has another
+value. VDD and STEP (section 2) act on both timings.
 
 The deck cannot choose its circuit with `.if`. ngspice keeps every model of the kit when a deck
 holds `.if`, and the tt section of sky130.lib.spice then fails on model parameters that it never
@@ -233,6 +251,14 @@ marked `*rz`. Setting rz = 1 in the deck by hand does neither.
 
 A return-to-zero run also writes comp.txt and three more lines to results.txt (rz = 1,
 delay_phases and width_phases). benches/loop_bits.py takes the gain of the legs from them.
+
+With TIMING=rz, `make loop-check` also converts each comp.txt into comp.edges with the frame
+of loop.edges. `cotilo post edges` reads only the columns cko and d0 to d7, so the rule renames
+c0 to c7 to d0 to d7 as it pipes the file in. The d signals of comp.edges are therefore the
+comparator outputs C[i], and the command in its first line reads from /dev/stdin. A
+return-to-zero run without comp.txt stops make. `make loop-cases` copies comp.edges to
+tests/cases/CASE_phaseN.comp.edges for every run whose results.txt holds rz = 1, and stops
+when it is missing.
 With Rin = 8R/width the density that the input asks is
 
     density = 1/2 - mean(VIN - VCM) Rleg / (width Rin VDD) = 1/2 - mean(VIN - VCM) / VDD
