@@ -53,6 +53,37 @@ def late_changes(time, columns, threshold, start, words, period, delay):
     return late, changes
 
 
+# Words of loop.edges as `cotilo post fft` frames them: D[0] to D[3] are captured at the next
+# CKO rising edge and D[4] to D[7] at the falling edge after it, each at the level held
+# strictly before the edge.
+def record_words(path):
+    header, signals, in_edges = {}, {}, False
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        if line == "[edges]":
+            in_edges = True
+        elif in_edges:
+            time, name, level = line.split()
+            signals.setdefault(name, []).append((float(time), level == "1"))
+        else:
+            key, _, value = line.partition("=")
+            header[key.strip()] = float(value)
+    words = int(header["words"])
+    cko = np.array(signals["cko"])
+    rising = cko[(cko[:, 1] == 1) & (cko[:, 0] >= header["start_s"]), 0]
+    falling = cko[cko[:, 1] == 0, 0]
+    rise_capture = rising[1:words + 1]
+    fall_capture = falling[np.searchsorted(falling, rise_capture, side="right")]
+    bits = np.zeros((words, PATHS), dtype=int)
+    for path in range(PATHS):
+        entries = np.array(signals[f"d{path}"])
+        capture = rise_capture if path < PATHS // 2 else fall_capture
+        bits[:, path] = entries[np.searchsorted(entries[:, 0], capture, side="left") - 1, 1]
+    return bits
+
+
 def analyse(folder):
     run = read_results(folder)
     data = np.loadtxt(folder / "loop.txt", skiprows=1)
@@ -129,8 +160,13 @@ def analyse(folder):
 
 
 def main():
+    arguments = sys.argv[1:]
+    reference = None
+    if arguments[:1] == ["--reference"]:
+        reference = record_words(Path(arguments[1]) / "loop.edges")
+        arguments = arguments[2:]
     sndrs = []
-    for name in sys.argv[1:]:
+    for name in arguments:
         folder = Path(name)
         result = analyse(folder)
         sndrs.append(result["sndr"])
@@ -152,6 +188,15 @@ def main():
             late, changes = result["late"]
             print(f"  late decisions  {late} of {result['decisions']} ({100 * late / result['decisions']:.2f} %),"
                   f" comparator changes {changes}")
+        if reference is not None:
+            words = record_words(folder / "loop.edges")
+            if words.shape != reference.shape:
+                sys.exit(f"{folder}: {len(words)} words against {len(reference)} in the reference")
+            differ = words != reference
+            first = np.flatnonzero(differ.any(axis=1))
+            where = f", first differing word {first[0]}" if first.size else ""
+            print(f"  loop.edges bits {differ.size - np.count_nonzero(differ)} of {differ.size}"
+                  f" equal to the reference{where}")
     if len(sndrs) > 1:
         print(f"mean sndr_db {np.mean(sndrs):.2f} over {len(sndrs)} runs")
 

@@ -115,7 +115,10 @@ edge to the change of the comparator output when the folder holds comp.txt. For 
 return-to-zero run it also counts the late decisions, the changes of C[i] that come more than
 delay_phases x T/8 after the edge of P[i] and so miss the retiming latch (section 6.1). Each
 change is given to the last edge of its phase at or before it, and only the changes of the
-recorded words count. The share is taken over words x 8 decisions.
+recorded words count. The share is taken over words x 8 decisions. With `--reference FOLDER`
+ahead of the run folders, the script also frames the words of each loop.edges as `cotilo post
+fft` does and counts the bits that equal those of the reference run, which is how a transient
+step is judged ("Simulation and CI budget", section 5).
 
 ## 5. Results
 
