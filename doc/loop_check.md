@@ -347,3 +347,70 @@ longest at 2.41 ns, and the latch outputs 7.508 to 7.509 ns after it.
 The records and the results of the runs, with the deck's Cint and amplifier lines, are kept as
 test cases by `make loop-cases CASE=loop_rz_tt` (tests/cases/loop_rz_tt_phaseN.edges and .txt),
 where the loop model is checked against them ("KD1S loop study", section 6).
+
+### 6.4 Delay of two intervals at ss, 1.0 V, -40 C
+
+The rz:2:1 timing was run at ss, 1.0 V and -40 C with the loop that `cotilo size` gives for
+it: Rleg = Rin = 9.6 kOhm (R = 1.2 kOhm), Cint = 2.973 pF (R Cint = 3.57 ns), a0 = 100 and
+fun = 500 MHz, with 512 words at bin 7. The figures were made at commit da6e2aa on 2026-12-23.
+Each run simulates 10.741 us.
+
+#### 6.4.1 Extracted comparator
+
+The eight runs were made four at a time on four cores of an 8-core machine, and took 3,346 s of
+wall time together:
+
+    make -j4 -k LOOP_DIR=build/loop_rz2_ext COMP=extracted TIMING=rz DELAY=2 CORNER=ss TEMP=-40 \
+      VDD=1.0 RLEG=9.6k CINT=2.973p A0=100 FUN=500meg loop-check
+    python3 benches/loop_bits.py build/loop_rz2_ext/phase*
+    target/release/cotilo post fft --record build/loop_rz2_ext/phaseN/loop.edges
+
+No run failed, and no log holds an error or a warning. The runs at 180 to 315 degrees shared
+the machine with other work (load average near 14) and used about 30 % more CPU time than the
+first four for the same simulation, so the first four give the rate, about 90 core-s per
+simulated us. The table gives the swing of VINT over the recorded periods and the cost of each
+run. CPU time is user plus system time.
+
+| phase (deg) | swing (mV) | VINT max (V) | VINT min (V) | wall (s) | CPU (s) | wall per us (s) | CPU per us (s) |
+|---|---|---|---|---|---|---|---|
+| 0 | 302.5 | 0.6491 | 0.3466 | 1188.7 | 960.9 | 110.7 | 89.5 |
+| 45 | 303.5 | 0.6534 | 0.3499 | 1227.8 | 967.8 | 114.3 | 90.1 |
+| 90 | 299.6 | 0.6526 | 0.3530 | 1240.2 | 978.9 | 115.5 | 91.1 |
+| 135 | 302.5 | 0.6535 | 0.3510 | 1173.6 | 949.2 | 109.3 | 88.4 |
+| 180 | 303.8 | 0.6473 | 0.3435 | 2169.9 | 1251.2 | 202.0 | 116.5 |
+| 225 | 308.9 | 0.6537 | 0.3449 | 2204.8 | 1292.9 | 205.3 | 120.4 |
+| 270 | 293.6 | 0.6459 | 0.3523 | 2118.8 | 1231.4 | 197.3 | 114.6 |
+| 315 | 302.8 | 0.6509 | 0.3481 | 2103.8 | 1208.4 | 195.9 | 112.5 |
+
+The next table gives the figures of `cotilo post fft` for each record and the late decisions
+that benches/loop_bits.py counts in comp.txt (section 4), out of 4,096 decisions a run.
+
+| phase (deg) | sndr_db | sum_sndr_db | setup_ns | hold_ns | late decisions | late share |
+|---|---|---|---|---|---|---|
+| 0 | 42.38 | 25.30 | 7.490 | 5.008 | 266 | 6.49 % |
+| 45 | 41.66 | 24.35 | 7.490 | 5.008 | 252 | 6.15 % |
+| 90 | 41.42 | 26.53 | 7.490 | 5.008 | 293 | 7.15 % |
+| 135 | 34.86 | 25.44 | 7.490 | 5.008 | 265 | 6.47 % |
+| 180 | 42.78 | 26.34 | 7.490 | 5.008 | 275 | 6.71 % |
+| 225 | 42.37 | 26.20 | 7.490 | 5.008 | 289 | 7.06 % |
+| 270 | 35.79 | 24.21 | 7.490 | 5.008 | 291 | 7.10 % |
+| 315 | 42.31 | 26.42 | 7.490 | 5.008 | 272 | 6.64 % |
+| mean | 40.45 | 25.60 | 7.490 | 5.008 | 275.4 | 6.72 % |
+
+The SNDR spreads from 34.86 dB to 42.78 dB over the eight phases, and benches/loop_bits.py
+finds the same SNDR in every run to 0.01 dB. The densities lie within 2 bits of 4,096 of the
+0.50000 that the input asks. The tone of the bits lies within 0.5 degrees of opposition to the
+input, with an amplitude of 0.2493 to 0.2501, and the density of each word follows the input
+with a correlation of -0.902 to -0.915. The latch outputs change 5.008 ns to 5.010 ns after
+their phase edge, so `cotilo post fft` finds no late decision among them.
+
+The comparator outputs change a median 4.64 ns after their phase edge when they rise and
+4.80 ns to 4.86 ns when they fall, with the longest at 10.80 ns. 2,203 of the 32,768 decisions
+(6.72 %) came after the latch edge 5 ns after their phase edge, against 7.9 % for the extracted
+comparator in the loop model at this timing ("KD1S loop study", section 3). No comparator output
+changed twice within one period. The comp.edges records made from the same comp.txt files by
+the rule of section 6.2 (commit 5389898) give the same counts.
+
+#### 6.4.2 Schematic comparator
+
+The set with the schematic comparator (COMP=schematic, build/loop_rz2_sch) has not been run yet.
