@@ -2,15 +2,16 @@
 
 ## 1. Circuit
 
-benches/loop_check.sp closes the KD1S loop in ngspice around eight kd1s_comp comparators,
-from the schematic netlist or from the extracted layout. It is a study bench for the time-step model of the loop, so its sources,
-resistors and amplifier are ideal and it is never signed off. The input VIN reaches the summing
-node SUM through Rin. Each comparator output D[i] (0 or VDD) returns to SUM through its own leg
-of 8R, and Cint closes the amplifier from SUM to its output VINT. Comparator i compares VINT
-with VCM on the rising edge of its phase P[i] and holds D[i] for one period. D[i] is high when
-VINT is above VCM, which drives current into SUM and pulls VINT down, because the amplifier
-inverts. This held timing is the default. Section 6 describes the return-to-zero timing, in
-which a latch retimes each decision and its leg conducts for part of the period only.
+benches/loop_check.sp closes the KD1S loop in ngspice around eight kd1s_comp comparators, from
+the schematic netlist or from the extracted layout. It is a study bench for the time-step model
+of the loop, so its sources, resistors and amplifier are ideal and it is never signed off. The
+input VIN reaches the summing node SUM through Rin. Each comparator output D[i] (0 or VDD)
+returns to SUM through its own leg of 8R, and Cint closes the amplifier from SUM to its output
+VINT. Comparator i compares VINT with VCM on the rising edge of its phase P[i] and holds D[i]
+for one period. D[i] is high when VINT is above VCM, which drives current into SUM and pulls
+VINT down, because the amplifier inverts. This held timing is the default. Section 6 describes
+the return-to-zero timing, in which a latch retimes each decision and its leg conducts for part
+of the period only.
 
 The phases are ideal pulses from 0 to VDD at fs = 50 MHz with 50 ps edges. P[i] rises
 i x 2.5 ns after P[0], and P[0] first rises at 1 ns. Each phase is high for 9.95 ns between the
