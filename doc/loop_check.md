@@ -414,4 +414,46 @@ the rule of section 6.2 (commit 5389898) give the same counts.
 
 #### 6.4.2 Schematic comparator
 
-The set with the schematic comparator (COMP=schematic, build/loop_rz2_sch) has not been run yet.
+The eight runs with the schematic comparator were made in the same way, four at a time on four
+cores, and took 1,994 s of wall time together:
+
+    make -j4 -k LOOP_DIR=build/loop_rz2_sch COMP=schematic TIMING=rz DELAY=2 CORNER=ss TEMP=-40 \
+      VDD=1.0 RLEG=9.6k CINT=2.973p A0=100 FUN=500meg loop-check
+
+No run failed, and no log holds an error or a warning. The table gives the swing of VINT over
+the recorded periods and the cost of each run.
+
+| phase (deg) | swing (mV) | VINT max (V) | VINT min (V) | wall (s) | CPU (s) | wall per us (s) | CPU per us (s) |
+|---|---|---|---|---|---|---|---|
+| 0 | 302.9 | 0.6543 | 0.3514 | 1092.4 | 919.4 | 101.7 | 85.6 |
+| 45 | 294.5 | 0.6455 | 0.3510 | 1108.9 | 938.8 | 103.2 | 87.4 |
+| 90 | 298.2 | 0.6465 | 0.3483 | 1078.7 | 911.1 | 100.4 | 84.8 |
+| 135 | 300.2 | 0.6508 | 0.3507 | 1101.8 | 928.1 | 102.6 | 86.4 |
+| 180 | 302.6 | 0.6526 | 0.3500 | 909.2 | 867.8 | 84.7 | 80.8 |
+| 225 | 302.9 | 0.6529 | 0.3500 | 872.9 | 828.7 | 81.3 | 77.2 |
+| 270 | 301.4 | 0.6521 | 0.3507 | 890.6 | 850.0 | 82.9 | 79.1 |
+| 315 | 300.4 | 0.6512 | 0.3507 | 884.0 | 843.8 | 82.3 | 78.6 |
+
+The next table gives the figures of `cotilo post fft` and the late decisions of
+benches/loop_bits.py, as in section 6.4.1.
+
+| phase (deg) | sndr_db | sum_sndr_db | setup_ns | hold_ns | late decisions | late share |
+|---|---|---|---|---|---|---|
+| 0 | 46.55 | 32.41 | 7.490 | 5.008 | 0 | 0 % |
+| 45 | 39.03 | 32.05 | 7.490 | 5.008 | 1 | 0.02 % |
+| 90 | 44.19 | 31.14 | 7.490 | 5.008 | 3 | 0.07 % |
+| 135 | 45.22 | 33.73 | 7.490 | 5.008 | 0 | 0 % |
+| 180 | 37.19 | 31.44 | 7.490 | 5.008 | 0 | 0 % |
+| 225 | 45.29 | 35.32 | 7.490 | 5.008 | 1 | 0.02 % |
+| 270 | 44.66 | 34.39 | 7.490 | 5.008 | 0 | 0 % |
+| 315 | 46.31 | 35.04 | 7.490 | 5.008 | 2 | 0.05 % |
+| mean | 43.55 | 33.19 | 7.490 | 5.008 | 0.9 | 0.02 % |
+
+The SNDR spreads from 37.19 dB to 46.55 dB, 3.1 dB above the extracted set in the mean, and
+benches/loop_bits.py finds the same SNDR in every run to 0.01 dB. The densities lie within one
+bit of 4,096 of 0.50000, the tone of the bits within 0.3 degrees of opposition to the input
+with an amplitude of 0.2493 to 0.2499, and the word densities follow the input with a
+correlation of -0.843 to -0.851. The comparator outputs change a median 2.72 ns after their
+phase edge when they rise and 2.77 ns to 2.79 ns when they fall, with the longest at 6.53 ns,
+and 7 of the 32,768 decisions (0.02 %) came after the latch edge. The comp.edges records give
+the same counts.
