@@ -228,6 +228,14 @@ pub struct LoopPlan {
     pub amplifier_gain:      f64,
     pub amplifier_unity_mhz: f64,
     pub headroom_v:          f64,
+    #[serde(default)]
+    pub reference_steps_mv:  Vec<f64>,
+    #[serde(default = "held")]
+    pub late_decision:       String,
+}
+
+fn held() -> String {
+    "held".into()
 }
 
 impl Comparator {
@@ -563,11 +571,40 @@ impl Design {
         let plan = &self.loop_plan;
         let paths = self.design.paths as usize;
         let osr = self.design.osr as usize;
-        match crate::sizing::r#loop::Feedback::parse(&plan.feedback) {
-            Err(error) => fail("loop.feedback", error.to_string()),
+        let feedback = match crate::sizing::r#loop::Feedback::parse(&plan.feedback) {
+            Err(error) => {
+                fail("loop.feedback", error.to_string());
+                None
+            }
             Ok(feedback) => {
                 if let Some(problem) = feedback.problem(paths).filter(|_| paths >= 1) {
                     fail("loop.feedback", problem);
+                }
+                Some(feedback)
+            }
+        };
+        let steps = &plan.reference_steps_mv;
+        let largest_mv = crate::sizing::r#loop::MAX_STEP_V * 1e3;
+        if !steps.is_empty() && steps.len() != paths {
+            fail("loop.reference_steps_mv", format!("gives {} steps for {paths} paths", steps.len()));
+        } else if let Some(step) = steps.iter().find(|v| !v.is_finite()) {
+            fail("loop.reference_steps_mv", format!("holds {step}, which is not a finite voltage"));
+        } else if let Some(step) = steps.iter().find(|v| v.abs() > largest_mv) {
+            fail("loop.reference_steps_mv", format!("holds {step} mV, outside +/-{largest_mv} mV"));
+        }
+        match crate::sizing::r#loop::LateReading::parse(&plan.late_decision) {
+            Err(error) => fail("loop.late_decision", error.to_string()),
+            Ok(crate::sizing::r#loop::LateReading::Held) => {}
+            Ok(_) => {
+                use crate::sizing::r#loop::Feedback;
+                let delay = match feedback {
+                    Some(Feedback::Retimed { delay } | Feedback::ReturnToZero { delay, .. }) => Some(delay as usize),
+                    _ => None,
+                };
+                if feedback.is_some() && !delay.is_some_and(|d| 2 * d < paths) {
+                    fail("loop.late_decision", format!(
+                        "{} needs a retiming edge less than half a period after sampling, and the timing is {}",
+                        plan.late_decision, plan.feedback));
                 }
             }
         }
@@ -660,7 +697,9 @@ impl Design {
              record_words        = {}\n\
              amplifier_gain      = {}\n\
              amplifier_unity_mhz = {}\n\
-             headroom_v          = {}\n",
+             headroom_v          = {}\n\
+             reference_steps_mv  = [{}]\n\
+             late_decision       = {}\n",
             device(&vtoi.native),
             device(&vtoi.diode),
             float(vtoi.resistor_w_um),
@@ -675,6 +714,8 @@ impl Design {
             float(self.loop_plan.amplifier_gain),
             float(self.loop_plan.amplifier_unity_mhz),
             float(self.loop_plan.headroom_v),
+            self.loop_plan.reference_steps_mv.iter().map(|v| float(*v)).collect::<Vec<_>>().join(", "),
+            string(&self.loop_plan.late_decision),
         );
         out
     }

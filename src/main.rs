@@ -197,6 +197,10 @@ enum Command {
         phases: usize,
         #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
         jobs: Option<usize>,
+        #[arg(long, help = "Print the margin study instead: rz:2:1 against rz:3:1 over law scales, \
+                            reference steps and conditions, with many runs a point, and the phase spacing \
+                            table of the sized timing")]
+        margin: bool,
     },
 
     #[command(
@@ -516,17 +520,26 @@ fn run(cli: Cli) -> Result<()> {
             let delay = study::law_delay(&laws, &condition, &netlist, 1.0)?;
             let loaded = study::read_check_runs(&runs)?;
             let check = study::cross_check(&loaded, delay, 1.0)?;
-            println!("| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) |");
-            println!("|---|---|---|---|---|");
+            let share = |value: Option<f64>| value.map_or("not kept".to_string(), |v| format!("{:.2} %", 100.0 * v));
+            println!("| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) | ngspice unsettled | model unsettled |");
+            println!("|---|---|---|---|---|---|---|");
             for row in &check.rows {
-                println!("| {:.0} | {:.2} | {:.2} | {:.1} | {:.1} |", row.0, row.1, row.2, row.3 * 1e3, row.4 * 1e3);
+                println!(
+                    "| {:.0} | {:.2} | {:.2} | {:.1} | {:.1} | {} | {} |",
+                    row.phase_deg, row.ngspice_sndr_db, row.model_sndr_db, row.ngspice_swing_v * 1e3,
+                    row.model_swing_v * 1e3, share(row.ngspice_unsettled), share(Some(row.model_unsettled))
+                );
             }
+            let (ngspice_unsettled, model_unsettled) = check.unsettled_shares();
             println!(
-                "| mean | {:.2} | {:.2} | {:.1} | {:.1} |",
-                check.ngspice_sndr_db, check.model_sndr_db, check.ngspice_swing_v * 1e3, check.model_swing_v * 1e3
+                "| mean | {:.2} | {:.2} | {:.1} | {:.1} | {} | {} |",
+                check.ngspice_sndr_db, check.model_sndr_db, check.ngspice_swing_v * 1e3, check.model_swing_v * 1e3,
+                share(ngspice_unsettled), share(Some(model_unsettled))
             );
+            let (ngspice_below, model_below) = check.below_shares(cotilo::sizing::margin::SNDR_LIMIT_DB);
             println!("sndr_error_db = {:.2}", check.sndr_error_db());
             println!("swing_error_pct = {:.1}", 100.0 * check.swing_error());
+            println!("below_35db_pct = {:.1} ngspice, {:.1} model", 100.0 * ngspice_below, 100.0 * model_below);
             if !check.passes() {
                 anyhow::bail!(
                     "the model misses ngspice: SNDR {:+.2} dB (limit {} dB), swing {:+.1} % (limit {} %)",
@@ -534,7 +547,7 @@ fn run(cli: Cli) -> Result<()> {
                 );
             }
         }
-        Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs } => {
+        Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs, margin } => {
             use cotilo::sizing::study;
             if phases < 1 {
                 anyhow::bail!("--phases must be at least 1");
@@ -556,6 +569,18 @@ fn run(cli: Cli) -> Result<()> {
                 ..sized.loop_base().map_err(anyhow::Error::msg)?
             };
             let progress = |line: &str| eprintln!("{line}");
+            if margin {
+                let text = cotilo::sizing::margin::report(&base, sized.integrator.swing_mv * 1e-3, &laws, base.feedback, &progress)?;
+                println!(
+                    "# Margin tables of the loop study\n\nWritten by `cotilo loop-study --margin --sizing {} --law {} \
+                     --offset-sigma-mv {offset_sigma_mv}` from the sizes and decision-time laws named. Regenerate rather \
+                     than edit.\n",
+                    sizing.display(),
+                    law.display()
+                );
+                print!("{text}");
+                return Ok(());
+            }
             let result = study::report(&base, sized.integrator.swing_mv * 1e-3, &laws, &progress)?;
             println!(
                 "# Tables of the loop study\n\nWritten by `cotilo loop-study --sizing {} --law {} --words {words} \
@@ -683,6 +708,17 @@ struct LoopArgs {
     jobs: Option<usize>,
     #[arg(long, value_name = "FILE", help = "Write the edge record of the first run")]
     record: Option<PathBuf>,
+    #[arg(long = "steps-mv", value_name = "LIST", value_delimiter = ',', allow_hyphen_values = true,
+          help = "Reference step of each comparator against VCM, path 0 first [default: the sized design's]")]
+    steps_mv: Vec<f64>,
+    #[arg(long = "spacing-ps", value_name = "PS", allow_negative_numbers = true,
+          help = "Phase spacing error: one interval of each half period long by PS, the others short by \
+                  an equal share [default: 0]")]
+    spacing_ps: Option<f64>,
+    #[arg(long, value_name = "NAME",
+          help = "Reading of a decision that misses its retiming edge: held, reset_low or reset_high \
+                  [default: the sized design's]")]
+    late: Option<String>,
 }
 
 // A number that must be finite and above zero, named by its option
@@ -788,6 +824,24 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
         (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
         (None, None) => Delay::None,
     };
+    let steps_mv = if args.steps_mv.is_empty() {
+        sized.as_ref().map(|s| s.loop_sizing.reference_steps_mv.clone()).unwrap_or_default()
+    } else {
+        args.steps_mv.clone()
+    };
+    let late_name = args.late.clone().or_else(|| sized.as_ref().map(|s| s.loop_sizing.late_decision.clone()));
+    let late = match &late_name {
+        Some(name) => cotilo::sizing::r#loop::LateReading::parse(name).with_context(|| format!("--late {name}"))?,
+        None => cotilo::sizing::r#loop::LateReading::Held,
+    };
+    let interval_ps = 1e6 / (fs_mhz * paths as f64);
+    let widths = match args.spacing_ps {
+        Some(spacing_ps) => {
+            settled_option("--spacing-ps", spacing_ps)?;
+            cotilo::sizing::r#loop::spacing_widths(paths, spacing_ps / interval_ps).context("--spacing-ps")?
+        }
+        None => Vec::new(),
+    };
     let offsets_v = if offset_sigma_v > 0.0 {
         study::offsets_v(paths, offset_sigma_v, args.seed)
     } else {
@@ -804,8 +858,16 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
         feedback,
         amplifier: args.dc_gain.map(|dc_gain| Amplifier { dc_gain, unity_hz: args.unity_mhz * 1e6 }),
         range_v,
-        comparators: Comparators { delay, offsets_v, noise_v, seed: args.seed },
+        comparators: Comparators {
+            delay,
+            offsets_v,
+            steps_v: steps_mv.iter().map(|mv| mv * 1e-3).collect(),
+            noise_v,
+            seed: args.seed,
+            late,
+        },
         substeps: args.substeps,
+        widths,
     };
     model.check()?;
 
@@ -839,8 +901,10 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     };
     eprintln!(
         "loop: {timing} feedback, RC {rc_ns} ns, R {r_kohm} kOhm, {paths} paths at {fs_mhz} MHz, \
-         VDD {} V{source}",
-        args.vdd
+         VDD {} V, late decisions read {}, steps [{}] mV{source}",
+        args.vdd,
+        late.name(),
+        steps_mv.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")
     );
 
     // The record is written only once the sweep and its own run have succeeded.

@@ -436,3 +436,18 @@ fn builtin_design_round_trips_and_equals_its_file() {
         from_file
     );
 }
+
+// ------------------------------------------------------------------------------
+// Reference steps and the late reading
+// ------------------------------------------------------------------------------
+
+#[test]
+fn reference_steps_and_late_reading_past_their_limits_fail() {
+    assert_fails("design_steps_7.toml", "loop.reference_steps_mv", "7 steps for 8 paths");
+    assert_fails("design_step_51mv.toml", "loop.reference_steps_mv", "50.1 mV, outside +/-50 mV");
+    assert_fails("design_step_nan.toml", "loop.reference_steps_mv", "not a finite voltage");
+    assert_fails("design_late_garbled.toml", "loop.late_decision", "give held, reset_low or reset_high");
+    assert_fails("design_late_reset_rz4.toml", "loop.late_decision", "less than half a period");
+    let loaded = load(&case("design_step_50mv.toml")).unwrap();
+    assert_eq!(loaded.design.loop_plan.reference_steps_mv[7], -50.0);
+}

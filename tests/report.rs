@@ -27,6 +27,7 @@ fn given() -> Vec<Prediction> {
             swing_v: 0.4321,
             sndr: summary(31.11 + index as f64, 22.22),
             sndr_long: summary(41.11, 33.33),
+            below_share: 0.1 * (index + 1) as f64,
             offset_mv: 4.56,
         })
         .collect()
@@ -41,9 +42,11 @@ fn report_and_predictions_format_the_given_figures() {
     assert!(report.contains("the tables in tables/here"), "{report}");
     let table = predictions(&sizing, &rows);
     for text in [&report, &table] {
-        assert!(text.contains("| tt | 1.2 | 27 | nom | 1.2 | 301.5 | not reached | 432 | 31.1 / 22.2 | 41.1 / 33.3 | 4.56 |"), "{text}");
+        assert!(text.contains("| tt | 1.2 | 27 | nom | 1.2 | 301.5 | not reached | 432 | 31.1 / 22.2 | 41.1 / 33.3 | 10.0 % | 4.56 |"), "{text}");
         assert!(text.contains("| ss | 1 | 125 | high | below 1.250 | 301.5 | 0.654 | 432 | 32.1 / 22.2 |"), "{text}");
         assert!(text.contains("| ff | 1.4 | -40 | low | 1.2 | 301.5 (ceiling) | 0.654 | 432 | 33.1 / 22.2 |"), "{text}");
+        // 1 - 0.9 x 0.8 x 0.7
+        assert!(text.contains("at one corner or more on a sound design: 49.6 %"), "{text}");
     }
 }
 

@@ -5,8 +5,10 @@
 use std::path::Path;
 
 use cotilo::sizing::decision::{self, DecisionLaw, Form};
+use cotilo::post::record::{Record, Signal};
 use cotilo::sizing::r#loop::{
-    amplifier_matrix, amplifier_step, Amplifier, Comparators, Delay, Feedback, Loop, Random, Tone,
+    amplifier_matrix, amplifier_step, ordered_steps_v, spacing_widths, Amplifier, Comparators, Delay, Feedback,
+    LateReading, Loop, Random, Tone,
 };
 use cotilo::sizing::study::{self, Summary};
 use cotilo::sizing::swing::Integrator;
@@ -24,6 +26,7 @@ fn ideal(paths: usize, fs_hz: f64) -> Loop {
         range_v: None,
         comparators: Comparators::ideal(),
         substeps: 8,
+        widths: Vec::new(),
     }
 }
 
@@ -286,4 +289,173 @@ fn draws_repeat_for_a_seed() {
     let draws: Vec<f64> = (0..20000).map(|_| random.gauss()).collect();
     let summary = Summary::of(&draws).unwrap();
     assert!(summary.mean.abs() < 0.03 && (summary.sigma - 1.0).abs() < 0.03);
+}
+
+// ------------------------------------------------------------------------------
+// Reference steps, interval widths and the late reading
+// ------------------------------------------------------------------------------
+
+// The loop of the fixture: rz:2:1 at ss, 1.0 V, -40 C with the extracted law, where about one
+// decision in thirteen misses its retiming edge
+fn rz2_ss_m40() -> Loop {
+    let laws = decision::read_laws(Path::new("designs/comp_law.tsv")).unwrap();
+    let delay = study::law_delay(&laws, "ss_m40", "extracted", 1.0).unwrap();
+    Loop {
+        vdd_v: 1.0,
+        r_ohm: 1.2e3,
+        cint_f: 3.57e-9 / 1.2e3,
+        feedback: Feedback::ReturnToZero { delay: 2, width: 1 },
+        amplifier: Some(Amplifier { dc_gain: 100.0, unity_hz: 500e6 }),
+        range_v: Some((0.2, 0.8)),
+        comparators: Comparators { delay, offsets_v: study::offsets_v(8, 5.09e-3, 1), seed: 1, ..Comparators::ideal() },
+        ..k8()
+    }
+}
+
+fn data_edges(record: &Record) -> Vec<(u64, Signal, bool)> {
+    record.edges.iter().map(|e| (e.time_s.to_bits(), e.signal, e.level)).collect()
+}
+
+// tests/cases/loop_model_rz2_ss_m40.edges was written by the model before it took steps,
+// widths and a late reading, so the model with zero steps, equal widths and the held reading
+// must give every edge of it at the same time.
+#[test]
+fn zero_steps_equal_widths_and_the_held_reading_keep_the_earlier_edges() {
+    let fixture = Record::read(Path::new("tests/cases/loop_model_rz2_ss_m40.edges")).unwrap();
+    let base = rz2_ss_m40();
+    let explicit = Loop {
+        comparators: Comparators { steps_v: vec![0.0; 8], late: LateReading::Held, ..base.comparators.clone() },
+        widths: vec![1.0; 8],
+        ..base.clone()
+    };
+    let tone = Tone::new(5, 128, 0.0);
+    for model in [base, explicit] {
+        let outcome = model.run(&tone, true).unwrap();
+        assert!(outcome.unsettled > 0, "the fixture's loop has late decisions");
+        assert_eq!(data_edges(&outcome.record.unwrap()), data_edges(&fixture));
+    }
+}
+
+#[test]
+fn steps_in_reversed_order_give_other_bits() {
+    let steps = ordered_steps_v(8, 0.018);
+    assert!((steps[7] - steps[0] - 0.018).abs() < 1e-15 && steps[0] < steps[1], "{steps:?}");
+    let reversed: Vec<f64> = steps.iter().rev().copied().collect();
+    let with = |steps_v: Vec<f64>| Loop { comparators: Comparators { steps_v, ..rz2_ss_m40().comparators }, ..rz2_ss_m40() };
+    let tone = Tone::new(5, 256, 0.0);
+    let plain = rz2_ss_m40().run(&tone, false).unwrap().words;
+    let rising = with(steps).run(&tone, false).unwrap().words;
+    let falling = with(reversed).run(&tone, false).unwrap().words;
+    assert_ne!(rising, plain);
+    assert_ne!(rising, falling);
+}
+
+// A step moves the threshold exactly: with no offsets, a step of +s on every comparator
+// is the loop with offsets of +s.
+#[test]
+fn a_step_acts_as_an_offset_of_the_same_sign() {
+    let base = Loop { comparators: Comparators { offsets_v: Vec::new(), ..rz2_ss_m40().comparators }, ..rz2_ss_m40() };
+    let steps = Loop { comparators: Comparators { steps_v: vec![0.004, -0.002, 0.0, 0.001, 0.0, 0.0, -0.003, 0.002], ..base.comparators.clone() }, ..base.clone() };
+    let offsets = Loop { comparators: Comparators { offsets_v: steps.comparators.steps_v.clone(), ..base.comparators.clone() }, ..base.clone() };
+    let tone = Tone::new(5, 256, 0.4);
+    assert_eq!(steps.run(&tone, false).unwrap().words, offsets.run(&tone, false).unwrap().words);
+}
+
+#[test]
+fn steps_past_their_limits_fail() {
+    let tone = Tone::new(5, 256, 0.0);
+    let with = |steps_v: Vec<f64>| Loop { comparators: Comparators { steps_v, ..Comparators::ideal() }, ..k8() };
+    let mut steps = vec![0.0; 8];
+    steps[3] = 0.0501;
+    assert!(with(steps.clone()).run(&tone, false).is_err(), "a step just past 50 mV");
+    steps[3] = -0.0501;
+    assert!(with(steps.clone()).run(&tone, false).is_err(), "a step just past -50 mV");
+    steps[3] = 0.05;
+    assert!(with(steps.clone()).run(&tone, false).is_ok(), "a step at 50 mV");
+    steps[3] = f64::NAN;
+    assert!(with(steps).run(&tone, false).is_err(), "a step that is not a number");
+    assert!(with(vec![0.001; 7]).run(&tone, false).is_err(), "seven steps for eight paths");
+    assert!(with(vec![0.001; 9]).run(&tone, false).is_err(), "nine steps for eight paths");
+}
+
+// At Row 3's limit one interval of each half period is 200 ps long and three are 66.7 ps
+// short: +8 % and -2.67 % of the charge of a 2.5 ns pulse.
+#[test]
+fn spacing_widths_follow_the_hand_figures() {
+    let widths = spacing_widths(8, 0.08).unwrap();
+    assert_eq!(widths.len(), 8);
+    for (interval, width) in widths.iter().enumerate() {
+        let expected = if interval % 4 == 0 { 1.08 } else { 1.0 - 0.08 / 3.0 };
+        assert!((width - expected).abs() < 1e-12, "interval {interval}: {width}");
+    }
+    assert!((widths.iter().sum::<f64>() - 8.0).abs() < 1e-12);
+    assert!(spacing_widths(8, 0.0).unwrap().is_empty());
+    assert!(spacing_widths(8, -0.01).is_err());
+    assert!(spacing_widths(8, 3.0).is_err(), "the short intervals would vanish");
+    assert!(spacing_widths(7, 0.01).is_err());
+    assert!(spacing_widths(2, 0.01).is_err());
+    assert!(spacing_widths(8, f64::NAN).is_err());
+}
+
+#[test]
+fn a_spacing_error_changes_the_bits_and_garbled_widths_fail() {
+    let tone = Tone::new(5, 256, 0.0);
+    let spaced = Loop { widths: spacing_widths(8, 0.02).unwrap(), ..rz2_ss_m40() };
+    assert_ne!(spaced.run(&tone, false).unwrap().words, rz2_ss_m40().run(&tone, false).unwrap().words);
+    let with = |widths: Vec<f64>| Loop { widths, ..k8() }.run(&tone, false);
+    assert!(with(vec![1.0; 7]).is_err(), "seven widths for eight paths");
+    assert!(with(vec![1.01, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]).is_err(), "widths that sum past K");
+    assert!(with(vec![2.0, 0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]).is_err(), "an empty interval");
+    assert!(with(vec![f64::INFINITY, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]).is_err(), "an endless interval");
+}
+
+// Every changed decision misses its edge when td exceeds the two intervals (5 ns): the held
+// reading keeps the last level that arrived, and a reset reading gives its level every time.
+#[test]
+fn a_late_decision_reads_the_held_or_the_reset_level() {
+    let slow = |late: LateReading| Loop {
+        feedback: Feedback::ReturnToZero { delay: 2, width: 1 },
+        comparators: Comparators { delay: Delay::Fixed { td_s: 5.5e-9 }, late, ..Comparators::ideal() },
+        ..k8()
+    };
+    let tone = Tone::new(5, 128, 0.0);
+    for level in [false, true] {
+        let outcome = slow(LateReading::Reset { level }).run(&tone, false).unwrap();
+        assert!(outcome.words.iter().flatten().all(|&bit| bit == level), "reset level {level}");
+    }
+    let held = slow(LateReading::Held).run(&tone, false).unwrap();
+    assert!(held.words.iter().flatten().any(|&bit| bit) && held.words.iter().flatten().any(|&bit| !bit));
+    assert!(held.unsettled > 0);
+
+    // Decisions that arrive in time read the same in every way.
+    let fast = |late: LateReading| Loop {
+        comparators: Comparators { delay: Delay::Fixed { td_s: 4.5e-9 }, ..slow(late).comparators },
+        ..slow(late)
+    };
+    let reference = fast(LateReading::Held).run(&tone, false).unwrap().words;
+    for level in [false, true] {
+        assert_eq!(fast(LateReading::Reset { level }).run(&tone, false).unwrap().words, reference);
+    }
+}
+
+#[test]
+fn a_reset_reading_needs_an_edge_while_the_clock_is_high() {
+    let tone = Tone::new(5, 128, 0.0);
+    let with = |feedback: Feedback| Loop {
+        feedback,
+        comparators: Comparators { late: LateReading::Reset { level: false }, ..Comparators::ideal() },
+        ..k8()
+    };
+    assert!(with(Feedback::Held).run(&tone, false).is_err());
+    assert!(with(Feedback::ReturnToZero { delay: 4, width: 1 }).run(&tone, false).is_err());
+    assert!(with(Feedback::ReturnToZero { delay: 3, width: 1 }).run(&tone, false).is_ok());
+    assert!(with(Feedback::Retimed { delay: 3 }).run(&tone, false).is_ok());
+    for (text, reading) in [("held", LateReading::Held), ("reset_low", LateReading::Reset { level: false }),
+                            ("reset_high", LateReading::Reset { level: true })] {
+        assert_eq!(LateReading::parse(text).unwrap(), reading);
+        assert_eq!(reading.name(), text);
+    }
+    for garbled in ["", "reset", "Held", "reset_mid"] {
+        assert!(LateReading::parse(garbled).is_err(), "{garbled:?} accepted");
+    }
 }

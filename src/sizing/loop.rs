@@ -119,18 +119,89 @@ impl Delay {
     }
 }
 
+// What a retiming latch reads from a comparator whose decision has not arrived at its edge:
+// the previous decision, which the set-reset latch holds, or the level that the comparator
+// shows while it evaluates when its outputs come from the latch itself
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LateReading {
+    Held,
+    Reset { level: bool },
+}
+
+impl LateReading {
+    pub fn parse(text: &str) -> Result<LateReading, LoopError> {
+        match text {
+            "held" => Ok(LateReading::Held),
+            "reset_low" => Ok(LateReading::Reset { level: false }),
+            "reset_high" => Ok(LateReading::Reset { level: true }),
+            _ => Err(LoopError::Setting(format!(
+                "late decision reading {text:?}: give held, reset_low or reset_high"
+            ))),
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            LateReading::Held => "held",
+            LateReading::Reset { level: false } => "reset_low",
+            LateReading::Reset { level: true } => "reset_high",
+        }
+    }
+}
+
+// Largest reference step of a comparator, against VCM
+pub const MAX_STEP_V: f64 = 0.05;
+
+// Each comparator i compares VINT with VCM + steps_v[i] + offsets_v[i] (no entries: zero)
 #[derive(Debug, Clone, PartialEq)]
 pub struct Comparators {
     pub delay:     Delay,
     pub offsets_v: Vec<f64>,
+    pub steps_v:   Vec<f64>,
     pub noise_v:   f64,
     pub seed:      u64,
+    pub late:      LateReading,
 }
 
 impl Comparators {
     pub fn ideal() -> Comparators {
-        Comparators { delay: Delay::None, offsets_v: Vec::new(), noise_v: 0.0, seed: 1 }
+        Comparators {
+            delay:     Delay::None,
+            offsets_v: Vec::new(),
+            steps_v:   Vec::new(),
+            noise_v:   0.0,
+            seed:      1,
+            late:      LateReading::Held,
+        }
     }
+}
+
+// Steps that rise evenly across the paths, from -span/2 at path 0 to +span/2 at the last
+pub fn ordered_steps_v(paths: usize, span_v: f64) -> Vec<f64> {
+    if span_v == 0.0 || paths < 2 {
+        return Vec::new();
+    }
+    (0..paths).map(|path| span_v * (path as f64 / (paths - 1) as f64 - 0.5)).collect()
+}
+
+// Phase intervals of one period, in nominal intervals: one interval of every half period
+// long by `error` and the other intervals of that half short by an equal share, as a ring
+// whose pulse-forming edges are unevenly spaced
+pub fn spacing_widths(paths: usize, error: f64) -> Result<Vec<f64>, LoopError> {
+    if paths < 4 || paths % 2 != 0 {
+        return Err(LoopError::Setting(format!("a spacing error needs an even count of 4 or more paths, got {paths}")));
+    }
+    let half = paths / 2;
+    if !(error.is_finite() && error >= 0.0 && error < (half - 1) as f64) {
+        return Err(LoopError::Setting(format!(
+            "spacing error {error} must lie from 0 to below {} intervals", half - 1)));
+    }
+    if error == 0.0 {
+        return Ok(Vec::new());
+    }
+    Ok((0..paths)
+        .map(|interval| if interval % half == 0 { 1.0 + error } else { 1.0 - error / (half - 1) as f64 })
+        .collect())
 }
 
 // One-pole amplifier: VINT - VCM = -A0 / (1 + s A0 / wu) (SUM - VCM)
@@ -153,6 +224,9 @@ pub struct Loop {
     pub range_v:     Option<(f64, f64)>,
     pub comparators: Comparators,
     pub substeps:    u32,
+    // Width of each phase interval of a period in nominal intervals T/K, summing to K
+    // (no entries: every interval T/K)
+    pub widths:      Vec<f64>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -185,6 +259,7 @@ pub struct Outcome {
     pub vint_max_v:  f64,
     pub vint_min_v:  f64,
     pub decisions:   usize,
+    pub recorded:    usize,
     pub dropped:     usize,
     pub unsettled:   usize,
     pub clipped:     usize,
@@ -241,6 +316,45 @@ impl Loop {
         if offsets.iter().any(|v| !v.is_finite()) {
             return Err(LoopError::Setting("a comparator offset is not finite".into()));
         }
+        let steps = &self.comparators.steps_v;
+        if !steps.is_empty() && steps.len() != self.paths {
+            return Err(LoopError::Setting(format!(
+                "{} reference steps for {} paths", steps.len(), self.paths)));
+        }
+        if let Some(step) = steps.iter().find(|v| !v.is_finite()) {
+            return Err(LoopError::Setting(format!("reference step {step} V is not finite")));
+        }
+        if let Some(step) = steps.iter().find(|v| v.abs() > MAX_STEP_V) {
+            return Err(LoopError::Setting(format!(
+                "reference step {:.1} mV lies outside +/-{:.0} mV", step * 1e3, MAX_STEP_V * 1e3)));
+        }
+        if !self.widths.is_empty() {
+            if self.widths.len() != self.paths {
+                return Err(LoopError::Setting(format!(
+                    "{} interval widths for {} paths", self.widths.len(), self.paths)));
+            }
+            if self.widths.iter().any(|w| !(w.is_finite() && *w > 0.0)) {
+                return Err(LoopError::Setting("every interval width must be positive and finite".into()));
+            }
+            let total: f64 = self.widths.iter().sum();
+            if (total - self.paths as f64).abs() > 1e-9 * self.paths as f64 {
+                return Err(LoopError::Setting(format!(
+                    "interval widths sum to {total}, where a period holds {} intervals", self.paths)));
+            }
+        }
+        if let LateReading::Reset { .. } = self.comparators.late {
+            // The comparator resets when its clock falls, half a period after sampling.
+            let delay = match self.feedback {
+                Feedback::Held => None,
+                Feedback::Retimed { delay } | Feedback::ReturnToZero { delay, .. } => Some(delay),
+            };
+            if !delay.is_some_and(|d| 2 * (d as usize) < self.paths) {
+                return Err(LoopError::Setting(format!(
+                    "a late decision read at the reset level needs a retiming edge before the clock \
+                     falls, less than {} intervals after sampling; the timing is {}",
+                    self.paths / 2, self.feedback.name())));
+            }
+        }
         if !(self.comparators.noise_v.is_finite() && self.comparators.noise_v >= 0.0) {
             return Err(LoopError::Setting("the comparator noise must be zero or positive".into()));
         }
@@ -295,8 +409,8 @@ impl Loop {
         let periods = tone.settle_words + tone.words + 1;
         for interval in 0..periods * self.paths {
             state.sample(interval)?;
-            let start = interval as f64 * state.h;
-            state.advance(start, start + state.h);
+            let start = state.edge_s(interval);
+            state.advance(start, state.later_edge_s(interval, start, 1));
         }
         Ok(state.finish())
     }
@@ -309,7 +423,7 @@ impl Loop {
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Action {
     Raw { path: usize, level: bool },
-    Retime { path: usize },
+    Retime { path: usize, period: usize, edge: usize },
     Release { path: usize },
 }
 
@@ -327,6 +441,8 @@ struct State<'a> {
     period_s:   f64,
     vcm:        f64,
     half:       f64,
+    // Start of each phase interval within a period, in seconds, when the widths are unequal
+    starts:     Option<Vec<f64>>,
     amplitude:  f64,
     omega:      f64,
     g_in:       f64,
@@ -342,6 +458,7 @@ struct State<'a> {
     highest:    f64,
     lowest:     f64,
     decisions:  usize,
+    recorded:   usize,
     dropped:    usize,
     unsettled:  usize,
     clipped:    usize,
@@ -372,6 +489,15 @@ impl<'a> State<'a> {
             period_s,
             vcm: 0.5 * model.vdd_v,
             half: 0.5 * model.vdd_v,
+            starts: model.widths.iter().any(|w| *w != 1.0).then(|| {
+                let mut starts = Vec::with_capacity(paths);
+                let mut at = 0.0;
+                for width in &model.widths {
+                    starts.push(at * h);
+                    at += width;
+                }
+                starts
+            }),
             amplitude: 10f64.powf(tone.level_dbfs / 20.0) * 0.5 * model.vdd_v,
             omega: 2.0 * PI * tone.bin as f64 * model.fs_hz / tone.words as f64,
             g_in: 1.0 / model.rin_ohm(),
@@ -386,6 +512,7 @@ impl<'a> State<'a> {
             highest: f64::NEG_INFINITY,
             lowest: f64::INFINITY,
             decisions: 0,
+            recorded: 0,
             dropped: 0,
             unsettled: 0,
             clipped: 0,
@@ -394,6 +521,29 @@ impl<'a> State<'a> {
             record,
             cache: HashMap::new(),
         }
+    }
+
+    // Phase edge that opens an interval. Equal intervals keep the product of the index and
+    // T/K, so that a model without a spacing error gives the bits it always gave.
+    fn edge_s(&self, interval: usize) -> f64 {
+        match &self.starts {
+            None => interval as f64 * self.h,
+            Some(starts) => {
+                let paths = self.model.paths;
+                (interval / paths) as f64 * self.period_s + starts[interval % paths]
+            }
+        }
+    }
+
+    fn later_edge_s(&self, interval: usize, edge_s: f64, count: u32) -> f64 {
+        match self.starts {
+            None => edge_s + f64::from(count) * self.h,
+            Some(_) => self.edge_s(interval + count as usize),
+        }
+    }
+
+    fn in_record(&self, period: usize) -> bool {
+        period >= self.tone.settle_words && period < self.tone.settle_words + self.tone.words
     }
 
     fn recording(&self, time_s: f64) -> bool {
@@ -421,7 +571,7 @@ impl<'a> State<'a> {
         let paths = self.model.paths;
         let path = interval % paths;
         let period = interval / paths;
-        let time_s = interval as f64 * self.h;
+        let time_s = self.edge_s(interval);
         if path == 0 {
             self.log(time_s, Signal::Cko, true);
             self.log(time_s + 0.5 * self.period_s, Signal::Cko, false);
@@ -429,10 +579,17 @@ impl<'a> State<'a> {
 
         let comparators = &self.model.comparators;
         let offset = comparators.offsets_v.get(path).copied().unwrap_or(0.0);
+        let step = comparators.steps_v.get(path).copied().unwrap_or(0.0);
         let noise = if comparators.noise_v > 0.0 { comparators.noise_v * self.random.gauss() } else { 0.0 };
-        let difference = self.x - offset + noise;
+        let difference = self.x - offset - step + noise;
         let decision = difference > 0.0;
         self.decisions += 1;
+        if self.in_record(period) {
+            self.recorded += 1;
+        }
+        if let LateReading::Reset { level } = comparators.late {
+            self.raw[path] = level;
+        }
 
         let mut level = self.raw[path];
         if decision != self.raw[path] {
@@ -444,7 +601,7 @@ impl<'a> State<'a> {
                     self.td_s.push(td);
                 }
                 level = decision;
-            } else {
+            } else if self.in_record(period) {
                 self.dropped += 1;
             }
         }
@@ -452,14 +609,14 @@ impl<'a> State<'a> {
         match self.model.feedback {
             Feedback::Held => self.words[period][path] = level,
             Feedback::Retimed { delay } | Feedback::ReturnToZero { delay, .. } => {
-                self.schedule(time_s + f64::from(delay) * self.h, Action::Retime { path });
+                let retime_s = self.later_edge_s(interval, time_s, delay);
+                self.schedule(retime_s, Action::Retime { path, period, edge: interval + delay as usize });
             }
         }
         Ok(())
     }
 
     fn apply(&mut self, event: Event) {
-        let paths = self.model.paths;
         match event.action {
             Action::Raw { path, level } => {
                 self.raw[path] = level;
@@ -468,13 +625,12 @@ impl<'a> State<'a> {
                     self.log(event.time_s, Signal::D(path), level);
                 }
             }
-            Action::Retime { path } => {
-                let period = ((event.time_s / self.h).round() as usize).saturating_sub(path) / paths;
+            Action::Retime { path, period, edge } => {
                 let pending = self
                     .events
                     .iter()
                     .any(|other| matches!(other.action, Action::Raw { path: p, .. } if p == path));
-                if pending {
+                if pending && self.in_record(period) {
                     self.unsettled += 1;
                 }
                 let level = self.raw[path];
@@ -487,7 +643,8 @@ impl<'a> State<'a> {
                 }
                 if let Feedback::ReturnToZero { width, .. } = self.model.feedback {
                     self.driving[path] = true;
-                    self.schedule(event.time_s + f64::from(width) * self.h, Action::Release { path });
+                    let release_s = self.later_edge_s(edge, event.time_s, width);
+                    self.schedule(release_s, Action::Release { path });
                 }
             }
             Action::Release { path } => {
@@ -616,6 +773,7 @@ impl<'a> State<'a> {
             vint_max_v: self.vcm + self.highest,
             vint_min_v: self.vcm + self.lowest,
             decisions: self.decisions,
+            recorded: self.recorded,
             dropped: self.dropped,
             unsettled: self.unsettled,
             clipped: self.clipped,

@@ -4,6 +4,7 @@
 
 pub mod decision;
 pub mod r#loop;
+pub mod margin;
 pub mod offset;
 pub mod plan;
 pub mod report;

@@ -14,7 +14,8 @@ use crate::gmid::{table, Table, CORNERS};
 use crate::netlist;
 use crate::sizing::decision::{self, DecisionLaw};
 use crate::sizing::offset::{self, Matching};
-use crate::sizing::r#loop::{Amplifier, Feedback, Loop};
+use crate::sizing::margin;
+use crate::sizing::r#loop::{Amplifier, Feedback, LateReading, Loop};
 use crate::sizing::study;
 use crate::sizing::swing::Integrator;
 use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
@@ -179,6 +180,7 @@ pub struct Sizing {
     pub integrator: IntegratorSizing,
     #[serde(rename = "loop")]
     pub loop_sizing: LoopSizing,
+    pub margin:     MarginSizing,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -240,6 +242,28 @@ pub struct LoopSizing {
     pub amplifier_gain:      f64,
     pub amplifier_unity_mhz: f64,
     pub headroom_v:          f64,
+    pub reference_steps_mv:  Vec<f64>,
+    pub late_decision:       String,
+}
+
+// Targets that the loop sets the comparator and the phase generator
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct MarginSizing {
+    pub spacing_condition:    String,
+    pub spacing_tolerance_ps: f64,
+    pub decision_time:        Vec<DecisionTime>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct DecisionTime {
+    pub condition:         String,
+    pub law_scale:         f64,
+    pub share_instant_pct: f64,
+    pub share_pct:         f64,
+    pub fall_1mv_ns:       f64,
+    pub rise_1mv_ns:       f64,
+    pub fall_300mv_ns:     f64,
+    pub rise_300mv_ns:     f64,
 }
 
 impl Sizing {
@@ -525,6 +549,7 @@ pub fn size_integrator(kit: &Kit, design: &Design, loop_sizing: &LoopSizing) -> 
 
 // The loop study's base of a loop: its timing and the amplifier that the model assumes
 pub fn loop_base(paths: usize, fs_hz: f64, plan: &LoopSizing, r_ohm: f64, rc_s: f64) -> Result<study::Base, String> {
+    let late = LateReading::parse(&plan.late_decision).map_err(|e| format!("loop.late_decision: {e}"))?;
     Ok(study::Base {
         paths,
         fs_hz,
@@ -535,6 +560,9 @@ pub fn loop_base(paths: usize, fs_hz: f64, plan: &LoopSizing, r_ohm: f64, rc_s: 
         amplifier: Some(Amplifier { dc_gain: plan.amplifier_gain, unity_hz: plan.amplifier_unity_mhz * 1e6 }),
         headroom_v: plan.headroom_v,
         offset_sigma_v: 0.0,
+        steps_v: plan.reference_steps_mv.iter().map(|mv| mv * 1e-3).collect(),
+        late,
+        widths: Vec::new(),
         words: SWING_WORDS,
         phases: SWING_PHASES,
         jobs: 1,
@@ -559,6 +587,56 @@ pub fn loop_sizing(design: &Design) -> Result<LoopSizing, String> {
         amplifier_gain: plan.amplifier_gain,
         amplifier_unity_mhz: plan.amplifier_unity_mhz,
         headroom_v: plan.headroom_v,
+        reference_steps_mv: plan.reference_steps_mv.clone(),
+        late_decision: plan.late_decision.clone(),
+    })
+}
+
+// ------------------------------------------------------------------------------
+// Margins
+// ------------------------------------------------------------------------------
+
+// The comparator's decision-time target at each condition of the law, and the spacing
+// tolerance of the pulse-forming edges at the slowest crossing, for the sized loop
+pub fn size_margins(kit: &Kit, design: &Design, loop_sizing: &LoopSizing, integrator: &IntegratorSizing, progress: &dyn Fn(&str)) -> Result<MarginSizing, String> {
+    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
+    let base = study::Base {
+        jobs,
+        offset_sigma_v: margin::EXTRACTED_SIGMA_V,
+        ..loop_base(
+            design.design.paths as usize,
+            design.design.fs_mhz * 1e6,
+            loop_sizing,
+            integrator.r_kohm * 1e3,
+            integrator.cint_pf * 1e-12 * integrator.r_kohm * 1e3,
+        )?
+    };
+    let mut decision_time = Vec::new();
+    for condition in study::CONDITIONS {
+        progress(&format!("size: decision-time target at {}", condition.name));
+        let target = margin::decision_target(&base, &kit.laws, condition.name, condition.vdd_v).map_err(|e| e.to_string())?;
+        decision_time.push(DecisionTime {
+            condition:         target.condition,
+            law_scale:         round_to(target.scale, 0.001),
+            share_instant_pct: round_to(100.0 * target.share_instant, 0.01),
+            share_pct:         round_to(100.0 * target.share_target, 0.01),
+            fall_1mv_ns:       round_to(target.fall_1mv_s * 1e9, 0.001),
+            rise_1mv_ns:       round_to(target.rise_1mv_s * 1e9, 0.001),
+            fall_300mv_ns:     round_to(target.fall_300mv_s * 1e9, 0.001),
+            rise_300mv_ns:     round_to(target.rise_300mv_s * 1e9, 0.001),
+        });
+    }
+
+    progress("size: spacing tolerance of the pulse-forming edges");
+    let slow = study::condition(SWING_CONDITION).map_err(|e| e.to_string())?;
+    let delay = study::law_delay(&kit.laws, slow.name, EXTRACTED, 1.0).map_err(|e| e.to_string())?;
+    let rows = margin::spacing_sweep(&base.model(slow.vdd_v, delay), &margin::SPACING_ERRORS, base.offset_sigma_v, jobs).map_err(|e| e.to_string())?;
+    let interval_ps = 1e6 / (design.design.fs_mhz * design.design.paths as f64);
+    let tolerance = margin::spacing_tolerance(&rows).unwrap_or(0.0);
+    Ok(MarginSizing {
+        spacing_condition: slow.name.to_string(),
+        spacing_tolerance_ps: round_to(tolerance * interval_ps, 0.1),
+        decision_time,
     })
 }
 
@@ -594,6 +672,7 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
     progress("size: integrator RC from the swing in the loop model");
     let loop_sizing = loop_sizing(design)?;
     let integrator = size_integrator(kit, design, &loop_sizing)?;
+    let margin = size_margins(kit, design, &loop_sizing, &integrator, progress)?;
 
     Ok(Sizing {
         sized: SizedTable {
@@ -612,6 +691,7 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
         },
         integrator,
         loop_sizing,
+        margin,
     })
 }
 
@@ -737,6 +817,29 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
         ("headroom_v", plan.headroom_v),
     ] {
         let _ = writeln!(out, "{key:<19} = {value:?}");
+    }
+    let steps: Vec<String> = plan.reference_steps_mv.iter().map(|v| format!("{v:?}")).collect();
+    let _ = writeln!(out, "{:<19} = [{}]", "reference_steps_mv", steps.join(", "));
+    let _ = writeln!(out, "{:<19} = {}", "late_decision", quoted(&plan.late_decision));
+
+    let margin = &sizing.margin;
+    let _ = writeln!(out, "\n[margin]");
+    let _ = writeln!(out, "{:<20} = {}", "spacing_condition", quoted(&margin.spacing_condition));
+    let _ = writeln!(out, "{:<20} = {:?}", "spacing_tolerance_ps", margin.spacing_tolerance_ps);
+    for target in &margin.decision_time {
+        let _ = writeln!(out, "\n[[margin.decision_time]]");
+        let _ = writeln!(out, "{:<17} = {}", "condition", quoted(&target.condition));
+        for (key, value) in [
+            ("law_scale", target.law_scale),
+            ("share_instant_pct", target.share_instant_pct),
+            ("share_pct", target.share_pct),
+            ("fall_1mv_ns", target.fall_1mv_ns),
+            ("rise_1mv_ns", target.rise_1mv_ns),
+            ("fall_300mv_ns", target.fall_300mv_ns),
+            ("rise_300mv_ns", target.rise_300mv_ns),
+        ] {
+            let _ = writeln!(out, "{key:<17} = {value:?}");
+        }
     }
     out
 }

@@ -5,6 +5,7 @@
 use std::fmt::Write as _;
 
 use super::plan::{self, Kit, Point, Sizing, NATIVE, NFET, TONE_DBFS};
+use super::margin;
 use super::snr;
 use super::study::{self, Summary};
 use super::vco::{Condition, VcoError, VCTL_MIN_V};
@@ -15,6 +16,11 @@ const BISECTIONS: usize = 40;
 // datasheet's Row 1 figure. A short record falls into a few clusters of SNDR, so its median
 // needs many phases.
 pub const PREDICT_PHASES: usize = 128;
+
+// Runs behind a corner's share below Row 1's limit at the CI record: the tone rule's bin at
+// 16 tone phases for each of 8 draws of offsets at the extracted comparator's sigma
+pub const SHARE_PHASES: usize = 16;
+pub const SHARE_DRAWS:  usize = 8;
 pub const LONG_PHASES:    usize = 32;
 pub const LONG_WORDS:     usize = 2048;
 
@@ -33,6 +39,7 @@ pub struct Prediction {
     pub swing_v:        f64,
     pub sndr:           Summary,
     pub sndr_long:      Summary,
+    pub below_share:    f64,
     pub offset_mv:      f64,
 }
 
@@ -43,6 +50,23 @@ pub fn loop_prediction(kit: &Kit, sizing: &Sizing, point: &Point, words: usize, 
     let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
     let points = study::sweep(&model, &[bin], phases, words, jobs).map_err(|e| format!("{}: {e}", point.name))?;
     study::summary_of(&points).map_err(|e| e.to_string())
+}
+
+// Share of runs below Row 1's limit at the CI record and the tone rule, over tone phases and
+// offset draws
+pub fn share_below(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<f64, String> {
+    let model = sizing.loop_model(kit, &point.name, point.vdd_v)?;
+    let words = sizing.loop_sizing.record_words;
+    let bin = study::tone_bin(model.paths, words, model.osr).map_err(|e| e.to_string())?;
+    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
+    let mut points = Vec::new();
+    for draw in 0..SHARE_DRAWS {
+        let mut trial = model.clone();
+        trial.comparators.offsets_v = study::offsets_v(model.paths, margin::EXTRACTED_SIGMA_V, draw as u64 + 1);
+        points.extend(study::sweep(&trial, &[bin], SHARE_PHASES, words, jobs).map_err(|e| format!("{}: {e}", point.name))?);
+    }
+    let below = points.iter().filter(|p| p.sndr_db < margin::SNDR_LIMIT_DB).count();
+    Ok(below as f64 / points.len() as f64)
 }
 
 // VCO frequency at one control voltage, or the bound that the tables give below their
@@ -92,6 +116,7 @@ pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, 
 
     let (sndr, swing) = loop_prediction(kit, sizing, point, sizing.loop_sizing.record_words, PREDICT_PHASES)?;
     let (sndr_long, _) = loop_prediction(kit, sizing, point, LONG_WORDS, LONG_PHASES)?;
+    let below_share = share_below(kit, sizing, point)?;
     let offset_mv = plan::offset_sigma_mv(kit, &sizing.comparator, point)?;
     Ok(Prediction {
         point: point.clone(),
@@ -103,6 +128,7 @@ pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, 
         swing_v: swing.median,
         sndr,
         sndr_long,
+        below_share,
         offset_mv,
     })
 }
@@ -111,9 +137,9 @@ pub fn prediction_table(predictions: &[Prediction]) -> String {
     let mut out = String::new();
     let _ = writeln!(
         out,
-        "| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for fs (V) | swing p-p (mV) | SNDR median / least (dB) | SNDR, {LONG_WORDS} words (dB) | offset sigma (mV) |"
+        "| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for fs (V) | swing p-p (mV) | SNDR median / least (dB) | SNDR, {LONG_WORDS} words (dB) | below 35 dB | offset sigma (mV) |"
     );
-    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     for p in predictions {
         let low = if p.f_low_bounded {
             format!("below {:.3}", p.f_low_mhz)
@@ -124,11 +150,18 @@ pub fn prediction_table(predictions: &[Prediction]) -> String {
         let vctl = p.vctl_target_v.map_or("not reached".to_string(), |v| format!("{v:.3}"));
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {low} | {high} | {vctl} | {:.0} | {:.1} / {:.1} | {:.1} / {:.1} | {:.2} |",
+            "| {} | {} | {} | {} | {low} | {high} | {vctl} | {:.0} | {:.1} / {:.1} | {:.1} / {:.1} | {:.1} % | {:.2} |",
             p.point.name, p.point.vdd_v, p.point.temp_c, p.point.res, p.swing_v * 1e3,
-            p.sndr.median, p.sndr.worst, p.sndr_long.median, p.sndr_long.worst, p.offset_mv
+            p.sndr.median, p.sndr.worst, p.sndr_long.median, p.sndr_long.worst, 100.0 * p.below_share, p.offset_mv
         );
     }
+    let shares: Vec<f64> = predictions.iter().map(|p| p.below_share).collect();
+    let _ = writeln!(
+        out,
+        "\nChance that a landing fails Row 1 at one corner or more on a sound design: {:.1} % \
+         (one minus the product of the corners' passing shares).",
+        100.0 * margin::landing_fail_chance(&shares)
+    );
     out
 }
 
@@ -146,13 +179,15 @@ pub fn predictions(sizing: &Sizing, predictions: &[Prediction]) -> String {
     format!(
         "Predictions of {} ({}), VCO at fs = {} MHz per path; swing (median) and SNDR over {PREDICT_PHASES} \
          tone phases at {TONE_DBFS} dBFS, tone bin {} of {} words ({LONG_PHASES} phases at {LONG_WORDS} \
-         words), in the loop model ({} feedback, extracted comparator's decision-time law)\n\n{}",
+         words), in the loop model ({} feedback, extracted comparator's decision-time law); the share below \
+         35 dB over {SHARE_PHASES} tone phases and {SHARE_DRAWS} draws of offsets of {:.2} mV sigma\n\n{}",
         sizing.sized.design,
         sizing.sized.source,
         sizing.sized.fs_mhz,
         sizing.loop_sizing.tone_bin,
         sizing.loop_sizing.record_words,
         sizing.loop_sizing.feedback,
+        margin::EXTRACTED_SIGMA_V * 1e3,
         prediction_table(predictions)
     )
 }
@@ -257,7 +292,34 @@ pub fn render(tables: &str, sizing: &Sizing, predictions: &[Prediction]) -> Resu
         terms.total_db
     );
 
-    let _ = writeln!(out, "## 4. Predictions\n");
+    let margins = &sizing.margin;
+    let _ = writeln!(out, "## 4. Comparator and phase targets\n");
+    let _ = writeln!(
+        out,
+        "The comparator's decision time at each condition is the largest scale of the extracted law at which the \
+         share of runs below 35 dB at {} words (every odd prime bin, {} tone phases, {} draws of offsets of {:.2} mV \
+         sigma) stays within one point of that of instant decisions. The times are the scaled law's.\n",
+        margin::SHARE_WORDS, margin::SHARE_PHASES, margin::SHARE_DRAWS, margin::EXTRACTED_SIGMA_V * 1e3
+    );
+    let _ = writeln!(out, "| condition | law scale | share, instant (%) | share at the scale (%) | 1 mV fall / rise (ns) | 300 mV fall / rise (ns) |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    for target in &margins.decision_time {
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {} | {} / {} | {} / {} |",
+            target.condition, target.law_scale, target.share_instant_pct, target.share_pct,
+            target.fall_1mv_ns, target.rise_1mv_ns, target.fall_300mv_ns, target.rise_300mv_ns
+        );
+    }
+    let _ = writeln!(
+        out,
+        "\nThe pulse-forming edges may be spaced unevenly by up to {} ps (one interval of each half period long by \
+         that much and the other three short by a third of it), the largest error of the tried list whose median SNDR \
+         at {} words stays within {} dB of equal spacing at {}.\n",
+        margins.spacing_tolerance_ps, margin::SPACING_WORDS, margin::SPACING_LOSS_DB, margins.spacing_condition
+    );
+
+    let _ = writeln!(out, "## 5. Predictions\n");
     let _ = writeln!(out, "The predictions at the corners of the specification are listed below.\n");
     out.push_str(&prediction_table(predictions));
     Ok(out)

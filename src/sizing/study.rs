@@ -5,7 +5,9 @@
 use std::f64::consts::PI;
 use std::sync::Mutex;
 
-use super::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, LoopError, Tone, SETTLE_WORDS, SUBSTEPS};
+use super::r#loop::{
+    Amplifier, Comparators, Delay, Feedback, LateReading, Loop, LoopError, Tone, SETTLE_WORDS, SUBSTEPS,
+};
 use super::decision::{self, DecisionLaw, Form, Sense};
 use crate::post::fft;
 
@@ -18,6 +20,7 @@ pub struct Point {
     pub swing_v:     f64,
     pub vint_max_v:  f64,
     pub vint_min_v:  f64,
+    pub recorded:    usize,
     pub dropped:     usize,
     pub unsettled:   usize,
     pub clipped:     usize,
@@ -88,6 +91,7 @@ pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: u
         swing_v: outcome.swing_v,
         vint_max_v: outcome.vint_max_v,
         vint_min_v: outcome.vint_min_v,
+        recorded: outcome.recorded,
         dropped: outcome.dropped,
         unsettled: outcome.unsettled,
         clipped: outcome.clipped,
@@ -254,6 +258,9 @@ pub struct Base {
     pub amplifier:     Option<Amplifier>,
     pub headroom_v:    f64,
     pub offset_sigma_v: f64,
+    pub steps_v:       Vec<f64>,
+    pub late:          LateReading,
+    pub widths:        Vec<f64>,
     pub words:         usize,
     pub phases:        usize,
     pub jobs:          usize,
@@ -271,8 +278,14 @@ impl Base {
             feedback:    self.feedback,
             amplifier:   self.amplifier,
             range_v:     Some((self.headroom_v, vdd_v - self.headroom_v)),
-            comparators: Comparators { delay, offsets_v: Vec::new(), noise_v: 0.0, seed: 1 },
+            comparators: Comparators {
+                delay,
+                steps_v: self.steps_v.clone(),
+                late: self.late,
+                ..Comparators::ideal()
+            },
             substeps:    SUBSTEPS,
+            widths:      self.widths.clone(),
         }
     }
 
@@ -556,9 +569,11 @@ pub const CHECK_SWING:    f64 = 0.15;
 // parameters of its results file
 #[derive(Debug, Clone, PartialEq)]
 pub struct CheckRun {
-    pub name:    String,
-    pub record:  crate::post::Record,
-    pub figures: std::collections::HashMap<String, f64>,
+    pub name:       String,
+    pub record:     crate::post::Record,
+    pub figures:    std::collections::HashMap<String, f64>,
+    // Edge record of the comparator outputs ahead of the retiming latches, when kept
+    pub comparator: Option<crate::post::Record>,
 }
 
 impl CheckRun {
@@ -622,7 +637,7 @@ pub fn read_check_runs(prefix: &std::path::Path) -> Result<Vec<CheckRun>, LoopEr
         .map_err(|e| LoopError::Setting(format!("{}: cannot read ({e})", folder.display())))?;
     let mut names: Vec<String> = entries
         .filter_map(|entry| entry.ok()?.file_name().into_string().ok())
-        .filter(|name| name.starts_with(&stem) && name.ends_with(".edges"))
+        .filter(|name| name.starts_with(&stem) && name.ends_with(".edges") && !name.ends_with(".comp.edges"))
         .collect();
     let phase_of = |name: &String| name[stem.len()..name.len() - ".edges".len()].parse::<u32>().unwrap_or(u32::MAX);
     names.sort_by_key(|name| (phase_of(name), name.clone()));
@@ -636,9 +651,54 @@ pub fn read_check_runs(prefix: &std::path::Path) -> Result<Vec<CheckRun>, LoopEr
         let record = crate::post::Record::read(&edges).map_err(|e| LoopError::Setting(e.to_string()))?;
         let text = crate::files::read_text(&results).map_err(LoopError::Setting)?;
         let figures = parse_results(&results.display().to_string(), &text)?;
-        runs.push(CheckRun { name: edges.display().to_string(), record, figures });
+        let comparator_path = edges.with_extension("comp.edges");
+        let comparator = if comparator_path.exists() {
+            Some(crate::post::Record::read(&comparator_path).map_err(|e| LoopError::Setting(e.to_string()))?)
+        } else {
+            None
+        };
+        runs.push(CheckRun { name: edges.display().to_string(), record, figures, comparator });
     }
     Ok(runs)
+}
+
+// Comparator changes later than the retiming edge `delay` intervals after their phase edge,
+// over the recorded words, and the decisions of the record (words x paths). The phase edge of
+// path i lies i T/K after the CKO edge that starts its period.
+pub fn late_changes(record: &crate::post::Record, delay: u32) -> Result<(usize, usize), LoopError> {
+    use crate::post::record::Signal;
+    let period = 1.0 / record.fs_hz;
+    let interval = period / record.paths as f64;
+    let first = record
+        .edges
+        .iter()
+        .find(|edge| edge.signal == Signal::Cko && edge.level && edge.time_s >= record.start_s)
+        .map(|edge| edge.time_s)
+        .ok_or_else(|| LoopError::Setting("the comparator record holds no rising CKO edge after its start".into()))?;
+    let end = first + record.words as f64 * period;
+    let limit = f64::from(delay) * interval;
+    let mut late = 0;
+    for edge in &record.edges {
+        let Signal::D(path) = edge.signal else { continue };
+        let since = (edge.time_s - first - path as f64 * interval).rem_euclid(period);
+        let sampled = edge.time_s - since;
+        // A tenth of an interval absorbs the rounding of the printed times.
+        if sampled > first - 0.1 * interval && sampled < end - 0.1 * interval && since > limit {
+            late += 1;
+        }
+    }
+    Ok((late, record.words * record.paths))
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckRow {
+    pub phase_deg:         f64,
+    pub ngspice_sndr_db:   f64,
+    pub model_sndr_db:     f64,
+    pub ngspice_swing_v:   f64,
+    pub model_swing_v:     f64,
+    pub ngspice_unsettled: Option<f64>,
+    pub model_unsettled:   f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -648,7 +708,7 @@ pub struct CrossCheck {
     pub model_sndr_db:   f64,
     pub ngspice_swing_v: f64,
     pub model_swing_v:   f64,
-    pub rows:            Vec<(f64, f64, f64, f64, f64)>,
+    pub rows:            Vec<CheckRow>,
 }
 
 impl CrossCheck {
@@ -662,6 +722,24 @@ impl CrossCheck {
 
     pub fn passes(&self) -> bool {
         self.sndr_error_db().abs() <= CHECK_SNDR_DB && self.swing_error().abs() <= CHECK_SWING
+    }
+
+    // Shares of runs below Row 1's limit, ngspice and model
+    pub fn below_shares(&self, limit_db: f64) -> (f64, f64) {
+        let count = |pick: fn(&CheckRow) -> f64| self.rows.iter().filter(|row| pick(row) < limit_db).count();
+        let runs = self.rows.len() as f64;
+        (count(|r| r.ngspice_sndr_db) as f64 / runs, count(|r| r.model_sndr_db) as f64 / runs)
+    }
+
+    // Mean unsettled shares, ngspice and model; ngspice's only when every run kept its
+    // comparator record
+    pub fn unsettled_shares(&self) -> (Option<f64>, f64) {
+        let runs = self.rows.len() as f64;
+        let ngspice: Option<Vec<f64>> = self.rows.iter().map(|row| row.ngspice_unsettled).collect();
+        (
+            ngspice.map(|values| values.iter().sum::<f64>() / runs),
+            self.rows.iter().map(|row| row.model_unsettled).sum::<f64>() / runs,
+        )
     }
 }
 
@@ -682,6 +760,10 @@ pub fn cross_check(runs: &[CheckRun], delay: Delay, cint_scale: f64) -> Result<C
             if run.value(key)? != first.value(key)? {
                 return Err(LoopError::Setting(format!("{}: {key} differs from {}", run.name, first.name)));
             }
+        }
+        if run.comparator.is_some() != first.comparator.is_some() {
+            return Err(LoopError::Setting(format!(
+                "{}: a comparator record is kept for some runs and not for {}", run.name, first.name)));
         }
     }
     let paths = first.record.paths;
@@ -711,6 +793,7 @@ pub fn cross_check(runs: &[CheckRun], delay: Delay, cint_scale: f64) -> Result<C
         range_v: None,
         comparators: Comparators { delay, ..Comparators::ideal() },
         substeps: SUBSTEPS,
+        widths: Vec::new(),
     };
 
     let mut rows = Vec::new();
@@ -721,15 +804,30 @@ pub fn cross_check(runs: &[CheckRun], delay: Delay, cint_scale: f64) -> Result<C
         let model_db = fft::bitstream_sndr_db(&outcome.words, tone.bin, model.osr)
             .map_err(|e| LoopError::Setting(e.to_string()))?;
         let figures = fft::analyse(&run.record).map_err(|e| LoopError::Setting(format!("{}: {e}", run.name)))?;
-        rows.push((run.value("phase_deg")?, figures.sndr_db, model_db, run.value("swing_mv")? * 1e-3, outcome.swing_v));
+        let ngspice_unsettled = match (&run.comparator, feedback) {
+            (Some(record), Feedback::ReturnToZero { delay, .. }) => {
+                let (late, decisions) = late_changes(record, delay).map_err(|e| LoopError::Setting(format!("{}: {e}", run.name)))?;
+                Some(late as f64 / decisions as f64)
+            }
+            _ => None,
+        };
+        rows.push(CheckRow {
+            phase_deg: run.value("phase_deg")?,
+            ngspice_sndr_db: figures.sndr_db,
+            model_sndr_db: model_db,
+            ngspice_swing_v: run.value("swing_mv")? * 1e-3,
+            model_swing_v: outcome.swing_v,
+            ngspice_unsettled,
+            model_unsettled: (outcome.unsettled + outcome.dropped) as f64 / outcome.recorded.max(1) as f64,
+        });
     }
-    let mean = |pick: fn(&(f64, f64, f64, f64, f64)) -> f64| rows.iter().map(pick).sum::<f64>() / rows.len() as f64;
+    let mean = |pick: fn(&CheckRow) -> f64| rows.iter().map(pick).sum::<f64>() / rows.len() as f64;
     Ok(CrossCheck {
         runs: rows.len(),
-        ngspice_sndr_db: mean(|r| r.1),
-        model_sndr_db: mean(|r| r.2),
-        ngspice_swing_v: mean(|r| r.3),
-        model_swing_v: mean(|r| r.4),
+        ngspice_sndr_db: mean(|r| r.ngspice_sndr_db),
+        model_sndr_db: mean(|r| r.model_sndr_db),
+        ngspice_swing_v: mean(|r| r.ngspice_swing_v),
+        model_swing_v: mean(|r| r.model_swing_v),
         rows,
     })
 }

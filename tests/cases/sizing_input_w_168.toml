@@ -65,3 +65,49 @@ osr                 = 64
 amplifier_gain      = 100.0
 amplifier_unity_mhz = 500.0
 headroom_v          = 0.2
+reference_steps_mv  = []
+late_decision       = "held"
+
+[margin]
+spacing_condition    = "ss_m40"
+spacing_tolerance_ps = 150.0
+
+[[margin.decision_time]]
+condition         = "tt"
+law_scale         = 1.641
+share_instant_pct = 28.75
+share_pct         = 28.75
+fall_1mv_ns       = 4.937
+rise_1mv_ns       = 3.766
+fall_300mv_ns     = 2.617
+rise_300mv_ns     = 2.205
+
+[[margin.decision_time]]
+condition         = "ss"
+law_scale         = 0.875
+share_instant_pct = 29.06
+share_pct         = 29.69
+fall_1mv_ns       = 4.928
+rise_1mv_ns       = 3.77
+fall_300mv_ns     = 2.717
+rise_300mv_ns     = 2.219
+
+[[margin.decision_time]]
+condition         = "ff"
+law_scale         = 2.734
+share_instant_pct = 26.88
+share_pct         = 26.88
+fall_1mv_ns       = 4.75
+rise_1mv_ns       = 3.61
+fall_300mv_ns     = 2.485
+rise_300mv_ns     = 2.133
+
+[[margin.decision_time]]
+condition         = "ss_m40"
+law_scale         = 0.656
+share_instant_pct = 29.06
+share_pct         = 28.44
+fall_1mv_ns       = 4.455
+rise_1mv_ns       = 3.506
+fall_300mv_ns     = 2.217
+rise_300mv_ns     = 2.89
