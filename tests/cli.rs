@@ -97,6 +97,12 @@ fn out_of_range_settings_are_refused_by_option() {
         (vec!["--jobs", "0"], "--jobs"),
         (vec!["--condition", "ss"], "--law"),
         (vec!["--law-scale", "2"], "--law"),
+        (vec!["--steps-mv", "1,2"], "2 reference steps for 8 paths"),
+        (vec!["--steps-mv", "0,0,0,50.1,0,0,0,0"], "outside +/-50 mV"),
+        (vec!["--steps-mv", "0,0,0,nan,0,0,0,0"], "not finite"),
+        (vec!["--spacing-ps=-5"], "--spacing-ps"),
+        (vec!["--spacing-ps", "7500"], "spacing error"),
+        (vec!["--late", "reset"], "--late reset"),
     ] {
         let mut all = args.clone();
         if !args.contains(&"--words") {
@@ -117,6 +123,9 @@ fn settings_at_their_limits_run() {
         vec!["--paths", "16"],
         vec!["--vdd", "1.0"],
         vec!["--vdd", "1.4"],
+        vec!["--steps-mv", "-50,-1,0,1,2,3,4,50"],
+        vec!["--spacing-ps", "200"],
+        vec!["--late", "reset_high"],
     ] {
         let mut all = args.clone();
         all.extend(["--words", "64"]);
@@ -142,6 +151,14 @@ fn loop_without_sizes_names_what_to_give() {
     assert_refused(&output, "tests/cases/sizing_no_such_file.toml", None);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("--timing, --rc-ns and --r-kohm"), "{stderr}");
+}
+
+#[test]
+fn margin_study_fails_on_a_missing_or_garbled_law_file() {
+    for (law, what) in [("tests/cases/no_such_law.tsv", "no_such_law.tsv"), ("tests/cases/gmid_garbled.tsv", "gmid_garbled.tsv")] {
+        let output = cotilo(&["loop-study", "--margin", "--sizing", "tests/cases/sizing_k8.toml", "--law", law]);
+        assert_refused(&output, what, None);
+    }
 }
 
 #[test]
