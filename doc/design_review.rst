@@ -11,7 +11,8 @@ KD1S design review: findings and cover
 
 The plan of the KD1S modulator was reviewed before any design work, and a second set of
 cases was later found by reading the plan against the specification. A third set came from a
-review of the revised plan, and further cases were found while the blocks were built. Each
+review of the revised plan, a fourth from a review of the plan's Row 1 revision, and further
+cases were found while the blocks were built. Each
 finding is listed
 below with its failing case, its severity, the fix taken (or the reason for none) and the test
 or run that covers it. A finding whose part is not built yet names the issue area that will
@@ -192,11 +193,12 @@ reason.
      - A loop study chooses RC, the comparator's decision time at each corner, the tone rule
        and the CI record length; the datasheet's Row 1 figure is a 2,048-word run; a miss
        after analysis and three recorded attempts stays listed with its best figure.
-     - The loop study ("KD1S loop study", sections 3 to 5) chose the return-to-zero timing,
-       RC, the tone rule (the largest odd prime bin at or below B/3) and a CI record of 256
-       words. No length up to 2,048 words reaches the aim of 35 dB plus 2.3 sigma, and at 256
-       words the model puts 40 % to 50 % of tone phases below 35 dB at each corner, the rate
-       of false fails written down for Row 1. Row ``kd1s:spec:sndr``.
+     - The loop study ("KD1S loop study", sections 3 to 5 and 8) chose the return-to-zero
+       timing, RC, the tone rule (the largest odd prime bin at or below B/3) and a CI record
+       of 256 words. No length up to 2,048 words reaches the aim of 35 dB plus 2.3 sigma. At
+       256 words ``cotilo predict`` puts 30 % to 36 % of runs below 35 dB at each corner of
+       the lock, a 68.7 % chance that a landing fails Row 1 at one corner, written in the
+       reason of ``kd1s:spec:sndr``.
    * - 19
      - Eight extracted comparators cost 70.8 core-seconds per simulated microsecond at a
        100 ps step, so the planned fft runs break their line of the budget.
@@ -247,10 +249,10 @@ reason.
      - The loop study starts with a feasibility check at that corner; where the held loop
        misses, the loop timing changes (return-to-zero feedback from a later phase edge).
      - The feasibility check ("KD1S loop study", section 3) found the held loop below 35 dB
-       in the median at that corner even with the latch floor's decision times, and chose
-       return to zero for one interval from the edge three intervals after sampling, which
-       every decision above 0.3 mV settles for (39.4 dB median, 34.5 dB least at the tone
-       rule, 1,024 words). Eight schematic comparators in that timing in ngspice at tt agree
+       in the median at that corner even with the latch floor's decision times, and first
+       chose return to zero for one interval from the edge three intervals after sampling.
+       The margin study (section 8) moved it to the edge two intervals after sampling, where
+       7 % of the extracted comparator's decisions miss their edge at that corner. Eight schematic comparators in that timing in ngspice at tt agree
        with the model within 1.1 dB and 0.4 % of swing (``tests/loop_cross_check.rs``). The
        return-to-zero driver is built in the slice issue. Row ``kd1s:spec:sndr``.
    * - 24
@@ -262,6 +264,71 @@ reason.
        set the CI record at 256 words (5.6 us a corner) and wrote down its false-fail rate
        ("KD1S loop study", section 4). Rows ``kd1s:faults:same_phase_sndr`` and
        ``cotilo:bench:fft``.
+
+.. list-table:: Review of the Row 1 revision
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 25
+     - The budget mixed two rates: the fft line at 120 core-seconds per simulated
+       microsecond, phases, supply, ramp and the same-phase fault run at the older rate.
+     - high
+     - Every whole-block line at one rate, the build and the longest run counted, remedies in a
+       fixed order, the measured rate deciding.
+     - The loop check deck with eight extracted comparators in the chosen timing is measured at
+       tt and at ss, 1.0 V, -40 C, and the budget is recomputed at that rate ("Simulation and
+       CI budget", section 5). The whole block is not tiled yet, so its own rate is not
+       measured. Rows ``cotilo:cell:kd1s`` and ``cotilo:bench:fft``.
+   * - 26
+     - A 256-word pass proves little: a sound design fails one of three corners often, and a
+       design with a 33 dB median passes a corner about a third of the time.
+     - high
+     - The CI record stays 256 words; ``cotilo predict`` prints each corner's share below
+       35 dB and the chance that a landing fails Row 1; the long form runs in the crossings
+       configuration.
+     - ``cotilo predict`` prints 30.5 %, 35.9 % and 29.7 % at tt, ss and ff and a chance of
+       68.7 % (``tests/report.rs`` checks the product against a hand calculation). The
+       chance stands in the reason of ``kd1s:spec:sndr``. Row ``kd1s_crossings:*`` stays
+       listed.
+   * - 27
+     - Return to zero turns a phase spacing error into a feedback error that is not
+       noise-shaped: at Row 3's limit the per-path charges err by +8 % and -2.7 %.
+     - high
+     - Per-path interval widths in the loop model; an own row on the pulse-forming edges in the
+       phases bench at the spacing that costs at most 1 dB.
+     - The model moves every edge with the widths (``tests/sizing_loop.rs`` checks the widths
+       against the hand figures and that a spacing error changes the bits). With offsets the
+       median at 1,024 words falls by 0.4 dB at 100 ps, 1.0 dB at 150 ps and 1.9 dB at
+       200 ps ("KD1S loop study", section 8.4), so ``cotilo size`` sets the tolerance at
+       150 ps. The phases bench is not built yet. Row ``cotilo:bench:phases``.
+   * - 28
+     - The case for a delay of two intervals rested on the model alone, whose late decision
+       was never compared with a circuit at that delay.
+     - high
+     - The loop check deck runs rz:2:1 with extracted comparators at ss, 1.0 V, -40 C before
+       the timing is chosen, and the model reads a late decision as the comparator as drawn
+       presents it.
+     - Eight extracted comparators in ngspice gave 6.72 % of decisions after their retiming
+       edge against the model's 7.16 %, and a mean SNDR of 40.45 dB against the model's
+       36.84 dB ("KD1S loop study", section 9). The mean misses the 2 dB bar, with the model
+       the more pessimistic, and the swing by 18.8 %; the case set stands as the listed miss
+       ``loop_rz2_ss_m40_extracted`` (``tests/loop_cross_check.rs``). The late reading is a
+       setting of the design (``held`` for the set-reset latch as drawn).
+   * - 29
+     - The corner that decides the timing, ss at 1.0 V and -40 C, never runs in CI, so a
+       comparator slower there passes CI.
+     - medium
+     - A decision-time row of the comparator bench at ss, 1.0 V, -40 C in CI; the study's
+       share judged at every condition of the law.
+     - ``cotilo size`` writes the decision-time target at every condition of the law,
+       ss, 1.0 V, -40 C included ("Sizing of the KD1S modulator", section 4). The
+       comparator bench's row at that condition is not built yet; the comparator issue adds
+       it.
 
 .. list-table:: Found while building
    :header-rows: 1

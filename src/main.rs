@@ -161,8 +161,10 @@ enum Command {
         long_about = "Compare the loop model with ngspice runs of the loop check deck.\n\n\
                       Reads PREFIX_phaseN.edges and PREFIX_phaseN.txt (the run's results and \
                       its deck's parameters), runs the model at each run's tone phase with the \
-                      given decision-time law, and prints both SNDRs and swings. Fails when the \
-                      mean SNDR differs by more than 2 dB or the mean swing by more than 15 %."
+                      given decision-time law, and prints both SNDRs and swings, the shares of \
+                      runs below 35 dB and, where PREFIX_phaseN.comp.edges holds the comparator \
+                      outputs, the shares of decisions that miss their retiming edge. Fails when \
+                      the mean SNDR differs by more than 2 dB or the mean swing by more than 15 %."
     )]
     LoopCheck {
         #[arg(long, value_name = "PREFIX", default_value = "tests/cases/loop_check_tt", help = "Run files")]

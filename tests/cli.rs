@@ -237,12 +237,12 @@ fn loop_takes_the_sized_timing_rc_and_r_by_default() {
     let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_k8.toml", "--words", "64"]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{stderr}");
-    assert!(stderr.contains("rz:3:1 feedback, RC 4.97 ns, R 1.7 kOhm"), "{stderr}");
+    assert!(stderr.contains("rz:2:1 feedback, RC 3.57 ns, R 1.2 kOhm"), "{stderr}");
 
     // an option still overrides the sizes
     let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_k8.toml", "--words", "64", "--timing", "held"]);
     let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(stderr.contains("held feedback, RC 4.97 ns"), "{stderr}");
+    assert!(stderr.contains("held feedback, RC 3.57 ns"), "{stderr}");
 }
 
 #[test]

@@ -2,6 +2,9 @@
 // loop_cross_check.rs  Loop model against the ngspice loop check
 // ==============================================================================
 
+#[allow(dead_code, unused_imports)]
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -57,6 +60,28 @@ fn model_meets_the_return_to_zero_check() {
     for scale in [2.0, 0.5] {
         assert!(!check("tests/cases/loop_rz_tt", scale).passes(), "Cint x {scale} passes");
     }
+}
+
+// Return to zero from the second interval at ss, 1.0 V, -40 C with eight extracted
+// comparators, about 7 % of whose decisions miss their retiming edge
+#[test]
+fn model_against_extracted_comparators_at_the_slowest_crossing() {
+    let laws = decision::read_laws(&root().join(LAWS)).unwrap();
+    let delay = study::law_delay(&laws, "ss_m40", "extracted", 1.0).unwrap();
+    let runs = study::read_check_runs(&root().join("tests/cases/loop_rz2_ss_m40_ext")).unwrap();
+    assert_eq!(runs.len(), 8, "eight tone phases");
+    let check = study::cross_check(&runs, delay, 1.0).unwrap();
+    report("rz:2:1 at ss_m40, extracted", &check);
+
+    // The unsettled shares are compared at each run, within a third of the model's share.
+    let (ngspice, model) = check.unsettled_shares();
+    let ngspice = ngspice.expect("every run keeps its comparator record");
+    assert!(model > 0.05 && (ngspice / model - 1.0).abs() < 1.0 / 3.0, "unsettled {ngspice} against {model}");
+    common::judge(
+        "loop_rz2_ss_m40_extracted",
+        check.passes(),
+        &format!("SNDR {:+.2} dB, swing {:+.1} %", check.sndr_error_db(), 100.0 * check.swing_error()),
+    );
 }
 
 // Doubling or halving Cint halves or doubles the swing, which the 15 % bar must catch.

@@ -47,18 +47,18 @@ load_ff           = 30.0
 trip_fraction     = 0.5
 
 [integrator]
-rc_ns          = 4.97
-r_kohm         = 1.7
-rin_kohm       = 13.6
-leg_kohm       = 13.6
-cint_pf        = 2.926
-cint_area_um2  = 1463.0
-resistor_ua    = 58.2
+rc_ns          = 3.57
+r_kohm         = 1.2
+rin_kohm       = 9.6
+leg_kohm       = 9.6
+cint_pf        = 2.973
+cint_area_um2  = 1487.0
+resistor_ua    = 82.4
 swing_fraction = 0.6
-swing_mv       = 356.9
+swing_mv       = 360.5
 
 [loop]
-feedback            = "rz:3:1"
+feedback            = "rz:2:1"
 record_words        = 256
 tone_bin            = 5
 osr                 = 64

@@ -11,7 +11,7 @@ fs_mhz = 50.0
 clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
-input_p      = { w_um = 4.5, l_um = 0.35, fingers = 8 }
+input_p      = { w_um = 4.89, l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
@@ -47,15 +47,15 @@ load_ff           = 30.0
 trip_fraction     = 0.5
 
 [integrator]
-rc_ns          = 4.97
-r_kohm         = 1.7
-rin_kohm       = 13.6
-leg_kohm       = 13.6
-cint_pf        = 2.926
-cint_area_um2  = 1463.0
-resistor_ua    = 58.2
+rc_ns          = 3.57
+r_kohm         = 1.2
+rin_kohm       = 9.6
+leg_kohm       = 9.6
+cint_pf        = 2.973
+cint_area_um2  = 1487.0
+resistor_ua    = 82.4
 swing_fraction = 0.6
-swing_mv       = 356.9
+swing_mv       = 360.5
 
 [margin]
 spacing_condition    = "ss_m40"

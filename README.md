@@ -108,7 +108,12 @@ signoff/kd1s.limits.toml that they answer are listed below.
 | swing p-p (mV) | median peak-to-peak integrator swing over the 256-word phases | proof_swing |
 | SNDR median / least (dB) | median and least SNDR over 128 tone phases of a 256-word record, as in CI | sndr |
 | SNDR, 2048 words (dB) | median and least SNDR over 32 tone phases of a 2,048-word record, the long form of the crossings run | sndr (kd1s_crossings) |
+| below 35 dB | share of runs below Row 1's limit at the CI record, over 16 tone phases and 8 draws of offsets of 5.09 mV sigma at the tone rule's bin | sndr |
 | offset sigma (mV) | Pelgrom sigma of the comparator's input offset | offset, offset_window, proof_offset |
+
+Below the table `make predict` prints the chance that a landing which changes the extracted
+netlist fails Row 1 at one corner or more on a sound design, one minus the product of the three
+corners' passing shares.
 
 The clock rows hold the benches to 50 MHz after their Vctl search within 0.3 V to VDD, so a
 "not reached" means that the search will fail. A short record falls into a few clusters of
@@ -152,8 +157,8 @@ The `cotilo` command has these subcommands.
 | `cotilo post edges --wrdata FILE HEADER --out FILE` | the edge record of ngspice wrdata waveforms |
 | `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
 | `cotilo loop [OPTIONS]` | SNDR and swing of the loop model over tone bins and phases, on standard output; with `--record`, the edge record of the first run |
-| `cotilo loop-study [--sizing FILE] [--law FILE] [--offset-sigma-mv MV] [--words N] [--phases N] [--jobs N]` | the tables of the loop study, in Markdown, on standard output |
-| `cotilo loop-check [--runs PREFIX] [--law FILE] [--condition C] [--netlist N]` | the loop model against ngspice runs of the loop check; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
+| `cotilo loop-study [--sizing FILE] [--law FILE] [--offset-sigma-mv MV] [--words N] [--phases N] [--jobs N] [--margin]` | the tables of the loop study, or with `--margin` those of its margin study, in Markdown, on standard output |
+| `cotilo loop-check [--runs PREFIX] [--law FILE] [--condition C] [--netlist N]` | the loop model against ngspice runs of the loop check; with the shares of runs below 35 dB and, where PREFIX_phaseN.comp.edges holds the comparator outputs, the shares of decisions that miss their retiming edge; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
@@ -168,7 +173,9 @@ are described in doc/gmid_tables.md.
 `cotilo size` reads the design file and the tables and chooses every size that an equation
 sets: the comparator's input width from the offset target, the V-to-I resistor and mirror
 from the reach of the VCO over every corner, and the integrator's RC, R and Cint from the
-swing and the budgets. It prints its progress and fails, writing nothing, when the design or a
+swing and the budgets. From the loop model it also sets the comparator's decision-time target
+at each condition of its law and the spacing tolerance of the pulse-forming phase edges. It
+prints its progress and fails, writing nothing, when the design or a
 table is refused or a target cannot be reached. The equations and the chosen values are
 described in doc/sizing.md.
 
@@ -200,6 +207,9 @@ loop study from the sized design. The model and the study are described in doc/l
 | `--offset-sigma-mv MV`, `--noise-uv UV`, `--seed N` | 0, 0, 1 | per-path offsets and input noise, drawn from the seed |
 | `--substeps N`, `--jobs N` | 8, the cores | integration sub-steps an interval, and runs at once |
 | `--record FILE` | none | the edge record of the first run (even K only) |
+| `--steps-mv LIST` | the sized design's | each comparator's reference step against VCM, path 0 first, at most 50 mV |
+| `--spacing-ps PS` | 0 | phase spacing error: one interval of each half period long by PS, the other intervals of that half short by an equal share |
+| `--late NAME` | the sized design's | reading of a decision that misses its retiming edge: `held`, `reset_low` or `reset_high` |
 
 `cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and
 netlist, and fails, writing nothing, when a log is missing, voided by an ngspice error or

@@ -38,6 +38,21 @@ the swing at -6 dBFS matches the held-loop estimate of `sizing::swing` within 3 
 swing and no bit, and the amplifier settles to its DC gain and integrates as the ideal one at a
 large gain.
 
+Three settings of the model reproduce the earlier bits exactly when they are left at zero
+(`tests/sizing_loop.rs` holds an edge record of the model from before they existed).
+
+| setting | design file key | model |
+|---|---|---|
+| reference steps | `loop.reference_steps_mv`, one value a path, at most 50 mV | comparator i compares VINT with VCM plus its step, on top of its random offset |
+| interval widths | none (a study setting) | each phase interval of a period has its own width, and every sampling, retiming and release edge moves with it, so a spacing error changes each pulse's charge |
+| late reading | `loop.late_decision`: `held`, `reset_low` or `reset_high` | what the retiming latch reads from a comparator whose decision has not arrived at its edge |
+
+The comparator as drawn holds its previous decision in a set-reset latch, so the design reads a
+late decision as the held level. A comparator whose outputs come from the latch itself shows its
+reset level while it evaluates; that reading needs a retiming edge before the clock falls, less
+than K/2 intervals after sampling. Decisions that miss their edge (unsettled) and decisions
+slower than the clock's high time (lost) are counted over the recorded words only.
+
 The SNDR is taken on the unpacked bitstream by `cotilo post fft` ("Bitstream analysis").
 
 ## 2. Reproduction of the first study
@@ -97,20 +112,24 @@ extracted comparator's decisions miss the latch's edge, and at three 0.09 % (tho
 
 ## 4. Decisions
 
-The five decisions below are applied by `cotilo size` from the design file's `[loop]` and
-`[integrator]` sections.
+The decisions below are applied by `cotilo size` from the design file's `[loop]` and
+`[integrator]` sections. The first study (sections 3 to 5) chose return to zero from the third
+interval; the margin study of section 8 and the second simulation of section 9 replaced that
+with the second interval.
 
 | decision | value | reason |
 |---|---|---|
-| feedback timing | `rz:3:1`, return to zero for one phase interval from the edge three intervals after sampling | the highest least SNDR at ss, 1.0 V, -40 C with the extracted comparator (39.4 / 34.5 dB); every decision above 0.3 mV settles before the latch's edge at every corner, so the loop's bits do not depend on the comparator's speed |
-| RC | 4.97 ns (R = 1.7 kOhm, Rin = legs = 13.6 kOhm, Cint = 2.926 pF) | VINT swings 357 mV peak to peak at ss, 1.0 V, -40 C, 0.6 of the amplifier's 0.6 V linear range; a smaller RC clips (RC 2.48 ns reads 31.4 dB), and a larger one lets the offsets count more (section 5.2) |
-| tone rule | the largest odd prime bin at or below B/3 (bin 5 of 256 words, 19 of 1,024, 41 of 2,048) | the second and third harmonics fall in B and count as distortion; the rule bin reads near the median of all odd prime bins (39.0 against 39.2 dB at tt, 1,024 words), so it is not a favourable pick |
-| record length and aim | 256 words in CI (24 settling words, 5.6 us a corner) | the aim of 35 dB plus 2.3 sigma is not reached at any length up to 2,048 words (section 5.4); at 256 words the model predicts that 40 % to 50 % of tone phases read below 35 dB at each corner, which is the rate of false fails of Row 1 in CI. Longer records do not fit the CI budget |
-| comparator decision time | within the extracted comparator's law scaled by 1.34 at ss, 1.0 V, -40 C and 1.43 at ss (1.0 V, 125 C) | the largest scale of the law that keeps the median SNDR within 1 dB of instant decisions; the extracted comparator is 1.34 to 4 times faster than needed at every condition (section 5.6) |
+| feedback timing | `rz:2:1`, return to zero for one phase interval from the edge two intervals after sampling | at 256 words 27 % to 40 % of runs read below 35 dB at the four conditions of the law, against 47 % to 55 % for `rz:3:1`, and 0.1 % to 0.4 % against 6 % to 8 % at 2,048 words (section 8.1); eight extracted comparators in ngspice at ss, 1.0 V, -40 C read a mean of 40.5 dB with 6.7 % of decisions late (section 9) |
+| reference steps | none | a span of a tenth of the swing lowers the share at the law as measured by 1.9 to 3.7 points at each condition, but raises it by 4.4 points at ss_m40 with the law scaled by 0.7, and a twentieth raises it by 2.2 points at tt; the changes lie within the scatter of 320 runs (section 8.1) |
+| RC | 3.57 ns (R = 1.2 kOhm, Rin = legs = 9.6 kOhm, Cint = 2.973 pF) | VINT swings 360.5 mV peak to peak at ss, 1.0 V, -40 C, 0.6 of the amplifier's 0.6 V linear range, as before |
+| tone rule | the largest odd prime bin at or below B/3 | unchanged (section 4 of the first study) |
+| record length | 256 words in CI (24 settling words, 5.6 us a corner) | unchanged, because the budget has no room for more ("Simulation and CI budget"); `cotilo predict` puts 30.5 %, 35.9 % and 29.7 % of runs below 35 dB at tt, ss and ff, so a landing that changes the extracted netlist fails Row 1 at one corner or more with a chance of 68.7 % on a sound design |
+| comparator decision time | the largest scale of the extracted law at which the share at 256 words stays within one point of instant decisions (section 8.3) | at ss, 1.0 V, -40 C the extracted comparator must become about 1.5 times faster (scale 0.656: 4.46 / 3.51 ns at 1 mV, fall / rise) |
+| spacing of the pulse-forming edges | 150 ps | the largest error of the tried list whose median at 1,024 words stays within 1 dB of equal spacing (section 8.4); Row 3 allows 200 ps |
 
-The amplifier's DC gain (100), unity-gain frequency (500 MHz) and headroom (0.2 V) are the
-targets that the amplifier cell must meet; the model was not run with the amplifier as built,
-because it is not drawn yet.
+The amplifier's DC gain (100), unity-gain frequency (500 MHz) and headroom (0.2 V) remain the
+targets of the amplifier cell. They set most of the share below 35 dB at the CI record
+(section 8.5).
 
 ## 5. Study tables
 
@@ -301,3 +320,119 @@ The figures were made by the runs below, all on 2026-12-23.
 | all-bin medians of section 5.7 | `cotilo loop --vdd 1.0 --words 1024 --phases 8 --timing rz:3:1 --rc-ns 4.97 --r-kohm 1.7 --range 0.2,0.8 --law designs/comp_law.tsv --condition ss_m40`, with and without `--a0 100 --fun-mhz F` | 1b0c441 |
 | section 6, held | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
 | section 6, return to zero | `make loop-check LOOP_DIR=build/loop_rz TIMING=rz RLEG=16k A0=100 FUN=500meg` (deck of 88b131c), `make loop-cases CASE=loop_rz_tt` with the same settings, then `cotilo loop-check --runs tests/cases/loop_rz_tt` | 4cf9404 |
+
+## 8. Loop margin
+
+The margin study counts runs, because a 256-word record falls into a few repeating patterns for
+a given tone and scatters by about 5 dB in clusters. Each point of the CI record holds 320 runs:
+every odd prime bin of B (3, 5, 7, 11 and 13), 8 tone phases each and 8 draws of per-path offsets
+at the extracted comparator's sigma of 5.09 mV. The 1,024- and 2,048-word points hold 1,088 and
+1,920 runs in the same way. Each timing runs at the RC that `cotilo size` gives it (3.57 ns for
+`rz:2:1`, 4.89 ns for `rz:3:1`), with the amplifier of the design (DC gain 100, 500 MHz, 0.2 V
+of headroom). The full tables are kept in doc/loop_margin_tables.md (section 7); this section
+gives their summaries.
+
+### 8.1 Timing and reference steps
+
+The table compares the two timings with the extracted law as measured and no steps. The
+unsettled share counts the decisions that miss their retiming edge or are lost.
+
+| timing | condition | 256 words: median / 2nd percentile / least (dB) | below 35 dB | unsettled | 1,024 words: median, below 35 dB | 2,048 words: median, below 35 dB |
+|---|---|---|---|---|---|---|
+| rz:2:1 | tt | 37.4 / 29.4 / 26.2 | 28.4 % | 0.00 % | 39.7, 7.9 % | 40.5, 0.4 % |
+| rz:2:1 | ss | 36.2 / 29.5 / 27.2 | 36.6 % | 0.95 % | 39.8, 6.8 % | 40.6, 0.3 % |
+| rz:2:1 | ff | 37.2 / 29.3 / 26.6 | 26.6 % | 0.00 % | 39.6, 7.7 % | 40.6, 0.3 % |
+| rz:2:1 | ss_m40 | 36.4 / 28.5 / 27.1 | 40.3 % | 7.02 % | 40.1, 5.6 % | 40.7, 0.1 % |
+| rz:3:1 | tt | 35.2 / 26.7 / 23.9 | 47.8 % | 0.00 % | 38.4, 19.3 % | 39.2, 6.6 % |
+| rz:3:1 | ss | 34.7 / 26.5 / 26.0 | 54.7 % | 0.00 % | 38.1, 21.4 % | 39.1, 7.8 % |
+| rz:3:1 | ff | 35.4 / 26.7 / 26.1 | 46.6 % | 0.00 % | 38.5, 19.8 % | 39.4, 6.0 % |
+| rz:3:1 | ss_m40 | 34.6 / 26.5 / 26.2 | 54.7 % | 0.06 % | 38.2, 21.1 % | 38.9, 8.1 % |
+
+A delay of two intervals lowers the share below 35 dB at 256 words by 14 to 20 points at every
+condition, and at 2,048 words from 6 % to 8 % to below 0.5 %. It does so although 7 % of the
+extracted comparator's decisions miss their edge at ss, 1.0 V, -40 C.
+
+Reference steps rise evenly from the first path to the last over a span given as a fraction of
+the swing (360 mV), so 0.05 and 0.1 are spans of 18 mV and 36 mV. The table gives the share
+below 35 dB at 256 words in the `rz:2:1` timing against the scale of the extracted law.
+
+| condition | law scale | no steps | span 0.05 | span 0.1 |
+|---|---|---|---|---|
+| tt | 1 | 28.4 % | 30.6 % | 24.7 % |
+| tt | 0.8 | 28.4 % | 30.6 % | 24.7 % |
+| tt | 0.7 | 28.4 % | 30.6 % | 24.7 % |
+| tt | 0.6 | 28.4 % | 30.6 % | 24.7 % |
+| ss | 1 | 36.6 % | 30.3 % | 33.4 % |
+| ss | 0.8 | 29.4 % | 28.4 % | 28.4 % |
+| ss | 0.7 | 29.1 % | 29.4 % | 29.4 % |
+| ss | 0.6 | 30.0 % | 29.4 % | 30.0 % |
+| ff | 1 | 26.6 % | 25.6 % | 24.4 % |
+| ff | 0.8 | 26.6 % | 25.9 % | 24.4 % |
+| ff | 0.7 | 26.6 % | 25.6 % | 24.4 % |
+| ff | 0.6 | 26.6 % | 25.6 % | 24.4 % |
+| ss_m40 | 1 | 40.3 % | 35.6 % | 38.4 % |
+| ss_m40 | 0.8 | 33.1 % | 27.8 % | 30.3 % |
+| ss_m40 | 0.7 | 29.4 % | 29.1 % | 33.8 % |
+| ss_m40 | 0.6 | 29.4 % | 29.1 % | 29.4 % |
+
+No span lowers the share at every condition and scale. The span of 0.1 lowers it by 1.9 to
+3.7 points with the law as measured, but raises it by 4.4 points at ss, 1.0 V, -40 C with the
+law scaled by 0.7, and the span of 0.05 raises it by 2.2 points at tt. These moves are of the
+size of the scatter of 320 runs, so the steps stay at zero.
+
+### 8.2 Record length
+
+With `rz:2:1` the median rises from 36.2 to 37.4 dB at 256 words to 40.5 to 40.7 dB at 2,048 words,
+and the 2nd percentile from about 29 dB to about 36 dB. The long form of Row 1 (2,048 words, the
+crossings configuration) therefore carries the proof, while the CI record at 256 words fails a
+sound design often. `cotilo predict` counts that chance over 16 tone phases and 8 offset draws at
+the tone rule's bin, the bin the fft bench runs: 30.5 % at tt, 35.9 % at ss and 29.7 % at ff, so
+a landing that changes the extracted netlist fails Row 1 at one corner or more with a chance of
+68.7 % (one minus the product of the passing shares).
+
+### 8.3 Decision time needed
+
+`cotilo size` searches, at each condition of the law, the largest scale of the extracted
+comparator's law at which the share below 35 dB at 256 words (the 320 runs of section 8.1) stays
+within one point of that of instant decisions. It bisects from a scale of 4 in 8 steps; because
+the share is not smooth in the scale, the result is one boundary of the search, good to about
+0.02. The table gives the targets that it wrote ("Sizing of the KD1S modulator", section 4).
+
+| condition | share, instant decisions | law scale | share at that scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) |
+|---|---|---|---|---|---|
+| tt | 28.75 % | 1.641 | 28.75 % | 4.937 / 3.766 | 2.617 / 2.205 |
+| ss | 29.06 % | 0.875 | 29.69 % | 4.928 / 3.770 | 2.717 / 2.219 |
+| ff | 26.88 % | 2.734 | 26.88 % | 4.750 / 3.610 | 2.485 / 2.133 |
+| ss, 1.0 V, -40 C | 29.06 % | 0.656 | 28.44 % | 4.455 / 3.506 | 2.217 / 2.890 |
+
+The extracted comparator meets its target at tt and ff, and must become about 1.15 times faster
+at ss and 1.5 times faster at ss, 1.0 V, -40 C. At the law as measured the share there is
+40.3 % against 29.1 % with instant decisions. The targets are those of the comparator issue.
+
+### 8.4 Phase spacing
+
+A spacing error makes one interval of each half period long by the error and the other three
+short by a third of it each, as at Row 3's limit, and every sampling, retiming and release edge
+moves with it. The table gives `rz:2:1` at ss, 1.0 V, -40 C with the extracted law, at 1,024
+words over every odd prime bin, 2 tone phases and 4 offset draws a point (136 runs).
+
+| spacing error (ps) | long pulse charge | median (dB) | 2nd percentile (dB) | least (dB) | below 35 dB | unsettled | runs |
+|---|---|---|---|---|---|---|---|
+| 0.0 | +0.00 % | 40.1 | 33.2 | 32.9 | 7.4 % | 7.00 % | 136 |
+| 6.2 | +0.25 % | 40.0 | 35.2 | 34.1 | 2.2 % | 6.99 % | 136 |
+| 12.5 | +0.50 % | 40.0 | 33.3 | 32.5 | 7.4 % | 6.98 % | 136 |
+| 25.0 | +1.00 % | 39.6 | 34.2 | 32.7 | 5.1 % | 7.02 % | 136 |
+| 50.0 | +2.00 % | 39.7 | 34.7 | 33.8 | 4.4 % | 7.10 % | 136 |
+| 75.0 | +3.00 % | 39.9 | 34.6 | 34.3 | 3.7 % | 7.13 % | 136 |
+| 100.0 | +4.00 % | 39.7 | 34.9 | 34.2 | 2.9 % | 7.24 % | 136 |
+| 150.0 | +6.00 % | 39.1 | 33.0 | 32.3 | 5.9 % | 7.53 % | 136 |
+| 200.0 | +8.00 % | 38.2 | 33.7 | 32.4 | 6.6 % | 7.98 % | 136 |
+
+The median stays within 1 dB of equal spacing up to 150 ps and falls by 1.9 dB at 200 ps. With
+offsets the loop's patterns are already broken, so the first asymmetry costs little, and the
+shares below 35 dB move within the scatter of 136 runs. `cotilo size` takes 150 ps as the
+tolerance of the pulse-forming edges, which the phases bench will hold as an own row.
+
+### 8.5 Amplifier
+
+AMPLIFIER_TABLE
