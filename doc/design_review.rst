@@ -326,7 +326,7 @@ reason.
      - A decision-time row of the comparator bench at ss, 1.0 V, -40 C in CI; the study's
        share judged at every condition of the law.
      - ``cotilo size`` writes the decision-time target at every condition of the law,
-       ss, 1.0 V, -40 C included ("Sizing of the KD1S modulator", section 4). The
+       ss, 1.0 V, -40 C included ("Sizing of the KD1S modulator", section 5). The
        comparator bench's row at that condition is not built yet; the comparator issue adds
        it.
 
@@ -403,3 +403,15 @@ reason.
        figure or hold a margin of 5 % on it.
      - The cross-check case ``gmid_pfet_01v8_lvt_tt_27_l035_strong`` is a listed miss
        (``tests/misses.txt``) and fails CI once it passes, so that the list stays true.
+   * - W6
+     - The loop model with the design's amplifier (DC gain 100, 500 MHz) puts 40.3 % of runs
+       at 256 words below 35 dB at ss, 1.0 V, -40 C in the chosen timing, against 7.8 % with an
+       ideal amplifier and 10 % at a gain of 100,000 (``make loop-margin`` at commit 91d91b0,
+       2026-12-23). The plan expected the share to fall under 10 % with the delay of two
+       intervals; the review's model had no amplifier.
+     - high
+     - None yet. The amplifier's DC gain is the largest lever on Row 1's false-fail chance at
+       the CI record, so the integrator issue sizes the amplifier against the share, not
+       against the median alone.
+     - "KD1S loop study", section 8.5. Row ``cotilo:cell:kd1s_amp`` names the figures.
+

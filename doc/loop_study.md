@@ -310,7 +310,8 @@ decision arrived at its latch 7.51 ns after the phase edge, with no late decisio
 
 ## 7. Runs
 
-The figures were made by the runs below, all on 2026-12-23.
+The figures were made by the runs below, all on 2026-12-23. The margin study of section 8 took
+20 minutes on eight shared cores.
 
 | figures | command | commit |
 |---|---|---|
@@ -320,6 +321,9 @@ The figures were made by the runs below, all on 2026-12-23.
 | all-bin medians of section 5.7 | `cotilo loop --vdd 1.0 --words 1024 --phases 8 --timing rz:3:1 --rc-ns 4.97 --r-kohm 1.7 --range 0.2,0.8 --law designs/comp_law.tsv --condition ss_m40`, with and without `--a0 100 --fun-mhz F` | 1b0c441 |
 | section 6, held | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
 | section 6, return to zero | `make loop-check LOOP_DIR=build/loop_rz TIMING=rz RLEG=16k A0=100 FUN=500meg` (deck of 88b131c), `make loop-cases CASE=loop_rz_tt` with the same settings, then `cotilo loop-check --runs tests/cases/loop_rz_tt` | 4cf9404 |
+| section 8, decision-time targets, spacing tolerance | `cotilo size` (build/kd1s/sizing.toml), `cotilo predict` for the shares of section 8.2 | 91d91b0 |
+| section 8 tables | `make loop-margin`, that is `cotilo loop-study --margin --sizing build/kd1s/sizing.toml --law designs/comp_law.tsv`, written to doc/loop_margin_tables.md | 91d91b0 |
+| section 9, extracted comparators | `make -j4 LOOP_DIR=build/loop_rz2_ext COMP=extracted TIMING=rz DELAY=2 CORNER=ss TEMP=-40 VDD=1.0 RLEG=9.6k CINT=2.973p A0=100 FUN=500meg loop-check` (deck of da6e2aa), copied to tests/cases/loop_rz2_ss_m40_ext, then `cotilo loop-check --runs tests/cases/loop_rz2_ss_m40_ext --condition ss_m40 --netlist extracted` | 439d6c4 |
 
 ## 8. Loop margin
 
@@ -396,7 +400,7 @@ a landing that changes the extracted netlist fails Row 1 at one corner or more w
 comparator's law at which the share below 35 dB at 256 words (the 320 runs of section 8.1) stays
 within one point of that of instant decisions. It bisects from a scale of 4 in 8 steps; because
 the share is not smooth in the scale, the result is one boundary of the search, good to about
-0.02. The table gives the targets that it wrote ("Sizing of the KD1S modulator", section 4).
+0.02. The table gives the targets that it wrote ("Sizing of the KD1S modulator", section 5).
 
 | condition | share, instant decisions | law scale | share at that scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) |
 |---|---|---|---|---|---|
@@ -435,4 +439,65 @@ tolerance of the pulse-forming edges, which the phases bench will hold as an own
 
 ### 8.5 Amplifier
 
-AMPLIFIER_TABLE
+The margin at the CI record is set mostly by the amplifier. The table gives `rz:2:1` at ss,
+1.0 V, -40 C with the extracted law as measured and no steps (the 320 runs of section 8.1)
+against the amplifier's DC gain and unity-gain frequency.
+
+| DC gain | unity-gain frequency (MHz) | median (dB) | 2nd percentile (dB) | least (dB) | below 35 dB | unsettled | runs |
+|---|---|---|---|---|---|---|---|
+| 100 | 500 | 36.4 | 28.5 | 27.1 | 40.3 % | 7.02 % | 320 |
+| 100 | 2000 | 37.1 | 29.3 | 28.4 | 32.2 % | 7.37 % | 320 |
+| 1000 | 500 | 38.0 | 29.6 | 27.2 | 24.7 % | 6.83 % | 320 |
+| 1000 | 2000 | 39.2 | 29.7 | 28.5 | 25.6 % | 7.13 % | 320 |
+| 100000 | 500 | 41.4 | 30.0 | 29.0 | 10.0 % | 6.80 % | 320 |
+| ideal | ideal | 42.0 | 30.1 | 29.4 | 7.8 % | 7.26 % | 320 |
+
+With the amplifier of the design, 40.3 % of runs read below 35 dB; with an ideal one, 7.8 %,
+which is the figure that a model without an amplifier gave at the review. The DC gain matters
+most: a gain of 1,000 brings the share to about 25 %, and one of 100,000 to 10 %. With a finite
+gain SUM sits off VCM by VINT/A0, so each leg's current depends on VINT; why that costs this much
+at the CI record was not studied further. This is a target for the amplifier of the
+integrator issue; the design file keeps a gain of 100 until that amplifier is sized, and the
+share stays far above the 10 % that the plan expected.
+
+## 9. Second simulation at a delay of two intervals
+
+The loop check deck ("Loop check bench", section 6) was run in the chosen timing at ss, 1.0 V,
+-40 C, with the sized loop (legs and Rin of 9.6 kOhm, Cint = 2.973 pF), the amplifier of the
+design (DC gain 100, 500 MHz), 512 words with the tone in bin 7 and 8 tone phases. The deck keeps
+the comparator outputs ahead of the retiming latches as an edge record of their own, and a
+decision whose output changes later than two intervals after its phase edge counts as unsettled.
+`cotilo loop-check` runs the model with the extracted comparator's law at the same condition.
+
+The table gives the eight extracted comparators (kd1s_comp as signoff extracts it).
+
+| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) | ngspice unsettled | model unsettled |
+|---|---|---|---|---|---|---|
+| 0 | 42.38 | 37.72 | 302.5 | 358.8 | 6.49 % | 7.15 % |
+| 45 | 41.66 | 34.91 | 303.5 | 358.7 | 6.15 % | 6.93 % |
+| 90 | 41.42 | 39.88 | 299.6 | 359.2 | 7.15 % | 7.30 % |
+| 135 | 34.86 | 34.62 | 302.5 | 358.5 | 6.47 % | 7.25 % |
+| 180 | 42.78 | 38.15 | 303.8 | 359.4 | 6.71 % | 7.06 % |
+| 225 | 42.37 | 33.97 | 308.9 | 357.9 | 7.06 % | 7.03 % |
+| 270 | 35.79 | 40.25 | 293.6 | 358.8 | 7.10 % | 7.25 % |
+| 315 | 42.31 | 35.19 | 302.8 | 359.3 | 6.64 % | 7.28 % |
+| mean | 40.45 | 36.84 | 302.1 | 358.8 | 6.72 % | 7.16 % |
+
+The late decisions agree: 6.72 % in ngspice against 7.16 % in the model, run by run within 1
+point. The mean SNDR does not: the model reads 3.61 dB low, with 37.5 % of runs below 35 dB
+against 12.5 %, and its swing is 18.8 % high, so the check's bars of 2 dB and 15 % are missed.
+The case set stands in tests/cases/loop_rz2_ss_m40_ext and is the listed miss
+`loop_rz2_ss_m40_extracted` of `tests/loop_cross_check.rs`.
+
+The swing points at the cause. Short runs of 32 words with schematic comparators put the
+deck's swing 3.5 % below the model's at tt and 1.2 V, 13 % below at tt and 1.0 V, and 18 % below
+at ss, -40 C and 1.2 V, so the gap grows as the comparator slows. The model samples VINT at the
+clock edge, while the comparator's first stage integrates its input for a time after the edge,
+during which each return-to-zero pulse moves VINT by about 44 mV, an eighth of its swing. A probe with a
+copy of the model that samples VINT 1.25 ns to 2 ns after the edge read 38.8 to 39.8 dB and 299
+to 309 mV against the same runs, within 1.7 dB and 2 % of swing. That delay was fitted to these
+runs and is not a measured figure of the comparator, so the model used by the study still
+samples at the edge. Its error lies on the pessimistic side of the choice of timing, because
+ngspice reads the chosen timing 3.6 dB better than the model does.
+
+SCHEMATIC_SECTION

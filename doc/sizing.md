@@ -110,7 +110,7 @@ of at most 2.83 (finding W4).
 
 ## 4. Integrator
 
-Each decision drives its 8R leg for one phase interval, from the phase edge three intervals after
+Each decision drives its 8R leg for one phase interval, from the phase edge two intervals after
 its sampling edge, and the leg floats otherwise ("KD1S loop study", section 4). Rin is then
 8R, so full scale stays VCM plus or minus VDD/2.
 
@@ -119,38 +119,59 @@ runs the loop model (`sizing::loop`) at ss, 1.0 V, -40 C with the extracted comp
 decision-time law and the amplifier targets of the design file (DC gain 100, unity-gain
 frequency 500 MHz, 0.2 V of headroom at each rail), over 16 tone phases of 1,024 words at the
 tone rule. RC is corrected until the largest peak-to-peak swing of VINT at -6 dBFS is 0.6 of
-the amplifier's linear range (357 mV of 0.6 V). R is the least that keeps the mean current of
+the amplifier's linear range (360 mV of 0.6 V). R is the least that keeps the mean current of
 the resistors at 1.2 V (each leg carries VDD/2 over K R for an eighth of the time, and Rin the
 tone) within 100 uA and Cint within 1,500 um2 of MIM, whose capacitance per area is read from
 the kit's nominal parameters (2 fF/um2). Cint binds.
 
 | value | chosen |
 |---|---|
-| RC | 4.97 ns |
-| R | 1.7 kOhm |
-| Rin, feedback leg | 13.6 kOhm each |
-| Cint | 2.926 pF, 1,463 um2 |
-| resistor current at 1.2 V | 58.2 uA |
-| swing at ss, 1.0 V, -40 C | 356.9 mV peak to peak |
+| RC | 3.57 ns |
+| R | 1.2 kOhm |
+| Rin, feedback leg | 9.6 kOhm each |
+| Cint | 2.973 pF, 1,487 um2 |
+| resistor current at 1.2 V | 82.4 uA |
+| swing at ss, 1.0 V, -40 C | 360.5 mV peak to peak |
 
 `sizing::swing` keeps the held loop's swing with no delay as a closed-form check of the model
 (VDD T / (4 RC) at zero input).
 
-## 5. Predictions
+## 5. Comparator and phase targets
+
+The loop sets two targets for the cells still to be drawn ("KD1S loop study", sections 8.3 and
+8.4). The comparator's decision time at each condition of its law is the largest scale of the
+extracted law at which the share of runs below 35 dB at 256 words (every odd prime bin, 8 tone
+phases, 8 offset draws of 5.09 mV sigma) stays within one point of that of instant decisions.
+The spacing tolerance of the pulse-forming phase edges is the largest error of a fixed list
+(0 to 200 ps) whose median SNDR at 1,024 words stays within 1 dB of equal spacing, at ss, 1.0 V,
+-40 C.
+
+| condition | law scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) |
+|---|---|---|---|
+| tt | 1.641 | 4.937 / 3.766 | 2.617 / 2.205 |
+| ss | 0.875 | 4.928 / 3.770 | 2.717 / 2.219 |
+| ff | 2.734 | 4.750 / 3.610 | 2.485 / 2.133 |
+| ss, 1.0 V, -40 C | 0.656 | 4.455 / 3.506 | 2.217 / 2.890 |
+
+The pulse-forming edges may be spaced unevenly by up to 150 ps.
+
+## 6. Predictions
 
 The predictions at the corners of the specification are listed below. The swing is the median
 over the tone's phases and is the figure that proof_swing will hold against the fft bench. The
 SNDR is the median and the least over 128 tone phases of the CI record (256 words, bin 5), and
 over 32 phases of 2,048 words (bin 41), in the loop model with the extracted comparator's
-decision-time law of each corner ("KD1S loop study", section 1).
+decision-time law of each corner ("KD1S loop study", section 1). The share below 35 dB counts
+16 tone phases and 8 offset draws at bin 5.
 
-| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | SNDR, 256 words (dB) | SNDR, 2,048 words (dB) | offset sigma (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 424 | 35.0 / 26.3 | 40.2 / 34.8 | 4.00 |
-| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 353 | 35.0 / 26.3 | 40.4 / 35.0 | 4.06 |
-| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 495 | 35.0 / 26.3 | 40.2 / 34.8 | 3.86 |
+| corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | SNDR, 256 words (dB) | SNDR, 2,048 words (dB) | below 35 dB | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 464 | 41.6 / 26.9 | 41.4 / 35.3 | 30.5 % | 4.00 |
+| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 381 | 36.0 / 29.5 | 42.3 / 35.5 | 35.9 % | 4.06 |
+| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 541 | 41.6 / 26.9 | 41.4 / 35.3 | 29.7 % | 3.86 |
 
-The SNDR is the same at the three corners because every decision settles before its retiming
-latch's edge and the loop scales with VDD. A 256-word record reads below 35 dB for about half of
-the tone's phases, which is the predicted rate of false fails of Row 1 in CI ("KD1S loop study",
-section 4).
+At tt and ff every decision settles before its retiming edge and the loop scales with VDD, so
+the SNDR is the same; at ss about 1 % of decisions miss their edge. Without offsets the 256-word
+median is 36.0 to 41.6 dB, but with offset draws 30 % to 36 % of runs read below 35 dB, so a
+landing fails Row 1 at one corner or more with a chance of 68.7 % on a sound design ("KD1S loop
+study", section 8.2). The table was printed by `make predict` at commit 91d91b0 on 2026-12-23.
