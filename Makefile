@@ -43,7 +43,7 @@ TABLES   := $(foreach corner,$(CORNERS),$(DEVICES:%=build/gmid/%-$(corner).tsv))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables table-cases sizes predict netlists layouts views rate probe bench loop-check loop-cases test clean \
+.PHONY: all tables table-cases sizes predict loop-margin netlists layouts views rate probe bench loop-check loop-cases test clean \
         latch-floor comp-law law-runs FORCE
 .DELETE_ON_ERROR:
 
@@ -89,6 +89,12 @@ $(SIZING) &: $(COTILO) $(DESIGN) $(TABLES) designs/comp_law.tsv
 
 predict: build/kd1s/sizing.toml
 	$(COTILO) predict --sizing build/kd1s/sizing.toml --tables build/gmid
+
+# Margin tables of the loop study, about 20 minutes on eight cores. The file is written
+# whole, and only when the study ends.
+loop-margin: build/kd1s/sizing.toml designs/comp_law.tsv
+	$(COTILO) loop-study --margin --sizing build/kd1s/sizing.toml --law designs/comp_law.tsv > build/loop_margin_tables.md
+	mv build/loop_margin_tables.md doc/loop_margin_tables.md
 
 netlists: $(NETLISTS)
 

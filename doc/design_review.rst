@@ -316,9 +316,12 @@ reason.
      - Eight extracted comparators in ngspice gave 6.72 % of decisions after their retiming
        edge against the model's 7.16 %, and a mean SNDR of 40.45 dB against the model's
        36.84 dB ("KD1S loop study", section 9). The mean misses the 2 dB bar, with the model
-       the more pessimistic, and the swing by 18.8 %; the case set stands as the listed miss
-       ``loop_rz2_ss_m40_extracted`` (``tests/loop_cross_check.rs``). The late reading is a
-       setting of the design (``held`` for the set-reset latch as drawn).
+       the more pessimistic, and the swing by 18.8 %. Schematic comparators gave 0.02 %
+       against 0.03 % late and 43.55 dB against 40.96 dB. Both case sets stand as the listed
+       misses ``loop_rz2_ss_m40_extracted`` and ``loop_rz2_ss_m40_schematic``
+       (``tests/loop_cross_check.rs``); a model that samples VINT 1 ns to 2 ns after the clock
+       edge closes the swing gap. The late reading is a setting of the design (``held`` for
+       the set-reset latch as drawn).
    * - 29
      - The corner that decides the timing, ss at 1.0 V and -40 C, never runs in CI, so a
        comparator slower there passes CI.
@@ -414,4 +417,14 @@ reason.
        the CI record, so the integrator issue sizes the amplifier against the share, not
        against the median alone.
      - "KD1S loop study", section 8.5. Row ``cotilo:cell:kd1s_amp`` names the figures.
+   * - W7
+     - The plan judges a time step by bit-for-bit agreement with a 10 ps run. At ss, 1.0 V,
+       -40 C with the extracted comparator in the chosen timing no step from 20 ps to 200 ps
+       keeps the bits of the 10 ps run, while 5 ps, 100 ps and 200 ps agree with each other: a
+       decision that resolves within tens of picoseconds of its retiming edge is set by the
+       integration error ("Simulation and CI budget", section 5.1, runs of commit c93b162).
+     - medium
+     - None yet. The step is judged at tt, where 200 ps keeps every bit, and the rule cannot
+       be applied at that condition.
+     - "Simulation and CI budget", section 5.1 (``benches/loop_bits.py --reference``).
 

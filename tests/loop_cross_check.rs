@@ -62,26 +62,36 @@ fn model_meets_the_return_to_zero_check() {
     }
 }
 
-// Return to zero from the second interval at ss, 1.0 V, -40 C with eight extracted
-// comparators, about 7 % of whose decisions miss their retiming edge
-#[test]
-fn model_against_extracted_comparators_at_the_slowest_crossing() {
+// Return to zero from the second interval at ss, 1.0 V, -40 C, where about 7 % of the
+// extracted comparator's decisions miss their retiming edge and almost none of the schematic's
+fn slowest_crossing(prefix: &str, netlist: &str, case: &str) {
     let laws = decision::read_laws(&root().join(LAWS)).unwrap();
-    let delay = study::law_delay(&laws, "ss_m40", "extracted", 1.0).unwrap();
-    let runs = study::read_check_runs(&root().join("tests/cases/loop_rz2_ss_m40_ext")).unwrap();
+    let delay = study::law_delay(&laws, "ss_m40", netlist, 1.0).unwrap();
+    let runs = study::read_check_runs(&root().join(prefix)).unwrap();
     assert_eq!(runs.len(), 8, "eight tone phases");
     let check = study::cross_check(&runs, delay, 1.0).unwrap();
-    report("rz:2:1 at ss_m40, extracted", &check);
+    report(case, &check);
 
-    // The unsettled shares are compared at each run, within a third of the model's share.
+    // The unsettled shares agree within a third of the model's share, or within 0.1 point
+    // where there are hardly any.
     let (ngspice, model) = check.unsettled_shares();
     let ngspice = ngspice.expect("every run keeps its comparator record");
-    assert!(model > 0.05 && (ngspice / model - 1.0).abs() < 1.0 / 3.0, "unsettled {ngspice} against {model}");
+    assert!((ngspice - model).abs() < (model / 3.0).max(1e-3), "unsettled {ngspice} against {model}");
     common::judge(
-        "loop_rz2_ss_m40_extracted",
+        case,
         check.passes(),
         &format!("SNDR {:+.2} dB, swing {:+.1} %", check.sndr_error_db(), 100.0 * check.swing_error()),
     );
+}
+
+#[test]
+fn model_against_extracted_comparators_at_the_slowest_crossing() {
+    slowest_crossing("tests/cases/loop_rz2_ss_m40_ext", "extracted", "loop_rz2_ss_m40_extracted");
+}
+
+#[test]
+fn model_against_schematic_comparators_at_the_slowest_crossing() {
+    slowest_crossing("tests/cases/loop_rz2_ss_m40_sch", "schematic", "loop_rz2_ss_m40_schematic");
 }
 
 // Doubling or halving Cint halves or doubles the swing, which the 15 % bar must catch.

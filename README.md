@@ -222,13 +222,14 @@ The Makefile has these targets besides `make` and `make test`.
 | `make tables` | writes the gm/ID tables of the five corners and the resistor tables into `build/gmid/` |
 | `make sizes` | runs `cotilo size` into `build/kd1s/` |
 | `make predict` | prints the predictions of the sized design |
+| `make loop-margin` | writes the margin tables of the loop study to doc/loop_margin_tables.md (about 20 minutes on eight cores) |
 | `make matching` | reruns the Monte Carlo of device pairs that writes the matching constants, designs/matching_tt_mm.txt (about a minute and 1 GB) |
 | `make table-cases` | rewrites the small tables and faulty tables of the unit tests in `tests/cases/` |
 | `make bench` | times table lookups against ngspice operating points |
 | `make views` | copies the built netlists into `cells/`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
-| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing |
+| `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing, and `CORNER`, `TEMP`, `VDD`, `COMP` and `STEP` for the condition, the comparator netlist and the time step |
 | `make loop-cases CASE=NAME` | copies the records and results of a loop check into `tests/cases/NAME_phaseN.*`, where `cotilo loop-check` and its test read them |
 | `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
 | `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |

@@ -322,8 +322,10 @@ The figures were made by the runs below, all on 2026-12-23. The margin study of 
 | section 6, held | `make loop-cases` (deck of ba017a8), then `cotilo loop-check` | 1b0c441 |
 | section 6, return to zero | `make loop-check LOOP_DIR=build/loop_rz TIMING=rz RLEG=16k A0=100 FUN=500meg` (deck of 88b131c), `make loop-cases CASE=loop_rz_tt` with the same settings, then `cotilo loop-check --runs tests/cases/loop_rz_tt` | 4cf9404 |
 | section 8, decision-time targets, spacing tolerance | `cotilo size` (build/kd1s/sizing.toml), `cotilo predict` for the shares of section 8.2 | 91d91b0 |
-| section 8 tables | `make loop-margin`, that is `cotilo loop-study --margin --sizing build/kd1s/sizing.toml --law designs/comp_law.tsv`, written to doc/loop_margin_tables.md | 91d91b0 |
+| section 8 tables | `make loop-margin` (added at 92987be), that is `cotilo loop-study --margin --sizing build/kd1s/sizing.toml --law designs/comp_law.tsv`, written to doc/loop_margin_tables.md | 91d91b0 |
 | section 9, extracted comparators | `make -j4 LOOP_DIR=build/loop_rz2_ext COMP=extracted TIMING=rz DELAY=2 CORNER=ss TEMP=-40 VDD=1.0 RLEG=9.6k CINT=2.973p A0=100 FUN=500meg loop-check` (deck of da6e2aa), copied to tests/cases/loop_rz2_ss_m40_ext, then `cotilo loop-check --runs tests/cases/loop_rz2_ss_m40_ext --condition ss_m40 --netlist extracted` | 439d6c4 |
+| section 9, schematic comparators | the same with `LOOP_DIR=build/loop_rz2_sch COMP=schematic`, copied by `make loop-cases CASE=loop_rz2_ss_m40_sch`, then `cotilo loop-check --runs tests/cases/loop_rz2_ss_m40_sch --condition ss_m40 --netlist schematic` | 92987be |
+| section 9, short runs and the sampling probe | `make LOOP_DIR=build/probe_X TIMING=rz DELAY=2 RLEG=9.6k CINT=2.973p A0=100 FUN=500meg WORDS=32 BIN=1 COMP=schematic` with `VDD=1.0` or `CORNER=ss TEMP=-40`; the probe was a copy of the model that decides at a later event, not kept | 439d6c4 |
 
 ## 8. Loop margin
 
@@ -500,4 +502,24 @@ runs and is not a measured figure of the comparator, so the model used by the st
 samples at the edge. Its error lies on the pessimistic side of the choice of timing, because
 ngspice reads the chosen timing 3.6 dB better than the model does.
 
-SCHEMATIC_SECTION
+The chosen timing was run with eight schematic comparators too, at the same condition and
+settings, against the model with the schematic comparator's law.
+
+| tone phase (deg) | ngspice SNDR (dB) | model SNDR (dB) | ngspice swing (mV) | model swing (mV) | ngspice unsettled | model unsettled |
+|---|---|---|---|---|---|---|
+| 0 | 46.55 | 41.45 | 302.9 | 385.7 | 0.00 % | 0.07 % |
+| 45 | 39.03 | 32.68 | 294.5 | 385.9 | 0.02 % | 0.07 % |
+| 90 | 44.19 | 42.91 | 298.2 | 388.2 | 0.07 % | 0.00 % |
+| 135 | 45.22 | 42.10 | 300.2 | 387.5 | 0.00 % | 0.00 % |
+| 180 | 37.18 | 42.62 | 302.6 | 387.9 | 0.00 % | 0.02 % |
+| 225 | 45.29 | 41.51 | 302.9 | 386.8 | 0.02 % | 0.02 % |
+| 270 | 44.66 | 42.34 | 301.4 | 388.1 | 0.00 % | 0.02 % |
+| 315 | 46.31 | 42.10 | 300.4 | 387.4 | 0.05 % | 0.00 % |
+| mean | 43.55 | 40.96 | 300.4 | 387.2 | 0.02 % | 0.03 % |
+
+Almost no decision misses its edge (0.02 % against 0.03 %), and ngspice reads 43.55 dB in the
+mean, 3.1 dB above the extracted comparators. The model again reads low (2.59 dB) with its
+swing high (28.9 %); this set is the listed miss `loop_rz2_ss_m40_schematic`. The same probe,
+sampling 1 ns after the edge, matched the swing (300.0 mV) but read 39.1 dB, so a later sample
+explains the swing and not all of the SNDR. The comparator's sampling instant at that corner is
+to be measured by the comparator bench.
