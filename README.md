@@ -42,15 +42,19 @@ its clock generator, integrator and K-slice array, is planned but not built, and
 on signoff/pending.
 
 The table gives the cost of `env -i HOME=/tmp/empty_home PATH=/usr/local/bin:/usr/bin:/bin
-taskset -c 6 make` on one core, in a fresh clone of commit 46751d2 on 2026-12-23.
+taskset -c 7 make` on one core, in a fresh clone of commit 376e5e4 on 2026-12-23, while other
+runs held the machine's remaining cores. At commit 46751d2 the same command took 170 s, of
+which 53 s for cargo build and 67 s for the tables; `cotilo size` has since added the
+comparator's decision-time targets and the spacing tolerance, which run the loop model some
+thousands of times.
 
 | figure | value |
 |---|---|
-| wall time | 170 s, of which 53 s for cargo build and 67 s for the tables |
-| peak memory | 0.34 GB |
-| clone after the run | 294 MB |
-| build/ | 222 MB, of which build/gmid 202 MB and build/cargo 20 MB |
-| target/ | 68 MB |
+| wall time | 241 s |
+| peak memory | 0.36 GB |
+| clone after the run | 300 MB |
+| build/ | 222 MB |
+| target/ | 69 MB |
 
 ### 1.3 Test
 
@@ -73,7 +77,8 @@ taskset -c 6,7 make test` on two cores, in the clone of section 1.2 right after 
 | target/ | 167 MB |
 
 `CI=true taskset -c 6,7 bash .ci/run` took 637 s on two cores in another fresh clone of commit
-46751d2 on 2026-12-23, and ended with SIGNOFF OPEN and exit 0.
+46751d2 on 2026-12-23, and ended with SIGNOFF OPEN and exit 0. At commit 376e5e4 `.ci/run`
+with an empty HOME on cores 0 and 1 took 729 s and ended the same way.
 
 ### 1.4 Verdict
 

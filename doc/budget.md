@@ -81,7 +81,9 @@ load.
     env -i HOME=/tmp/ci_home PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk \
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
-It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The five table corners took
+It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The same run at commit
+376e5e4 took 729 s and ended with SIGNOFF OPEN; it added the margin searches of `cotilo size`
+and the cross-checks at ss, 1.0 V, -40 C. The five table corners took
 11 s to 13 s each, two at a time. The loop model's work adds three parts: the decision-law tests, which run comp_law in
 ngspice (48 s), the loop cross-check, which builds a patched copy of the crate for the sign
 fault (39 s), and the loop model runs of `cotilo size` and `cotilo predict` (15 s and 11 s on 2 cores,
