@@ -257,6 +257,13 @@ pub fn report(base: &Base, target_swing_v: f64, laws: &[DecisionLaw], chosen: Fe
         let _ = writeln!(out, "| {} | {:.2} |", feedback.name(), rc_s * 1e9);
     }
 
+    let stepped = |feedback: Feedback, rc_s: f64, span: f64| Base {
+        feedback,
+        rc_s,
+        steps_v: r#loop::ordered_steps_v(base.paths, span * target_swing_v),
+        ..base.clone()
+    };
+
     // CI record over the whole grid
     let _ = writeln!(
         out,
@@ -272,12 +279,7 @@ pub fn report(base: &Base, target_swing_v: f64, laws: &[DecisionLaw], chosen: Fe
             progress(&format!("margin: {} at {}", feedback.name(), condition.name));
             for scale in STUDY_SCALES {
                 for span in STEP_SPANS {
-                    let trial = Base {
-                        feedback: *feedback,
-                        rc_s: *rc_s,
-                        steps_v: r#loop::ordered_steps_v(base.paths, span * target_swing_v),
-                        ..base.clone()
-                    };
+                    let trial = stepped(*feedback, *rc_s, span);
                     let model = trial.model(condition.vdd_v, law_delay(laws, condition.name, "extracted", scale)?);
                     let margin = margin(&model, SHARE_WORDS, SHARE_PHASES, SHARE_DRAWS, base.offset_sigma_v, base.jobs)?;
                     let _ = writeln!(out, "| {} | {} | {scale} | {span} | {} |", feedback.name(), condition.name, row(&margin));
@@ -293,12 +295,7 @@ pub fn report(base: &Base, target_swing_v: f64, laws: &[DecisionLaw], chosen: Fe
         for condition in CONDITIONS {
             progress(&format!("margin: long records of {} at {}", feedback.name(), condition.name));
             for span in STEP_SPANS {
-                let trial = Base {
-                    feedback: *feedback,
-                    rc_s: *rc_s,
-                    steps_v: r#loop::ordered_steps_v(base.paths, span * target_swing_v),
-                    ..base.clone()
-                };
+                let trial = stepped(*feedback, *rc_s, span);
                 let model = trial.model(condition.vdd_v, law_delay(laws, condition.name, "extracted", 1.0)?);
                 for words in [1024, 2048] {
                     let margin = margin(&model, words, SHARE_PHASES, SHARE_DRAWS, base.offset_sigma_v, base.jobs)?;
