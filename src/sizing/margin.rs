@@ -88,13 +88,26 @@ pub fn runs(model: &Loop, words: usize, phases: usize, draws: usize, sigma_v: f6
     if bins.is_empty() {
         return Err(LoopError::Setting(format!("{words} words leave no odd prime bin in B")));
     }
+    runs_at(model, &bins, words, phases, draws, sigma_v, jobs)
+}
+
+// The same over the given tone bins
+pub fn runs_at(
+    model: &Loop,
+    bins: &[usize],
+    words: usize,
+    phases: usize,
+    draws: usize,
+    sigma_v: f64,
+    jobs: usize,
+) -> Result<Vec<Point>, LoopError> {
     let mut points = Vec::new();
     for draw in 0..draws.max(1) {
         let mut trial = model.clone();
         if draws > 0 && sigma_v > 0.0 {
             trial.comparators.offsets_v = offsets_v(model.paths, sigma_v, draw as u64 + 1);
         }
-        points.extend(sweep(&trial, &bins, phases, words, jobs)?);
+        points.extend(sweep(&trial, bins, phases, words, jobs)?);
     }
     Ok(points)
 }

@@ -59,14 +59,9 @@ pub fn share_below(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<f64, Str
     let words = sizing.loop_sizing.record_words;
     let bin = study::tone_bin(model.paths, words, model.osr).map_err(|e| e.to_string())?;
     let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
-    let mut points = Vec::new();
-    for draw in 0..SHARE_DRAWS {
-        let mut trial = model.clone();
-        trial.comparators.offsets_v = study::offsets_v(model.paths, margin::EXTRACTED_SIGMA_V, draw as u64 + 1);
-        points.extend(study::sweep(&trial, &[bin], SHARE_PHASES, words, jobs).map_err(|e| format!("{}: {e}", point.name))?);
-    }
-    let below = points.iter().filter(|p| p.sndr_db < margin::SNDR_LIMIT_DB).count();
-    Ok(below as f64 / points.len() as f64)
+    let points = margin::runs_at(&model, &[bin], words, SHARE_PHASES, SHARE_DRAWS, margin::EXTRACTED_SIGMA_V, jobs)
+        .map_err(|e| format!("{}: {e}", point.name))?;
+    Ok(margin::Margin::of(&points).map_err(|e| e.to_string())?.below_share)
 }
 
 // VCO frequency at one control voltage, or the bound that the tables give below their
