@@ -80,7 +80,7 @@ table-cases: $(COTILO)
 # Sizes and netlists
 # ------------------------------------------------------------------------------
 
-SIZING := build/kd1s/sizing.toml build/kd1s/sizes.tcl build/kd1s/sizing.md
+SIZING := build/kd1s/sizing.toml build/kd1s/sizes.tcl build/kd1s/sizing.md build/kd1s/decision_rows.toml
 
 sizes: $(SIZING)
 
@@ -116,8 +116,9 @@ build/gds/%.gds: cells/%.tcl build/kd1s/sizes.tcl $(wildcard cells/kd1s_lib.tcl)
 # Committed views
 # ------------------------------------------------------------------------------
 
-views: netlists
+views: netlists sizes
 	cp $(NETLISTS) cells/
+	cp build/kd1s/decision_rows.toml signoff/kd1s_decision.toml
 
 # ------------------------------------------------------------------------------
 # Simulation cost
@@ -278,17 +279,22 @@ LAW_LOGS := $(foreach netlist,extracted schematic,$(LAW_CONDITIONS:%=build/law/%
 LAW_TIME  = /usr/bin/time -o $(CURDIR)/$(@:.log=.time) -f "%e s wall"
 LAW_SIM   = signoff sim signoff/kd1s.toml comp_law -j 1 --corner $(firstword $(subst _, ,$*)) \
             $(if $(findstring _m40,$*),--at vdd=1.0 --at temp=-40)
+LAW_RUN   = $(if $(findstring _m40,$*),$(firstword $(subst _, ,$*))_temp_-40.0_vdd_1.0,$*)
+# The decision-time rows judge every run, and signoff sim exits 1 when one is missed. The
+# law is still wanted then, so a run that reports missed rows and no error is kept, and
+# `cotilo law` fails on a log that lacks a figure.
+LAW_MISSED = grep -q ', missed: ' $(1) && ! grep -q -i -e error -e fail $(1)
 
 # Every signoff sim gets its own folder, because a run empties its folder first.
 build/law/%-extracted.log: benches/comp_law.sp signoff/kd1s.toml $(LAYOUTS) cells/kd1s_comp.spice
 	mkdir -p build/law
-	$(LAW_TIME) $(LAW_SIM) --out build/law/$*-extracted > build/law/$*-extracted.sim
-	cp build/law/$*-extracted/spec/comp_law/*/run.log $@
+	$(LAW_TIME) $(LAW_SIM) --out build/law/$*-extracted > build/law/$*-extracted.sim || $(call LAW_MISSED,build/law/$*-extracted.sim)
+	cp build/law/$*-extracted/spec/comp_law/$(LAW_RUN)/run.log $@
 
 build/law/%-schematic.log: benches/comp_law.sp signoff/kd1s.toml cells/kd1s_comp.spice
 	mkdir -p build/law
-	$(LAW_TIME) $(LAW_SIM) --schematic --out build/law/$*-schematic > build/law/$*-schematic.sim
-	cp build/law/$*-schematic/spec/comp_law/*/run.log $@
+	$(LAW_TIME) $(LAW_SIM) --schematic --out build/law/$*-schematic > build/law/$*-schematic.sim || $(call LAW_MISSED,build/law/$*-schematic.sim)
+	cp build/law/$*-schematic/spec/comp_law/$(LAW_RUN)/run.log $@
 
 build/runs/latch_floor_ss_m40.sp: SECTION = ss
 build/runs/latch_floor_ss_m40.sp: CONDITION = .temp -40\n.param vdd=1.0

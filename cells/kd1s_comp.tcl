@@ -69,7 +69,7 @@ proc comp::draw {} {
     set first      0.25   ;# gate-side diffusion edge to the first track
 
     foreach group {clock_n clock_p tail_p input_p reset_n switch_p latch_tail_n
-                   latch_n latch_p inv_n inv_p nor_n nor_p buf_n buf_p} {
+                   latch_n latch_p nand_n nand_p} {
         set size($group)  [size $group]
         set width($group) [width $size($group)]
     }
@@ -149,17 +149,14 @@ proc comp::draw {} {
         set unit_at($k) [expr {-$input_span / 2.0 + $unit_width / 2.0 + $k * ($unit_width + $gap_input)}]
     }
 
-    # Rows D and E: logic cells, NMOS above PMOS, each followed by a gap that
-    # holds links for the nets listed (- for a gap without links)
+    # Rows D and E: the two NAND gates of the set-reset latch, NMOS above PMOS,
+    # each device pair followed by a gap that holds links for the nets listed
+    # (- for a gap without links). The latch outputs drive the outer pairs.
     set logic {
-        IV2 inv  on {VSS rp}  {VDD rp}  rp
-        NR1 nor  rp {VSS q}   {VDD p1}  -
-        NR2 nor  qb {VSS q}   {p1 q}    q
-        BF2 buf  q  {VSS db}  {VDD db}  {db D}
-        BF1 buf  qb {D VSS}   {D VDD}   qb
-        NR4 nor  q  {qb VSS}  {qb p2}   -
-        NR3 nor  sp {qb VSS}  {p2 VDD}  sp
-        IV1 inv  op {sp VSS}  {sp VDD}  {}
+        NA3 nand on {VSS n2}  {VDD db}  -
+        NA4 nand D  {n2 db}   {VDD db}  {db D}
+        NA2 nand db {D n1}    {VDD D}   -
+        NA1 nand op {n1 VSS}  {VDD D}   {}
     }
     set logic_span 0.0
     foreach {name kind gate nmos pmos links} $logic {
@@ -225,10 +222,9 @@ proc comp::draw {} {
     # (switches, latch PMOS, tail) share the upper well.
 
     set y_vdd_low  $rail_edge
-    set depth_e    [depth [list $size(inv_p) $size(nor_p) $size(buf_p)] 2]
+    set depth_e    [depth [list $size(nand_p)] 1]
     set edge_e     [expr {$y_vdd_low + $to_rail + $depth_e}]
     kd1s::track E1 [expr {$edge_e - $first}]
-    kd1s::track E2 [expr {$edge_e - $first - $pitch}]
     set bar_e      [expr {$edge_e + $to_bar}]
     kd1s::track T3 [expr {$bar_e + $pitch}]
     kd1s::track T2 [expr {$bar_e + 2 * $pitch}]
@@ -236,7 +232,8 @@ proc comp::draw {} {
     set bar_d      [expr {$bar_e + 4 * $pitch}]
     set edge_d     [expr {$bar_d + $to_bar}]
     kd1s::track D1 [expr {$edge_d + $first}]
-    set depth_d    [depth [list $size(inv_n) $size(nor_n) $size(buf_n)] 1]
+    kd1s::track D2 [expr {$edge_d + $first + $pitch}]
+    set depth_d    [depth [list $size(nand_n)] 2]
     set y_vss      [expr {$edge_d + $depth_d + $to_rail}]
 
     set depth_c    [depth [list $size(clock_n) $size(reset_n) $size(latch_n) $size(latch_tail_n)] 2]
@@ -361,8 +358,6 @@ proc comp::draw {} {
     kd1s::drop op     A1
     kd1s::drop on     AB_onx
     kd1s::drop op     AB_opx
-    kd1s::drop VDDa   AB_shield
-    kd1s::drop VDDb   AB_shield
 
     # --------------------------------------------------------------------------
     # Row B: input pair
@@ -442,10 +437,6 @@ proc comp::draw {} {
 
     kd1s::drop CK    BC_ck
     kd1s::drop ckb_c BC_ckb
-    foreach name {VDDa VDDb} {
-        kd1s::drop $name BC_low
-        kd1s::drop $name BC_high
-    }
     kd1s::drop on    BC_onx
     kd1s::drop op    BC_opx
     kd1s::drop ckb   C1
@@ -456,16 +447,19 @@ proc comp::draw {} {
     kd1s::column_reach CK [expr {$cell_h - $kd1s::column_width / 2.0}]
 
     # --------------------------------------------------------------------------
-    # Rows D and E: output inverters, set-reset latch and buffers
+    # Rows D and E: set-reset latch
     # --------------------------------------------------------------------------
 
     set n_routes [dict create VSS [list rail $y_vss]]
-    set p_routes [dict create VDD [list rail $y_vdd_low] p1 {track E2} p2 {track E2}]
-    foreach net {rp sp q qb db D} {
+    set p_routes [dict create VDD [list rail $y_vdd_low]]
+    foreach net {db D} {
         dict set n_routes $net {track D1}
         dict set p_routes $net {track E1}
     }
-    set gate_track [dict create on T3 op T3 rp T1 sp T1 q T2 qb T3]
+    foreach net {n1 n2} {
+        dict set n_routes $net {track D2}
+    }
+    set gate_track [dict create on T3 op T3 D T1 db T2]
 
     foreach {name kind gate nmos pmos links} $logic {
         set x $cell_at($name)

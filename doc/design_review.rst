@@ -329,9 +329,11 @@ reason.
      - A decision-time row of the comparator bench at ss, 1.0 V, -40 C in CI; the study's
        share judged at every condition of the law.
      - ``cotilo size`` writes the decision-time target at every condition of the law,
-       ss, 1.0 V, -40 C included ("Sizing of the KD1S modulator", section 5). The
-       comparator bench's row at that condition is not built yet; the comparator issue adds
-       it.
+       ss, 1.0 V, -40 C included ("Sizing of the KD1S modulator", section 5), and writes
+       them as own rows on the comp_law bench (signoff/kd1s_decision.toml, committed by
+       ``make views`` and held equal to the built file by a rebuilt check). ``signoff run``
+       judges the extracted comparator against them at tt, ss, ff and at ss, 1.0 V, -40 C.
+       ``tests/sizing_margin.rs`` checks the rows against the targets.
 
 .. list-table:: Found while building
    :header-rows: 1
@@ -427,4 +429,31 @@ reason.
      - None yet. The step is judged at tt, where 200 ps keeps every bit, and the rule cannot
        be applied at that condition.
      - "Simulation and CI budget", section 5.1 (``benches/loop_bits.py --reference``).
-
+   * - W8
+     - The comparator redrawn for speed decides faster at every condition, but its extracted
+       offset sigma rose from 5.09 mV to 8.30 mV at tt over 40 samples (``signoff sim
+       signoff/kd1s.toml offset --samples 40``, 2026-12-23), against 5.21 mV for its
+       schematic. The shorter latch nfet (L = 0.7 um) and the fewer switches release the latch
+       earlier, so the latch's mismatch weighs more at the input, and the extracted wiring on
+       di and on/op adds about a quarter. With the latch nfet at L = 1.0 um the extracted
+       sigma read 6.86 mV and the decision time at ss, 1.0 V, -40 C rose by 0.6 ns to 0.8 ns.
+     - medium
+     - The faster cell is kept. Both variants were sized with their own law and sigma:
+       ``cotilo predict`` put the chance that a landing fails Row 1 at 73.8 % with L = 0.7 um
+       and 76.0 % with L = 1.0 um, against 68.7 % for the earlier cell, all over 128 runs a
+       corner (a standard error of about 4 points on each share). The offset rows hold with
+       less margin than before.
+     - The offset rows in ``signoff run`` (40 samples) and the 200-sample draw of "kd1s_comp:
+       clocked comparator", section 5.
+   * - W9
+     - The NAND set-reset latch sits directly on the latch outputs, so their load depends a
+       little on the held decision. A throwaway probe deck (not committed), bisecting the
+       offset after a +20 mV and after a -20 mV decision with typical models and no
+       mismatch, read +0.45 mV and -0.48 mV on the schematic at tt, 1.2 V, 27 C, a
+       hysteresis of 0.93 mV. The earlier cell, with inverters between the latch and a NOR
+       set-reset latch, read no hysteresis within the deck's 0.6 uV step.
+     - low
+     - None. The hysteresis is a ninth of the offset sigma and far below the swing of VINT,
+       and the inverters cost about one gate delay at ss, 1.0 V, -40 C.
+     - Not covered by a test; the figure stands in "kd1s_comp: clocked comparator",
+       section 5.1.

@@ -134,12 +134,8 @@ pub struct Comparator {
     pub latch_tail_n: Device,
     pub latch_n:      Device,
     pub latch_p:      Device,
-    pub inv_n:        Device,
-    pub inv_p:        Device,
-    pub nor_n:        Device,
-    pub nor_p:        Device,
-    pub buf_n:        Device,
-    pub buf_p:        Device,
+    pub nand_n:       Device,
+    pub nand_p:       Device,
 }
 
 // Length and fingers of the input pair; `cotilo size` sets the finger width from the
@@ -164,12 +160,8 @@ pub struct ComparatorPlan {
     pub latch_tail_n:    Device,
     pub latch_n:         Device,
     pub latch_p:         Device,
-    pub inv_n:           Device,
-    pub inv_p:           Device,
-    pub nor_n:           Device,
-    pub nor_p:           Device,
-    pub buf_n:           Device,
-    pub buf_p:           Device,
+    pub nand_n:          Device,
+    pub nand_p:          Device,
 }
 
 impl ComparatorPlan {
@@ -184,12 +176,8 @@ impl ComparatorPlan {
             latch_tail_n: self.latch_tail_n,
             latch_n:      self.latch_n,
             latch_p:      self.latch_p,
-            inv_n:        self.inv_n,
-            inv_p:        self.inv_p,
-            nor_n:        self.nor_n,
-            nor_p:        self.nor_p,
-            buf_n:        self.buf_n,
-            buf_p:        self.buf_p,
+            nand_n:       self.nand_n,
+            nand_p:       self.nand_p,
         }
     }
 }
@@ -240,7 +228,7 @@ fn held() -> String {
 
 impl Comparator {
     // File order, which sizes.tcl and `cotilo design` keep
-    pub fn groups(&self) -> [(&'static str, &Device); 15] {
+    pub fn groups(&self) -> [(&'static str, &Device); 11] {
         [
             ("clock_n",      &self.clock_n),
             ("clock_p",      &self.clock_p),
@@ -251,12 +239,8 @@ impl Comparator {
             ("latch_tail_n", &self.latch_tail_n),
             ("latch_n",      &self.latch_n),
             ("latch_p",      &self.latch_p),
-            ("inv_n",        &self.inv_n),
-            ("inv_p",        &self.inv_p),
-            ("nor_n",        &self.nor_n),
-            ("nor_p",        &self.nor_p),
-            ("buf_n",        &self.buf_n),
-            ("buf_p",        &self.buf_p),
+            ("nand_n",       &self.nand_n),
+            ("nand_p",       &self.nand_p),
         ]
     }
 

@@ -50,7 +50,8 @@ enum Command {
                       Sets the comparator's input width from the offset target, the V-to-I \
                       resistor and mirror from the reach of the VCO over every corner, and \
                       the integrator's RC from the swing. Writes OUT/kd1s/sizing.toml, \
-                      OUT/kd1s/sizes.tcl and OUT/kd1s/sizing.md. Nothing is written when the \
+                      OUT/kd1s/sizes.tcl, OUT/kd1s/sizing.md and the comparator's decision-time \
+                      rows, OUT/kd1s/decision_rows.toml. Nothing is written when the \
                       design or a table is refused."
     )]
     Size {
@@ -190,7 +191,7 @@ enum Command {
         sizing: PathBuf,
         #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH, help = "Decision-time laws")]
         law: PathBuf,
-        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 5.09, allow_negative_numbers = true,
+        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 8.30, allow_negative_numbers = true,
               help = "Offset sigma of the draws [default: the extracted comparator's]")]
         offset_sigma_mv: f64,
         #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length of the tables, in words")]
@@ -379,7 +380,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::Size { design, kit, out } => {
             let loaded = design::load(design.as_deref(), pdk_root.as_deref())?;
             let kit = kit.open(pdk_root.as_deref())?;
-            let outputs = [plan::SIZING_TOML_PATH, plan::SIZES_TCL_PATH, plan::REPORT_PATH].map(|relative| out.join(relative));
+            let outputs = [plan::SIZING_TOML_PATH, plan::SIZES_TCL_PATH, plan::REPORT_PATH, plan::DECISION_ROWS_PATH]
+                .map(|relative| out.join(relative));
             cotilo::files::check_destinations(outputs.iter().map(|path| path.as_path())).map_err(anyhow::Error::msg)?;
 
             let progress = |line: &str| eprintln!("{line}");
@@ -388,11 +390,13 @@ fn run(cli: Cli) -> Result<()> {
             let predictions = sizing::report::predict_all(&kit, &sized, &progress).map_err(anyhow::Error::msg)?;
             let tables_name = kit.dir.display().to_string();
             let report = sizing::report::render(&tables_name, &sized, &predictions).map_err(anyhow::Error::msg)?;
-            let [toml_path, tcl_path, report_path] = outputs;
+            let rows = plan::decision_rows(&sized).map_err(anyhow::Error::msg)?;
+            let [toml_path, tcl_path, report_path, rows_path] = outputs;
             let files = [
                 (toml_path, plan::sizing_toml(&sized, &tables_name)),
                 (tcl_path, plan::sizes_tcl(&sized)),
                 (report_path, report),
+                (rows_path, rows),
             ];
             cotilo::files::write_all(&files).map_err(anyhow::Error::msg)?;
             for (path, _) in &files {

@@ -61,34 +61,16 @@ const COMPARATOR: &[(&str, &[Instance])] = &[
         ],
     ),
     (
-        "latch output inverters",
+        "nand set-reset latch",
         &[
-            instance("XIV1N",  "sp op VSS VSS",     "inv_n"),
-            instance("XIV1P",  "sp op VDD VDD",     "inv_p"),
-            instance("XIV2N",  "rp on VSS VSS",     "inv_n"),
-            instance("XIV2P",  "rp on VDD VDD",     "inv_p"),
-        ],
-    ),
-    (
-        "nor set-reset latch",
-        &[
-            instance("XNR1P",  "p1 rp VDD VDD",     "nor_p"),
-            instance("XNR2P",  "q qb p1 VDD",       "nor_p"),
-            instance("XNR1N",  "q rp VSS VSS",      "nor_n"),
-            instance("XNR2N",  "q qb VSS VSS",      "nor_n"),
-            instance("XNR3P",  "p2 sp VDD VDD",     "nor_p"),
-            instance("XNR4P",  "qb q p2 VDD",       "nor_p"),
-            instance("XNR3N",  "qb sp VSS VSS",     "nor_n"),
-            instance("XNR4N",  "qb q VSS VSS",      "nor_n"),
-        ],
-    ),
-    (
-        "output buffers",
-        &[
-            instance("XBF1N",  "D qb VSS VSS",      "buf_n"),
-            instance("XBF1P",  "D qb VDD VDD",      "buf_p"),
-            instance("XBF2N",  "db q VSS VSS",      "buf_n"),
-            instance("XBF2P",  "db q VDD VDD",      "buf_p"),
+            instance("XNA1P",  "D op VDD VDD",      "nand_p"),
+            instance("XNA2P",  "D db VDD VDD",      "nand_p"),
+            instance("XNA1N",  "n1 op VSS VSS",     "nand_n"),
+            instance("XNA2N",  "D db n1 VSS",       "nand_n"),
+            instance("XNA3P",  "db on VDD VDD",     "nand_p"),
+            instance("XNA4P",  "db D VDD VDD",      "nand_p"),
+            instance("XNA3N",  "n2 on VSS VSS",     "nand_n"),
+            instance("XNA4N",  "db D n2 VSS",       "nand_n"),
         ],
     ),
 ];

@@ -429,6 +429,21 @@ fn planted_offset_moves_the_one_millivolt_decisions() {
     assert!(close(rise[0], time_rise, 0.01 * time_rise), "comp_law {} ns, comp_time {time_rise} ns", rise[0]);
 }
 
+// The 300 mV figures of the decision-time rows, read back from comp_time's own deck with
+// its input raised from 1 mV to 300 mV. A swapped sense differs by about a third there.
+#[test]
+fn three_hundred_millivolt_decisions_repeat_in_comp_time() {
+    let (fall, rise) = comp_law_times("plain_300", common::COMPARATOR);
+    let bench = COMP_TIME.replace("pulse(1m -1m", "pulse(300m -300m");
+    assert_ne!(bench, COMP_TIME, "comp_time no longer steps its input as pulse(1m -1m ...)");
+
+    let dir = scratch("comp_law", "comp_time_300");
+    let log = run(&dir, &deck(&bench, common::COMPARATOR));
+    let (time_fall, time_rise) = (figure(&log, "tdec_fall_ns").unwrap(), figure(&log, "tdec_rise_ns").unwrap());
+    assert!(close(fall[5], time_fall, 0.02 * time_fall), "comp_law {} ns, comp_time {time_fall} ns", fall[5]);
+    assert!(close(rise[5], time_rise, 0.02 * time_rise), "comp_law {} ns, comp_time {time_rise} ns", rise[5]);
+}
+
 // ------------------------------------------------------------------------------
 // latch_floor bench
 // ------------------------------------------------------------------------------

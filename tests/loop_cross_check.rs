@@ -12,7 +12,8 @@ use cotilo::sizing::decision;
 use cotilo::sizing::r#loop::Delay;
 use cotilo::sizing::study::{self, CrossCheck};
 
-const LAWS: &str = "designs/comp_law.tsv";
+// The recorded ngspice cases ran the comparator of commit da443d4, so the model reads its law.
+const LAWS: &str = "tests/cases/comp_law_da443d4.tsv";
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))

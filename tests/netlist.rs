@@ -195,23 +195,23 @@ fn nfet_length_below_0_15_is_refused() {
 
 #[test]
 fn finger_narrower_than_0_42_is_refused() {
-    let msg = refusal(|d| d.inv_n.w_um = 0.40);
+    let msg = refusal(|d| d.nand_n.w_um = 0.40);
     assert!(
-        msg.contains("comparator.inv_n.w_um: 0.4 um is below the minimum finger width of 0.42 um"),
+        msg.contains("comparator.nand_n.w_um: 0.4 um is below the minimum finger width of 0.42 um"),
         "{msg}"
     );
     // Exactly 0.42 um on both devices
     let mut comparator = comparator();
-    comparator.inv_n.w_um = 0.42;
-    comparator.inv_p.w_um = 0.42;
+    comparator.nand_n.w_um = 0.42;
+    comparator.nand_p.w_um = 0.42;
     assert!(netlist::render(&comparator, SIZING_CASE).is_ok());
 }
 
 #[test]
 fn zero_fingers_are_refused() {
-    let msg = refusal(|d| d.buf_p.fingers = 0);
+    let msg = refusal(|d| d.nand_p.fingers = 0);
     assert!(
-        msg.contains("comparator.buf_p.fingers: must be at least 1, got 0"),
+        msg.contains("comparator.nand_p.fingers: must be at least 1, got 0"),
         "{msg}"
     );
 }
@@ -234,9 +234,9 @@ fn input_finger_of_1_67_is_refused_and_1_68_accepted() {
 fn every_size_problem_is_listed() {
     let msg = refusal(|d| {
         d.latch_p.l_um = 0.30;
-        d.inv_n.w_um = 0.40;
+        d.nand_n.w_um = 0.40;
     });
-    assert!(msg.contains("comparator.inv_n.w_um"), "{msg}");
+    assert!(msg.contains("comparator.nand_n.w_um"), "{msg}");
     assert!(msg.contains("comparator.latch_p.l_um"), "{msg}");
 }
 
@@ -261,7 +261,7 @@ fn size_fails_and_writes_nothing_on_a_bad_design() {
             "design_pfet_l_030.toml",
             "comparator.latch_p.l_um: 0.3 um is below the pfet_01v8_lvt minimum of 0.35 um",
         ),
-        ("design_finger_040.toml", "comparator.inv_n.w_um: 0.4 um"),
+        ("design_finger_040.toml", "comparator.nand_n.w_um: 0.4 um"),
         ("design_kit_nokit.toml", "design.kit: unknown kit \"nokit\""),
         ("design_paths_zero.toml", "design.paths: 0 paths: must be an even count from 4 to 16"),
         ("design_paths_1000.toml", "design.paths: 1000 paths"),

@@ -183,14 +183,14 @@ fn return_to_zero_scales_rin_and_shrinks_the_swing() {
     assert!(ratio > 4.0, "held over pulsed swing {ratio}");
 }
 
-// The comparator rows fit ln dv well and are read through the fit; a poor fit (the latch
-// floor) is read through its measured points.
+// A row whose fit holds is read through the fit; a poor fit (the latch floor, the extracted
+// rise at tt) is read through its measured points.
 #[test]
 fn the_law_takes_its_fit_unless_the_fit_is_poor() {
     let laws = decision::read_laws(&Path::new(env!("CARGO_MANIFEST_DIR")).join(decision::LAW_PATH)).unwrap();
     for (condition, netlist, form) in [
         ("ss_m40", "extracted", Form::LogFit),
-        ("tt", "schematic", Form::LogFit),
+        ("tt", "extracted", Form::Measured),
         ("ss_m40", "latch_floor", Form::Measured),
     ] {
         match study::law_delay(&laws, condition, netlist, 1.0).unwrap() {
@@ -295,10 +295,10 @@ fn draws_repeat_for_a_seed() {
 // Reference steps, interval widths and the late reading
 // ------------------------------------------------------------------------------
 
-// The loop of the fixture: rz:2:1 at ss, 1.0 V, -40 C with the extracted law, where about one
-// decision in thirteen misses its retiming edge
+// The loop of the fixture: rz:2:1 at ss, 1.0 V, -40 C with the extracted law of the comparator
+// that the fixture was written with, where about one decision in thirteen misses its edge
 fn rz2_ss_m40() -> Loop {
-    let laws = decision::read_laws(Path::new("designs/comp_law.tsv")).unwrap();
+    let laws = decision::read_laws(Path::new("tests/cases/comp_law_da443d4.tsv")).unwrap();
     let delay = study::law_delay(&laws, "ss_m40", "extracted", 1.0).unwrap();
     Loop {
         vdd_v: 1.0,

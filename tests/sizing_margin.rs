@@ -141,3 +141,55 @@ fn a_comparator_record_without_a_clock_fails() {
     record.edges.retain(|edge| edge.signal != Signal::Cko);
     assert!(late_changes(&record, 2).is_err());
 }
+
+// ------------------------------------------------------------------------------
+// Decision-time rows
+// ------------------------------------------------------------------------------
+
+fn sizing_case() -> cotilo::sizing::plan::Sizing {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    cotilo::sizing::plan::Sizing::load(&root.join("tests/cases/sizing_k8.toml")).expect("the sizing case loads")
+}
+
+#[test]
+fn decision_rows_hold_each_target_at_its_condition() {
+    let sizing = sizing_case();
+    let rows = cotilo::sizing::plan::decision_rows(&sizing).expect("rows render");
+    let count = sizing.margin.decision_time.len();
+    assert_eq!(rows.matches("[[spec]]").count(), 4 * count, "{rows}");
+
+    for target in &sizing.margin.decision_time {
+        let name = format!("name    = \"td_rise_300mv_{}\"", target.condition);
+        let start = rows.find(&name).unwrap_or_else(|| panic!("no row {name}"));
+        let row = &rows[start..rows[start..].find("\n\n").map_or(rows.len(), |end| start + end)];
+        assert!(row.contains("figure  = \"comp_law.td_rise_300mv_ns\""), "{row}");
+        assert!(row.contains(&format!("max     = {}\n", target.rise_300mv_ns)), "{row}");
+        if target.condition == "ss_m40" {
+            assert!(row.contains("corners = [\"ss\"]"), "{row}");
+            assert!(row.contains("at      = {vdd = 1, temp = -40}"), "{row}");
+        } else {
+            assert!(row.contains(&format!("corners = [\"{}\"]", target.condition)), "{row}");
+            assert!(!row.contains("at      ="), "{row}");
+        }
+    }
+}
+
+#[test]
+fn decision_rows_refuse_a_bad_target() {
+    let mut sizing = sizing_case();
+    sizing.margin.decision_time[0].fall_1mv_ns = f64::NAN;
+    let error = cotilo::sizing::plan::decision_rows(&sizing).unwrap_err();
+    assert!(error.contains("fall 1mv is NaN ns"), "{error}");
+
+    let mut sizing = sizing_case();
+    sizing.margin.decision_time[0].rise_300mv_ns = 0.0;
+    assert!(cotilo::sizing::plan::decision_rows(&sizing).unwrap_err().contains("rise 300mv is 0 ns"));
+
+    let mut sizing = sizing_case();
+    sizing.margin.decision_time[0].condition = "nokit".into();
+    assert!(cotilo::sizing::plan::decision_rows(&sizing).unwrap_err().contains("no study condition"));
+
+    let mut sizing = sizing_case();
+    sizing.margin.decision_time.clear();
+    assert!(cotilo::sizing::plan::decision_rows(&sizing).unwrap_err().contains("no decision-time targets"));
+}

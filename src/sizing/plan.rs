@@ -23,6 +23,7 @@ use crate::sizing::vco::{Condition, Ring, Stage, VcoError, VCTL_MIN_V};
 pub const SIZING_TOML_PATH: &str = "kd1s/sizing.toml";
 pub const SIZES_TCL_PATH:   &str = "kd1s/sizes.tcl";
 pub const REPORT_PATH:      &str = "kd1s/sizing.md";
+pub const DECISION_ROWS_PATH: &str = "kd1s/decision_rows.toml";
 pub const MATCHING_PATH:    &str = "designs/matching_tt_mm.txt";
 
 pub const NATIVE: &str = "nfet_03v3_nvt";
@@ -842,6 +843,55 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
         }
     }
     out
+}
+
+// Own rows on the comparator's decision-time bench, one for each condition, sense and
+// input of the margin targets. A condition named after a corner of the specification is
+// judged there; any other is judged at its process corner with its supply and temperature.
+pub fn decision_rows(sizing: &Sizing) -> Result<String, String> {
+    let mut out = String::new();
+    let rule = "# ".to_string() + &"=".repeat(78);
+    let _ = writeln!(out, "{rule}");
+    let _ = writeln!(out, "# kd1s_decision.toml  Decision-time rows of the KD1S comparator");
+    let _ = writeln!(out, "{rule}");
+    let _ = writeln!(out, "#");
+    let _ = writeln!(out, "# Written by `cotilo size` from {} as build/{DECISION_ROWS_PATH};", sizing.sized.source);
+    let _ = writeln!(out, "# `make views` copies it here. Edit the design file, not this one.");
+    if sizing.margin.decision_time.is_empty() {
+        return Err("the sizing holds no decision-time targets ([[margin.decision_time]])".into());
+    }
+    for target in &sizing.margin.decision_time {
+        let condition = study::condition(&target.condition).map_err(|error| error.to_string())?;
+        let corner = condition.name.split('_').next().unwrap_or(condition.name);
+        let at = if corner == condition.name {
+            None
+        } else {
+            Some(format!("{{vdd = {}, temp = {}}}", condition.vdd_v, condition.temp_c))
+        };
+        let _ = writeln!(out, "\n# {} at {} V, {} C", condition.name, condition.vdd_v, condition.temp_c);
+        for (sense, input, value) in [
+            ("fall", "1mv", target.fall_1mv_ns),
+            ("rise", "1mv", target.rise_1mv_ns),
+            ("fall", "300mv", target.fall_300mv_ns),
+            ("rise", "300mv", target.rise_300mv_ns),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("{}: decision-time target {sense} {input} is {value} ns", condition.name));
+            }
+            let _ = writeln!(out, "\n[[spec]]");
+            let _ = writeln!(out, "{:<8}= \"td_{sense}_{input}_{}\"", "name", condition.name);
+            let _ = writeln!(out, "{:<8}= \"comp_law.td_{sense}_{input}_ns\"", "figure");
+            let _ = writeln!(out, "{:<8}= {value}", "max");
+            let _ = writeln!(out, "{:<8}= \"ns\"", "unit");
+            let _ = writeln!(out, "{:<8}= \"decision time, {sense}, {} input, at the loop's margin\"", "about", input.replace("mv", " mV"));
+            let _ = writeln!(out, "{:<8}= [\"{corner}\"]", "corners");
+            if let Some(at) = &at {
+                let _ = writeln!(out, "{:<8}= {at}", "at");
+            }
+            let _ = writeln!(out, "{:<8}= \"the target differs by condition; this row holds that of {}\"", "reason", condition.name);
+        }
+    }
+    Ok(out)
 }
 
 pub fn sizes_tcl(sizing: &Sizing) -> String {

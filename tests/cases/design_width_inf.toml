@@ -37,12 +37,8 @@ switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
 latch_n      = { w_um = 2.0, l_um = 1.0, fingers = 1 }
 latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-inv_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-inv_p        = { w_um = 1.0, l_um = 0.35, fingers = 1 }
-nor_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-nor_p        = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
+nand_n       = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+nand_p       = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 
 # ------------------------------------------------------------------------------
 # V-to-I stage and ring

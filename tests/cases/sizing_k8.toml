@@ -8,21 +8,17 @@ paths  = 8
 fs_mhz = 50.0
 
 [comparator]
-clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
+clock_n      = { w_um = 1.5, l_um = 0.15, fingers = 2 }
 clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 input_p      = { w_um = 4.5, l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
+switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 3 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-latch_n      = { w_um = 2.0, l_um = 1.0, fingers = 1 }
+latch_n      = { w_um = 2.0, l_um = 0.7, fingers = 1 }
 latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-inv_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-inv_p        = { w_um = 1.0, l_um = 0.35, fingers = 1 }
-nor_n        = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-nor_p        = { w_um = 2.0, l_um = 0.35, fingers = 1 }
-buf_n        = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-buf_p        = { w_um = 2.0, l_um = 0.35, fingers = 2 }
+nand_n       = { w_um = 2.0, l_um = 0.15, fingers = 1 }
+nand_p       = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 
 [offset]
 target_sigma_mv = 4.0

@@ -113,7 +113,7 @@ signoff/kd1s.limits.toml that they answer are listed below.
 | swing p-p (mV) | median peak-to-peak integrator swing over the 256-word phases | proof_swing |
 | SNDR median / least (dB) | median and least SNDR over 128 tone phases of a 256-word record, as in CI | sndr |
 | SNDR, 2048 words (dB) | median and least SNDR over 32 tone phases of a 2,048-word record, the long form of the crossings run | sndr (kd1s_crossings) |
-| below 35 dB | share of runs below Row 1's limit at the CI record, over 16 tone phases and 8 draws of offsets of 5.09 mV sigma at the tone rule's bin | sndr |
+| below 35 dB | share of runs below Row 1's limit at the CI record, over 16 tone phases and 8 draws of offsets of 8.30 mV sigma at the tone rule's bin | sndr |
 | offset sigma (mV) | Pelgrom sigma of the comparator's input offset | offset, offset_window, proof_offset |
 
 Below the table `make predict` prints the chance that a landing which changes the extracted
@@ -153,7 +153,7 @@ The `cotilo` command has these subcommands.
 |---|---|
 | `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
 | `cotilo lookup --device NAME [--corner C] [--temp T] --l UM [--vsb V] --vds V (--vgs V \| --gm-id X \| --id-per-w X) [--tables DIR]` | one point of a table, on standard output; pfet voltages are magnitudes |
-| `cotilo size [--design FILE] [--tables DIR] [--matching FILE] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md, all three or none |
+| `cotilo size [--design FILE] [--tables DIR] [--matching FILE] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl, the sizing report DIR/kd1s/sizing.md and the comparator's decision-time rows DIR/kd1s/decision_rows.toml, all four or none |
 | `cotilo predict [--sizing FILE] [--tables DIR] [--matching FILE] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
@@ -179,7 +179,9 @@ are described in doc/gmid_tables.md.
 sets: the comparator's input width from the offset target, the V-to-I resistor and mirror
 from the reach of the VCO over every corner, and the integrator's RC, R and Cint from the
 swing and the budgets. From the loop model it also sets the comparator's decision-time target
-at each condition of its law and the spacing tolerance of the pulse-forming phase edges. It
+at each condition of its law and the spacing tolerance of the pulse-forming phase edges, and
+writes the targets as own rows of the specification on the comparator's comp_law bench, which
+`make views` commits as signoff/kd1s_decision.toml, so that a slower comparator fails CI. It
 prints its progress and fails, writing nothing, when the design or a
 table is refused or a target cannot be reached. The equations and the chosen values are
 described in doc/sizing.md.
@@ -231,7 +233,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make matching` | reruns the Monte Carlo of device pairs that writes the matching constants, designs/matching_tt_mm.txt (about a minute and 1 GB) |
 | `make table-cases` | rewrites the small tables and faulty tables of the unit tests in `tests/cases/` |
 | `make bench` | times table lookups against ngspice operating points |
-| `make views` | copies the built netlists into `cells/`, where they are committed |
+| `make views` | copies the built netlists into `cells/` and the decision-time rows into `signoff/kd1s_decision.toml`, where they are committed |
 | `make rate RATE_STEP=100p` | times 1 us of eight extracted comparators on eight phases |
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
 | `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing, and `CORNER`, `TEMP`, `VDD`, `COMP` and `STEP` for the condition, the comparator netlist and the time step |

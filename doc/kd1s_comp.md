@@ -6,19 +6,35 @@ kd1s_comp is the comparator of one KD1S slice. It compares VINT with VCM on each
 CK and holds the result on D until the next rising edge, so D drives its feedback leg for one
 clock period. D is high when VINT is above VCM.
 
-The comparator is a double-tail dynamic stage followed by a NOR set-reset latch. The first stage
+The comparator is a double-tail dynamic stage followed by a NAND set-reset latch. The first stage
 is a PMOS input pair with a clocked PMOS tail. Its drains (di1, di2) are held at VSS while CK is
 low and charge at a rate set by the input when CK rises. The second stage is a cross-coupled
 latch with a clocked NMOS tail. Its outputs (on, op) are held at VDD by two PMOS switches whose
-gates are di1 and di2, so the side whose di node rises first is released first and falls. Two
-inverters drive the set-reset latch from on and op, and two equal buffers load its outputs.
+gates are di1 and di2, so the side whose di node rises first is released first and falls. The
+NAND set-reset latch takes on and op directly, as active-low reset and set. While CK is low both
+sit at VDD and the latch holds D, so D keeps the last decision for the whole clock period and a
+decision that has not resolved by a later edge still reads the previous one.
 
 The PMOS input pair is used because of the low-supply corner. At ss, 1.0 V and -40 C, with gate
 and drain at mid-supply, an input device of W = 4.5 um and L = 0.35 um conducts 138 nA/um as a
-pfet_01v8_lvt and 47 nA/um as an nfet_01v8_lvt (`make probe`, commit 44d4da2, 2026-12-22). The
-inverters between the latch and the set-reset latch keep the state of the set-reset latch from
-loading on and op unequally, which would act as hysteresis. The latch NMOS are drawn at
-L = 1 um to reduce their share of the input-referred offset, at the cost of decision time.
+pfet_01v8_lvt and 47 nA/um as an nfet_01v8_lvt (`make probe`, commit 44d4da2, 2026-12-22).
+
+The cell was redrawn for decision time at ss, 1.0 V and -40 C. The earlier cell drove the latch
+outputs through two inverters into a NOR set-reset latch and a buffer, four gates between on and
+D, and decided a 1 mV input in 6.68 ns there when extracted. Section 8 gives the study behind
+the changes, which are listed below.
+
+| change | before | after | reason |
+|---|---|---|---|
+| output stage | inverters, NOR set-reset latch, buffers | NAND set-reset latch on on and op | one gate from op to D rising, two to D falling |
+| switch_p | 4 fingers | 3 fingers | less capacitance on di, earlier release |
+| latch_n | L = 1.0 um | L = 0.7 um | faster regeneration; L = 0.5 um doubled the offset |
+| clock_n | 1 finger of 1.0 um | 2 fingers of 1.5 um | ckb falls sooner, so the tail turns on and the reset turns off sooner |
+| layout | VDD shields beside the latch crossings | shields removed | 2.3 fF less from each of on and op to VDD |
+
+A NAND gate loads on and op a little differently with D high and with D low, because its PMOS
+drain sits at D. The offset therefore moves towards the previous decision by a small amount
+(section 5.1).
 
 ## 2. Ports
 
@@ -41,35 +57,43 @@ Each finger is one instance of the netlist.
 
 | group | device | W per finger (um) | L (um) | fingers | use |
 |---|---|---|---|---|---|
-| clock_n, clock_p | nfet, pfet | 1.0, 2.0 | 0.15, 0.35 | 1 | clock inverter (ckb) |
+| clock_n, clock_p | nfet, pfet | 1.5, 2.0 | 0.15, 0.35 | 2, 1 | clock inverter (ckb) |
 | tail_p | pfet | 2.0 | 0.35 | 4 | input-stage tail |
-| input_p | pfet | 4.89 | 0.35 | 8 each side | input pair |
+| input_p | pfet | 7.2 | 0.35 | 8 each side | input pair |
 | reset_n | nfet | 1.0 | 0.15 | 1 | di1, di2 reset |
-| switch_p | pfet | 2.0 | 0.35 | 4 | latch release |
+| switch_p | pfet | 2.0 | 0.35 | 3 | latch release |
 | latch_tail_n | nfet | 2.0 | 0.15 | 1 | latch tail |
-| latch_n | nfet | 2.0 | 1.0 | 1 | latch pull-down |
+| latch_n | nfet | 2.0 | 0.7 | 1 | latch pull-down |
 | latch_p | pfet | 2.0 | 0.35 | 1 | latch pull-up |
-| inv_n, inv_p | nfet, pfet | 1.0 | 0.15, 0.35 | 1 | latch output inverters |
-| nor_n, nor_p | nfet, pfet | 1.0, 2.0 | 0.15, 0.35 | 1 | set-reset latch |
-| buf_n, buf_p | nfet, pfet | 2.0 | 0.15, 0.35 | 1, 2 | output buffers |
+| nand_n | nfet | 2.0 | 0.15 | 1 | set-reset latch, series pair, the latch output at the foot |
+| nand_p | pfet | 2.0 | 0.35 | 2 | set-reset latch, parallel pair |
+
+The input finger grew from 4.89 um to 7.2 um with the shorter latch nfet, because the latch's
+share of the predicted offset rises and the input pair must make up for it. The input width
+hardly changes the decision time, since the input devices' own drain capacitance grows with
+their current.
 
 ## 4. Layout
 
 cells/kd1s_comp.tcl draws the cell in Magic with the PDK's device generators and reads every size
-from build/kd1s/sizes.tcl. The cell is 17.04 um wide and 24.54 um high (418.2 um2). The input
+from build/kd1s/sizes.tcl. The cell is 16.84 um wide and 26.85 um high (452.2 um2). The input
 pair is placed as eight two-finger units a side in ABBABAAB order, common-centroid, with di1, di2,
-on and op wired as mirror images. Well and substrate taps run under every rail. The pins are
-placed so that slices abut side by side. The positions were read from the GDS of commit 68e98a3
-(input fingers of 4.89 um); the rails and pins above VSS move with the input width.
+on and op wired as mirror images. The latch crossings run between the input row and the latch
+rows with no VDD shield beside them, and the two NAND gates sit in the logic rows, the gate on
+op under the op column and the gate on on under the on column. Well and substrate taps run
+under every rail. The pins are placed so that slices abut side by side. The positions below
+were read with KLayout from the GDS that `make layouts` wrote on 2026-12-23 from the sizes of
+this section 3 (input fingers of 7.2 um). The rails and pins above VSS move with the input
+width.
 
 | pin | layer | position (um) |
 |---|---|---|
-| VDD | met1 | rails at y 0.145 to 0.625 and 23.915 to 24.395, full width |
+| VDD | met1 | rails at y 0.145 to 0.625 and 26.225 to 26.705, full width |
 | VSS | met1 | rail at y 7.485 to 7.965, full width |
-| VINT | met2 | y 19.44 to 19.72, full width |
-| VCM | met2 | y 19.02 to 19.30, full width |
-| CK | met3 | x 0.655 to 0.985, from the top edge |
-| D | met2 | x 8.69 to 8.99, from the bottom edge |
+| VINT | met2 | y 21.75 to 22.03, full width |
+| VCM | met2 | y 21.33 to 21.61, full width |
+| CK | met3 | x 0.875 to 1.205, from the top edge |
+| D | met2 | x 8.59 to 8.89, from the bottom edge |
 
 ## 5. Offset
 
