@@ -155,47 +155,49 @@ difference of 1, 3, 10, 30, 100 and 300 mV is then decided falling (-dv after a 
 and rising (+dv after a low one), smallest first, on thirteen edges in 265 ns. Each D crossing
 is searched for only up to the next edge, so a decision that goes the wrong way voids the run.
 
-The figures below were made by `make comp-law` at commit 714672d on 2026-12-23. It runs
-`signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted and, with `--schematic`, on
-the schematic comparator at tt, ss and ff, and at ss with `--at vdd=1.0 --at temp=-40`
-(ss_m40), two runs at a time. `cotilo law` then writes designs/comp_law.tsv from the logs. The
-whole target took 70 s of wall time on two cores, and each comparator run 12.3 s to 15.1 s.
+The figures below were made by `make comp-law` at commit cc195f7 on 2026-12-23 (the redrawn
+cell of section 1). It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
+and, with `--schematic`, on the schematic comparator at tt, ss and ff, and at ss with
+`--at vdd=1.0 --at temp=-40` (ss_m40), two runs at a time. `cotilo law` then writes
+designs/comp_law.tsv from the logs. The law of the earlier cell, measured the same way at commit
+714672d, is kept as tests/cases/comp_law_da443d4.tsv for the loop cases that were recorded with
+it.
 
 The extracted comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 3.177 | 2.678 | 2.320 | 2.056 | 1.846 | 1.738 |
-| tt, 1.2 V, 27 C | rise | 2.361 | 2.134 | 1.855 | 1.626 | 1.486 | 1.457 |
-| ss, 1.0 V, 125 C | fall | 5.902 | 5.059 | 4.421 | 3.936 | 3.536 | 3.356 |
-| ss, 1.0 V, 125 C | rise | 4.413 | 4.011 | 3.507 | 3.074 | 2.784 | 2.744 |
-| ff, 1.4 V, -40 C | fall | 1.849 | 1.532 | 1.324 | 1.177 | 1.059 | 0.996 |
-| ff, 1.4 V, -40 C | rise | 1.356 | 1.228 | 1.071 | 0.943 | 0.861 | 0.841 |
-| ss, 1.0 V, -40 C | fall | 6.679 | 6.107 | 5.592 | 4.899 | 3.855 | 3.372 |
-| ss, 1.0 V, -40 C | rise | 5.421 | 5.137 | 4.900 | 4.735 | 4.571 | 4.473 |
+| tt, 1.2 V, 27 C | fall | 1.833 | 1.617 | 1.372 | 1.169 | 1.000 | 0.907 |
+| tt, 1.2 V, 27 C | rise | 1.686 | 1.491 | 1.260 | 1.075 | 0.963 | 0.949 |
+| ss, 1.0 V, 125 C | fall | 3.453 | 3.085 | 2.642 | 2.261 | 1.934 | 1.774 |
+| ss, 1.0 V, 125 C | rise | 3.023 | 2.698 | 2.294 | 1.955 | 1.735 | 1.712 |
+| ff, 1.4 V, -40 C | fall | 1.031 | 0.918 | 0.784 | 0.670 | 0.576 | 0.524 |
+| ff, 1.4 V, -40 C | rise | 0.976 | 0.867 | 0.735 | 0.627 | 0.560 | 0.549 |
+| ss, 1.0 V, -40 C | fall | 4.053 | 3.628 | 3.237 | 2.736 | 1.990 | 1.610 |
+| ss, 1.0 V, -40 C | rise | 3.585 | 3.394 | 3.198 | 3.042 | 2.901 | 2.842 |
 
 The schematic comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 1.858 | 1.673 | 1.485 | 1.340 | 1.228 | 1.164 |
-| tt, 1.2 V, 27 C | rise | 1.536 | 1.350 | 1.165 | 1.032 | 0.961 | 0.933 |
-| ss, 1.0 V, 125 C | fall | 3.416 | 3.102 | 2.775 | 2.511 | 2.303 | 2.208 |
-| ss, 1.0 V, 125 C | rise | 2.788 | 2.474 | 2.149 | 1.899 | 1.757 | 1.719 |
-| ff, 1.4 V, -40 C | fall | 1.091 | 0.979 | 0.869 | 0.786 | 0.722 | 0.683 |
-| ff, 1.4 V, -40 C | rise | 0.912 | 0.801 | 0.691 | 0.614 | 0.572 | 0.554 |
-| ss, 1.0 V, -40 C | fall | 3.949 | 3.721 | 3.433 | 2.994 | 2.339 | 2.026 |
-| ss, 1.0 V, -40 C | rise | 3.324 | 3.141 | 2.998 | 2.877 | 2.745 | 2.733 |
+| tt, 1.2 V, 27 C | fall | 1.143 | 1.017 | 0.867 | 0.745 | 0.650 | 0.597 |
+| tt, 1.2 V, 27 C | rise | 1.073 | 0.947 | 0.796 | 0.683 | 0.619 | 0.601 |
+| ss, 1.0 V, 125 C | fall | 2.127 | 1.922 | 1.661 | 1.437 | 1.256 | 1.169 |
+| ss, 1.0 V, 125 C | rise | 1.869 | 1.676 | 1.426 | 1.220 | 1.097 | 1.070 |
+| ff, 1.4 V, -40 C | fall | 0.663 | 0.594 | 0.507 | 0.436 | 0.382 | 0.352 |
+| ff, 1.4 V, -40 C | rise | 0.633 | 0.564 | 0.476 | 0.407 | 0.368 | 0.358 |
+| ss, 1.0 V, -40 C | fall | 2.313 | 2.144 | 1.929 | 1.627 | 1.189 | 0.969 |
+| ss, 1.0 V, -40 C | rise | 2.185 | 2.052 | 1.931 | 1.825 | 1.723 | 1.731 |
 
-The first three edges are those of comp_time, and the 1 mV figures repeat section 6 within its
-rounding at every corner on the extracted comparator. At tt, comp_time gave 3.1765 ns and
-2.3608 ns (`signoff sim signoff/kd1s.toml comp_time --corner tt`, commit 4c75a2c, 2026-12-23)
-against 3.1766 ns and 2.3607 ns here.
+The first three edges are those of comp_time. tests/decision_law.rs checks on the schematic at
+tt that comp_time repeats the 1 mV figures within 1 % and, with its input raised to 300 mV,
+the 300 mV figures within 2 % (section 7.3).
 
-From 1 mV to 300 mV the extracted fall shortens by a factor of 1.8 to 2.0 at every condition.
-The rise shortens by a factor of 1.6 at tt, ss and ff, but only from 5.42 ns to 4.47 ns at ss,
-1.0 V, -40 C, so most of the rise there does not depend on the input. The extracted comparator
-is 1.5 to 1.7 times slower than the schematic.
+From 1 mV to 300 mV the extracted fall shortens by a factor of 1.9 to 2.5 at every condition.
+The rise shortens by a factor of 1.8 at tt, ss and ff, but only from 3.59 ns to 2.84 ns at ss,
+1.0 V, -40 C, where the rise is held back by the VCM-side input device (about 0.5 V of gate
+drive), so most of it does not depend on the input. The extracted comparator is 1.5 to 1.8
+times slower than the schematic, against 1.5 to 1.7 for the earlier cell.
 
 ### 7.1 Fit
 
@@ -208,29 +210,30 @@ largest residual as a share of the measured td.
 
 | condition | netlist | sense | t1 (ns) | slope (ns) | largest residual (ns) | share of td |
 |---|---|---|---|---|---|---|
-| tt | extracted | fall | 3.010 | 0.248 | 0.167 | 8.2 % |
-| tt | extracted | rise | 2.296 | 0.167 | 0.113 | 7.7 % |
-| ss | extracted | fall | 5.632 | 0.443 | 0.270 | 7.5 % |
-| ss | extracted | rise | 4.308 | 0.311 | 0.208 | 7.6 % |
-| ff | extracted | fall | 1.737 | 0.145 | 0.112 | 8.8 % |
-| ff | extracted | rise | 1.320 | 0.095 | 0.061 | 7.3 % |
-| ss_m40 | extracted | fall | 6.789 | 0.598 | 0.181 | 4.7 % |
-| ss_m40 | extracted | rise | 5.342 | 0.165 | 0.079 | 1.5 % |
-| tt | schematic | fall | 1.810 | 0.123 | 0.058 | 4.9 % |
-| tt | schematic | rise | 1.469 | 0.107 | 0.077 | 8.2 % |
-| ss | schematic | fall | 3.337 | 0.217 | 0.107 | 4.9 % |
-| ss | schematic | rise | 2.681 | 0.193 | 0.138 | 8.1 % |
-| ff | schematic | fall | 1.061 | 0.072 | 0.034 | 4.9 % |
-| ff | schematic | rise | 0.872 | 0.064 | 0.045 | 8.1 % |
-| ss_m40 | schematic | fall | 4.087 | 0.354 | 0.161 | 5.0 % |
-| ss_m40 | schematic | rise | 3.273 | 0.106 | 0.066 | 2.4 % |
+| tt | extracted | fall | 1.792 | 0.167 | 0.066 | 7.2 % |
+| tt | extracted | rise | 1.625 | 0.136 | 0.099 | 10.5 % |
+| ss | extracted | fall | 3.394 | 0.305 | 0.118 | 6.7 % |
+| ss | extracted | rise | 2.931 | 0.244 | 0.172 | 10.0 % |
+| ff | extracted | fall | 1.011 | 0.091 | 0.035 | 6.6 % |
+| ff | extracted | rise | 0.944 | 0.079 | 0.055 | 10.0 % |
+| ss_m40 | extracted | fall | 4.129 | 0.440 | 0.120 | 5.8 % |
+| ss_m40 | extracted | rise | 3.541 | 0.133 | 0.062 | 2.2 % |
+| tt | schematic | fall | 1.118 | 0.099 | 0.041 | 6.9 % |
+| tt | schematic | rise | 1.032 | 0.086 | 0.060 | 10.1 % |
+| ss | schematic | fall | 2.094 | 0.175 | 0.072 | 6.2 % |
+| ss | schematic | rise | 1.815 | 0.148 | 0.099 | 9.3 % |
+| ff | schematic | fall | 0.649 | 0.056 | 0.024 | 6.7 % |
+| ff | schematic | rise | 0.612 | 0.051 | 0.035 | 9.6 % |
+| ss_m40 | schematic | fall | 2.398 | 0.246 | 0.099 | 6.2 % |
+| ss_m40 | schematic | rise | 2.147 | 0.084 | 0.063 | 3.6 % |
 | ss_m40 | latch_floor | both | 1.139 | 0.221 | 0.359 | 243.4 % |
 | tt | latch_floor | both | 0.287 | 0.045 | 0.024 | 39.6 % |
 
-The log fit holds within 8.8 % of td for every comparator row. The slope shrinks as dv grows, so
-the fit is high in the middle of the range and low at both ends. For the latch floor the fit is
-poor, and at ss_m40 it gives -0.12 ns at 300 mV. Rows above 10 % are flagged by `cotilo law`,
-and the latch rows stand in tests/misses.txt.
+The log fit holds within 10.5 % of td for every comparator row. The slope shrinks as dv grows,
+so the fit is high in the middle of the range and low at both ends. For the latch floor the fit
+is poor, and at ss_m40 it gives -0.12 ns at 300 mV. Rows at 10 % and above are flagged by
+`cotilo law`, and stand in tests/misses.txt: the latch rows and four rise rows of the redrawn
+cell. The loop model reads a flagged law in its measured form.
 
 The loop model reads the table through `cotilo::sizing::decision`. `DecisionLaw::td_s` gives the
 log fit, held at its 300 mV value above 300 mV, extended below 1 mV and infinite at 0.
@@ -270,6 +273,14 @@ rise. comp_time on the same netlist gives 1.858 ns and 1.536 ns within 0.1 ps. T
 is checked with an ideal linear latch in place of the devices, whose falling output reaches
 VDD/2 after tau ln((VDD - dv) / dv) with tau = 100 ps. It reads that time within 0.1 ps at
 every dv.
+
+The same file reads the figures of the decision-time rows back from a second deck. On the
+redrawn schematic at tt (commit cc195f7, 2026-12-23, the test's decks run directly in
+ngspice) comp_time gives 1.143 ns and 1.073 ns at 1 mV, equal to comp_law's, and with its
+input raised to 300 mV 0.593 ns and 0.603 ns against comp_law's 0.597 ns and 0.601 ns. The
+test holds them within 1 % at 1 mV and 2 % at 300 mV. The two senses lie 7 % apart at 1 mV,
+so a swapped sense fails there, but less than 1 % apart at 300 mV, where the read-back catches
+a factor of 2 and not a swap.
 
 signoff runs only the benches that a row of the specification uses, so `signoff run` leaves
 comp_law out, as it does comp_time. One trial of `signoff run signoff/kd1s.toml --only spec`
