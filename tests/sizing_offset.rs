@@ -11,9 +11,10 @@ use std::path::{Path, PathBuf};
 use cotilo::design::{Comparator, Design, Device, MIN_INPUT_FINGER_W_UM};
 use cotilo::gmid::table::{Axes, Table};
 use cotilo::sizing::offset::{
-    self, beta_term_mv, breakdown, breakdown_with, input_pair_mv, input_width, input_width_with,
-    integration_gain, pair_sigma_mv, parse_matching, read_matching, Condition, Matching,
-    OffsetError, Pelgrom, Tables, MAX_INPUT_FINGER_W_UM,
+    self, beta_term_mv, breakdown, breakdown_wired, breakdown_with, capacitance, decision_window,
+    input_pair_mv, input_width, input_width_with, pair_sigma_mv, parse_matching, parse_wiring,
+    read_matching, window_referrals, Capacitance, Condition, Matching, OffsetError, Pelgrom, Step,
+    Tables, Wiring, MAX_INPUT_FINGER_W_UM,
 };
 
 use common::{comparator_core, deck, figure, judge, run, scratch};
@@ -124,9 +125,13 @@ fn synthetic_comparator() -> Comparator {
     let mut comparator = kd1s();
     comparator.tail_p = device(0.5, 0.5, 1);
     comparator.input_p = device(4.0, 0.5, 8);
+    comparator.reset_n = device(1.0, 1.0, 1);
     comparator.switch_p = device(2.0, 0.5, 2);
+    comparator.latch_tail_n = device(4.0, 1.0, 1);
     comparator.latch_n = device(2.0, 1.0, 1);
     comparator.latch_p = device(1.0, 0.5, 1);
+    comparator.inv_n = device(1.0, 1.0, 1);
+    comparator.inv_p = device(3.0, 0.5, 1);
     comparator
 }
 
@@ -161,9 +166,120 @@ fn pair_helpers_by_hand() {
     assert!(close(input_pair_mv(6.0, 2.0, -1.0, 8.0), 8.5, 1e-12));
     assert!(close(input_pair_mv(6.0, 2.0, 1.0, 8.0), 3.5, 1e-12));
     assert!(close(input_pair_mv(6.0, 2.0, 0.0, 8.0), 6.5, 1e-12));
-
-    assert_eq!(integration_gain(10.0, 0.5), 5.0);
 }
+
+// ------------------------------------------------------------------------------
+// Decision window in closed form
+// ------------------------------------------------------------------------------
+
+fn step(gm_switch_s: f64, gm_latch_n_s: f64, gm_latch_p_s: f64, gain: f64, log_weight: f64) -> Step {
+    Step { gm_switch_s, gm_latch_n_s, gm_latch_p_s, gain, log_weight }
+}
+
+// With a constant gain A every referral is gm / (gm_switch A), whatever the weights.
+#[test]
+fn referrals_at_a_constant_gain_by_hand() {
+    let steps: Vec<Step> = (0..50)
+        .map(|k| step(2e-4, 3e-4, 1e-5, 4.0, -0.3 * (k as f64 - 20.0).abs()))
+        .collect();
+    let referrals = window_referrals(&steps).unwrap();
+    assert!(close(referrals.switch, 0.25, 1e-12), "{referrals:?}");
+    assert!(close(referrals.latch_n, 1.5 / 4.0, 1e-12), "{referrals:?}");
+    assert!(close(referrals.latch_p, 0.05 / 4.0, 1e-12), "{referrals:?}");
+}
+
+// A gain that grows as A k over weights e^(-a k) refers the switches as
+// sum e^(-a k) / (A sum k e^(-a k)) = (1 - e^(-a)) / (A e^(-a)). A weight taken as its
+// square or a gain doubled each miss by a factor of about 2.
+#[test]
+fn referrals_of_a_growing_gain_by_hand() {
+    let (slope, decay) = (0.5, 0.2_f64);
+    let steps: Vec<Step> =
+        (0..2000).map(|k| step(1e-4, 2e-4, 0.0, slope * k as f64, -decay * k as f64)).collect();
+    let referrals = window_referrals(&steps).unwrap();
+    let switch = (1.0 - (-decay).exp()) / (slope * (-decay).exp());
+    assert!(close(referrals.switch, switch, 1e-9), "{} against {switch}", referrals.switch);
+    assert!(close(referrals.latch_n, 2.0 * switch, 1e-9), "{referrals:?}");
+    assert_eq!(referrals.latch_p, 0.0);
+}
+
+#[test]
+fn window_without_the_input_fails() {
+    assert!(matches!(window_referrals(&[]), Err(OffsetError::Window(_))));
+    let dead: Vec<Step> = (0..10).map(|k| step(0.0, 1e-4, 0.0, k as f64, 0.0)).collect();
+    let error = window_referrals(&dead).unwrap_err();
+    assert!(error.to_string().contains("never reaches on and op"), "{error}");
+}
+
+// ------------------------------------------------------------------------------
+// Node capacitances by hand
+// ------------------------------------------------------------------------------
+// The synthetic tables give every device 1 fF per um of gate width.
+
+#[test]
+fn capacitance_by_hand() {
+    let tables = synthetic_tables();
+    let comparator = synthetic_comparator();
+    let caps = capacitance(&tables, &comparator, &typical(), &Wiring::NONE).unwrap();
+
+    // di: switch gates 2 x 2 um, half of the input drains 8 x 4 um, half of the reset drain
+    assert!(close(caps.di_ff, 4.0 + 16.0 + 0.5, 1e-12), "{caps:?}");
+    assert_eq!(caps.di_diff_ff, caps.di_ff);
+
+    // on: half of the latch gates (2 + 1 um), the inverter gates (1 + 3 um) and half of
+    // the switch drains; the latch halves between on and op count twice more when they
+    // move apart
+    assert!(close(caps.out_ff, 1.5 + 4.0 + 2.0, 1e-12), "{caps:?}");
+    assert!(close(caps.out_diff_ff, 7.5 + 3.0, 1e-12), "{caps:?}");
+
+    let wiring = Wiring { di_ff: 3.0, di_pair_ff: 1.0, out_ff: 2.0, out_pair_ff: 0.5 };
+    let wired = capacitance(&tables, &comparator, &typical(), &wiring).unwrap();
+    assert!(close(wired.di_ff, 23.5, 1e-12), "{wired:?}");
+    assert!(close(wired.di_diff_ff, 25.5, 1e-12), "{wired:?}");
+    assert!(close(wired.out_ff, 9.5, 1e-12), "{wired:?}");
+    assert!(close(wired.out_diff_ff, 9.5 + 3.0 + 1.0, 1e-12), "{wired:?}");
+}
+
+const WIRED_NETLIST: &str = "\
+.subckt kd1s_comp CK VINT VCM D VDD VSS
+X1 di1 VINT tail VDD sky130_fd_pr__pfet_01v8_lvt w=4.89 l=0.35
+Cw0 di1 VDD 2e-15
+Cw1 di2 VSS 4e-15
+Cw2 di1 di2 1.5e-15
+Cw3 on op 0.5f
+Cw4 op__2 VDD 3f
+Cw5 on di1 1e-15
+Cw6 CK ckb 9e-15
+.ends kd1s_comp
+";
+
+#[test]
+fn wiring_by_hand() {
+    let wiring = parse_wiring("wired.spice", WIRED_NETLIST).unwrap();
+    // di1 2 + 1 (to on), di2 4; on 1, op 3; the pairs apart
+    assert!(close(wiring.di_ff, 3.5, 1e-12), "{wiring:?}");
+    assert!(close(wiring.di_pair_ff, 1.5, 1e-12), "{wiring:?}");
+    assert!(close(wiring.out_ff, 2.0, 1e-12), "{wiring:?}");
+    assert!(close(wiring.out_pair_ff, 0.5, 1e-12), "{wiring:?}");
+
+    // A schematic has no wiring.
+    assert_eq!(parse_wiring("schematic", common::COMPARATOR).unwrap(), Wiring::NONE);
+}
+
+#[test]
+fn garbled_wiring_fails() {
+    for (line, says) in [("Cw9 di1 VSS lots", "lots is not a capacitance"), ("Cw9 di1", "two nodes"), ("Cw9 di1 VSS -1f", "not a capacitance")] {
+        let text = format!("{WIRED_NETLIST}{line}\n");
+        let error = parse_wiring("wired.spice", &text).unwrap_err();
+        assert!(matches!(error, OffsetError::Wiring(_)), "{error}");
+        assert!(error.to_string().starts_with("wired.spice:11:"), "{error}");
+        assert!(error.to_string().contains(says), "{line}: {error}");
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Breakdown on the synthetic tables
+// ------------------------------------------------------------------------------
 
 #[test]
 fn each_term_matches_a_hand_calculation() {
@@ -176,61 +292,104 @@ fn each_term_matches_a_hand_calculation() {
     .unwrap();
     println!("{result}");
     let (vdd, vcm) = (1.2, 0.6);
+    let op = &result.operating;
 
-    // Latch current of one side at VGS = VDS = VDD, and the switch VSG (at VSD = VDD/2)
-    // where the two fingers of 2 um carry it
-    let latch_current = 2.0 * I0_N_A_UM * (VGS_N * vdd + VDS_N * vdd).exp();
-    let switch_vsg = ((latch_current / 4.0 / I0_P_A_UM).ln() - VDS_P * vdd / 2.0) / VGS_P;
-    let release = vdd - switch_vsg;
+    // Latch current of one side with on and op at VDD, and the latch tail (4 um at
+    // VGS = VDD) carrying both, in deep triode below VDS = 50 mV
+    let source = op.latch_source_v;
+    let latch_current = 2.0 * I0_N_A_UM * ((VGS_N + VDS_N) * (vdd - source)).exp();
+    let tail_current =
+        4.0 * I0_N_A_UM * (VGS_N * vdd + VDS_N * source.max(0.05)).exp() * (source / 0.05).min(1.0);
+    assert!(source > 0.0 && source < vdd, "{source}");
+    assert!(close(op.latch_current_ua, latch_current * 1e6, 1e-9), "{}", op.latch_current_ua);
+    assert!(close(tail_current, 2.0 * latch_current, 1e-5), "{tail_current} against {latch_current}");
 
     // Tail node where 0.5 um of tail at VSG = VDD carries both inputs (8 x 4 um each),
-    // di halfway to its release voltage
-    let di = release / 2.0;
+    // di halfway to the window's peak
+    let di = op.peak_di_v / 2.0;
+    assert!(di > 0.0 && di < vdd / 2.0, "{di}");
     let tail = ((0.5_f64 / 64.0).ln() + VGS_P * (vdd + vcm) + VDS_P * (vdd + di))
         / (VGS_P + 2.0 * VDS_P);
     let input_gm_id = gm_id_p(tail - vcm);
-    let gain = input_gm_id * release;
-
-    let op = &result.operating;
-    assert!(close(op.latch_current_ua, latch_current * 1e6, 1e-9), "{}", op.latch_current_ua);
-    assert!(close(op.switch_vsg_v, switch_vsg, 1e-9), "{}", op.switch_vsg_v);
-    assert!(close(op.release_v, release, 1e-9), "{}", op.release_v);
     assert!(close(op.tail_v, tail, 1e-9), "{}", op.tail_v);
     assert!(close(op.input_gm_id, input_gm_id, 1e-9), "{}", op.input_gm_id);
-    assert!(close(result.gain, gain, 1e-9), "{}", result.gain);
 
     // Input pair: 12 mV um and 4 % um over sqrt(4 x 0.5 x 8), beta term at the input's
-    // gm/ID, the two against each other with rho = -0.5
+    // gm/ID, the two against each other with rho = -0.5, referred one to one
     let input_beta = 1.0 * 10.0 / input_gm_id;
     let input = (9.0 + input_beta * input_beta + 3.0 * input_beta).sqrt();
     assert!(close(result.input.vt_mv, 3.0, 1e-12));
     assert!(close(result.input.beta_mv, input_beta, 1e-9));
-    assert!(close(result.input.pair_mv, input, 1e-9));
     assert!(close(result.input.referred_mv, input, 1e-9));
 
-    // Switches: sqrt(2 x 0.5 x 2) = sqrt(2), referred one to one at di
+    // Switches: sqrt(2 x 0.5 x 2) = sqrt(2), at the gm/ID of the window's peak, weight 1
+    let switch_gm_id = op.switch_gm_id;
     let switch_vt = 12.0 / 2.0_f64.sqrt();
-    let switch_beta = 4.0 / 2.0_f64.sqrt() * 10.0 / gm_id_p(switch_vsg);
+    let switch_beta = 4.0 / 2.0_f64.sqrt() * 10.0 / switch_gm_id;
     let switch = (switch_vt.powi(2) + switch_beta.powi(2) + switch_vt * switch_beta).sqrt();
     assert!(close(result.switch.vt_mv, switch_vt, 1e-12));
-    assert!(close(result.switch.beta_mv, switch_beta, 1e-9));
-    assert!(close(result.switch.referred_mv, switch / gain, 1e-9));
+    assert!(close(result.switch.referred_mv, switch / result.gain, 1e-9));
+    assert_eq!(result.switch.weight, 1.0);
 
-    // Latch nfet: sqrt(2 x 1 x 1), rho = +0.5, weight of its gm/ID over the switch's
+    // Latch nfet: sqrt(2 x 1 x 1), rho = +0.5; latch pfet: sqrt(1 x 0.5 x 1), rho = -0.5
     let latch_vt = 8.0 / 2.0_f64.sqrt();
-    let latch_beta = 1.0 / 2.0_f64.sqrt() * 10.0 / gm_id_n(vdd);
+    let latch_beta = 1.0 / 2.0_f64.sqrt() * 10.0 / op.latch_n_gm_id;
     let latch = (latch_vt.powi(2) + latch_beta.powi(2) - latch_vt * latch_beta).sqrt();
-    let weight = gm_id_n(vdd) / gm_id_p(switch_vsg);
-    assert!(close(result.latch_n.vt_mv, latch_vt, 1e-12));
-    assert!(close(result.latch_n.weight, weight, 1e-9));
-    assert!(close(result.latch_n.referred_mv, weight * latch / gain, 1e-9));
+    assert!(close(result.latch_n.pair_mv, latch, 1e-9));
+    assert!(close(result.latch_n.referred_mv, result.latch_n.weight * latch / result.gain, 1e-9));
+    let pull_vt = 12.0 / 0.5_f64.sqrt();
+    let pull_beta = 4.0 / 0.5_f64.sqrt() * 10.0 / op.latch_p_gm_id;
+    let pull = (pull_vt.powi(2) + pull_beta.powi(2) + pull_vt * pull_beta).sqrt();
+    assert!(close(result.latch_p.pair_mv, pull, 1e-9));
+    assert!(close(result.latch_p.referred_mv, result.latch_p.weight * pull / result.gain, 1e-9));
 
-    // Latch pfet: off while on and op sit at VDD
-    assert!(close(result.latch_p.vt_mv, 12.0 / 0.5_f64.sqrt(), 1e-12));
-    assert_eq!(result.latch_p.referred_mv, 0.0);
+    let terms = [&result.input, &result.switch, &result.latch_n, &result.latch_p];
+    let total = terms.iter().map(|term| term.referred_mv.powi(2)).sum::<f64>().sqrt();
+    assert!(close(result.total_mv, total, 1e-12), "{} against {total}", result.total_mv);
+    assert!(result.gain > 0.0 && result.latch_n.weight > 0.0 && result.latch_p.weight >= 0.0);
+}
 
-    let total = (input.powi(2) + (switch / gain).powi(2) + (weight * latch / gain).powi(2)).sqrt();
-    assert!(close(result.total_mv, total, 1e-9), "{} against {total}", result.total_mv);
+// Scaling every capacitance only stretches time, so the referrals stay; slower
+// regeneration on on and op lets the latch act longer against a settled input.
+#[test]
+fn window_depends_on_capacitance_ratios() {
+    let tables = synthetic_tables();
+    let comparator = synthetic_comparator();
+    let plain = capacitance(&tables, &comparator, &typical(), &Wiring::NONE).unwrap();
+    let times = |factor: f64, caps: &Capacitance| Capacitance {
+        di_ff:       factor * caps.di_ff,
+        di_diff_ff:  factor * caps.di_diff_ff,
+        out_ff:      factor * caps.out_ff,
+        out_diff_ff: factor * caps.out_diff_ff,
+    };
+    // Ten times the synthetic loads, so that the steps resolve the fastest node
+    let caps = times(10.0, &plain);
+    let referrals = |caps: &Capacitance| {
+        let window = decision_window(&tables, &comparator, &typical(), caps).unwrap();
+        window_referrals(&window.steps).unwrap()
+    };
+    let base = referrals(&caps);
+    let scaled = referrals(&times(3.0, &caps));
+    println!("{base:?}\n{scaled:?}");
+    assert!(close(scaled.switch, base.switch, 0.01), "{scaled:?} against {base:?}");
+    assert!(close(scaled.latch_n, base.latch_n, 0.01), "{scaled:?} against {base:?}");
+
+    let slow = referrals(&Capacitance { out_diff_ff: 2.0 * caps.out_diff_ff, ..caps });
+    assert!(slow.latch_n > 1.1 * base.latch_n, "{slow:?} against {base:?}");
+}
+
+// Wiring on on and op slows their regeneration, so the latch terms grow.
+#[test]
+fn wiring_raises_the_latch_terms() {
+    let tables = synthetic_tables();
+    let comparator = synthetic_comparator();
+    let matching = synthetic_matching();
+    let plain = breakdown_with(&tables, &comparator, &matching, &typical()).unwrap();
+    let wiring = Wiring { di_ff: 0.0, di_pair_ff: 0.0, out_ff: 4.0, out_pair_ff: 2.0 };
+    let wired = breakdown_wired(&tables, &comparator, &matching, &typical(), &wiring).unwrap();
+    println!("{plain}\n{wired}");
+    assert!(wired.latch_n.referred_mv > plain.latch_n.referred_mv);
+    assert!(wired.operating.capacitance.out_diff_ff > plain.operating.capacitance.out_diff_ff);
 }
 
 // With one input finger the tail node rises above VDD - 50 mV, where the tables stop and the
@@ -246,7 +405,7 @@ fn tail_in_deep_triode_balances_by_hand() {
     let node = op.tail_v;
     assert!(node > vdd - 0.05 && node < vdd, "{node}");
 
-    let di = op.release_v / 2.0;
+    let di = op.peak_di_v / 2.0;
     let tail = 0.5 * I0_P_A_UM * (VGS_P * vdd + VDS_P * 0.05).exp() * (vdd - node) / 0.05;
     let inputs = 2.0 * 4.0 * I0_P_A_UM * (VGS_P * (node - vcm) + VDS_P * (node - di)).exp();
     assert!(close(tail, inputs, 1e-9), "tail {tail} A against inputs {inputs} A");
@@ -569,8 +728,7 @@ fn switch_referral_against_planted_threshold() {
     assert!(close(model, referral, 0.15), "model {model} against planted {referral}");
 }
 
-// The latch pairs referred to the input, against a threshold planted on one device. The
-// latch_n referral is a listed miss (tests/misses.txt).
+// The latch pairs referred to the input, against a threshold planted on one device
 #[test]
 fn latch_referrals_from_planted_thresholds() {
     let model = model_at_tt();
@@ -585,7 +743,7 @@ fn latch_referrals_from_planted_thresholds() {
         close(model_n, latch_n, 0.25),
         &format!("model {model_n:.4} against planted {latch_n:.4}"),
     );
-    // latch_p is off while on and op sit at VDD, so both are near zero.
+    // latch_p conducts little until on and op have fallen, so both are small.
     assert!((model_p - latch_p).abs() < 0.05, "model {model_p} against planted {latch_p}");
 }
 

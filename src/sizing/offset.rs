@@ -8,7 +8,7 @@ use std::path::Path;
 use thiserror::Error;
 
 use crate::design::{Comparator, Device, MIN_INPUT_FINGER_W_UM, NFET, PFET};
-use crate::gmid::table::{self, Bias, LookupError, Point, Table, TableError, Target};
+use crate::gmid::table::{self, Bias, LookupError, Point, Table, TableError};
 use crate::ngspice::figure;
 
 // ------------------------------------------------------------------------------
@@ -22,7 +22,9 @@ pub const MAX_INPUT_FINGER_W_UM: f64 = 100.0;
 const SOLVE_STEPS: usize = 60;
 
 // Groups that the model reads
-const MODELLED: [&str; 5] = ["tail_p", "input_p", "switch_p", "latch_n", "latch_p"];
+const MODELLED: [&str; 9] = [
+    "tail_p", "input_p", "reset_n", "switch_p", "latch_tail_n", "latch_n", "latch_p", "inv_n", "inv_p",
+];
 
 // ------------------------------------------------------------------------------
 // Errors
@@ -50,6 +52,10 @@ pub enum OffsetError {
     Bias(String),
     #[error("{0}")]
     Target(String),
+    #[error("{0}")]
+    Window(String),
+    #[error("{0}")]
+    Wiring(String),
 }
 
 // ------------------------------------------------------------------------------
@@ -124,8 +130,187 @@ pub fn beta_term_mv(beta_pct: f64, gm_id_per_v: f64) -> f64 {
     beta_pct * 10.0 / gm_id_per_v
 }
 
-pub fn integration_gain(gm_id_per_v: f64, release_v: f64) -> f64 {
-    gm_id_per_v * release_v
+// ------------------------------------------------------------------------------
+// Decision window
+// ------------------------------------------------------------------------------
+
+// One time step of the window: each pair's transconductance on on and op (per side),
+// the gain from the input to di1 - di2 reached so far, and the log of the weight with
+// which a current injected into on at this step reaches the final decision.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Step {
+    pub gm_switch_s:  f64,
+    pub gm_latch_n_s: f64,
+    pub gm_latch_p_s: f64,
+    pub gain:         f64,
+    pub log_weight:   f64,
+}
+
+// Referrals of a threshold shift to the input, each as the share of on - op that it
+// builds against the input's share
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Referrals {
+    pub switch:  f64,
+    pub latch_n: f64,
+    pub latch_p: f64,
+}
+
+// A threshold shift dVT of a pair drives gm dVT into on at every step, and the input
+// drives gm_switch A dVin through the switches. Each reaches the decision with the step's
+// weight, so a pair refers to the input as the ratio of the weighted sums.
+pub fn window_referrals(steps: &[Step]) -> Result<Referrals, OffsetError> {
+    let peak = steps.iter().map(|step| step.log_weight).fold(f64::NEG_INFINITY, f64::max);
+    if !peak.is_finite() {
+        return Err(OffsetError::Window("the decision window holds no step".to_string()));
+    }
+    let (mut switch, mut latch_n, mut latch_p, mut input) = (0.0, 0.0, 0.0, 0.0);
+    for step in steps {
+        let weight = (step.log_weight - peak).exp();
+        switch += weight * step.gm_switch_s;
+        latch_n += weight * step.gm_latch_n_s;
+        latch_p += weight * step.gm_latch_p_s;
+        input += weight * step.gm_switch_s * step.gain;
+    }
+    if !(input.is_finite() && input > 0.0) {
+        return Err(OffsetError::Window(
+            "the input never reaches on and op through the switches".to_string(),
+        ));
+    }
+    Ok(Referrals { switch: switch / input, latch_n: latch_n / input, latch_p: latch_p / input })
+}
+
+// Time step, run limit and the fall of the weight below its peak that ends the window
+pub const WINDOW_STEP_S: f64 = 1e-12;
+pub const WINDOW_LIMIT_S: f64 = 100e-9;
+const WINDOW_FALL: f64 = 25.0;
+
+// Bisection steps of the latch source node, to 1 uV at 1.4 V
+const SOURCE_STEPS: usize = 21;
+
+// Points of the input stage's current against di
+const INPUT_POINTS: usize = 200;
+
+// ------------------------------------------------------------------------------
+// Node capacitances
+// ------------------------------------------------------------------------------
+
+// Wiring capacitance of one side (fF) and the coupling between the two sides, from an
+// extracted netlist
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Wiring {
+    pub di_ff:       f64,
+    pub di_pair_ff:  f64,
+    pub out_ff:      f64,
+    pub out_pair_ff: f64,
+}
+
+impl Wiring {
+    pub const NONE: Wiring = Wiring { di_ff: 0.0, di_pair_ff: 0.0, out_ff: 0.0, out_pair_ff: 0.0 };
+}
+
+// The capacitors of a netlist on di1, di2, on and op. A net split by resistance
+// extraction (di1__2) counts as its net. Each side's figure is the mean of the two.
+pub fn parse_wiring(file: &str, text: &str) -> Result<Wiring, OffsetError> {
+    let fail = |line: usize, message: String| OffsetError::Wiring(format!("{file}:{line}: {message}"));
+    let side = |node: &str| -> Option<(char, usize)> {
+        match node.split("__").next().unwrap_or("").to_ascii_lowercase().as_str() {
+            "di1" => Some(('d', 0)),
+            "di2" => Some(('d', 1)),
+            "on" => Some(('o', 0)),
+            "op" => Some(('o', 1)),
+            _ => None,
+        }
+    };
+    let (mut di, mut out, mut di_pair, mut out_pair) = ([0.0; 2], [0.0; 2], 0.0, 0.0);
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let is_capacitor = words.first().is_some_and(|word| word.starts_with(['C', 'c']));
+        if !is_capacitor {
+            continue;
+        }
+        if words.len() < 4 {
+            return Err(fail(number + 1, format!("a capacitor needs two nodes and a value: `{line}`")));
+        }
+        let value_ff = capacitance_ff(words[3])
+            .ok_or(fail(number + 1, format!("{} is not a capacitance", words[3])))?;
+        match (side(words[1]), side(words[2])) {
+            (Some(('d', a)), Some(('d', b))) if a != b => di_pair += value_ff,
+            (Some(('o', a)), Some(('o', b))) if a != b => out_pair += value_ff,
+            (first, second) => {
+                for (kind, index) in [first, second].into_iter().flatten() {
+                    if kind == 'd' {
+                        di[index] += value_ff;
+                    } else {
+                        out[index] += value_ff;
+                    }
+                }
+            }
+        }
+    }
+    Ok(Wiring {
+        di_ff:       0.5 * (di[0] + di[1]),
+        di_pair_ff:  di_pair,
+        out_ff:      0.5 * (out[0] + out[1]),
+        out_pair_ff: out_pair,
+    })
+}
+
+// A value in farads, or with a SPICE prefix from atto to pico, in fF
+fn capacitance_ff(word: &str) -> Option<f64> {
+    let lower = word.to_ascii_lowercase();
+    let (number, scale) = match lower.char_indices().last()? {
+        (at, 'f') => (&lower[..at], 1.0),
+        (at, 'p') => (&lower[..at], 1e3),
+        (at, 'a') => (&lower[..at], 1e-3),
+        _ => (lower.as_str(), 1e15),
+    };
+    number.parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0).map(|value| value * scale)
+}
+
+// Capacitance of one side's di and on (fF), in the common mode that sets how fast the
+// nodes move and in the differential mode that sets how fast their difference grows.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Capacitance {
+    pub di_ff:       f64,
+    pub di_diff_ff:  f64,
+    pub out_ff:      f64,
+    pub out_diff_ff: f64,
+}
+
+// Every gate is taken at |VGS| = |VDS| = VDD/2. A gate splits its capacitance evenly
+// between source and drain, and a drain that is off carries half of its device's gate
+// capacitance at VGS = 0. The latch gates put half of theirs between on and op, which
+// the common mode does not charge and the differential mode charges twice over, as it
+// does the wiring between the sides.
+pub fn capacitance(
+    tables: &Tables,
+    comparator: &Comparator,
+    at: &Condition,
+    wiring: &Wiring,
+) -> Result<Capacitance, OffsetError> {
+    let half = at.vdd_v / 2.0;
+    let gate = |table: &Table, device: &Device, vgs_v: f64| -> Result<f64, OffsetError> {
+        let point = lookup(table, at.temp_c, device.l_um, vgs_v, half, 0.0)?;
+        Ok(point.cgg_per_w_ff_um * device.w_um * device.fingers as f64)
+    };
+    let (nfet, pfet) = (&tables.nfet, &tables.pfet);
+
+    let di_ff = gate(pfet, &comparator.switch_p, half)?
+        + 0.5 * gate(pfet, &comparator.input_p, 0.0)?
+        + 0.5 * gate(nfet, &comparator.reset_n, 0.0)?
+        + wiring.di_ff;
+    let cross_ff = 0.5 * (gate(nfet, &comparator.latch_n, half)? + gate(pfet, &comparator.latch_p, half)?);
+    let out_ff = cross_ff
+        + gate(nfet, &comparator.inv_n, half)?
+        + gate(pfet, &comparator.inv_p, half)?
+        + 0.5 * gate(pfet, &comparator.switch_p, 0.0)?
+        + wiring.out_ff;
+    Ok(Capacitance {
+        di_ff,
+        di_diff_ff: di_ff + 2.0 * wiring.di_pair_ff,
+        out_ff,
+        out_diff_ff: out_ff + 2.0 * (cross_ff + wiring.out_pair_ff),
+    })
 }
 
 // ------------------------------------------------------------------------------
@@ -145,16 +330,23 @@ impl fmt::Display for Condition<'_> {
     }
 }
 
+// The window's peak is the step whose weight is largest, near where the latch starts to
+// regenerate.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Operating {
     pub latch_current_ua: f64,
-    pub switch_vsg_v:     f64,
+    pub latch_source_v:   f64,
+    pub peak_ns:          f64,
+    pub peak_di_v:        f64,
+    pub peak_out_v:       f64,
     pub switch_gm_id:     f64,
     pub latch_n_gm_id:    f64,
-    pub release_v:        f64,
+    pub latch_p_gm_id:    f64,
+    pub window_ns:        f64,
     pub tail_v:           f64,
     pub input_vsg_v:      f64,
     pub input_gm_id:      f64,
+    pub capacitance:      Capacitance,
 }
 
 // One pair: its VT and current-factor terms and their combination at its own gates, and
@@ -168,6 +360,8 @@ pub struct Term {
     pub referred_mv: f64,
 }
 
+// gain is the input's effective gain onto di1 - di2 over the window, the inverse of the
+// switches' referral.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Breakdown {
     pub input:     Term,
@@ -182,6 +376,7 @@ pub struct Breakdown {
 impl fmt::Display for Breakdown {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         let op = &self.operating;
+        let caps = &op.capacitance;
         writeln!(f, "pair       VT (mV)  beta (mV)  pair (mV)  weight  at input (mV)")?;
         for (name, term) in [
             ("input_p", &self.input),
@@ -196,15 +391,25 @@ impl fmt::Display for Breakdown {
             )?;
         }
         writeln!(f, "gain {:.3}, total {:.3} mV", self.gain, self.total_mv)?;
+        writeln!(
+            f,
+            "di {:.1} fF ({:.1} fF differential), on {:.1} fF ({:.1} fF differential)",
+            caps.di_ff, caps.di_diff_ff, caps.out_ff, caps.out_diff_ff
+        )?;
         write!(
             f,
-            "latch current {:.2} uA, switch VSG {:.3} V (gm/ID {:.2}), latch_n gm/ID {:.2}, \
-             release at {:.3} V, tail node {:.3} V, input VSG {:.3} V (gm/ID {:.2})",
+            "latch current {:.2} uA with its source at {:.3} V; window peak at {:.3} ns with di {:.3} V and on {:.3} V \
+             (gm/ID of switch {:.2}, latch_n {:.2}, latch_p {:.2}), window {:.2} ns; tail node \
+             {:.3} V, input VSG {:.3} V (gm/ID {:.2})",
             op.latch_current_ua,
-            op.switch_vsg_v,
+            op.latch_source_v,
+            op.peak_ns,
+            op.peak_di_v,
+            op.peak_out_v,
             op.switch_gm_id,
             op.latch_n_gm_id,
-            op.release_v,
+            op.latch_p_gm_id,
+            op.window_ns,
             op.tail_v,
             op.input_vsg_v,
             op.input_gm_id
@@ -240,8 +445,18 @@ pub fn breakdown(
     tables: &Path,
     at: &Condition,
 ) -> Result<Breakdown, OffsetError> {
+    breakdown_with_wiring(comparator, matching, tables, at, &Wiring::NONE)
+}
+
+pub fn breakdown_with_wiring(
+    comparator: &Comparator,
+    matching: &Matching,
+    tables: &Path,
+    at: &Condition,
+    wiring: &Wiring,
+) -> Result<Breakdown, OffsetError> {
     let tables = Tables::open(tables, at.corner)?;
-    breakdown_with(&tables, comparator, matching, at)
+    breakdown_wired(&tables, comparator, matching, at, wiring)
 }
 
 pub fn input_width(
@@ -302,11 +517,57 @@ fn lookup(
     Ok(table.at(&Bias { temp_c, l_um, vsb_v, vgs_v, vds_v })?)
 }
 
+fn width_um(device: &Device) -> f64 {
+    device.w_um * device.fingers as f64
+}
+
+// A device's current (A), gm and gds (S) with its source at a rail. Below the tables'
+// smallest VDS the device is in deep triode, and its current is taken as proportional
+// to VDS, as for the tail.
+#[derive(Debug, Clone, Copy)]
+struct Conduction {
+    current_a: f64,
+    gm_s:      f64,
+    gds_s:     f64,
+    gm_id:     f64,
+}
+
+fn conduction(
+    table: &Table,
+    device: &Device,
+    temp_c: f64,
+    vgs_v: f64,
+    vds_v: f64,
+    vsb_v: f64,
+) -> Result<Conduction, OffsetError> {
+    let axes = &table.axes;
+    let vds_min = axes.vds_v[0];
+    let vgs = vgs_v.clamp(axes.vgs_v[0], axes.vgs_v[axes.vgs_v.len() - 1]);
+    let point = lookup(table, temp_c, device.l_um, vgs, vds_v.max(vds_min), vsb_v)?;
+    let full_a = point.id_per_w_a_um * width_um(device);
+    let (current_a, gds_s) = if vds_v >= vds_min {
+        (full_a, full_a * point.gm_id_per_v / point.gm_gds)
+    } else {
+        (full_a * vds_v.max(0.0) / vds_min, full_a / vds_min)
+    };
+    Ok(Conduction { current_a, gm_s: point.gm_id_per_v * current_a, gds_s, gm_id: point.gm_id_per_v })
+}
+
 pub fn breakdown_with(
     tables: &Tables,
     comparator: &Comparator,
     matching: &Matching,
     at: &Condition,
+) -> Result<Breakdown, OffsetError> {
+    breakdown_wired(tables, comparator, matching, at, &Wiring::NONE)
+}
+
+pub fn breakdown_wired(
+    tables: &Tables,
+    comparator: &Comparator,
+    matching: &Matching,
+    at: &Condition,
+    wiring: &Wiring,
 ) -> Result<Breakdown, OffsetError> {
     check_condition(tables, at)?;
     for (group, device) in comparator.groups() {
@@ -314,52 +575,24 @@ pub fn breakdown_with(
             check_device(group, device)?;
         }
     }
-    let vdd = at.vdd_v;
-    let temp = at.temp_c;
 
-    // Release of the switches
-    let latch_n = &comparator.latch_n;
-    let switch = &comparator.switch_p;
-    let latch_point = lookup(&tables.nfet, temp, latch_n.l_um, vdd, vdd, 0.0)?;
-    let latch_current = latch_point.id_per_w_a_um * latch_n.w_um * latch_n.fingers as f64;
-    let switch_bias =
-        Bias { temp_c: temp, l_um: switch.l_um, vsb_v: 0.0, vgs_v: 0.0, vds_v: vdd / 2.0 };
-    let wanted = latch_current / (switch.w_um * switch.fingers as f64);
-    let switch_vsg = tables.pfet.solve_vgs(Target::IdPerW(wanted), &switch_bias).map_err(|error| {
-        OffsetError::Bias(format!(
-            "the switches never carry the latch current of {:.1} uA at {at}: {error}",
-            latch_current * 1e6
-        ))
-    })?;
-    let release_v = vdd - switch_vsg;
-    if release_v <= 0.0 {
-        return Err(OffsetError::Bias(format!(
-            "the switches need VSG = {switch_vsg:.3} V to carry the latch current of {:.1} uA \
-             at {at}, more than VDD, so they never hold on and op",
-            latch_current * 1e6
-        )));
-    }
-    let switch_point = tables.pfet.at(&Bias { vgs_v: switch_vsg, ..switch_bias })?;
+    let capacitance = capacitance(tables, comparator, at, wiring)?;
+    let window = decision_window(tables, comparator, at, &capacitance)?;
+    let referrals = window_referrals(&window.steps)?;
+    let gain = 1.0 / referrals.switch;
 
-    // Integrating stage at mid-integration
-    let (tail_v, input_point) = input_bias(tables, comparator, at, release_v)?;
-    let gain = integration_gain(input_point.gm_id_per_v, release_v);
+    // Input pair halfway to the window's peak
+    let (tail_v, input_point) = tail_node(tables, comparator, at, window.peak_di_v / 2.0)?;
 
     // Terms
     let input = term(&matching.pfet, &comparator.input_p, input_point.gm_id_per_v, gain, gain);
-    let switch_term = term(&matching.pfet, switch, switch_point.gm_id_per_v, 1.0, gain);
-    let latch_n_weight = latch_point.gm_id_per_v / switch_point.gm_id_per_v;
-    let latch_n_term = term(&matching.nfet, latch_n, latch_point.gm_id_per_v, latch_n_weight, gain);
-    let latch_p_vt_mv = pair_sigma_mv(matching.pfet.avt_mv_um, &comparator.latch_p);
-    let latch_p_term = Term {
-        vt_mv:       latch_p_vt_mv,
-        beta_mv:     0.0,
-        pair_mv:     latch_p_vt_mv,
-        weight:      0.0,
-        referred_mv: 0.0,
-    };
+    let switch = term(&matching.pfet, &comparator.switch_p, window.switch_gm_id, 1.0, gain);
+    let latch_n_weight = referrals.latch_n / referrals.switch;
+    let latch_n = term(&matching.nfet, &comparator.latch_n, window.latch_n_gm_id, latch_n_weight, gain);
+    let latch_p_weight = referrals.latch_p / referrals.switch;
+    let latch_p = term(&matching.pfet, &comparator.latch_p, window.latch_p_gm_id, latch_p_weight, gain);
 
-    let total_mv = [input, switch_term, latch_n_term, latch_p_term]
+    let total_mv = [input, switch, latch_n, latch_p]
         .iter()
         .map(|term| term.referred_mv * term.referred_mv)
         .sum::<f64>()
@@ -367,20 +600,25 @@ pub fn breakdown_with(
 
     Ok(Breakdown {
         input,
-        switch: switch_term,
-        latch_n: latch_n_term,
-        latch_p: latch_p_term,
+        switch,
+        latch_n,
+        latch_p,
         gain,
         total_mv,
         operating: Operating {
-            latch_current_ua: latch_current * 1e6,
-            switch_vsg_v: switch_vsg,
-            switch_gm_id: switch_point.gm_id_per_v,
-            latch_n_gm_id: latch_point.gm_id_per_v,
-            release_v,
+            latch_current_ua: window.latch_current_a * 1e6,
+            latch_source_v: window.latch_source_v,
+            peak_ns: window.peak_s * 1e9,
+            peak_di_v: window.peak_di_v,
+            peak_out_v: window.peak_out_v,
+            switch_gm_id: window.switch_gm_id,
+            latch_n_gm_id: window.latch_n_gm_id,
+            latch_p_gm_id: window.latch_p_gm_id,
+            window_ns: window.end_s * 1e9,
             tail_v,
-            input_vsg_v: tail_v - vdd / 2.0,
+            input_vsg_v: tail_v - at.vdd_v / 2.0,
             input_gm_id: input_point.gm_id_per_v,
+            capacitance,
         },
     })
 }
@@ -399,18 +637,176 @@ fn term(constants: &Pelgrom, device: &Device, gm_id_per_v: f64, weight: f64, gai
     }
 }
 
-// Tail node while CK is high, where the tail current (gate at VSS) equals the current of
-// both input devices, with di halfway to its release voltage and VINT = VCM = VDD/2.
-fn input_bias(
+// ------------------------------------------------------------------------------
+// Trajectory of the decision
+// ------------------------------------------------------------------------------
+
+pub struct Window {
+    pub steps:          Vec<Step>,
+    pub latch_current_a: f64,
+    pub latch_source_v: f64,
+    pub peak_s:         f64,
+    pub peak_di_v:      f64,
+    pub peak_out_v:     f64,
+    pub switch_gm_id:   f64,
+    pub latch_n_gm_id:  f64,
+    pub latch_p_gm_id:  f64,
+    pub end_s:          f64,
+}
+
+// From the rising edge of CK, the input pair charges di from VSS, the switches let go of
+// on and op as di rises, and the latch pulls them down and regenerates. The common mode
+// is followed in time with the node capacitances, and on - op is linear about it,
+// growing at (gm of both latch devices - gds of the switch and latch) / C. The window
+// goes on after the switches are off and di has stopped, because the latch pair keeps
+// acting on on - op until regeneration has swamped it.
+pub fn decision_window(
     tables: &Tables,
     comparator: &Comparator,
     at: &Condition,
-    release_v: f64,
+    capacitance: &Capacitance,
+) -> Result<Window, OffsetError> {
+    let (vdd, temp) = (at.vdd_v, at.temp_c);
+    let curve = input_curve(tables, comparator, at)?;
+    let farads = |ff: f64| ff * 1e-15;
+    let (c_di, c_di_diff) = (farads(capacitance.di_ff), farads(capacitance.di_diff_ff));
+    let (c_out, c_out_diff) = (farads(capacitance.out_ff), farads(capacitance.out_diff_ff));
+    let dt = WINDOW_STEP_S;
+
+    let (mut di, mut out, mut gain, mut log_weight) = (0.0, vdd, 0.0, 0.0_f64);
+    let mut steps = Vec::new();
+    let mut peak = (f64::NEG_INFINITY, 0, 0.0, 0.0, [0.0; 3]);
+    let mut start = None;
+    let count = (WINDOW_LIMIT_S / dt).round() as usize;
+    for index in 0..count {
+        let input = curve.at(di);
+        let switch = conduction(&tables.pfet, &comparator.switch_p, temp, vdd - di, vdd - out, 0.0)?;
+        let source = latch_source(tables, comparator, temp, vdd, out)?;
+        let latch_n = conduction(&tables.nfet, &comparator.latch_n, temp, out - source, out - source, source)?;
+        let latch_p = conduction(&tables.pfet, &comparator.latch_p, temp, vdd - out, vdd - out, 0.0)?;
+        start.get_or_insert((latch_n.current_a, source));
+
+        steps.push(Step {
+            gm_switch_s: switch.gm_s,
+            gm_latch_n_s: latch_n.gm_s,
+            gm_latch_p_s: latch_p.gm_s,
+            gain,
+            log_weight,
+        });
+        if log_weight > peak.0 {
+            peak = (log_weight, index, di, out, [switch.gm_id, latch_n.gm_id, latch_p.gm_id]);
+        } else if log_weight < peak.0 - WINDOW_FALL {
+            let [switch_gm_id, latch_n_gm_id, latch_p_gm_id] = peak.4;
+            let (latch_current_a, latch_source_v) = start.unwrap_or_default();
+            return Ok(Window {
+                steps,
+                latch_current_a,
+                latch_source_v,
+                peak_s: peak.1 as f64 * dt,
+                peak_di_v: peak.2,
+                peak_out_v: peak.3,
+                switch_gm_id,
+                latch_n_gm_id,
+                latch_p_gm_id,
+                end_s: index as f64 * dt,
+            });
+        }
+
+        let regeneration = latch_n.gm_s + latch_p.gm_s - switch.gds_s - latch_n.gds_s - latch_p.gds_s;
+        let drive = switch.current_a + latch_p.current_a - latch_n.current_a;
+        let load = switch.gds_s + latch_n.gm_s + latch_n.gds_s + latch_p.gm_s + latch_p.gds_s;
+        di = (di + dt * input.current_a / c_di).min(vdd);
+        gain += dt * (input.gm_s - input.gds_s * gain) / c_di_diff;
+        // Backward Euler in the common mode, since the switches in deep triode hold on
+        // and op with a time constant shorter than the step.
+        out = (out + dt * drive / (c_out + dt * load)).min(vdd);
+        log_weight -= dt * regeneration / c_out_diff;
+    }
+    Err(OffsetError::Window(format!(
+        "at {at} the latch has not regenerated {:.0} ns after CK rises",
+        WINDOW_LIMIT_S * 1e9
+    )))
+}
+
+// Node between the latch nfets and the latch tail (gate at VDD), where the tail carries
+// the current of both latch nfets with on and op at out_v
+fn latch_source(
+    tables: &Tables,
+    comparator: &Comparator,
+    temp_c: f64,
+    vdd_v: f64,
+    out_v: f64,
+) -> Result<f64, OffsetError> {
+    let excess = |node: f64| -> Result<f64, OffsetError> {
+        let tail = conduction(&tables.nfet, &comparator.latch_tail_n, temp_c, vdd_v, node, 0.0)?;
+        let latch = conduction(&tables.nfet, &comparator.latch_n, temp_c, out_v - node, out_v - node, node)?;
+        Ok(tail.current_a - 2.0 * latch.current_a)
+    };
+    let (mut low, mut high) = (0.0, out_v);
+    for _ in 0..SOURCE_STEPS {
+        let middle = 0.5 * (low + high);
+        if excess(middle)? > 0.0 {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+// Current, gm and gds of one input device's side against di
+struct InputCurve {
+    step_v: f64,
+    points: Vec<[f64; 3]>,
+}
+
+impl InputCurve {
+    // Linear between points; past the last point the stage has stopped charging di.
+    fn at(&self, di_v: f64) -> Conduction {
+        let position = di_v / self.step_v;
+        let index = position.floor().max(0.0) as usize;
+        let [current_a, gm_s, gds_s] = if index + 1 < self.points.len() {
+            let fraction = position - index as f64;
+            let (low, high) = (self.points[index], self.points[index + 1]);
+            [0, 1, 2].map(|k| low[k] + fraction * (high[k] - low[k]))
+        } else {
+            [0.0; 3]
+        };
+        Conduction { current_a, gm_s, gds_s, gm_id: 0.0 }
+    }
+}
+
+// The input stage at di from VSS up to where the tail node no longer balances inside the
+// tables, which is where di has come within the tables' smallest VSD of it.
+fn input_curve(tables: &Tables, comparator: &Comparator, at: &Condition) -> Result<InputCurve, OffsetError> {
+    let step_v = at.vdd_v / INPUT_POINTS as f64;
+    let width = width_um(&comparator.input_p);
+    let mut points = Vec::new();
+    for index in 0..=INPUT_POINTS {
+        match tail_node(tables, comparator, at, index as f64 * step_v) {
+            Ok((_, point)) => {
+                let current_a = point.id_per_w_a_um * width;
+                let gm_s = point.gm_id_per_v * current_a;
+                points.push([current_a, gm_s, gm_s / point.gm_gds]);
+            }
+            Err(error) if index == 0 => return Err(error),
+            Err(_) => break,
+        }
+    }
+    Ok(InputCurve { step_v, points })
+}
+
+// Tail node while CK is high, where the tail current (gate at VSS) equals the current of
+// both input devices, with VINT = VCM = VDD/2 and both di nodes at di_v.
+fn tail_node(
+    tables: &Tables,
+    comparator: &Comparator,
+    at: &Condition,
+    di_v: f64,
 ) -> Result<(f64, Point), OffsetError> {
     let table = &tables.pfet;
     let (vdd, temp) = (at.vdd_v, at.temp_c);
     let vcm = vdd / 2.0;
-    let di = release_v / 2.0;
     let tail = &comparator.tail_p;
     let input = &comparator.input_p;
     let axes = &table.axes;
@@ -419,18 +815,18 @@ fn input_bias(
 
     // Below the tables' smallest VSD the tail is in deep triode, where its current is
     // taken as proportional to VSD. At ss, 1.0 V, -40 C the tail node sits there.
-    let input_at = |node: f64| lookup(table, temp, input.l_um, node - vcm, node - di, vdd - node);
+    let input_at = |node: f64| lookup(table, temp, input.l_um, node - vcm, node - di_v, vdd - node);
     let excess = |node: f64| -> Result<f64, OffsetError> {
         let vsd = vdd - node;
         let tail_point = lookup(table, temp, tail.l_um, vdd, vsd.max(vds_min), 0.0)?;
         let scale = (vsd / vds_min).min(1.0);
         let input_point = input_at(node)?;
-        let supplied = scale * tail_point.id_per_w_a_um * tail.w_um * tail.fingers as f64;
-        let drawn = 2.0 * input_point.id_per_w_a_um * input.w_um * input.fingers as f64;
+        let supplied = scale * tail_point.id_per_w_a_um * width_um(tail);
+        let drawn = 2.0 * input_point.id_per_w_a_um * width_um(input);
         Ok(supplied - drawn)
     };
 
-    let mut low = vcm.max(di + vds_min).max(vdd - vsb_max);
+    let mut low = vcm.max(di_v + vds_min).max(vdd - vsb_max);
     let mut high = vdd;
     if low >= high {
         return Err(OffsetError::Bias(format!(
