@@ -83,6 +83,20 @@ enum Command {
     },
 
     #[command(
+        about = "Run the offset Monte Carlo of a comparator netlist against the prediction",
+        long_about = "Run the offset Monte Carlo of a comparator netlist against the prediction.\n\n\
+                      Writes benches/offset_mc.sp into DIR with the model header (mismatch \
+                      switched on) and the cells, runs it in one ngspice, reads each sample's \
+                      offset and prints pred_err_pct, mc_sigma_mv, mc_mean_mv and \
+                      pred_sigma_mv. The prediction is the Pelgrom sigma of the sized \
+                      comparator at the given process, VDD and temperature, with the wiring \
+                      capacitance of --wiring on di1, di2, on and op. With --log, an \
+                      earlier run's log is read instead. Any failed sample, garbled line or \
+                      missing input stops the command, and no figure is printed."
+    )]
+    OffsetMc(OffsetMcArgs),
+
+    #[command(
         about = "Sweep the kit's devices at every corner into gm/ID tables",
         long_about = "Sweep the kit's devices at every corner into gm/ID tables.\n\n\
                       Runs one ngspice per corner, side by side, and writes \
@@ -516,6 +530,7 @@ fn run(cli: Cli) -> Result<()> {
             println!("wrote {}", out.display());
         }
         Command::Loop(args) => run_loop(&args)?,
+        Command::OffsetMc(args) => run_offset_mc(&args)?,
         Command::LoopCheck { runs, law, condition, netlist } => {
             use cotilo::sizing::study;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
@@ -638,6 +653,107 @@ impl KitArgs {
         let root = pdk_root.context("PDK_ROOT is not set")?;
         plan::Kit::open(&self.tables, root, &self.matching, &self.law).map_err(anyhow::Error::msg)
     }
+}
+
+// ------------------------------------------------------------------------------
+// Offset Monte Carlo
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, clap::Args)]
+struct OffsetMcArgs {
+    #[arg(long, value_name = "N", help = "Mismatch samples, 2 or more")]
+    samples: usize,
+    #[arg(long, value_name = "N", default_value_t = 1, help = "Seed of the first sample; sample k uses N + k")]
+    seed: u64,
+    #[arg(long, value_name = "NAME", help = "Process corner of the models: tt, ss or ff")]
+    process: String,
+    #[arg(long, value_name = "V", help = "Supply")]
+    vdd: f64,
+    #[arg(long, value_name = "C", allow_negative_numbers = true, help = "Temperature, a tabled one")]
+    temp: f64,
+    #[arg(long, value_name = "FILE", required_unless_present = "log",
+          help = "Model header of the corner ($SIGNOFF_HEADER)")]
+    header: Option<PathBuf>,
+    #[arg(long, value_name = "FILE", required_unless_present = "log",
+          help = "Netlist that defines kd1s_comp ($SIGNOFF_NETLIST)")]
+    netlist: Option<PathBuf>,
+    #[arg(long, value_name = "DIR", required_unless_present = "log",
+          help = "Run folder, for the deck and ngspice.log ($SIGNOFF_DIR)")]
+    dir: Option<PathBuf>,
+    #[arg(long, value_name = "FILE", conflicts_with_all = ["header", "netlist", "dir"],
+          help = "Read this ngspice log of an earlier run instead of running")]
+    log: Option<PathBuf>,
+    #[arg(long, value_name = "FILE",
+          help = "Netlist whose wiring capacitance on di1, di2, on and op the prediction counts [default: none]")]
+    wiring: Option<PathBuf>,
+    #[arg(long, value_name = "FILE", default_value = post::offset_mc::DECK_PATH, help = "Deck template")]
+    deck: PathBuf,
+    #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
+          help = "Sizes written by `cotilo size`")]
+    sizing: PathBuf,
+    #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
+    tables: PathBuf,
+    #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
+          help = "Matching constants written by `make matching`")]
+    matching: PathBuf,
+}
+
+fn run_offset_mc(args: &OffsetMcArgs) -> Result<()> {
+    use cotilo::post::offset_mc;
+    use cotilo::sizing::offset;
+
+    // Prediction first, so that a missing input fails before the long run
+    let sized = plan::Sizing::load(&args.sizing).map_err(anyhow::Error::msg)?;
+    let matching = offset::read_matching(&args.matching)?;
+    let at = offset::Condition { corner: &args.process, vdd_v: args.vdd, temp_c: args.temp };
+    let wiring = match &args.wiring {
+        Some(path) => {
+            let text = cotilo::files::read_text(path).map_err(anyhow::Error::msg)?;
+            offset::parse_wiring(&path.display().to_string(), &text)?
+        }
+        None => offset::Wiring::NONE,
+    };
+    let predicted = offset::breakdown_with_wiring(&sized.comparator, &matching, &args.tables, &at, &wiring)
+        .with_context(|| format!("no prediction at {at}"))?;
+    eprintln!("offset_mc: prediction at {at}\n{predicted}");
+
+    let (file, log) = match &args.log {
+        Some(log) => (log.display().to_string(), cotilo::files::read_text(log).map_err(anyhow::Error::msg)?),
+        None => {
+            let (Some(header), Some(netlist), Some(dir)) = (&args.header, &args.netlist, &args.dir) else {
+                anyhow::bail!("give --header, --netlist and --dir, or --log");
+            };
+            std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the run folder", dir.display()))?;
+            let header_text = cotilo::files::read_text(header).map_err(anyhow::Error::msg)?;
+            let models = offset_mc::mismatch_header(&header.display().to_string(), &header_text)
+                .map_err(anyhow::Error::msg)?;
+            let models_path = dir.join("models.spice");
+            std::fs::write(&models_path, models).with_context(|| models_path.display().to_string())?;
+            let template = cotilo::files::read_text(&args.deck).map_err(anyhow::Error::msg)?;
+            let absolute = |path: &std::path::Path| {
+                std::fs::canonicalize(path).with_context(|| format!("{}: not found", path.display()))
+            };
+            let text = offset_mc::deck(&template, &absolute(&models_path)?, &absolute(netlist)?, args.samples, args.seed)
+                .map_err(anyhow::Error::msg)?;
+            std::fs::write(dir.join("offset_mc.sp"), text).with_context(|| dir.display().to_string())?;
+
+            let start = std::time::Instant::now();
+            let log = cotilo::ngspice::run_batch(dir, "offset_mc.sp").map_err(anyhow::Error::msg)?;
+            let seconds = start.elapsed().as_secs_f64();
+            eprintln!(
+                "offset_mc: {} samples in {seconds:.1} s, {:.2} s a sample",
+                args.samples,
+                seconds / args.samples as f64
+            );
+            (dir.join("ngspice.log").display().to_string(), log)
+        }
+    };
+
+    let samples = offset_mc::parse_samples(&file, &log, args.samples, args.seed).map_err(anyhow::Error::msg)?;
+    let monte_carlo = offset_mc::statistics(&samples).map_err(|message| anyhow::anyhow!("{file}: {message}"))?;
+    let figures = offset_mc::figures(predicted.total_mv, monte_carlo).map_err(anyhow::Error::msg)?;
+    println!("{figures}");
+    Ok(())
 }
 
 // ------------------------------------------------------------------------------

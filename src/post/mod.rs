@@ -1,8 +1,9 @@
 // ==============================================================================
-// mod.rs  Analysis of the modulator's output bits
+// mod.rs  Analysis of bench outputs
 // ==============================================================================
 
 pub mod fft;
+pub mod offset_mc;
 pub mod record;
 
 use thiserror::Error;

@@ -156,6 +156,7 @@ The `cotilo` command has these subcommands.
 | `cotilo size [--design FILE] [--tables DIR] [--matching FILE] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl and the sizing report DIR/kd1s/sizing.md, all three or none |
 | `cotilo predict [--sizing FILE] [--tables DIR] [--matching FILE] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
+| `cotilo offset-mc --samples N --process P --vdd V --temp C (--header F --netlist F --dir DIR \| --log F) [--seed N] [--wiring F]` | the offset Monte Carlo of bench offset_mc in one ngspice, and its sigma against the offset model's prediction, on standard output (doc/offset_model.md) |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 | `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |
