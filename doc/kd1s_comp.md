@@ -88,8 +88,10 @@ first layout, were measured by `make test` at commit ada0428 (extracted) and by 
 | 4.5 um | schematic | 4.42 | 0.0 | 13.3 | |
 | 4.5 um | extracted | 5.50 | -0.06 | 16.5 | sigma 10, window 30 |
 
-The Pelgrom prediction of the sized comparator is 4.00 mV ("Comparator offset model"), 6.5 %
-below the schematic and 21 % below the extracted sigma of 40 samples.
+The first offset model predicted 4.00 mV for the sized comparator, 6.5 % below the schematic and
+21 % below the extracted sigma of 40 samples. The model of commit 01109c1, which follows the latch
+through regeneration, predicts 4.45 mV without wiring and 4.65 mV with the extracted wiring
+("Comparator offset model", section 8).
 
 With one input device shrunk to a quarter of its width (fault input_shrink), the offset window
 of the extracted comparator reads -144.2 mV at 4.89 um (-153.9 mV at 4.5 um), and the row

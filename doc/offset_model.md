@@ -4,28 +4,43 @@
 
 `sizing::offset` predicts the input-referred offset sigma of kd1s_comp at one corner, supply and
 temperature. It combines Pelgrom matching constants taken from the kit's models (section 3) with
-the bias of each device pair, which it finds in the gm/ID tables.
+the weight of each device pair in the decision, which it finds by following the comparator through
+one decision with the gm/ID tables.
 
-While CK is high, the input pair charges di1 and di2 from VSS with nearly constant currents. The
-switches (switch_p) hold on and op at VDD until their gates, di1 and di2, have risen far enough
-for the latch nfet (latch_n) to pull more current than a switch can carry. That happens at the
-release voltage Vrel on di. An input difference dVin changes the two currents by
-dI/I = (gm/ID)in dVin, and both di nodes reach Vrel after about t = C Vrel / I, so at release
-they differ by
+While CK is high, the input pair charges di1 and di2 from VSS. The switches (switch_p) hold on and
+op near VDD until di has risen far enough for the latch nfets (latch_n) to pull more current than
+the switches carry. On and op then fall, the cross-coupled latch regenerates, and di goes on rising
+until the input pair runs out of drain voltage. A mismatch of any pair drives a current difference
+into on and op, and the input does so through the switches, as gm,sw (di1 - di2). Whichever builds
+the larger share of on - op before regeneration has swamped it sets the decision.
 
-    dVdi = (gm/ID)in Vrel dVin,    A = (gm/ID)in Vrel
+The model follows the common mode of di, on and op in time from the rising edge of CK, in steps
+of 1 ps, with the node capacitances of section 4:
 
-A threshold error that moves the release of one side by dV at di is therefore dV/A at the input.
+- di rises at the current of one input device over C(di). The current is that of the input
+  stage solved at the given di, with the tail (gate at VSS) carrying both input devices, VINT =
+  VCM = VDD/2 and the tail in deep triode below the tables' smallest VSD.
+- on and op move at (I(switch) + I(latch_p) - I(latch_n)) / C(on). The latch nfets' source is the
+  node where the latch tail (gate at VDD) carries both latch nfets. A device below the tables'
+  smallest VDS is in deep triode, with its current proportional to VDS.
+- The difference on - op grows at a / Cd(on), where a = gm(latch_n) + gm(latch_p) - gds(switch)
+  - gds(latch_n) - gds(latch_p). A current injected at time t therefore reaches the decision with
+  the weight w(t) = exp(-integral of a / Cd(on) from 0 to t), up to a constant. Early on, the
+  switches hold on and op and the weight grows; once the latch regenerates it falls. The window
+  ends where the weight has fallen 25 e-folds below its peak, and a window that has not ended
+  100 ns after CK rises is an error.
+- The gain A(t) from the input to di1 - di2 follows Cd(di) dA/dt = gm(input) - gds(input) A.
 
-The release voltage is VDD - VSG,sw, where VSG,sw is the gate drive at which the switches of one
-side, at VSD = VDD/2, carry the current of one latch nfet at VGS = VDS = VDD. A first estimate
-that puts the release at VDD - |VT,sw| gives A of about 8.5 at tt, 1.2 V, 27 C, twice the gain
-of 3.9 that a threshold planted on the switches shows (section 4). The latch nfet draws 116 uA
-there, and the switches stop carrying it at VSG = 0.76 V, far above their |VT| of 0.29 V.
+A pair whose threshold is off by dVT drives gm dVT into on at every step. Referred to the input,
+it weighs
 
-The input stage is solved for the tail node voltage at which the tail (gate at VSS) supplies the
-current of both input devices, with VINT = VCM = VDD/2 and di at Vrel/2, halfway through the
-integration. (gm/ID)in is read at that bias.
+    r(pair) = sum of w gm(pair) / sum of w gm(switch) A
+
+over the window. The switch's referral is 1 / A averaged over the window, which is the gain that
+the breakdown reports. The latch nfet's weight is r(latch_n) / r(switch), and likewise for the
+latch pfet. The latch pairs weigh much more than a comparison of currents at the moment the
+switches let go would give, because they keep acting on on - op for nanoseconds after the switches
+are off and di has stopped, while regeneration at the slow corners is slow.
 
 ## 2. Terms
 
@@ -39,30 +54,23 @@ a side. The terms are listed below. The total is their sum in power.
 
 | pair | gm/ID of its current-factor term | referred to the input |
 |---|---|---|
-| input_p | (gm/ID)in at the integration bias | sigma_pair |
-| switch_p | at VSG,sw and VSD = VDD/2 | sigma_pair / A |
-| latch_n | at VGS = VDS = VDD | sigma_pair x (gm/ID)ln / (gm/ID)sw / A |
-| latch_p | none | 0 |
-
-The latch nfet's term follows from the release condition. At release a switch and a latch nfet
-carry the same current, so a threshold error dVT of the latch nfet moves the release on di by
-gm,ln dVT / gm,sw = (gm/ID)ln / (gm/ID)sw x dVT. The latch pfet has VSG = VSD = 0 while on and
-op sit at VDD, so it carries no current and has no first-order term. It acts only after
-regeneration has begun.
+| input_p | at the input stage solved with di at half its value at the window's peak | sigma_pair |
+| switch_p | at the window's peak | sigma_pair x r(switch) |
+| latch_n | at the window's peak | sigma_pair x r(latch_n) |
+| latch_p | at the window's peak | sigma_pair x r(latch_p) |
 
 The model makes these approximations:
 
-- The input and tail currents are constant during the integration, and the di capacitances are
-  equal and linear.
-- Below the tables' smallest VSD of 50 mV the tail is in deep triode, and its current is taken
-  as proportional to VSD. At ss, 1.0 V, -40 C the tail node sits 23 mV below VDD.
-- The latch nfet's source is taken at VSS, and the drop across the latch tail is neglected.
-- The tail, reset, clock, output inverter, set-reset latch and buffer devices carry no term.
-  The tail current is common to both sides, the reset devices are off while CK is high, and the
-  later stages switch full swings.
+- The two sides differ only by small signals about the common mode. The kickback from on and op
+  onto di through the switches' gates is left out.
+- Each node capacitance is a constant, estimated as in section 4, and the junction capacitances
+  of the drawn devices are not counted.
+- The tail, reset, clock, latch tail, output inverter, set-reset latch and buffer devices carry no
+  term. The tail and latch tail currents are common to both sides, the reset devices are off while
+  CK is high, and the later stages switch full swings.
 - A side of n fingers averages n independent draws.
-- The tables give figures per width at W = 2 um, and the input fingers are drawn at 4.5 um, in
-  another width bin.
+- The tables give figures per width at W = 2 um, and the input fingers are drawn at other widths,
+  in another width bin.
 - The constants are measured at tt_mm and 27 C and used at every corner and temperature. The kit
   uses the same mismatch coefficient in every `_mm` section (mismatch_factor = 1), but the
   correlated current-factor term was measured only at 27 C and one bias.
@@ -134,111 +142,260 @@ The two-bias split reads the pfet's A_VT 5% low and its A_beta a third low, beca
 current-factor term that comes with a threshold shift is not the same at both biases, which the
 split assumes. The constants are therefore taken from the model's VTH.
 
-## 4. Verification
+## 4. Node capacitances
 
-### 4.1 Hand calculations and errors
+The window depends on the ratios of four capacitances of one side: di and on in the common mode,
+which set how fast the nodes move, and in the differential mode, which set how fast their
+differences grow. Scaling all four only stretches time. Each gate capacitance is the tables'
+cgg at |VGS| = |VDS| = VDD/2, and the estimate makes three assumptions. A gate splits its
+capacitance evenly between source and drain. The drain of a device that is off carries half of
+that device's cgg at VGS = 0. The half of each latch gate that lies between on and op is not
+charged in the common mode and counts twice in the differential mode.
 
-tests/sizing_offset.rs checks every term against a closed-form calculation on two small tables
-whose ln(ID/W) is linear and whose gm/ID falls linearly with VGS, so that the tables interpolate
-them exactly. The case gives each pair a different sigma, gm/ID and correlation sign, so a
-missing sqrt, a factor of 2, a swapped term or a wrong sign of rho changes the result. The same
-tests cover the inverse, missing and garbled constant files, constants out of range, a
-temperature or length that the tables do not hold, a corner without tables and devices without
-width or fingers.
+| node | common mode | differential mode adds |
+|---|---|---|
+| di | switch_p gates, half of input_p and reset_n at VGS = 0, wiring | twice the wiring between di1 and di2 |
+| on | half of latch_n and latch_p gates, inv_n and inv_p gates, half of switch_p at VGS = 0, wiring | the latch_n and latch_p halves and the wiring between on and op, twice each |
 
-### 4.2 Referral against planted thresholds
+`cotilo size` and `cotilo predict` count no wiring, since the layout follows the sizes. The
+offset_mc bench counts the wiring of the netlist that it simulates (`parse_wiring`): the
+capacitors on di1, di2, on and op, with a net split by resistance extraction (di1__2) taken as its
+net, and each side's figure the mean of the two.
+
+The estimate was checked against capacitances read from an ngspice AC analysis at 10 GHz, with
+di held at 0.45 V and on and op at 1.0 V through inductors, at tt on commit da443d4 on
+2026-12-23. The probe deck is not in the repository. The table gives both, in fF.
+
+| netlist | di, estimate / AC | di differential | on | on differential |
+|---|---|---|---|---|
+| schematic | 31.8 / 26.2 | 31.8 / 25.9 | 13.7 / 13.0 | 28.6 / 26.0 |
+| extracted (wiring counted) | 44.9 / 43.3 | 49.2 / 47.2 | 26.0 / 27.4 | 44.0 / 43.7 |
+
+## 5. Verification
+
+### 5.1 Hand calculations and errors
+
+tests/sizing_offset.rs checks the model against closed-form calculations on two small tables
+whose ln(ID/W) is linear, whose gm/ID falls linearly with VGS and whose cgg is 1 fF/um, so that
+the tables interpolate them exactly. The cases are listed below.
+
+| case | checks |
+|---|---|
+| `referrals_at_a_constant_gain_by_hand` | with a constant gain every referral is gm / (gm,sw A), whatever the weights |
+| `referrals_of_a_growing_gain_by_hand` | a gain A k over weights e^(-a k) refers the switches as (1 - e^(-a)) / (A e^(-a)), which a squared weight or a doubled gain misses by about 2 |
+| `capacitance_by_hand` | the four node capacitances as sums of gate widths, with and without wiring |
+| `wiring_by_hand` | the capacitors of a small netlist summed on di and on, the pairs apart, and a schematic with none |
+| `each_term_matches_a_hand_calculation` | the latch current against the latch tail, the tail node, each pair's VT, current-factor and combined sigma, and the total |
+| `tail_in_deep_triode_balances_by_hand` | the tail current below 50 mV of VSD against the inputs |
+| `window_depends_on_capacitance_ratios` | three times every capacitance leaves the referrals within 1 %, and twice Cd(on) raises the latch nfet's by more than 10 % |
+
+The same file covers the inverse, missing and garbled constant files, constants out of range, a
+window with no input, garbled wiring, a temperature or length that the tables do not hold, a
+corner without tables and devices without width or fingers.
+
+### 5.2 Referral against planted thresholds
 
 A voltage source in series with the gates of one side's devices shifts their threshold exactly.
-With typical models and no mismatch, the offset bench (benches/offset.sp) reads back the shift
-referred to the input. The table gives the referral of a 20 mV shift at tt, 1.2 V, 27 C on the
-committed comparator (input fingers of 4.89 um) from
-`cargo test --release --locked --test sizing_offset -- --nocapture` at commit 68e98a3 with
-the test's comparator taken from the committed netlist, on 2026-12-23.
+With typical models and no mismatch, benches/offset.sp reads back the shift referred to the input.
+The tables give the referral of a 20 mV shift, less the offset read with no shift. The tt column
+of the schematic comes from `cargo test --release --locked --test sizing_offset -- --nocapture`
+at commit 01109c1 on 2026-12-23, and its cases hold the switches within 15 %, the latch nfet
+within 25 % and the latch pfet within 0.05. The other planted figures were read on 2026-12-23 by
+a probe script that is not in the repository, on the netlists of commit da443d4: the committed
+schematic and the extracted netlist of `signoff extract`. The model columns are those of
+section 8.
 
-| pair | model | planted |
-|---|---|---|
-| input_p | 1 | 1.00 (within 5%) |
-| switch_p | 1/A = 0.239 | 0.249 |
-| latch_n | 0.144 | 0.381 |
-| latch_p | 0 | 0.014 |
+The table gives the schematic (comparator with input fingers of 4.89 um).
 
-The gain of the integrating stage is within 4% of the planted figure, and the test
-`switch_referral_against_planted_threshold` holds it within 15%. The latch nfet's term is 2.6
-times too small. Its mismatch keeps acting while on and op fall and regenerate, after the
-switches have let go, and the first-order release condition of section 2 does not see that. The
-latch pfet's planted referral is small, as the model expects, but not zero. The test
-`latch_referrals_from_planted_thresholds` holds the latch pfet within 0.05 of the planted
-referral and the latch nfet within 25 %. The latch nfet case fails and stays in as a listed
-miss (tests/misses.txt, offset_latch_n_referral).
+| pair | tt model | tt planted | ss model | ss planted | ff model | ff planted |
+|---|---|---|---|---|---|---|
+| input_p | 1 | 1.00 | 1 | 1.00 | 1 | 1.00 |
+| switch_p | 0.251 | 0.249 | 0.279 | 0.284 | 0.239 | 0.231 |
+| latch_n | 0.402 | 0.381 | 0.511 | 0.537 | 0.350 | 0.331 |
+| latch_p | 0.032 | 0.014 | 0.049 | 0.026 | 0.030 | 0.012 |
 
-### 4.3 Monte Carlo of the schematic
+The table gives the extracted comparator, with its wiring counted in the model.
 
-The predicted sigma of the comparator with input fingers of 4.5 um at tt, 1.2 V, 27 C is compared
-below with Monte Carlo runs of the schematic. The 40-sample row is the one recorded in the
-comparator report (kd1s_comp: clocked comparator, section 5), which `signoff sim
-signoff/kd1s.toml offset --schematic --samples 40` reproduced to the last digit on commit 187ba24
-on 2026-12-23. The 200-sample row is from the same command with `--samples 200`, run the same
-day, whose first 40 samples are the same draws.
+| pair | tt model | tt planted | ss model | ss planted | ff model | ff planted |
+|---|---|---|---|---|---|---|
+| switch_p | 0.271 | 0.303 | 0.301 | 0.338 | 0.257 | 0.282 |
+| latch_n | 0.468 | 0.552 | 0.605 | 0.772 | 0.403 | 0.476 |
+| latch_p | 0.034 | 0.022 | 0.054 | 0.039 | 0.032 | 0.020 |
 
-| source | sigma (mV) | standard error | model against it |
-|---|---|---|---|
-| model | 4.14 | | |
-| schematic, 40 samples | 4.42 | 11% | -6.3% |
-| schematic, 200 samples | 4.78 | 5% | -13.3% |
+On the schematic the model lies within 7 % of every planted switch and latch nfet referral. On
+the extracted netlist it reads the switches 9 % to 11 % low and the latch nfet 15 % to 22 %
+low, so some of what the layout adds is still missing (section 2). The first model, which compared
+the currents at the moment the switches let go, referred the latch nfet at 0.144 at tt, 0.145 at
+ss and 0.124 at ff.
 
-The model lies within the 25% that the proof row allows against both. The test
-`prediction_at_tt_against_recorded_monte_carlo` holds it to 25% of the recorded 4.42 mV. The
-shortfall against 200 samples comes mostly from the latch nfet. With the planted referral of
-section 4.2 in place of the model's, its term would be 1.8 mV instead of 0.7 mV, and the total
-4.48 mV, 6% below the 200 samples.
+### 5.3 Monte Carlo of the schematic
 
-### 4.4 Sized comparator
+The comparator with input fingers of 4.5 um at tt, 1.2 V, 27 C was run in 40 and 200 schematic
+samples by `signoff sim signoff/kd1s.toml offset --schematic --samples N` on commit 187ba24 on
+2026-12-23 (4.42 mV and 4.78 mV). The model now predicts 4.59 mV for it (commit 01109c1), 3.9 %
+above the 40 samples and 3.9 % below the 200. The test
+`prediction_at_tt_against_recorded_monte_carlo` holds it to 25 % of the recorded 4.42 mV.
 
-`cotilo size` sets the input finger to 4.89 um for a predicted sigma of 4.00 mV at tt. At
-commit 68e98a3 on 2026-12-23 the schematic Monte Carlo (`signoff sim signoff/kd1s.toml offset
---schematic --samples 40`) gave 4.28 mV, 6.5 % above the prediction, and the extracted
-comparator in `signoff run signoff/kd1s.toml` gave 5.09 mV, 21 % above it. The proof row
-compares the prediction with the extracted Monte Carlo, so the latch nfet's missing share and
-the extracted wiring together leave it 4 % inside its 25 %.
+## 6. Monte Carlo bench offset_mc
 
-## 5. Results
+### 6.1 Bench
 
-The breakdown of the comparator with input fingers of 4.5 um (the first layout) at tt, 1.2 V,
-27 C is listed below,
-from the test run of section 4.2 (commit 68e98a3, gm/ID tables with VSB swept to 1.4 V). Each sigma at the gates is that of the pair, and each term at the input is
-one sigma.
+The row proof_offset compares the prediction with a Monte Carlo of the extracted comparator at
+tt, ss and ff. Its bench, offset_mc in signoff/kd1s.toml, is a command that signoff runs once for
+each corner:
 
-| pair | VT (mV) | current factor (mV) | pair at its gates (mV) | weight on di | at the input (mV) |
-|---|---|---|---|---|---|
-| input_p | 4.48 | 0.69 | 3.79 | | 3.79 |
-| switch_p | 9.51 | 3.32 | 6.19 | 1 | 1.51 |
-| latch_n | 5.04 | 0.30 | 4.73 | 0.603 | 0.70 |
-| latch_p | 19.02 | | 19.02 | 0 | 0 |
+    target/release/cotilo offset-mc --samples 60 --seed 1 --process "$SIGNOFF_PROCESS"
+      --vdd "$SIGNOFF_VDD" --temp "$SIGNOFF_TEMP" --header "$SIGNOFF_HEADER"
+      --netlist "$SIGNOFF_NETLIST" --wiring "$SIGNOFF_NETLIST" --dir "$SIGNOFF_DIR"
 
-The operating point behind it is a latch current of 115.5 uA, a switch VSG of 0.763 V, a
-release voltage of 0.437 V, a tail node at 1.049 V and an input VSG of 0.449 V with gm/ID =
-9.37/V, so A = 4.10 and the total is 4.14 mV.
+`cotilo offset-mc` first computes the prediction at the corner's process, VDD and temperature from
+the sizes in build/kd1s/sizing.toml, the tables in build/gmid and designs/matching_tt_mm.txt,
+with the wiring of the simulated netlist. It then writes the corner's model header with the
+kit's mismatch switched on, and the deck benches/offset_mc.sp with the sample count and the first
+seed set, into the run folder, and runs it in one ngspice. Each sample's offset is found as in
+benches/offset.sp, by bisection of VINT - VCM over +/-300 mV in 16 steps, one clock edge a step.
+The command prints the figures below.
 
-The same run gives the corners of the specification below.
+| figure | meaning |
+|---|---|
+| pred_err_pct | abs(predicted - Monte Carlo sigma) / Monte Carlo sigma x 100, the row's figure |
+| mc_sigma_mv | sample sigma of the offsets (n - 1) |
+| mc_mean_mv | mean of the offsets |
+| pred_sigma_mv | predicted sigma |
 
-| corner | VDD (V) | T (C) | input VSG (V) | (gm/ID)in (1/V) | Vrel (V) | A | total (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | 0.449 | 9.37 | 0.437 | 4.10 | 4.14 |
-| ss | 1.0 | -40 | 0.477 | 17.85 | 0.173 | 3.08 | 4.87 |
-| ss | 1.0 | 125 | 0.352 | 9.71 | 0.434 | 4.22 | 4.21 |
-| ff | 1.4 | -40 | 0.518 | 8.50 | 0.496 | 4.21 | 3.99 |
+A sample outside the bracket, a run cut short, a line that does not parse, a seed out of turn,
+samples that all read the same and a missing prediction each stop the command with exit code 1
+and no figure. tests/offset_mc.rs covers each of them.
 
-At ss, 1.0 V, -40 C the switches need 0.83 V of drive to carry the latch current, so di releases
-at 0.17 V, and the latch terms rise to 2.4 mV (switch_p) and 1.0 mV (latch_n) at the input.
+### 6.2 Mismatch redrawn in one ngspice
 
-## 6. Interface
+The kit's mismatch is drawn when ngspice reads the netlist, and `reset` keeps the draw. The deck
+therefore calls `setseed N` and then `mc_source` before each sample, which reads the circuit
+again and draws every device anew. Sample k uses seed 1 + k. signoff gives proof_offset no seed
+of its own, since the row has no samples, so SIGNOFF_SEED is empty and the seeds are fixed in
+the command.
+
+The header that signoff writes holds `.option seed=1`, and mc_source reads that again with every
+sample. The first run of the bench gave 3.70331 mV for all four samples because of it. The
+command therefore drops the seed from the header's options, as well as setting MC_MM_SWITCH to 1,
+which is the only card in which the kit's `_mm` sections differ from the others.
+
+The test `samples_differ_and_a_seed_repeats` runs the schematic at tt twice, with seeds 1 and 2
+and with seeds 2 and 3. On commit cf4d08d on 2026-12-23 it read 2.43072 mV and -1.21307 mV, then
+-1.21307 mV and 0.215148 mV, so the samples differ and seed 2 repeats to the last digit. The
+draws depend on the start-up file that signoff gives ngspice (`set ngbehavior=hsa`): by hand
+without it, seed 1 of the extracted comparator read 1.39618 mV, and under signoff's file
+3.70331 mV. The matching constants of section 3 are the same either way (`make matching`'s deck,
+run under signoff's file on 2026-12-23, printed every constant unchanged).
+
+### 6.3 Sample count and cost
+
+A sample takes 18 transient runs of 9 ns and one reading of the circuit. In the run of section
+6.4 it took 3.98 s at tt, 4.14 s at ss and 4.62 s at ff on one core each, on the extracted netlist,
+while other runs held the machine's other cores. The 200-sample runs took 4.08 s, 4.22 s and
+4.52 s a sample.
+
+60 samples a corner cost about 13 minutes of one core for the three corners, about 6.5 minutes
+on CI's two cores. The spec group, with the 40 samples of the offset rows, took 609 s on two
+cores (`signoff run signoff/kd1s.toml --only spec -j 2`). The sigma of 60 samples has a standard
+error of 9.2 %, against 5.0 % for 200, so a model error above about 15 % can fail the 25 % row by
+chance after the comparator is redrawn.
+
+### 6.4 Results
+
+The table gives the figures of `signoff run signoff/kd1s.toml --only spec -j 2` on commit cf4d08d
+on 2026-12-23, with the extracted comparator of input fingers of 4.89 um. proof_offset passed at
+every corner, with 22.19 % at ss the worst.
+
+| corner | VDD (V) | T (C) | Monte Carlo sigma (mV) | mean (mV) | predicted (mV) | pred_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | 5.464 | -1.08 | 4.650 | 14.90 |
+| ss | 1.0 | 125 | 6.707 | -1.14 | 5.219 | 22.19 |
+| ff | 1.4 | -40 | 4.994 | -1.10 | 4.355 | 12.80 |
+
+The same bench with 200 samples, whose first 60 are the draws above, is given below. The samples
+were drawn by `cotilo offset-mc --samples 200 --seed 1` with the header and netlist that signoff
+writes and its start-up file, on commit da443d4 with the deck as later committed in cf4d08d, on
+2026-12-23. The predictions are those of the same command with `--log` on commit cf4d08d.
+
+| corner | Monte Carlo sigma (mV) | mean (mV) | predicted (mV) | pred_err_pct |
+|---|---|---|---|---|
+| tt | 5.107 | -0.76 | 4.650 | 8.96 |
+| ss | 6.224 | -0.76 | 5.219 | 16.16 |
+| ff | 4.680 | -0.81 | 4.355 | 6.96 |
+
+The 40-sample offset row of the same signoff run read 5.086 mV with a mean of -1.69 mV, as do the
+first 40 of these draws, so the two benches draw alike.
+
+## 7. Attempts
+
+The model was changed in the steps below, each for a physical reason, with no factor fitted to
+the Monte Carlo. The errors are against the 200 samples of section 6.4. Steps 3 and 4 were
+intermediate code and are not in the history. Step 2 is a check and not a model: it puts the
+planted referrals of the extracted comparator (section 5.2) into the sum of section 2, with the
+pair sigmas of the first model.
+
+| step | model | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | switches let go when they carry the latch current at VSD = VDD/2 (first model) | -21.7 % | -34.7 % | -17.6 % |
+| 2 | planted referrals of the extracted comparator in the Pelgrom sum | -4.3 % | -7.6 % | -3.6 % |
+| 3 | decision window, latch nfet source at VSS, no wiring | -14.4 % | -24.1 % | -11.5 % |
+| 4 | as 3, with the extracted wiring | -11.2 % | -20.0 % | -8.9 % |
+| 5 | decision window with the latch tail, no wiring (`cotilo size`, `cotilo predict`) | -12.8 % | -21.3 % | -10.0 % |
+| 6 | as 5, with the extracted wiring (bench offset_mc) | -9.0 % | -16.2 % | -7.0 % |
+
+Step 1 saw the latch nfet only at the moment the switches let go. Step 3 follows the decision in
+time, so the latch pairs act for as long as regeneration takes, which at ss, 1.0 V, 125 C is
+10 ns to 15 ns. Step 4 adds the 15 fF of wiring on each di and the 14 fF on each of on and op, which
+slow the regeneration against the integration. Step 5 puts the latch nfets' source where the latch
+tail carries their current, 0.10 V to 0.14 V above VSS at the three corners, which lowers their
+current and slows the regeneration further. Without the wiring, the 60 draws of the bench read
+26.98 % at ss, over the row's limit, so the proof rests on counting the extracted wiring.
+
+## 8. Results
+
+The breakdown of the sized comparator (input fingers of 4.89 um) with the extracted wiring, as
+`cotilo offset-mc` printed it in the run of section 6.4 (commit cf4d08d, 2026-12-23), is listed
+below. Each sigma at the gates is that of the pair, and each term at the input is one sigma.
+
+| pair | tt at the gates (mV) | tt at the input (mV) | ss at the gates | ss at the input | ff at the gates | ff at the input |
+|---|---|---|---|---|---|---|
+| input_p | 3.652 | 3.652 | 3.672 | 3.672 | 3.587 | 3.587 |
+| switch_p | 6.148 | 1.668 | 6.755 | 2.036 | 5.569 | 1.432 |
+| latch_n | 4.842 | 2.267 | 4.885 | 2.957 | 4.785 | 1.927 |
+| latch_p | 17.603 | 0.601 | 17.208 | 0.928 | 17.720 | 0.576 |
+| total | | 4.650 | | 5.219 | | 4.355 |
+
+The decision windows behind it are listed below.
+
+| corner | gain | latch source (V) | peak (ns) | di at the peak (V) | on at the peak (V) | window (ns) | di, on (fF) | differential (fF) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.687 | 0.112 | 0.30 | 0.512 | 1.050 | 8.4 | 44.9, 26.0 | 49.2, 44.0 |
+| ss | 3.318 | 0.098 | 0.51 | 0.488 | 0.889 | 14.7 | 44.8, 25.4 | 49.1, 42.2 |
+| ff | 3.889 | 0.135 | 0.19 | 0.588 | 1.211 | 4.7 | 46.7, 27.0 | 50.9, 46.3 |
+
+Without wiring, as `cotilo size` and `cotilo predict` see the design, the totals are 4.451 mV at
+tt, 4.897 mV at ss and 4.212 mV at ff (`cotilo offset-mc --log` without `--wiring`, commit
+1b15b2c, 2026-12-23). At ss, 1.0 V, -40 C the window lasts 41 ns and the total is 4.843 mV.
+
+The sizing target of 4.0 mV at tt (designs/kd1s_k8.toml) was met at 4.89 um by the first model.
+With this model `cotilo size` sets the input fingers to 6.46 um (`cotilo size --tables build/gmid
+--out build/probe/size` on commit 01109c1, 2026-12-23), so the netlist, the layout and the
+committed view change with the next `make`.
+
+## 9. Interface
 
 The module's public functions are listed below.
 
 | function | returns |
 |---|---|
 | `read_matching(path)` | `Matching`, the constants of nfet and pfet, from a file of `name = value` lines such as build/matching.txt |
-| `breakdown(&Comparator, &Matching, tables, &Condition)` | `Breakdown`, each pair's `Term`, the gain, the total and the operating point |
+| `breakdown(&Comparator, &Matching, tables, &Condition)` | `Breakdown`, each pair's `Term`, the gain, the total and the operating point, with no wiring |
+| `breakdown_with_wiring(&Comparator, &Matching, tables, &Condition, &Wiring)` | the same with the wiring of an extracted netlist |
+| `parse_wiring(file, text)` | `Wiring`, each side's capacitance on di and on and the couplings between the sides (fF) |
+| `capacitance(&Tables, &Comparator, &Condition, &Wiring)` | `Capacitance`, the node capacitances of section 4 |
+| `decision_window(&Tables, &Comparator, &Condition, &Capacitance)` | `Window`, the steps and the peak of section 1 |
+| `window_referrals(&[Step])` | `Referrals` of the switch, latch nfet and latch pfet |
 | `input_width(&Comparator, &Matching, tables, &Condition, target_mv, l_um, fingers)` | the input finger width (um) whose total sigma is the target |
 
 `Condition` holds the corner, VDD and temperature, and `tables` is the folder of the gm/ID
@@ -246,9 +403,9 @@ tables. The temperature must be a tabled one and every length a tabled length. T
 the other devices as given and searches finger widths from 1.68 um, the input minimum of the
 design rules, to 100 um. A target already met at 1.68 um, or not met at 100 um, is an error that
 names the sigma at that end, never a clamped width. At tt, 1.2 V, 27 C, halving the sigma of the
-kd1s_k8 comparator to 2.07 mV needs fingers of 24.8 um, 5.5 times the area, because the latch
-terms fall only as the gain rises.
+comparator with 4.5 um fingers to 2.30 mV needs fingers of 27.7 um.
 
 A missing constants file is an error that names the file and `make matching`. A garbled or
 missing value, A_VT not above zero, a negative A_beta and rho outside -1 to 1 are errors that
-name the file and the value.
+name the file and the value. A capacitor of the wiring without two nodes and a value, or with a
+value that is not a capacitance, is an error that names the file and the line.
