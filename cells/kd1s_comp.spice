@@ -15,22 +15,22 @@ XTAIL_0   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_1   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_2   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XTAIL_3   tail ckb VDD VDD     sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XINP_0    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_1    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_2    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_3    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_4    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_5    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_6    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINP_7    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_0    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_1    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_2    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_3    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_4    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_5    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_6    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
-XINN_7    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35
+XINP_0    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_1    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_2    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_3    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_4    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_5    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_6    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINP_7    di1 VINT tail VDD    sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_0    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_1    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_2    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_3    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_4    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_5    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_6    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
+XINN_7    di2 VCM tail VDD     sky130_fd_pr__pfet_01v8_lvt W=11.93 L=0.35
 XRST1     di1 ckb VSS VSS      sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 XRST2     di2 ckb VSS VSS      sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 

@@ -205,7 +205,7 @@ enum Command {
         sizing: PathBuf,
         #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH, help = "Decision-time laws")]
         law: PathBuf,
-        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 8.30, allow_negative_numbers = true,
+        #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 6.72, allow_negative_numbers = true,
               help = "Offset sigma of the draws [default: the extracted comparator's]")]
         offset_sigma_mv: f64,
         #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length of the tables, in words")]

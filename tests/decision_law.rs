@@ -430,7 +430,7 @@ fn planted_offset_moves_the_one_millivolt_decisions() {
 }
 
 // The 300 mV figures of the decision-time rows, read back from comp_time's own deck with
-// its input raised from 1 mV to 300 mV. The senses lie within 1 % of each other there at tt,
+// its input raised from 1 mV to 300 mV. The senses lie about 2 % apart there at tt,
 // so this catches a wrong scale or edge, and the 1 mV test catches a swapped sense.
 #[test]
 fn three_hundred_millivolt_decisions_repeat_in_comp_time() {

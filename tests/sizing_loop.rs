@@ -183,14 +183,14 @@ fn return_to_zero_scales_rin_and_shrinks_the_swing() {
     assert!(ratio > 4.0, "held over pulsed swing {ratio}");
 }
 
-// A row whose fit holds is read through the fit; a poor fit (the latch floor, the extracted
-// rise at tt) is read through its measured points.
+// The comparator rows fit ln dv well and are read through the fit; a poor fit (the latch
+// floor) is read through its measured points.
 #[test]
 fn the_law_takes_its_fit_unless_the_fit_is_poor() {
     let laws = decision::read_laws(&Path::new(env!("CARGO_MANIFEST_DIR")).join(decision::LAW_PATH)).unwrap();
     for (condition, netlist, form) in [
         ("ss_m40", "extracted", Form::LogFit),
-        ("tt", "extracted", Form::Measured),
+        ("tt", "schematic", Form::LogFit),
         ("ss_m40", "latch_floor", Form::Measured),
     ] {
         match study::law_delay(&laws, condition, netlist, 1.0).unwrap() {

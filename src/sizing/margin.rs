@@ -13,7 +13,7 @@ use super::study::{self, law_delay, odd_prime_bins, offsets_v, sweep, Base, Poin
 pub const SNDR_LIMIT_DB: f64 = 35.0;
 
 // Offset sigma of the extracted comparator ("kd1s_comp: clocked comparator", section 5)
-pub const EXTRACTED_SIGMA_V: f64 = 8.30e-3;
+pub const EXTRACTED_SIGMA_V: f64 = 6.72e-3;
 
 // Runs behind a share: every odd prime bin of the CI record, 8 tone phases, 8 offset draws
 pub const SHARE_WORDS:  usize = 256;

@@ -301,8 +301,8 @@ pub fn capacitance(
         + wiring.di_ff;
     let cross_ff = 0.5 * (gate(nfet, &comparator.latch_n, half)? + gate(pfet, &comparator.latch_p, half)?);
     let out_ff = cross_ff
-        + gate(nfet, &comparator.inv_n, half)?
-        + gate(pfet, &comparator.inv_p, half)?
+        + gate(nfet, &comparator.nand_n, half)?
+        + gate(pfet, &comparator.nand_p, half)?
         + 0.5 * gate(pfet, &comparator.switch_p, 0.0)?
         + wiring.out_ff;
     Ok(Capacitance {

@@ -113,7 +113,7 @@ signoff/kd1s.limits.toml that they answer are listed below.
 | swing p-p (mV) | median peak-to-peak integrator swing over the 256-word phases | proof_swing |
 | SNDR median / least (dB) | median and least SNDR over 128 tone phases of a 256-word record, as in CI | sndr |
 | SNDR, 2048 words (dB) | median and least SNDR over 32 tone phases of a 2,048-word record, the long form of the crossings run | sndr (kd1s_crossings) |
-| below 35 dB | share of runs below Row 1's limit at the CI record, over 16 tone phases and 8 draws of offsets of 8.30 mV sigma at the tone rule's bin | sndr |
+| below 35 dB | share of runs below Row 1's limit at the CI record, over 16 tone phases and 8 draws of offsets of 6.72 mV sigma at the tone rule's bin | sndr |
 | offset sigma (mV) | Pelgrom sigma of the comparator's input offset | offset, offset_window, proof_offset |
 
 Below the table `make predict` prints the chance that a landing which changes the extracted

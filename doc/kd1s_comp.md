@@ -59,7 +59,7 @@ Each finger is one instance of the netlist.
 |---|---|---|---|---|---|
 | clock_n, clock_p | nfet, pfet | 1.5, 2.0 | 0.15, 0.35 | 2, 1 | clock inverter (ckb) |
 | tail_p | pfet | 2.0 | 0.35 | 4 | input-stage tail |
-| input_p | pfet | 7.2 | 0.35 | 8 each side | input pair |
+| input_p | pfet | 11.93 | 0.35 | 8 each side | input pair |
 | reset_n | nfet | 1.0 | 0.15 | 1 | di1, di2 reset |
 | switch_p | pfet | 2.0 | 0.35 | 3 | latch release |
 | latch_tail_n | nfet | 2.0 | 0.15 | 1 | latch tail |
@@ -68,30 +68,31 @@ Each finger is one instance of the netlist.
 | nand_n | nfet | 2.0 | 0.15 | 1 | set-reset latch, series pair, the latch output at the foot |
 | nand_p | pfet | 2.0 | 0.35 | 2 | set-reset latch, parallel pair |
 
-The input finger grew from 4.89 um to 7.2 um with the shorter latch nfet, because the latch's
-share of the predicted offset rises and the input pair must make up for it. The input width
+The input finger grew from 4.89 um to 11.93 um, because the offset model of "Comparator offset
+model" now carries the latch terms over the decision window and the shorter latch nfet raises
+them, so the input pair must make up for it. The input width
 hardly changes the decision time, since the input devices' own drain capacitance grows with
 their current.
 
 ## 4. Layout
 
 cells/kd1s_comp.tcl draws the cell in Magic with the PDK's device generators and reads every size
-from build/kd1s/sizes.tcl. The cell is 16.84 um wide and 26.85 um high (452.2 um2). The input
+from build/kd1s/sizes.tcl. The cell is 16.84 um wide and 32.19 um high (542.1 um2). The input
 pair is placed as eight two-finger units a side in ABBABAAB order, common-centroid, with di1, di2,
 on and op wired as mirror images. The latch crossings run between the input row and the latch
 rows with no VDD shield beside them, and the two NAND gates sit in the logic rows, the gate on
 op under the op column and the gate on on under the on column. Well and substrate taps run
 under every rail. The pins are placed so that slices abut side by side. The positions below
 were read with KLayout from the GDS that `make layouts` wrote on 2026-12-23 from the sizes of
-this section 3 (input fingers of 7.2 um). The rails and pins above VSS move with the input
+section 3 (input fingers of 11.93 um). The rails and pins above VSS move with the input
 width.
 
 | pin | layer | position (um) |
 |---|---|---|
-| VDD | met1 | rails at y 0.145 to 0.625 and 26.225 to 26.705, full width |
+| VDD | met1 | rails at y 0.145 to 0.625 and 31.565 to 32.045, full width |
 | VSS | met1 | rail at y 7.485 to 7.965, full width |
-| VINT | met2 | y 21.75 to 22.03, full width |
-| VCM | met2 | y 21.33 to 21.61, full width |
+| VINT | met2 | y 27.095 to 27.375, full width |
+| VCM | met2 | y 26.675 to 26.955, full width |
 | CK | met3 | x 0.875 to 1.205, from the top edge |
 | D | met2 | x 8.59 to 8.89, from the bottom edge |
 
@@ -128,22 +129,48 @@ The bench reads a planted offset back within 1 mV and with its sign (tests/offse
 
 benches/comp_time.sp gives the delay from CK to D, both at VDD/2, for an input of 1 mV, with D
 loaded by 20 fF. The fall is the decision for -1 mV after a high decision, the rise the decision
-for +1 mV after a low one. The figures below were made by
-`signoff sim signoff/kd1s.toml comp_time --corner C` (with `--schematic` for the schematic, and
-`--at vdd=1.0 --at temp=-40` for the last row): the schematic and the 4.5 um extracted columns
-at commit 8cb11bf on 2026-12-22, the 4.89 um extracted column at commit 68e98a3 on 2026-12-23.
+for +1 mV after a low one. comp_law (section 7) repeats these two decisions on its first edges
+and goes on to 300 mV.
 
-| corner | VDD (V) | T (C) | schematic, 4.5 um, fall / rise (ns) | extracted, 4.5 um (ns) | extracted, 4.89 um (ns) |
+### 6.1 Rows
+
+The decision time is gated in CI by own rows of the specification on comp_law's figures
+td_fall_1mv_ns, td_rise_1mv_ns, td_fall_300mv_ns and td_rise_300mv_ns, at tt, ss and ff and at ss
+with 1.0 V and -40 C. Their limits are the targets that `cotilo size` sets from the loop model
+("Sizing of the KD1S modulator", section 4): the law scaled by the largest factor at which the
+share of runs below 35 dB stays within one point of that of instant decisions. `cotilo size`
+writes the rows to build/kd1s/decision_rows.toml, `make views` copies them to
+signoff/kd1s_decision.toml, which signoff/kd1s.toml includes, and a rebuilt check holds the two
+equal. A comparator that decides more slowly than its target at any of the four conditions
+fails `signoff run`. The search for the factor stops at 4, which it reaches at tt and ff.
+
+The table gives the limits and the extracted figures of the redrawn cell (input fingers of
+11.93 um) from `make comp-law` on 2026-12-23, in ns, as fall / rise.
+
+| condition | law scale | 1 mV limit | 1 mV figure | 300 mV limit | 300 mV figure |
 |---|---|---|---|---|---|
-| tt | 1.2 | 27 | 1.86 / 1.54 | 3.19 / 2.36 | 3.18 / 2.36 |
-| ss | 1.0 | 125 | 3.42 / 2.79 | 5.91 / 4.41 | 5.90 / 4.41 |
-| ff | 1.4 | -40 | 1.09 / 0.92 | 1.86 / 1.36 | 1.85 / 1.36 |
-| ss | 1.0 | -40 | 3.91 / 3.28 | 6.61 / 5.33 | 6.68 / 5.42 |
+| tt, 1.2 V, 27 C | 4 | 7.586 / 6.671 | 1.960 / 1.728 | 3.562 / 3.761 | 0.967 / 1.041 |
+| ss, 1.0 V, 125 C | 1.719 | 6.170 / 5.207 | 3.688 / 3.124 | 3.013 / 2.932 | 1.893 / 1.881 |
+| ff, 1.4 V, -40 C | 4 | 4.267 / 3.850 | 1.099 / 0.995 | 2.061 / 2.170 | 0.557 / 0.599 |
+| ss, 1.0 V, -40 C | 1.547 | 6.589 / 5.509 | 4.259 / 3.611 | 2.638 / 4.331 | 1.719 / 2.891 |
 
-At ss, 1.0 V and -40 C, where VTH(n) + abs(VTH(p)) is close to VDD, the extracted comparator
-decides a 1 mV input in 6.7 ns, within the 10 ns that CK is high at 50 MHz and a third of the
-clock period. The 127 fF of extracted wiring, much of it the shields around di1, di2, on and op,
-makes the extracted comparator about 1.7 times slower than the schematic.
+### 6.2 Against the earlier cell
+
+The earlier cell (NOR set-reset latch, commit da443d4) decided as below on its extracted
+netlist, in ns, from `make comp-law` at commit 714672d. Its law scale at ss, 1.0 V, -40 C was
+0.656, so it was about 1.5 times too slow there for the loop's margin; the redrawn cell has a
+scale of 1.547 there.
+
+| condition | earlier, 1 mV | redrawn, 1 mV | earlier, 300 mV | redrawn, 300 mV |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 3.177 / 2.361 | 1.960 / 1.728 | 1.738 / 1.457 | 0.967 / 1.041 |
+| ss, 1.0 V, 125 C | 5.902 / 4.413 | 3.688 / 3.124 | 3.356 / 2.744 | 1.893 / 1.881 |
+| ff, 1.4 V, -40 C | 1.849 / 1.356 | 1.099 / 0.995 | 0.996 / 0.841 | 0.557 / 0.599 |
+| ss, 1.0 V, -40 C | 6.679 / 5.421 | 4.259 / 3.611 | 3.372 / 4.473 | 1.719 / 2.891 |
+
+At ss, 1.0 V and -40 C the redrawn cell decides 1 mV in 4.3 ns, under the 5 ns at which the
+rz:2:1 timing retimes the decision, where the earlier cell took 6.7 ns. The extracted wiring
+still makes it about 1.7 times slower than its schematic.
 
 The bench reads a planted delay back (tests/comp_time_bench.rs): an ideal 1 ns line between the
 comparator and D adds 1.00 ns to the fall and to the rise.
@@ -157,8 +184,9 @@ difference of 1, 3, 10, 30, 100 and 300 mV is then decided falling (-dv after a 
 and rising (+dv after a low one), smallest first, on thirteen edges in 265 ns. Each D crossing
 is searched for only up to the next edge, so a decision that goes the wrong way voids the run.
 
-The figures below were made by `make comp-law` at commit cc195f7 on 2026-12-23 (the redrawn
-cell of section 1). It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
+The figures below were made by `make comp-law` on 2026-12-23 on the redrawn cell of section 1
+with input fingers of 11.93 um (the tree of the commit that follows cc195f7 and the merge of
+the offset model). It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
 and, with `--schematic`, on the schematic comparator at tt, ss and ff, and at ss with
 `--at vdd=1.0 --at temp=-40` (ss_m40), two runs at a time. `cotilo law` then writes
 designs/comp_law.tsv from the logs. The law of the earlier cell, measured the same way at commit
@@ -169,36 +197,36 @@ The extracted comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 1.833 | 1.617 | 1.372 | 1.169 | 1.000 | 0.907 |
-| tt, 1.2 V, 27 C | rise | 1.686 | 1.491 | 1.260 | 1.075 | 0.963 | 0.949 |
-| ss, 1.0 V, 125 C | fall | 3.453 | 3.085 | 2.642 | 2.261 | 1.934 | 1.774 |
-| ss, 1.0 V, 125 C | rise | 3.023 | 2.698 | 2.294 | 1.955 | 1.735 | 1.712 |
-| ff, 1.4 V, -40 C | fall | 1.031 | 0.918 | 0.784 | 0.670 | 0.576 | 0.524 |
-| ff, 1.4 V, -40 C | rise | 0.976 | 0.867 | 0.735 | 0.627 | 0.560 | 0.549 |
-| ss, 1.0 V, -40 C | fall | 4.053 | 3.628 | 3.237 | 2.736 | 1.990 | 1.610 |
-| ss, 1.0 V, -40 C | rise | 3.585 | 3.394 | 3.198 | 3.042 | 2.901 | 2.842 |
+| tt, 1.2 V, 27 C | fall | 1.960 | 1.699 | 1.439 | 1.234 | 1.063 | 0.967 |
+| tt, 1.2 V, 27 C | rise | 1.728 | 1.544 | 1.321 | 1.147 | 1.042 | 1.041 |
+| ss, 1.0 V, 125 C | fall | 3.688 | 3.243 | 2.768 | 2.381 | 2.055 | 1.893 |
+| ss, 1.0 V, 125 C | rise | 3.123 | 2.810 | 2.415 | 2.090 | 1.887 | 1.881 |
+| ff, 1.4 V, -40 C | fall | 1.099 | 0.961 | 0.817 | 0.703 | 0.609 | 0.557 |
+| ff, 1.4 V, -40 C | rise | 0.995 | 0.892 | 0.764 | 0.663 | 0.601 | 0.599 |
+| ss, 1.0 V, -40 C | fall | 4.259 | 3.701 | 3.296 | 2.815 | 2.104 | 1.719 |
+| ss, 1.0 V, -40 C | rise | 3.611 | 3.423 | 3.218 | 3.045 | 2.896 | 2.891 |
 
 The schematic comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 1.143 | 1.017 | 0.867 | 0.745 | 0.650 | 0.597 |
-| tt, 1.2 V, 27 C | rise | 1.073 | 0.947 | 0.796 | 0.683 | 0.619 | 0.601 |
-| ss, 1.0 V, 125 C | fall | 2.127 | 1.922 | 1.661 | 1.437 | 1.256 | 1.169 |
-| ss, 1.0 V, 125 C | rise | 1.869 | 1.676 | 1.426 | 1.220 | 1.097 | 1.070 |
-| ff, 1.4 V, -40 C | fall | 0.663 | 0.594 | 0.507 | 0.436 | 0.382 | 0.352 |
-| ff, 1.4 V, -40 C | rise | 0.633 | 0.564 | 0.476 | 0.407 | 0.368 | 0.358 |
-| ss, 1.0 V, -40 C | fall | 2.313 | 2.144 | 1.929 | 1.627 | 1.189 | 0.969 |
-| ss, 1.0 V, -40 C | rise | 2.185 | 2.052 | 1.931 | 1.825 | 1.723 | 1.731 |
+| tt, 1.2 V, 27 C | fall | 1.159 | 1.030 | 0.881 | 0.764 | 0.669 | 0.616 |
+| tt, 1.2 V, 27 C | rise | 1.089 | 0.959 | 0.811 | 0.705 | 0.642 | 0.629 |
+| ss, 1.0 V, 125 C | fall | 2.169 | 1.955 | 1.694 | 1.477 | 1.299 | 1.212 |
+| ss, 1.0 V, 125 C | rise | 1.915 | 1.713 | 1.464 | 1.269 | 1.149 | 1.127 |
+| ff, 1.4 V, -40 C | fall | 0.669 | 0.597 | 0.511 | 0.444 | 0.391 | 0.362 |
+| ff, 1.4 V, -40 C | rise | 0.640 | 0.567 | 0.480 | 0.417 | 0.379 | 0.372 |
+| ss, 1.0 V, -40 C | fall | 2.255 | 2.084 | 1.879 | 1.605 | 1.213 | 1.001 |
+| ss, 1.0 V, -40 C | rise | 2.122 | 1.981 | 1.855 | 1.742 | 1.640 | 1.669 |
 
 The first three edges are those of comp_time. tests/decision_law.rs checks on the schematic at
 tt that comp_time repeats the 1 mV figures within 1 % and, with its input raised to 300 mV,
 the 300 mV figures within 2 % (section 7.3).
 
 From 1 mV to 300 mV the extracted fall shortens by a factor of 1.9 to 2.5 at every condition.
-The rise shortens by a factor of 1.8 at tt, ss and ff, but only from 3.59 ns to 2.84 ns at ss,
+The rise shortens by a factor of 1.7 at tt, ss and ff, but only from 3.61 ns to 2.89 ns at ss,
 1.0 V, -40 C, where the rise is held back by the VCM-side input device (about 0.5 V of gate
-drive), so most of it does not depend on the input. The extracted comparator is 1.5 to 1.8
+drive), so most of it does not depend on the input. The extracted comparator is 1.5 to 1.9
 times slower than the schematic, against 1.5 to 1.7 for the earlier cell.
 
 ### 7.1 Fit
@@ -212,30 +240,31 @@ largest residual as a share of the measured td.
 
 | condition | netlist | sense | t1 (ns) | slope (ns) | largest residual (ns) | share of td |
 |---|---|---|---|---|---|---|
-| tt | extracted | fall | 1.792 | 0.167 | 0.066 | 7.2 % |
-| tt | extracted | rise | 1.625 | 0.136 | 0.099 | 10.5 % |
-| ss | extracted | fall | 3.394 | 0.305 | 0.118 | 6.7 % |
-| ss | extracted | rise | 2.931 | 0.244 | 0.172 | 10.0 % |
-| ff | extracted | fall | 1.011 | 0.091 | 0.035 | 6.6 % |
-| ff | extracted | rise | 0.944 | 0.079 | 0.055 | 10.0 % |
-| ss_m40 | extracted | fall | 4.129 | 0.440 | 0.120 | 5.8 % |
-| ss_m40 | extracted | rise | 3.541 | 0.133 | 0.062 | 2.2 % |
-| tt | schematic | fall | 1.118 | 0.099 | 0.041 | 6.9 % |
-| tt | schematic | rise | 1.032 | 0.086 | 0.060 | 10.1 % |
-| ss | schematic | fall | 2.094 | 0.175 | 0.072 | 6.2 % |
-| ss | schematic | rise | 1.815 | 0.148 | 0.099 | 9.3 % |
-| ff | schematic | fall | 0.649 | 0.056 | 0.024 | 6.7 % |
-| ff | schematic | rise | 0.612 | 0.051 | 0.035 | 9.6 % |
-| ss_m40 | schematic | fall | 2.398 | 0.246 | 0.099 | 6.2 % |
-| ss_m40 | schematic | rise | 2.147 | 0.084 | 0.063 | 3.6 % |
+| tt | extracted | fall | 1.897 | 0.176 | 0.076 | 7.9 % |
+| tt | extracted | rise | 1.668 | 0.128 | 0.101 | 9.7 % |
+| ss | extracted | fall | 3.590 | 0.322 | 0.140 | 7.4 % |
+| ss | extracted | rise | 3.030 | 0.232 | 0.175 | 9.3 % |
+| ff | extracted | fall | 1.067 | 0.097 | 0.041 | 7.4 % |
+| ff | extracted | rise | 0.962 | 0.074 | 0.057 | 9.4 % |
+| ss_m40 | extracted | fall | 4.259 | 0.448 | 0.093 | 4.4 % |
+| ss_m40 | extracted | rise | 3.562 | 0.134 | 0.091 | 3.2 % |
+| tt | schematic | fall | 1.131 | 0.098 | 0.041 | 6.6 % |
+| tt | schematic | rise | 1.044 | 0.084 | 0.062 | 9.8 % |
+| ss | schematic | fall | 2.130 | 0.174 | 0.073 | 6.0 % |
+| ss | schematic | rise | 1.854 | 0.145 | 0.102 | 9.0 % |
+| ff | schematic | fall | 0.654 | 0.055 | 0.024 | 6.7 % |
+| ff | schematic | rise | 0.616 | 0.049 | 0.036 | 9.6 % |
+| ss_m40 | schematic | fall | 2.324 | 0.228 | 0.081 | 4.9 % |
+| ss_m40 | schematic | rise | 2.077 | 0.085 | 0.076 | 4.6 % |
 | ss_m40 | latch_floor | both | 1.139 | 0.221 | 0.359 | 243.4 % |
 | tt | latch_floor | both | 0.287 | 0.045 | 0.024 | 39.6 % |
 
-The log fit holds within 10.5 % of td for every comparator row. The slope shrinks as dv grows,
+The log fit holds within 9.8 % of td for every comparator row. The slope shrinks as dv grows,
 so the fit is high in the middle of the range and low at both ends. For the latch floor the fit
 is poor, and at ss_m40 it gives -0.12 ns at 300 mV. Rows at 10 % and above are flagged by
-`cotilo law`, and stand in tests/misses.txt: the latch rows and four rise rows of the redrawn
-cell. The loop model reads a flagged law in its measured form.
+`cotilo law`, and the latch rows stand in tests/misses.txt. The loop model reads a flagged law
+in its measured form. A first layout of the redrawn cell, with input fingers of 7.2 um, had
+four rise rows between 10.0 % and 10.5 %.
 
 The loop model reads the table through `cotilo::sizing::decision`. `DecisionLaw::td_s` gives the
 log fit, held at its 300 mV value above 300 mV, extended below 1 mV and infinite at 0.
@@ -277,15 +306,48 @@ VDD/2 after tau ln((VDD - dv) / dv) with tau = 100 ps. It reads that time within
 every dv.
 
 The same file reads the figures of the decision-time rows back from a second deck. On the
-redrawn schematic at tt (commit cc195f7, 2026-12-23, the test's decks run directly in
-ngspice) comp_time gives 1.143 ns and 1.073 ns at 1 mV, equal to comp_law's, and with its
-input raised to 300 mV 0.593 ns and 0.603 ns against comp_law's 0.597 ns and 0.601 ns. The
-test holds them within 1 % at 1 mV and 2 % at 300 mV. The two senses lie 7 % apart at 1 mV,
-so a swapped sense fails there, but less than 1 % apart at 300 mV, where the read-back catches
-a factor of 2 and not a swap.
+redrawn schematic at tt (input fingers of 11.93 um, 2026-12-23, the test's decks run directly
+in ngspice) comp_time gives 1.159 ns and 1.089 ns at 1 mV, equal to comp_law's, and with its
+input raised to 300 mV 0.610 ns and 0.632 ns against comp_law's 0.616 ns and 0.629 ns. The
+test holds them within 1 % at 1 mV and 2 % at 300 mV. The two senses lie 6 % apart at 1 mV,
+so a swapped sense fails there, but only 2 % apart at 300 mV, where the read-back catches a
+factor of 2 and not a swap.
 
 signoff runs only the benches that a row of the specification uses, so `signoff run` leaves
 comp_law out, as it does comp_time. One trial of `signoff run signoff/kd1s.toml --only spec`
 on 2026-12-23, with the bench of commit 714672d and a stretch row on comp_law that was not
 committed, took 118 s in the spec check against 104 s without the row. Its comp_law runs took
 13.8 s at tt, 15.2 s at ss and 12.2 s at ff.
+
+## 8. Redesign study
+
+The changes of section 1 were chosen at ss, 1.0 V, -40 C with comp_law's deck run directly in
+ngspice on variants of the netlist, written by a throwaway script that is not kept. Each variant
+carried diffusion areas of W x 0.29 um per finger and the wiring capacitance per net of the
+extracted earlier cell to ground, scaled by a factor. With a factor of 1 the earlier cell read
+6.85 / 5.88 ns at 1 mV and 3.26 / 4.96 ns at 300 mV, against 6.68 / 5.42 ns and 3.37 / 4.47 ns
+extracted. Offsets were read by `signoff sim signoff/kd1s.toml offset --schematic --samples N`
+in a copy of the project whose schematic was the variant, without the wiring. All runs are of
+2026-12-23. The table gives the main steps (fall / rise in ns).
+
+| variant | wiring factor | 1 mV | 300 mV | offset sigma at tt (mV) |
+|---|---|---|---|---|
+| earlier cell | 1 | 6.85 / 5.88 | 3.26 / 4.96 | 4.25 (40 samples) |
+| NAND set-reset latch | 1 | 5.66 / 5.54 | 2.03 / 4.58 | |
+| NAND, switches 2, latch nfet L = 0.5 um | 1 | 3.55 / 3.28 | 1.66 / 2.86 | 12.1 (40 samples) |
+| NAND, switches 3, latch nfet L = 0.7 um | 0.7 | 4.05 / 3.83 | 1.62 / 3.18 | 4.94 (40 samples) |
+| NAND, switches 3, latch nfet L = 0.5 um | 0.7 | 3.61 / 3.41 | 1.51 / 2.93 | 6.25 (40 samples) |
+| NAND, switches 3, latch nfet 2 x 2/1.0 um | 0.7 | 3.98 / 3.73 | 1.66 / 2.95 | 5.64 (40 samples) |
+
+Fewer switch fingers and a shorter latch nfet both release the latch earlier, which speeds the
+decision and lowers the gain in front of the latch's mismatch, so speed is bought with offset.
+The width of the input pair hardly changed the decision time (fingers of 7 um against 4.89 um
+moved it by about 1 %). Inverters and a NOR set-reset latch cost about 0.7 ns on the fall
+against the NAND gates. An output driven through inverters onto a push-pull stage with a keeper
+was 0.2 ns faster falling and 0.25 ns slower rising than the NAND gates, with twice the devices.
+
+On the first layout of the redrawn cell (input fingers of 7.2 um) the time at 1 mV was
+4.91 / 3.79 ns. Dropping the capacitance of each extracted net in turn showed where the time
+went. The wiring of on and op cost about 1.1 ns of the fall, that of di1 and di2 1.2 ns, and
+that of ckb 1.1 ns. A clock nfet of 2 fingers of 1.5 um and the removal of the VDD shields
+beside the latch crossings brought it to 4.05 / 3.59 ns.

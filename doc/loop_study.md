@@ -523,3 +523,25 @@ swing high (28.9 %); this set is the listed miss `loop_rz2_ss_m40_schematic`. Th
 sampling 1 ns after the edge, matched the swing (300.0 mV) but read 39.1 dB, so a later sample
 explains the swing and not all of the SNDR. The comparator's sampling instant at that corner is
 to be measured by the comparator bench.
+
+## 10. Redrawn comparator
+
+The comparator was redrawn for decision time ("kd1s_comp: clocked comparator", sections 1 and 8),
+and its law replaced designs/comp_law.tsv on 2026-12-23. doc/loop_study_tables.md was
+regenerated with the new law and the new offset sigma of 6.72 mV (`cotilo loop-study --sizing
+build/kd1s/sizing.toml --law designs/comp_law.tsv --words 1024 --phases 32`, 72 s on three
+cores). The prose and tables of sections 2 to 9 still quote the earlier law, of commit 714672d,
+which tests/cases/comp_law_da443d4.tsv keeps for the recorded loop cases. The margin tables of
+section 8 (doc/loop_margin_tables.md) were not run again, because `make loop-margin` takes
+about 20 minutes on eight cores.
+
+In the feasibility table at ss, 1.0 V, -40 C, rz:2:1 with the extracted comparator now reads
+the median and least SNDR of instant decisions, and the share of decisions that miss their
+retiming edge falls from 7.85 % to 0.04 %. `cotilo size` puts the law scale of the margin
+targets at 4, 1.719, 4 and 1.547 at tt, ss, ff and ss, 1.0 V, -40 C, against 1.641, 0.875, 2.734
+and 0.656 for the earlier cell, so the comparator is inside the loop's margin at every condition.
+`cotilo predict` gives 39.1 %, 35.2 % and 32.8 % of runs below 35 dB at tt, ss and ff and a
+landing fail chance of 73.5 %, against 30.5 %, 35.9 %, 29.7 % and 68.7 % before. The shares are
+of 128 runs a corner, with a standard error of about 4 points each. With the decision time no
+longer costing share, the offsets set it: the instant-decision share at ss, 1.0 V, -40 C is
+33.8 % at 6.72 mV sigma against 29.1 % at 5.09 mV.

@@ -141,7 +141,7 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 The loop sets two targets for the cells still to be drawn ("KD1S loop study", sections 8.3 and
 8.4). The comparator's decision time at each condition of its law is the largest scale of the
 extracted law at which the share of runs below 35 dB at 256 words (every odd prime bin, 8 tone
-phases, 8 offset draws of 8.30 mV sigma) stays within one point of that of instant decisions.
+phases, 8 offset draws of 6.72 mV sigma) stays within one point of that of instant decisions.
 The spacing tolerance of the pulse-forming phase edges is the largest error of a fixed list
 (0 to 200 ps) whose median SNDR at 1,024 words stays within 1 dB of equal spacing, at ss, 1.0 V,
 -40 C.
