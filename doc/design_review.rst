@@ -430,30 +430,31 @@ reason.
        be applied at that condition.
      - "Simulation and CI budget", section 5.1 (``benches/loop_bits.py --reference``).
    * - W8
-     - The comparator redrawn for speed decides faster at every condition, but its extracted
-       offset sigma rose from 5.09 mV to 8.30 mV at tt over 40 samples (``signoff sim
-       signoff/kd1s.toml offset --samples 40``, 2026-12-23), against 5.21 mV for its
-       schematic. The shorter latch nfet (L = 0.7 um) and the fewer switches release the latch
-       earlier, so the latch's mismatch weighs more at the input, and the extracted wiring on
-       di and on/op adds about a quarter. With the latch nfet at L = 1.0 um the extracted
-       sigma read 6.86 mV and the decision time at ss, 1.0 V, -40 C rose by 0.6 ns to 0.8 ns.
+     - The comparator redrawn for speed decides faster at every condition, but trades offset
+       for it. With its first input width of 7.2 um the extracted offset sigma at tt rose from
+       5.09 mV to 8.30 mV over 40 samples, against 5.21 mV for its schematic (``signoff sim
+       signoff/kd1s.toml offset --samples 40``, 2026-12-23). The shorter latch nfet
+       (L = 0.7 um) and the fewer switches release the latch earlier, so the latch's mismatch
+       weighs more at the input, and the extracted wiring on di and on/op adds about a quarter.
+       With the latch nfet at L = 1.0 um the extracted sigma read 6.86 mV and the decision time
+       at ss, 1.0 V, -40 C rose by 0.6 ns to 0.8 ns.
      - medium
-     - The faster cell is kept. Both variants were sized with their own law and sigma:
-       ``cotilo predict`` put the chance that a landing fails Row 1 at 73.8 % with L = 0.7 um
-       and 76.0 % with L = 1.0 um, against 68.7 % for the earlier cell, all over 128 runs a
-       corner (a standard error of about 4 points on each share). The offset rows hold with
-       less margin than before.
+     - The input pair was widened to 11.93 um by ``cotilo size`` with the offset model of the
+       same issue, which brought the extracted sigma to 6.72 mV (window 21.2 mV). ``cotilo
+       predict`` puts the chance that a landing fails Row 1 at 73.5 %, against 68.7 % for the
+       earlier cell, over 128 runs a corner (a standard error of about 4 points on each share);
+       the decision time no longer costs share, and the offsets now set it.
      - The offset rows in ``signoff run`` (40 samples) and the 200-sample draw of "kd1s_comp:
        clocked comparator", section 5.
    * - W9
      - The NAND set-reset latch sits directly on the latch outputs, so their load depends a
        little on the held decision. A throwaway probe deck (not committed), bisecting the
        offset after a +20 mV and after a -20 mV decision with typical models and no
-       mismatch, read +0.45 mV and -0.48 mV on the schematic at tt, 1.2 V, 27 C, a
-       hysteresis of 0.93 mV. The earlier cell, with inverters between the latch and a NOR
+       mismatch, read +0.45 mV and -0.48 mV on the schematic at tt, 1.2 V, 27 C with input
+       fingers of 7.2 um, a hysteresis of 0.93 mV. The earlier cell, with inverters between the latch and a NOR
        set-reset latch, read no hysteresis within the deck's 0.6 uV step.
      - low
-     - None. The hysteresis is a ninth of the offset sigma and far below the swing of VINT,
+     - None. The hysteresis is a seventh of the offset sigma and far below the swing of VINT,
        and the inverters cost about one gate delay at ss, 1.0 V, -40 C.
      - Not covered by a test; the figure stands in "kd1s_comp: clocked comparator",
        section 5.1.

@@ -130,8 +130,8 @@ fn synthetic_comparator() -> Comparator {
     comparator.latch_tail_n = device(4.0, 1.0, 1);
     comparator.latch_n = device(2.0, 1.0, 1);
     comparator.latch_p = device(1.0, 0.5, 1);
-    comparator.inv_n = device(1.0, 1.0, 1);
-    comparator.inv_p = device(3.0, 0.5, 1);
+    comparator.nand_n = device(1.0, 1.0, 1);
+    comparator.nand_p = device(3.0, 0.5, 1);
     comparator
 }
 
@@ -226,7 +226,7 @@ fn capacitance_by_hand() {
     assert!(close(caps.di_ff, 4.0 + 16.0 + 0.5, 1e-12), "{caps:?}");
     assert_eq!(caps.di_diff_ff, caps.di_ff);
 
-    // on: half of the latch gates (2 + 1 um), the inverter gates (1 + 3 um) and half of
+    // on: half of the latch gates (2 + 1 um), the NAND input gates (1 + 3 um) and half of
     // the switch drains; the latch halves between on and op count twice more when they
     // move apart
     assert!(close(caps.out_ff, 1.5 + 4.0 + 2.0, 1e-12), "{caps:?}");

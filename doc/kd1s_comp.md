@@ -100,30 +100,50 @@ width.
 
 Offset is found by benches/offset.sp, a bisection of the DC input VINT - VCM over +/-300 mV in
 16 steps, one clock edge a step, for one mismatch sample a run. The table gives the figures of
-40 samples at tt (1.2 V, 27 C). The rows at 4.89 um, the sized input, were measured at commit
-68e98a3 on 2026-12-23: the extracted row by `signoff run signoff/kd1s.toml`, the schematic row
-by `signoff sim signoff/kd1s.toml offset --schematic --samples 40`. The rows at 4.5 um, the
-first layout, were measured by `make test` at commit ada0428 (extracted) and by the same
+40 samples at tt (1.2 V, 27 C) unless the row says otherwise. The rows of the redrawn cell
+(NAND set-reset latch) were measured on 2026-12-23 by `signoff sim signoff/kd1s.toml offset
+--samples N` (with `--schematic` for the schematic): the 7.2 um rows on the tree of cc195f7,
+the 11.93 um rows on the tree of b171fa2. The rows of the earlier cell at 4.89 um were measured
+at commit 68e98a3 on 2026-12-23, the extracted row by `signoff run signoff/kd1s.toml`, and the
+rows at 4.5 um, its first layout, by `make test` at commit ada0428 (extracted) and by the same
 `signoff sim` command at commit 92a6f09 (schematic), both on 2026-12-22.
 
-| input finger | netlist | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) | limit |
-|---|---|---|---|---|---|
-| 4.89 um | schematic | 4.28 | 0.02 | 12.9 | |
-| 4.89 um | extracted | 5.09 | -1.69 | 16.9 | sigma 10, window 30 |
-| 4.5 um | schematic | 4.42 | 0.0 | 13.3 | |
-| 4.5 um | extracted | 5.50 | -0.06 | 16.5 | sigma 10, window 30 |
+| cell | input finger | netlist | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) | limit |
+|---|---|---|---|---|---|---|
+| redrawn | 11.93 um | extracted | 6.72 | -1.01 | 21.2 | sigma 10, window 30 |
+| redrawn | 11.93 um | extracted, 200 samples | SIGMA200 | MEAN200 | WIN200 | sigma 10, window 30 |
+| redrawn | 7.2 um | schematic | 5.21 | -0.36 | 16.0 | |
+| redrawn | 7.2 um | extracted | 8.30 | 1.01 | 25.9 | sigma 10, window 30 |
+| earlier | 4.89 um | schematic | 4.28 | 0.02 | 12.9 | |
+| earlier | 4.89 um | extracted | 5.09 | -1.69 | 16.9 | sigma 10, window 30 |
+| earlier | 4.5 um | schematic | 4.42 | 0.0 | 13.3 | |
+| earlier | 4.5 um | extracted | 5.50 | -0.06 | 16.5 | sigma 10, window 30 |
 
-The first offset model predicted 4.00 mV for the sized comparator, 6.5 % below the schematic and
-21 % below the extracted sigma of 40 samples. The model of commit 01109c1, which follows the latch
-through regeneration, predicts 4.45 mV without wiring and 4.65 mV with the extracted wiring
-("Comparator offset model", section 8).
+The redrawn cell trades offset for speed (section 8). At 7.2 um, the first input width of the
+redrawn cell, the extracted sigma was 8.30 mV, and the offset model of "Comparator offset
+model", which `cotilo size` uses, widened the input to 11.93 um for its 4.0 mV target. The
+extracted sigma there is 6.72 mV, within the 10 mV of the specification with a window of
+21.2 mV against 30 mV. The model predicts 4.19 mV at tt for this cell, 38 % below the 60-sample
+Monte Carlo of the offset_mc bench (6.81 mV), so proof_offset stays on the list
+(kd1s:spec:proof_offset, with the figures at tt, ss and ff). On the earlier cell the same model
+held within 15 %, 22 % and 13 % at tt, ss and ff.
 
 With one input device shrunk to a quarter of its width (fault input_shrink), the offset window
-of the extracted comparator reads -144.2 mV at 4.89 um (-153.9 mV at 4.5 um), and the row
-fails, as it must.
+of the extracted comparator reads -94.0 mV at 11.93 um (-144.2 mV for the earlier cell at
+4.89 um), and the row fails, as it must.
 
 The bench reads a planted offset back within 1 mV and with its sign (tests/offset_bench.rs):
 10 mV in series with VINT reads +10.004 mV, and on VCM -10.004 mV.
+
+### 5.1 Hysteresis
+
+The NAND gates of the set-reset latch load on and op a little differently with D high and with
+D low. A throwaway probe deck (not committed) bisected the offset after a +20 mV decision and
+after a -20 mV decision, with typical models and no mismatch, on the schematic at tt, 1.2 V,
+27 C with input fingers of 7.2 um. It read +0.45 mV and -0.48 mV, a hysteresis of 0.93 mV,
+where the earlier cell read none within the deck's 0.6 uV step. The first extracted layout read
++0.27 mV and -0.39 mV. The hysteresis is a seventh of the offset sigma and far below the swing
+of VINT.
 
 ## 6. Decision time
 
@@ -145,7 +165,7 @@ equal. A comparator that decides more slowly than its target at any of the four 
 fails `signoff run`. The search for the factor stops at 4, which it reaches at tt and ff.
 
 The table gives the limits and the extracted figures of the redrawn cell (input fingers of
-11.93 um) from `make comp-law` on 2026-12-23, in ns, as fall / rise.
+11.93 um) from `make comp-law` on 2026-12-23 (tree of b171fa2), in ns, as fall / rise.
 
 | condition | law scale | 1 mV limit | 1 mV figure | 300 mV limit | 300 mV figure |
 |---|---|---|---|---|---|
@@ -185,8 +205,7 @@ and rising (+dv after a low one), smallest first, on thirteen edges in 265 ns. E
 is searched for only up to the next edge, so a decision that goes the wrong way voids the run.
 
 The figures below were made by `make comp-law` on 2026-12-23 on the redrawn cell of section 1
-with input fingers of 11.93 um (the tree of the commit that follows cc195f7 and the merge of
-the offset model). It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
+with input fingers of 11.93 um, from the tree committed as b171fa2. It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
 and, with `--schematic`, on the schematic comparator at tt, ss and ff, and at ss with
 `--at vdd=1.0 --at temp=-40` (ss_m40), two runs at a time. `cotilo law` then writes
 designs/comp_law.tsv from the logs. The law of the earlier cell, measured the same way at commit

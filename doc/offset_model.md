@@ -65,7 +65,7 @@ The model makes these approximations:
   onto di through the switches' gates is left out.
 - Each node capacitance is a constant, estimated as in section 4, and the junction capacitances
   of the drawn devices are not counted.
-- The tail, reset, clock, latch tail, output inverter, set-reset latch and buffer devices carry no
+- The tail, reset, clock, latch tail and set-reset latch devices carry no
   term. The tail and latch tail currents are common to both sides, the reset devices are off while
   CK is high, and the later stages switch full swings.
 - A side of n fingers averages n independent draws.
@@ -155,7 +155,7 @@ charged in the common mode and counts twice in the differential mode.
 | node | common mode | differential mode adds |
 |---|---|---|
 | di | switch_p gates, half of input_p and reset_n at VGS = 0, wiring | twice the wiring between di1 and di2 |
-| on | half of latch_n and latch_p gates, inv_n and inv_p gates, half of switch_p at VGS = 0, wiring | the latch_n and latch_p halves and the wiring between on and op, twice each |
+| on | half of latch_n and latch_p gates, the gates of one NAND input (nand_n and nand_p), half of switch_p at VGS = 0, wiring | the latch_n and latch_p halves and the wiring between on and op, twice each |
 
 `cotilo size` and `cotilo predict` count no wiring, since the layout follows the sizes. The
 offset_mc bench counts the wiring of the netlist that it simulates (`parse_wiring`): the
@@ -326,6 +326,21 @@ writes and its start-up file, on commit da443d4 with the deck as later committed
 
 The 40-sample offset row of the same signoff run read 5.086 mV with a mean of -1.69 mV, as do the
 first 40 of these draws, so the two benches draw alike.
+
+### 6.5 Redrawn comparator
+
+The comparator was then redrawn for decision time ("kd1s_comp: clocked comparator", section 1),
+with a NAND set-reset latch on the latch outputs, three switch fingers and the latch nfet at
+L = 0.7 um, and `cotilo size` widened its input fingers to 11.93 um with this model. The table
+gives the figures of `signoff run signoff/kd1s.toml` on the tree of b171fa2 on 2026-12-23.
+proof_offset misses at every corner, and kd1s:spec:proof_offset stands on the list with these
+figures. The cause has not been analysed yet.
+
+| corner | Monte Carlo sigma (mV) | mean (mV) | predicted (mV) | pred_err_pct |
+|---|---|---|---|---|
+| tt | 6.811 | -0.93 | 4.189 | 38.50 |
+| ss | 8.472 | -0.90 | 5.054 | 40.35 |
+| ff | 5.822 | -0.77 | 3.661 | 37.12 |
 
 ## 7. Attempts
 
