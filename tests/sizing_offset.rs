@@ -606,9 +606,22 @@ fn terms_combine_to_the_measured_gate_sigma() {
 // Built comparator
 // ------------------------------------------------------------------------------
 
+// The earlier cell of the recorded Monte Carlo, at 4.5 um: four switch fingers, the latch
+// nfet at L = 1 um, and output inverters whose gates load on and op as a NAND input of these
+// sizes does
+fn earlier() -> Comparator {
+    let mut comparator = kd1s();
+    comparator.clock_n = device(1.0, 0.15, 1);
+    comparator.switch_p = device(2.0, 0.35, 4);
+    comparator.latch_n = device(2.0, 1.0, 1);
+    comparator.nand_n = device(1.0, 0.15, 1);
+    comparator.nand_p = device(1.0, 0.35, 1);
+    comparator
+}
+
 #[test]
 fn prediction_at_tt_against_recorded_monte_carlo() {
-    let result = breakdown(&kd1s(), &constants(), &built_tables(), &typical())
+    let result = breakdown(&earlier(), &constants(), &built_tables(), &typical())
         .unwrap_or_else(|error| panic!("{error}; run `make tables` first"));
     let error = result.total_mv / RECORDED_SIGMA_MV - 1.0;
     let predicted = result.total_mv;
