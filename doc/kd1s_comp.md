@@ -111,7 +111,7 @@ rows at 4.5 um, its first layout, by `make test` at commit ada0428 (extracted) a
 | cell | input finger | netlist | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) | limit |
 |---|---|---|---|---|---|---|
 | redrawn | 11.93 um | extracted | 6.72 | -1.01 | 21.2 | sigma 10, window 30 |
-| redrawn | 11.93 um | extracted, 200 samples | SIGMA200 | MEAN200 | WIN200 | sigma 10, window 30 |
+| redrawn | 11.93 um | extracted, 200 samples | 6.52 | -0.42 | 20.0 | sigma 10, window 30 |
 | redrawn | 7.2 um | schematic | 5.21 | -0.36 | 16.0 | |
 | redrawn | 7.2 um | extracted | 8.30 | 1.01 | 25.9 | sigma 10, window 30 |
 | earlier | 4.89 um | schematic | 4.28 | 0.02 | 12.9 | |
