@@ -48,6 +48,20 @@ The ports are listed below in the order of the subcircuit.
 | D | output | decision, high for VINT > VCM, held one period |
 | VDD, VSS | supply | 1.0 V to 1.4 V |
 
+D is held for a whole clock period. It changes once, a decision time after the rising edge of
+CK, and keeps its level through CK low, because the set-reset latch holds while on and op sit at
+VDD. It is not a return-to-zero output.
+
+In the rz:2:1 timing of the loop ("KD1S loop study", section 4) the slice's retiming latch
+takes D on the phase edge two intervals (5 ns at 50 MHz) after the comparator's sampling edge
+and holds it until the return-to-zero driver's interval ends one interval later. The slice
+must therefore capture on that edge, with its set-up time counted against the comparator's
+slowest decision: 4.26 ns at 1 mV at ss, 1.0 V, -40 C on the extracted cell (section 6), which
+leaves 0.74 ns. A decision that has not resolved by the edge reads the previous decision, which
+is the held reading (`late_decision = "held"`) that the loop model and the margin targets
+assume. D must be loaded as in the comp_law bench (20 fF) or the slice's bench must time it at
+its own load.
+
 ## 3. Devices
 
 The input finger width is set by `cotilo size` as the least whose Pelgrom sigma at tt, 1.2 V,

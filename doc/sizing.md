@@ -17,22 +17,26 @@ tables and the resistance tables come from `cotilo tables`, and the matching con
 `cotilo predict` prints, at the three corners of the specification, the VCO frequency at
 Vctl = 0.3 V and at VDD, the Vctl that gives 50 MHz, the peak-to-peak swing of VINT at -6 dBFS,
 the SNDR of the loop model and the comparator's offset sigma. `make` runs both. The figures in
-this document were made by `make sizes predict` at commit ef8b939 on 2026-12-23.
+this document were made by `make sizes predict` on 2026-12-23, at commit ef8b939 for section 3
+and on the tree of 1c2dab0 for sections 2, 4, 5 and 6, after the comparator was redrawn
+("kd1s_comp: clocked comparator", section 1).
 
 ## 2. Comparator
 
 The input finger width is the least whose Pelgrom sigma at tt, 1.2 V, 27 C meets the design's
 target, rounded up to 0.01 um. The model and its comparison with Monte Carlo runs are in
-"Comparator offset model". The target of 4.0 mV is half the specification's 10 mV, less the
-quarter that extraction added to the measured sigma of the first layout ("kd1s_comp: clocked
-comparator", section 5) and the share of the latch that the model leaves out. The other
-devices of the comparator are set in the design file, until the loop study sets the decision
-time.
+"Comparator offset model". The target of 4.0 mV was set as half the specification's 10 mV, less
+the quarter that extraction added to the measured sigma of the first layout ("kd1s_comp: clocked
+comparator", section 5) and a share for the latch that the first model left out. The present
+model carries the latch, and the redrawn comparator's extracted sigma of 6.72 mV at tt lies
+about 60 % above the prediction, so the target is kept. The other devices of the comparator
+are set in the design file from decision-time and offset runs ("kd1s_comp: clocked
+comparator", section 8).
 
 | value | chosen |
 |---|---|
-| input finger | W = 4.89 um, L = 0.35 um, 8 fingers a side |
-| predicted sigma | 4.00 mV at tt, 4.06 mV at ss, 3.86 mV at ff |
+| input finger | W = 11.93 um, L = 0.35 um, 8 fingers a side |
+| predicted sigma | 4.00 mV at tt, 4.75 mV at ss, 3.53 mV at ff |
 
 ## 3. V-to-I stage and ring
 
@@ -126,12 +130,12 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 
 | value | chosen |
 |---|---|
-| RC | 3.57 ns |
-| R | 1.2 kOhm |
-| Rin, feedback leg | 9.6 kOhm each |
-| Cint | 2.973 pF, 1,487 um2 |
-| resistor current at 1.2 V | 82.4 uA |
-| swing at ss, 1.0 V, -40 C | 360.5 mV peak to peak |
+| RC | 3.86 ns |
+| R | 1.3 kOhm |
+| Rin, feedback leg | 10.4 kOhm each |
+| Cint | 2.967 pF, 1,484 um2 |
+| resistor current at 1.2 V | 76.1 uA |
+| swing at ss, 1.0 V, -40 C | 359.9 mV peak to peak |
 
 `sizing::swing` keeps the held loop's swing with no delay as a closed-form check of the model
 (VDD T / (4 RC) at zero input).
@@ -141,19 +145,24 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 The loop sets two targets for the cells still to be drawn ("KD1S loop study", sections 8.3 and
 8.4). The comparator's decision time at each condition of its law is the largest scale of the
 extracted law at which the share of runs below 35 dB at 256 words (every odd prime bin, 8 tone
-phases, 8 offset draws of 6.72 mV sigma) stays within one point of that of instant decisions.
+phases, 8 offset draws of 6.72 mV sigma, the extracted comparator's) stays within one point of
+that of instant decisions. The search stops at a scale of 4. The targets are also own rows of
+the specification on the comparator's comp_law bench ("kd1s_comp: clocked comparator",
+section 6.1).
 The spacing tolerance of the pulse-forming phase edges is the largest error of a fixed list
 (0 to 200 ps) whose median SNDR at 1,024 words stays within 1 dB of equal spacing, at ss, 1.0 V,
 -40 C.
 
 | condition | law scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) |
 |---|---|---|---|
-| tt | 1.641 | 4.937 / 3.766 | 2.617 / 2.205 |
-| ss | 0.875 | 4.928 / 3.770 | 2.717 / 2.219 |
-| ff | 2.734 | 4.750 / 3.610 | 2.485 / 2.133 |
-| ss, 1.0 V, -40 C | 0.656 | 4.455 / 3.506 | 2.217 / 2.890 |
+| tt | 4 | 7.586 / 6.671 | 3.562 / 3.761 |
+| ss | 1.719 | 6.170 / 5.207 | 3.013 / 2.932 |
+| ff | 4 | 4.267 / 3.850 | 2.061 / 2.170 |
+| ss, 1.0 V, -40 C | 1.547 | 6.589 / 5.509 | 2.638 / 4.331 |
 
-The pulse-forming edges may be spaced unevenly by up to 150 ps.
+With the earlier comparator's law and offsets of 5.09 mV the scales were 1.641, 0.875, 2.734 and
+0.656 (commit 91d91b0). The pulse-forming edges may be spaced unevenly by up to 200 ps, against
+150 ps with the earlier law.
 
 ## 6. Predictions
 
@@ -166,12 +175,13 @@ decision-time law of each corner ("KD1S loop study", section 1). The share below
 
 | corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | SNDR, 256 words (dB) | SNDR, 2,048 words (dB) | below 35 dB | offset sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 464 | 41.6 / 26.9 | 41.4 / 35.3 | 30.5 % | 4.00 |
-| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 381 | 36.0 / 29.5 | 42.3 / 35.5 | 35.9 % | 4.06 |
-| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 541 | 41.6 / 26.9 | 41.4 / 35.3 | 29.7 % | 3.86 |
+| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 430 | 41.8 / 26.8 | 41.1 / 35.5 | 39.1 % | 4.00 |
+| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 358 | 41.7 / 26.8 | 41.1 / 35.6 | 35.2 % | 4.75 |
+| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 502 | 41.8 / 26.8 | 41.1 / 35.5 | 32.8 % | 3.53 |
 
-At tt and ff every decision settles before its retiming edge and the loop scales with VDD, so
-the SNDR is the same; at ss about 1 % of decisions miss their edge. Without offsets the 256-word
-median is 36.0 to 41.6 dB, but with offset draws 30 % to 36 % of runs read below 35 dB, so a
-landing fails Row 1 at one corner or more with a chance of 68.7 % on a sound design ("KD1S loop
-study", section 8.2). The table was printed by `make predict` at commit 91d91b0 on 2026-12-23.
+With the redrawn comparator the median is 41.7 to 41.8 dB at 256 words at all three corners. With offset draws of 6.72 mV sigma 33 % to 39 %
+of runs read below 35 dB, so a landing fails Row 1 at one corner or more with a chance of 73.5 %
+on a sound design, against 68.7 % for the earlier comparator, whose slower decisions put the ss
+median at 36.0 dB but whose offsets were 5.09 mV ("KD1S loop study", section 10). Each share is
+of 128 runs, with a standard error of about 4 points. The table was printed by `make predict` on
+the tree of 1c2dab0 on 2026-12-23.
