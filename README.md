@@ -143,7 +143,9 @@ The table lists the tools that the flow needs on PATH.
 | python3 with numpy | the test that checks `cotilo post fft` against numpy.fft; `.ci/run` installs Debian's python3-numpy where it is missing |
 
 `signoff` judges what the flow has built: DRC, LVS and extraction of every cell, every row of the
-specification on the extracted netlists, the committed views and the planted faults.
+specification on the extracted netlists, the committed views and the planted faults. The own
+rows of the comparator's decision time (signoff/kd1s_decision.toml, written by `cotilo size`)
+are included beside the locked specification.
 
 ## 3. Commands
 
@@ -239,7 +241,7 @@ The Makefile has these targets besides `make` and `make test`.
 | `make probe` | prints input-device currents at ss, 1.0 V, -40 C |
 | `make loop-check` | runs the loop check bench at eight tone phases into `build/loop_check/` and converts each run into an edge record (doc/loop_check.md), with `TIMING=rz` in the return-to-zero timing, and `CORNER`, `TEMP`, `VDD`, `COMP` and `STEP` for the condition, the comparator netlist and the time step |
 | `make loop-cases CASE=NAME` | copies the records and results of a loop check into `tests/cases/NAME_phaseN.*`, where `cotilo loop-check` and its test read them |
-| `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 70 s) |
+| `make comp-law` | runs comp_law on the extracted and schematic comparator at tt, ss, ff and ss 1.0 V -40 C, and the latch floor, two at a time, then `cotilo law` into designs/comp_law.tsv (about 2 minutes) |
 | `make latch-floor` | prints the decision times of a minimum latch at ss, 1.0 V, -40 C and at tt |
 
 Sign-off compares the committed netlists with the built ones, so a stale view fails CI.
