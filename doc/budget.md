@@ -82,6 +82,9 @@ load.
         RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run
 
 It ended with SIGNOFF OPEN after 10 min 46 s of wall time (646 s). The same run at commit
+1c2dab0, with the redrawn comparator, the offset_mc bench (60 samples at each of tt, ss and ff in
+one ngspice each) and the sixteen decision-time rows on comp_law, took 1,009 s and ended with
+SIGNOFF OPEN; its spec check took 477 s and the faults 163 s. The same run at commit
 376e5e4 took 729 s and ended with SIGNOFF OPEN; it added the margin searches of `cotilo size`
 and the cross-checks at ss, 1.0 V, -40 C. The five table corners took
 11 s to 13 s each, two at a time. The loop model's work adds three parts: the decision-law tests, which run comp_law in
