@@ -232,7 +232,7 @@ fn capacitance_by_hand() {
     assert!(close(caps.out_ff, 1.5 + 4.0 + 2.0, 1e-12), "{caps:?}");
     assert!(close(caps.out_diff_ff, 7.5 + 3.0, 1e-12), "{caps:?}");
 
-    let wiring = Wiring { di_ff: 3.0, di_pair_ff: 1.0, out_ff: 2.0, out_pair_ff: 0.5 };
+    let wiring = Wiring { di_ff: 3.0, di_pair_ff: 1.0, di_tail_ff: 0.0, out_ff: 2.0, out_pair_ff: 0.5 };
     let wired = capacitance(&tables, &comparator, &typical(), &wiring).unwrap();
     assert!(close(wired.di_ff, 23.5, 1e-12), "{wired:?}");
     assert!(close(wired.di_diff_ff, 25.5, 1e-12), "{wired:?}");
@@ -264,6 +264,29 @@ fn wiring_by_hand() {
 
     // A schematic has no wiring.
     assert_eq!(parse_wiring("schematic", common::COMPARATOR).unwrap(), Wiring::NONE);
+}
+
+const TAIL_NETLIST: &str = "\
+.subckt kd1s_comp CK VINT VCM D VDD VSS
+Cw0 di1 tail 3f
+Cw1 tail__3 di2 1e-15
+Cw2 tail VDD 5f
+Cw3 di1 VSS 2f
+.ends kd1s_comp
+";
+
+// A capacitor from di to the tail is di wiring and tail coupling at once; the tail's
+// own capacitors are neither.
+#[test]
+fn tail_coupling_by_hand() {
+    let wiring = parse_wiring("tail.spice", TAIL_NETLIST).unwrap();
+    assert!(close(wiring.di_ff, 0.5 * (3.0 + 2.0 + 1.0), 1e-12), "{wiring:?}");
+    assert!(close(wiring.di_tail_ff, 0.5 * (3.0 + 1.0), 1e-12), "{wiring:?}");
+    assert_eq!((wiring.out_ff, wiring.di_pair_ff), (0.0, 0.0));
+
+    let text = TAIL_NETLIST.replace("Cw2 tail VDD 5f", "Cw2 di2 tail 2q");
+    let error = parse_wiring("tail.spice", &text).unwrap_err();
+    assert!(error.to_string().starts_with("tail.spice:4:"), "{error}");
 }
 
 #[test]
@@ -359,6 +382,7 @@ fn window_depends_on_capacitance_ratios() {
     let times = |factor: f64, caps: &Capacitance| Capacitance {
         di_ff:       factor * caps.di_ff,
         di_diff_ff:  factor * caps.di_diff_ff,
+        di_tail_ff:  factor * caps.di_tail_ff,
         out_ff:      factor * caps.out_ff,
         out_diff_ff: factor * caps.out_diff_ff,
     };
@@ -378,6 +402,65 @@ fn window_depends_on_capacitance_ratios() {
     assert!(slow.latch_n > 1.1 * base.latch_n, "{slow:?} against {base:?}");
 }
 
+// On the synthetic tables the tail node rises 0.1 V for each volt of di, from T0 at di = 0,
+// so di starts where c_di d0 = c_tail (T0 + 0.1 d0 - VCM). The tail-coupled start leaves the
+// input less time to integrate, so every referral rises.
+#[test]
+fn tail_coupling_starts_di_by_hand() {
+    let tables = synthetic_tables();
+    let comparator = synthetic_comparator();
+    let plain = capacitance(&tables, &comparator, &typical(), &Wiring::NONE).unwrap();
+    let caps = |tail_ff: f64| Capacitance {
+        di_ff: 10.0 * plain.di_ff + 10.0,
+        di_diff_ff: 10.0 * plain.di_diff_ff + 10.0,
+        di_tail_ff: tail_ff,
+        out_ff: 10.0 * plain.out_ff,
+        out_diff_ff: 10.0 * plain.out_diff_ff,
+    };
+    let window = |caps: &Capacitance| decision_window(&tables, &comparator, &typical(), caps);
+
+    let none = window(&caps(0.0)).unwrap();
+    assert_eq!(none.start_di_v, 0.0);
+
+    let (vdd, vcm) = (1.2, 0.6);
+    let tail_at_zero = ((0.5_f64 / 64.0).ln() + VGS_P * (vdd + vcm) + VDS_P * vdd) / (VGS_P + 2.0 * VDS_P);
+    let slope = VDS_P / (VGS_P + 2.0 * VDS_P);
+    let coupled = caps(10.0);
+    let expected = 10.0 * (tail_at_zero - vcm) / (coupled.di_ff - 10.0 * slope);
+    let started = window(&coupled).unwrap();
+    println!("start {:.4} V, by hand {expected:.4} V", started.start_di_v);
+    assert!(close(started.start_di_v, expected, 0.01), "{} against {expected}", started.start_di_v);
+
+    let before = window_referrals(&none.steps).unwrap();
+    let after = window_referrals(&started.steps).unwrap();
+    assert!(after.switch > before.switch && after.latch_n > before.latch_n, "{after:?} against {before:?}");
+}
+
+// The coupling to the tail is part of di's capacitance, so it may reach all of it and
+// no more.
+#[test]
+fn tail_coupling_just_inside_and_past_its_limits() {
+    let tables = synthetic_tables();
+    let comparator = synthetic_comparator();
+    let plain = capacitance(&tables, &comparator, &typical(), &Wiring::NONE).unwrap();
+    let base = Capacitance {
+        di_ff: 10.0 * plain.di_ff,
+        di_diff_ff: 10.0 * plain.di_diff_ff,
+        di_tail_ff: 0.0,
+        out_ff: 10.0 * plain.out_ff,
+        out_diff_ff: 10.0 * plain.out_diff_ff,
+    };
+    let window = |tail_ff: f64| {
+        decision_window(&tables, &comparator, &typical(), &Capacitance { di_tail_ff: tail_ff, ..base })
+    };
+    assert!(window(base.di_ff).is_ok());
+    for tail_ff in [base.di_ff * 1.001, -0.001, f64::NAN] {
+        let error = window(tail_ff).err().unwrap_or_else(|| panic!("{tail_ff} fF was taken"));
+        assert!(matches!(error, OffsetError::Window(_)), "{error}");
+        assert!(error.to_string().contains("to the tail"), "{error}");
+    }
+}
+
 // Wiring on on and op slows their regeneration, so the latch terms grow.
 #[test]
 fn wiring_raises_the_latch_terms() {
@@ -385,7 +468,7 @@ fn wiring_raises_the_latch_terms() {
     let comparator = synthetic_comparator();
     let matching = synthetic_matching();
     let plain = breakdown_with(&tables, &comparator, &matching, &typical()).unwrap();
-    let wiring = Wiring { di_ff: 0.0, di_pair_ff: 0.0, out_ff: 4.0, out_pair_ff: 2.0 };
+    let wiring = Wiring { di_ff: 0.0, di_pair_ff: 0.0, di_tail_ff: 0.0, out_ff: 4.0, out_pair_ff: 2.0 };
     let wired = breakdown_wired(&tables, &comparator, &matching, &typical(), &wiring).unwrap();
     println!("{plain}\n{wired}");
     assert!(wired.latch_n.referred_mv > plain.latch_n.referred_mv);

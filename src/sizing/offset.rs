@@ -200,16 +200,19 @@ const INPUT_POINTS: usize = 200;
 pub struct Wiring {
     pub di_ff:       f64,
     pub di_pair_ff:  f64,
+    pub di_tail_ff:  f64,
     pub out_ff:      f64,
     pub out_pair_ff: f64,
 }
 
 impl Wiring {
-    pub const NONE: Wiring = Wiring { di_ff: 0.0, di_pair_ff: 0.0, out_ff: 0.0, out_pair_ff: 0.0 };
+    pub const NONE: Wiring =
+        Wiring { di_ff: 0.0, di_pair_ff: 0.0, di_tail_ff: 0.0, out_ff: 0.0, out_pair_ff: 0.0 };
 }
 
 // The capacitors of a netlist on di1, di2, on and op. A net split by resistance
 // extraction (di1__2) counts as its net. Each side's figure is the mean of the two.
+// A capacitor from di to the tail node is counted in di_ff and again in di_tail_ff.
 pub fn parse_wiring(file: &str, text: &str) -> Result<Wiring, OffsetError> {
     let fail = |line: usize, message: String| OffsetError::Wiring(format!("{file}:{line}: {message}"));
     let side = |node: &str| -> Option<(char, usize)> {
@@ -218,10 +221,12 @@ pub fn parse_wiring(file: &str, text: &str) -> Result<Wiring, OffsetError> {
             "di2" => Some(('d', 1)),
             "on" => Some(('o', 0)),
             "op" => Some(('o', 1)),
+            "tail" => Some(('t', 0)),
             _ => None,
         }
     };
     let (mut di, mut out, mut di_pair, mut out_pair) = ([0.0; 2], [0.0; 2], 0.0, 0.0);
+    let mut di_tail = [0.0; 2];
     for (number, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let is_capacitor = words.first().is_some_and(|word| word.starts_with(['C', 'c']));
@@ -237,11 +242,17 @@ pub fn parse_wiring(file: &str, text: &str) -> Result<Wiring, OffsetError> {
             (Some(('d', a)), Some(('d', b))) if a != b => di_pair += value_ff,
             (Some(('o', a)), Some(('o', b))) if a != b => out_pair += value_ff,
             (first, second) => {
+                let to_tail = matches!(first, Some(('t', _))) || matches!(second, Some(('t', _)));
                 for (kind, index) in [first, second].into_iter().flatten() {
-                    if kind == 'd' {
-                        di[index] += value_ff;
-                    } else {
-                        out[index] += value_ff;
+                    match kind {
+                        'd' => {
+                            di[index] += value_ff;
+                            if to_tail {
+                                di_tail[index] += value_ff;
+                            }
+                        }
+                        'o' => out[index] += value_ff,
+                        _ => {}
                     }
                 }
             }
@@ -250,6 +261,7 @@ pub fn parse_wiring(file: &str, text: &str) -> Result<Wiring, OffsetError> {
     Ok(Wiring {
         di_ff:       0.5 * (di[0] + di[1]),
         di_pair_ff:  di_pair,
+        di_tail_ff:  0.5 * (di_tail[0] + di_tail[1]),
         out_ff:      0.5 * (out[0] + out[1]),
         out_pair_ff: out_pair,
     })
@@ -269,10 +281,12 @@ fn capacitance_ff(word: &str) -> Option<f64> {
 
 // Capacitance of one side's di and on (fF), in the common mode that sets how fast the
 // nodes move and in the differential mode that sets how fast their difference grows.
+// di_tail_ff is the part of di_ff that couples di to the tail node.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Capacitance {
     pub di_ff:       f64,
     pub di_diff_ff:  f64,
+    pub di_tail_ff:  f64,
     pub out_ff:      f64,
     pub out_diff_ff: f64,
 }
@@ -308,6 +322,7 @@ pub fn capacitance(
     Ok(Capacitance {
         di_ff,
         di_diff_ff: di_ff + 2.0 * wiring.di_pair_ff,
+        di_tail_ff: wiring.di_tail_ff,
         out_ff,
         out_diff_ff: out_ff + 2.0 * (cross_ff + wiring.out_pair_ff),
     })
@@ -393,8 +408,8 @@ impl fmt::Display for Breakdown {
         writeln!(f, "gain {:.3}, total {:.3} mV", self.gain, self.total_mv)?;
         writeln!(
             f,
-            "di {:.1} fF ({:.1} fF differential), on {:.1} fF ({:.1} fF differential)",
-            caps.di_ff, caps.di_diff_ff, caps.out_ff, caps.out_diff_ff
+            "di {:.1} fF ({:.1} fF differential, {:.1} fF to the tail), on {:.1} fF ({:.1} fF differential)",
+            caps.di_ff, caps.di_diff_ff, caps.di_tail_ff, caps.out_ff, caps.out_diff_ff
         )?;
         write!(
             f,
@@ -643,6 +658,7 @@ fn term(constants: &Pelgrom, device: &Device, gm_id_per_v: f64, weight: f64, gai
 
 pub struct Window {
     pub steps:          Vec<Step>,
+    pub start_di_v:     f64,
     pub latch_current_a: f64,
     pub latch_source_v: f64,
     pub peak_s:         f64,
@@ -670,10 +686,46 @@ pub fn decision_window(
     let curve = input_curve(tables, comparator, at)?;
     let farads = |ff: f64| ff * 1e-15;
     let (c_di, c_di_diff) = (farads(capacitance.di_ff), farads(capacitance.di_diff_ff));
+    let c_tail = farads(capacitance.di_tail_ff);
     let (c_out, c_out_diff) = (farads(capacitance.out_ff), farads(capacitance.out_diff_ff));
     let dt = WINDOW_STEP_S;
 
-    let (mut di, mut out, mut gain, mut log_weight) = (0.0, vdd, 0.0, 0.0_f64);
+    // While CK is low the input pair pulls the tail node down to about VCM. When CK rises
+    // the tail jumps to its balance and then follows di, and through the wiring between
+    // them it lifts both di nodes alike, which gives di a start that the input has not
+    // integrated. The charge on di is therefore c_di di - c_tail (tail - VCM).
+    if !(capacitance.di_tail_ff >= 0.0 && capacitance.di_tail_ff <= capacitance.di_ff) {
+        return Err(OffsetError::Window(format!(
+            "di couples {:.3} fF to the tail, which is not between 0 and its {:.3} fF",
+            capacitance.di_tail_ff, capacitance.di_ff
+        )));
+    }
+    let start_v = at.vdd_v / 2.0;
+    let charges: Vec<f64> = (0..curve.points.len())
+        .map(|index| {
+            let di_v = index as f64 * curve.step_v;
+            c_di * di_v - c_tail * (curve.tails[index] - start_v)
+        })
+        .collect();
+    if charges.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return Err(OffsetError::Window(format!(
+            "at {at} the charge on di does not rise with di, because the tail node follows it too closely"
+        )));
+    }
+    let di_at = |charge: f64| -> f64 {
+        let last = charges.len() - 1;
+        if charge >= charges[last] {
+            return last as f64 * curve.step_v;
+        }
+        let above = charges.partition_point(|&value| value <= charge).max(1);
+        let (low, high) = (charges[above - 1], charges[above]);
+        let fraction = if high > low { ((charge - low) / (high - low)).clamp(0.0, 1.0) } else { 0.0 };
+        (above as f64 - 1.0 + fraction) * curve.step_v
+    };
+
+    let mut charge = 0.0;
+    let start_di_v = di_at(charge);
+    let (mut di, mut out, mut gain, mut log_weight) = (start_di_v, vdd, 0.0, 0.0_f64);
     let mut steps = Vec::new();
     let mut peak = (f64::NEG_INFINITY, 0, 0.0, 0.0, [0.0; 3]);
     let mut start = None;
@@ -700,6 +752,7 @@ pub fn decision_window(
             let (latch_current_a, latch_source_v) = start.unwrap_or_default();
             return Ok(Window {
                 steps,
+                start_di_v,
                 latch_current_a,
                 latch_source_v,
                 peak_s: peak.1 as f64 * dt,
@@ -715,7 +768,8 @@ pub fn decision_window(
         let regeneration = latch_n.gm_s + latch_p.gm_s - switch.gds_s - latch_n.gds_s - latch_p.gds_s;
         let drive = switch.current_a + latch_p.current_a - latch_n.current_a;
         let load = switch.gds_s + latch_n.gm_s + latch_n.gds_s + latch_p.gm_s + latch_p.gds_s;
-        di = (di + dt * input.current_a / c_di).min(vdd);
+        charge += dt * input.current_a;
+        di = di_at(charge).min(vdd);
         gain += dt * (input.gm_s - input.gds_s * gain) / c_di_diff;
         // Backward Euler in the common mode, since the switches in deep triode hold on
         // and op with a time constant shorter than the step.
@@ -758,6 +812,7 @@ fn latch_source(
 struct InputCurve {
     step_v: f64,
     points: Vec<[f64; 3]>,
+    tails:  Vec<f64>,
 }
 
 impl InputCurve {
@@ -781,19 +836,20 @@ impl InputCurve {
 fn input_curve(tables: &Tables, comparator: &Comparator, at: &Condition) -> Result<InputCurve, OffsetError> {
     let step_v = at.vdd_v / INPUT_POINTS as f64;
     let width = width_um(&comparator.input_p);
-    let mut points = Vec::new();
+    let (mut points, mut tails) = (Vec::new(), Vec::new());
     for index in 0..=INPUT_POINTS {
         match tail_node(tables, comparator, at, index as f64 * step_v) {
-            Ok((_, point)) => {
+            Ok((tail_v, point)) => {
                 let current_a = point.id_per_w_a_um * width;
                 let gm_s = point.gm_id_per_v * current_a;
                 points.push([current_a, gm_s, gm_s / point.gm_gds]);
+                tails.push(tail_v);
             }
             Err(error) if index == 0 => return Err(error),
             Err(_) => break,
         }
     }
-    Ok(InputCurve { step_v, points })
+    Ok(InputCurve { step_v, points, tails })
 }
 
 // Tail node while CK is high, where the tail current (gate at VSS) equals the current of
