@@ -123,10 +123,12 @@ The redrawn cell trades offset for speed (section 8). At 7.2 um, the first input
 redrawn cell, the extracted sigma was 8.30 mV, and the offset model of "Comparator offset
 model", which `cotilo size` uses, widened the input to 11.93 um for its 4.0 mV target. The
 extracted sigma there is 6.72 mV, within the 10 mV of the specification with a window of
-21.2 mV against 30 mV. The model predicts 4.19 mV at tt for this cell, 38 % below the 60-sample
-Monte Carlo of the offset_mc bench (6.81 mV), so proof_offset stays on the list
-(kd1s:spec:proof_offset, with the figures at tt, ss and ff). On the earlier cell the same model
-held within 15 %, 22 % and 13 % at tt, ss and ff.
+21.2 mV against 30 mV. The model, which now counts how the wiring between di and the tail node
+lifts di when CK rises, predicts 4.65 mV at tt for this cell, 32 % below the 60-sample Monte
+Carlo of the offset_mc bench (6.81 mV), so proof_offset stays on the list
+(kd1s:spec:proof_offset, with the figures at tt, ss and ff). "Comparator offset model", section
+10, gives the analysis. On the earlier cell the model held within 15 %, 22 % and 13 % at tt, ss
+and ff.
 
 With one input device shrunk to a quarter of its width (fault input_shrink), the offset window
 of the extracted comparator reads -94.0 mV at 11.93 um (-144.2 mV for the earlier cell at

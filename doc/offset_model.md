@@ -17,9 +17,14 @@ the larger share of on - op before regeneration has swamped it sets the decision
 The model follows the common mode of di, on and op in time from the rising edge of CK, in steps
 of 1 ps, with the node capacitances of section 4:
 
-- di rises at the current of one input device over C(di). The current is that of the input
-  stage solved at the given di, with the tail (gate at VSS) carrying both input devices, VINT =
-  VCM = VDD/2 and the tail in deep triode below the tables' smallest VSD.
+- di rises with the charge that one input device has delivered, which equals
+  C(di) di - C(di, tail) (V(tail) - VCM). The current is that of the input stage solved at the
+  given di, with the tail (gate at VSS) carrying both input devices, VINT = VCM = VDD/2 and the
+  tail in deep triode below the tables' smallest VSD. V(tail) is the tail node of the same
+  solution. While CK is low the input pair pulls the tail node down to about VCM, so when CK
+  rises the tail's jump to its balance lifts both di nodes through the wiring between di and
+  the tail, C(di, tail), before the input has integrated anything (section 10.3). The
+  schematic has no such wiring, and di then starts at 0 and rises at the current over C(di).
 - on and op move at (I(switch) + I(latch_p) - I(latch_n)) / C(on). The latch nfets' source is the
   node where the latch tail (gate at VDD) carries both latch nfets. A device below the tables'
   smallest VDS is in deep triode, with its current proportional to VDS.
@@ -160,7 +165,10 @@ charged in the common mode and counts twice in the differential mode.
 `cotilo size` and `cotilo predict` count no wiring, since the layout follows the sizes. The
 offset_mc bench counts the wiring of the netlist that it simulates (`parse_wiring`): the
 capacitors on di1, di2, on and op, with a net split by resistance extraction (di1__2) taken as its
-net, and each side's figure the mean of the two.
+net, and each side's figure the mean of the two. A capacitor between di and the tail node is
+counted in C(di) like any other and also kept apart as C(di, tail), which section 1 uses in the
+common mode. The extracted redrawn cell has 13.9 fF of it on each side, from the drain and
+source metal of the input fingers.
 
 The estimate was checked against capacitances read from an ngspice AC analysis at 10 GHz, with
 di held at 0.45 V and on and op at 1.0 V through inductors, at tt on commit da443d4 on
@@ -185,6 +193,9 @@ the tables interpolate them exactly. The cases are listed below.
 | `referrals_of_a_growing_gain_by_hand` | a gain A k over weights e^(-a k) refers the switches as (1 - e^(-a)) / (A e^(-a)), which a squared weight or a doubled gain misses by about 2 |
 | `capacitance_by_hand` | the four node capacitances as sums of gate widths, with and without wiring |
 | `wiring_by_hand` | the capacitors of a small netlist summed on di and on, the pairs apart, and a schematic with none |
+| `tail_coupling_by_hand` | capacitors from di to the tail node (one of them on a split net) counted in C(di) and in C(di, tail), the tail's own capacitor in neither, a garbled value refused with its line |
+| `tail_coupling_starts_di_by_hand` | with a tail node that rises 0.1 V a volt of di, di starts at C(di, tail) (T0 - VCM) / (C(di) - 0.1 C(di, tail)), which a doubled coupling misses by 2, and every referral rises |
+| `tail_coupling_just_inside_and_past_its_limits` | a coupling equal to C(di) is taken, and one 0.1 % above it, a negative one and NaN are refused |
 | `each_term_matches_a_hand_calculation` | the latch current against the latch tail, the tail node, each pair's VT, current-factor and combined sigma, and the total |
 | `tail_in_deep_triode_balances_by_hand` | the tail current below 50 mV of VSD against the inputs |
 | `window_depends_on_capacitance_ratios` | three times every capacitance leaves the referrals within 1 %, and twice Cd(on) raises the latch nfet's by more than 10 % |
@@ -334,7 +345,7 @@ with a NAND set-reset latch on the latch outputs, three switch fingers and the l
 L = 0.7 um, and `cotilo size` widened its input fingers to 11.93 um with this model. The table
 gives the figures of `signoff run signoff/kd1s.toml` on the tree of b171fa2 on 2026-12-23.
 proof_offset misses at every corner, and kd1s:spec:proof_offset stands on the list with these
-figures. The cause has not been analysed yet.
+figures. Section 10 gives the analysis.
 
 | corner | Monte Carlo sigma (mV) | mean (mV) | predicted (mV) | pred_err_pct |
 |---|---|---|---|---|
@@ -407,7 +418,7 @@ The module's public functions are listed below.
 | `read_matching(path)` | `Matching`, the constants of nfet and pfet, from a file of `name = value` lines such as build/matching.txt |
 | `breakdown(&Comparator, &Matching, tables, &Condition)` | `Breakdown`, each pair's `Term`, the gain, the total and the operating point, with no wiring |
 | `breakdown_with_wiring(&Comparator, &Matching, tables, &Condition, &Wiring)` | the same with the wiring of an extracted netlist |
-| `parse_wiring(file, text)` | `Wiring`, each side's capacitance on di and on and the couplings between the sides (fF) |
+| `parse_wiring(file, text)` | `Wiring`, each side's capacitance on di and on, the couplings between the sides and the coupling of di to the tail node (fF) |
 | `capacitance(&Tables, &Comparator, &Condition, &Wiring)` | `Capacitance`, the node capacitances of section 4 |
 | `decision_window(&Tables, &Comparator, &Condition, &Capacitance)` | `Window`, the steps and the peak of section 1 |
 | `window_referrals(&[Step])` | `Referrals` of the switch, latch nfet and latch pfet |
@@ -423,4 +434,145 @@ comparator with 4.5 um fingers to 2.30 mV needs fingers of 27.7 um.
 A missing constants file is an error that names the file and `make matching`. A garbled or
 missing value, A_VT not above zero, a negative A_beta and rho outside -1 to 1 are errors that
 name the file and the value. A capacitor of the wiring without two nodes and a value, or with a
-value that is not a capacitance, is an error that names the file and the line.
+value that is not a capacitance, is an error that names the file and the line. A coupling of di
+to the tail that is negative or larger than C(di) is an error of the window.
+
+## 10. Redrawn comparator
+
+### 10.1 Planted shifts
+
+Two probes shift the threshold of one side's devices of a group by +20 mV and by -20 mV, and
+the referral is the difference of the two offsets over 40 mV, which cancels the offset and the
+hysteresis of the NAND set-reset latch. The gate probe puts a source in series with the gates,
+as in section 5.2. The threshold probe gives the devices a copy of the kit's lvt subcircuit
+with one added instance parameter in its delvto expression. The kit's `_mm` mismatch of these
+devices is a single delvto draw per device, with a sigma of 10.89 mV um (pfet) and 5.456 mV um
+(nfet) over sqrt(W L), so the threshold probe reads what the Monte Carlo draws. The two differ
+because a delvto shift moves the current less than the same shift of the gate (section 3.2).
+
+Both probes ran under signoff's corner headers and start-up file, with typical models, on
+cells/kd1s_comp.spice and on the netlist of `signoff extract signoff/kd1s.toml kd1s_comp`, both
+of the tree of fe70e4e (input fingers of 11.93 um), on 2026-12-23, by a probe script that is not
+in the repository. The table gives the gate referrals, with the model's referrals (1 / gain and
+weight / gain) before and after attempt 1 of section 10.4.
+
+| pair | netlist | tt planted | tt model before / after | ss planted | ss model before / after | ff planted | ff model before / after |
+|---|---|---|---|---|---|---|---|
+| input_p | schematic | 1.000 | 1 | 1.000 | 1 | 0.992 | 1 |
+| switch_p | schematic | 0.270 | 0.257 / 0.257 | 0.303 | 0.283 / 0.283 | 0.236 | 0.232 / 0.232 |
+| latch_n | schematic | 0.526 | 0.486 / 0.486 | 0.702 | 0.618 / 0.618 | 0.443 | 0.403 / 0.403 |
+| latch_p | schematic | 0.009 | 0.018 / 0.018 | 0.017 | 0.028 / 0.028 | 0.023 | 0.017 / 0.017 |
+| input_p | extracted | 1.000 | 1 | 1.000 | 1 | 1.001 | 1 |
+| switch_p | extracted | 0.347 | 0.270 / 0.308 | 0.377 | 0.296 / 0.330 | 0.325 | 0.243 / 0.277 |
+| latch_n | extracted | 0.719 | 0.525 / 0.611 | 0.943 | 0.677 / 0.765 | 0.603 | 0.431 / 0.502 |
+| latch_p | extracted | 0.015 | 0.018 / 0.022 | 0.026 | 0.030 / 0.035 | 0.014 | 0.018 / 0.022 |
+
+The NAND gates, the reset nfets, the tail, the latch tail and the clock inverter were planted
+the same way. On the NAND input devices (nand_n, nand_p, and those whose gates are D and db) no
+referral reached 0.026, and on the others none reached 0.031, and most read within the
+bisection's scatter of about 0.5 mV. At the kit's sigmas all of these groups together add
+0.12 mV, 0.15 mV and 0.27 mV in power at tt, ss and ff on the extracted netlist, and at most
+0.77 mV on the schematic (ff), where the scatter dominates. The NAND gates therefore add no term that the model
+lacks, and their load is already counted in C(on).
+
+The threshold probe gives the terms at the input of the table below (mV), each the referral
+times the kit's sigma of the pair. Their sum in power is the sigma of the population that the
+Monte Carlo samples.
+
+| netlist | corner | input_p | switch_p | latch_n | latch_p | all groups |
+|---|---|---|---|---|---|---|
+| schematic | tt | 2.36 | 2.00 | 3.56 | 0.11 | 4.72 |
+| schematic | ss | 2.39 | 2.50 | 4.68 | 0.26 | 5.83 |
+| schematic | ff | 2.19 | 1.56 | 3.10 | 0.05 | 4.18 |
+| extracted | tt | 2.36 | 2.47 | 4.86 | 0.21 | 5.95 |
+| extracted | ss | 2.40 | 2.98 | 6.29 | 0.41 | 7.38 |
+| extracted | ff | 2.32 | 1.97 | 4.19 | 0.17 | 5.18 |
+
+### 10.2 Monte Carlo against the planted sum
+
+The delvto of every device was read back from ngspice for seeds 1 to 60, drawn as the bench
+draws them, and each sample's offset was predicted as the sum of each device's shift times its
+group's threshold referral, divided among the group's fingers. Against the 60 samples of
+`cotilo offset-mc --samples 60 --seed 1` at tt (tree of fe70e4e, 2026-12-23, the extracted run
+equal to the signoff row to the last digit) the sum reads as follows.
+
+| netlist | Monte Carlo sigma (mV) | sum of the planted terms, same draws (mV) | correlation | rms difference (mV) |
+|---|---|---|---|---|
+| schematic | 4.154 | 4.164 | 1.000 | 0.08 |
+| extracted | 6.811 | 6.818 | 0.999 | 0.25 |
+
+The offset is linear in the draws, and the four pairs of section 2 carry all of it, so the
+model's form can describe the redrawn cell. The draws of seeds 1 to 60 happen to fall 12 %
+below the population on the schematic and 14 % above it on the extracted netlist, and the
+extracted 200 samples of "kd1s_comp: clocked comparator", section 5, read 6.52 mV, 10 % above.
+Because ss and ff reuse the same draws, the three corners of proof_offset read high together.
+A model equal to the population of section 10.1 would read 12.7 %, 12.9 % and 11.0 % at tt, ss
+and ff.
+
+### 10.3 Where the wiring acts
+
+Single classes of capacitors were removed from the extracted netlist and the gate probe rerun
+at tt (same tree and date).
+
+| netlist | switch_p | latch_n |
+|---|---|---|
+| extracted | 0.347 | 0.719 |
+| without di to tail (13.9 fF a side) | 0.280 | 0.599 |
+| without di1 to di2 and on to op | 0.327 | 0.669 |
+| without di1 to on and di2 to op | 0.344 | 0.678 |
+| without any wiring capacitor | 0.261 | 0.489 |
+| without the drawn junctions (ad, as, pd, ps) | 0.378 | 0.820 |
+
+The coupling between di and the tail weighs most. A transient of the extracted cell at tt with
+no mismatch shows why. While CK is low the tail node sits at 0.648 V, 48 mV above VCM. It
+reaches 0.97 V about 0.3 ns after CK rises, and through the coupling it lifts di while the
+input has integrated little, so the switches let go at a lower gain. The junctions of the drawn devices, which the model leaves out, lower the referrals, so they do not
+explain the shortfall.
+
+### 10.4 Attempts
+
+Each attempt changed one term for the physical reason given. The Monte Carlo figures are the 60
+samples of the signoff row of section 6.5, and the predictions are those of `cotilo offset-mc
+--log` on the logs of that run, with the wiring of its netlist, on 2026-12-23.
+
+| attempt | change | tree | tt | ss | ff | pred_err_pct tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 0 | model of section 1 before the change | fe70e4e | 4.189 | 5.054 | 3.661 | 38.50 / 40.35 / 37.12 |
+| 1 | di starts on the charge that the tail couples into it (section 1) | 3d777c7 | 4.651 | 5.559 | 4.008 | 31.72 / 34.38 / 31.16 |
+| 2 | as 1, with each pair's current-factor term at its gm/ID over the window | 3d777c7 and a change not committed | 4.736 | 5.630 | 4.081 | 30.46 / 33.55 / 29.90 |
+
+`signoff run signoff/kd1s.toml --only spec -j 3` on the tree of 3d777c7 (2026-12-23, 340 s for
+the spec group) read 31.72 %, 34.38 % and 31.16 % for proof_offset, the figures of attempt 1,
+and the offset row 6.72 mV over its 40 samples.
+
+Attempt 1 is kept. It closes a third to a half of the gap between the model's and the planted
+switch and latch nfet referrals of the extracted netlist at every corner, and it leaves the
+schematic's prediction unchanged.
+Attempt 2 weighs a pair's current-factor difference, which drives I dbeta/beta into on at every
+step, by the weighted sum of the current over the window instead of by gm/ID at the window's
+peak. It moves the switches' gm/ID from 3.00 to 3.43 at tt. The threshold probe gives the
+switches a delvto referral of 0.67 times their gate referral (extracted, tt), which corresponds
+to a gm/ID of about 4.3 in the combination of section 2, so the step goes the right way but
+covers less than half of the gap. Attempt 2 changes the input finger that `cotilo size` picks
+(section 10.5), and it still misses the row, so it is not committed.
+
+The terms still missing at tt on the extracted netlist, against section 10.1, are listed below.
+
+| pair | model after attempt 1 (mV) | planted (mV) | referral | pair sigma |
+|---|---|---|---|---|
+| switch_p | 1.76 | 2.47 | 0.308 against 0.347 | 5.70 mV against 7.10 mV |
+| latch_n | 3.55 | 4.86 | 0.611 against 0.719 | 5.80 mV against 6.76 mV |
+
+The pair sigmas compare the model's with the threshold referral over the gate referral times
+the kit's sigma. For the latch nfet, 7.7 % of its gap is the constant of section 3.2, which is
+the estimate of 200 pairs, and the rest is that a delvto shift moves the latch nfet's current
+more than a gate shift (by 3.7 %), where the model's correlated current-factor term makes it
+less. To hold against these draws the prediction must reach 5.11 mV, 6.35 mV and 4.37 mV at
+tt, ss and ff, which needs most of these gaps of 13 % to 25 % closed, so the row stays on the
+list.
+
+### 10.5 Sizing
+
+`cotilo size --tables build/gmid --out DIR` on 2026-12-23 picks input fingers of 11.93 um with
+attempt 1 (commit 3d777c7), the same as before, because the schematic that the sizing sees has
+no wiring to the tail. With attempt 2 it picks 12.35 um. The committed comparator is unchanged.
