@@ -522,12 +522,13 @@ at tt (same tree and date).
 | without di1 to on and di2 to op | 0.344 | 0.678 |
 | without any wiring capacitor | 0.261 | 0.489 |
 | without the drawn junctions (ad, as, pd, ps) | 0.378 | 0.820 |
+| clock inverter replaced by an ideal ckb source | 0.345 | 0.715 |
 
 The coupling between di and the tail weighs most. A transient of the extracted cell at tt with
 no mismatch shows why. While CK is low the tail node sits at 0.648 V, 48 mV above VCM. It
 reaches 0.97 V about 0.3 ns after CK rises, and through the coupling it lifts di while the
 input has integrated little, so the switches let go at a lower gain. The junctions of the drawn devices, which the model leaves out, lower the referrals, so they do not
-explain the shortfall.
+explain the shortfall, and neither does the delay of ckb behind CK.
 
 ### 10.4 Attempts
 
