@@ -448,9 +448,10 @@ as in section 5.2. The threshold probe gives the devices a copy of the kit's lvt
 with one added instance parameter in its delvto expression. The kit's `_mm` mismatch of these
 devices is a single delvto draw per device, with a sigma of 10.89 mV um (pfet) and 5.456 mV um
 (nfet) over sqrt(W L), so the threshold probe reads what the Monte Carlo draws. The two differ
-because a delvto shift moves the current less than the same shift of the gate (section 3.2).
+because a delvto shift does not move the current exactly as the same shift of the gate does
+(section 3.2).
 
-Both probes ran under signoff's corner headers and start-up file, with typical models, on
+Both probes ran under signoff's corner headers and start-up file, with the mismatch off, on
 cells/kd1s_comp.spice and on the netlist of `signoff extract signoff/kd1s.toml kd1s_comp`, both
 of the tree of fe70e4e (input fingers of 11.93 um), on 2026-12-23, by a probe script that is not
 in the repository. The table gives the gate referrals, with the model's referrals (1 / gain and
@@ -472,8 +473,8 @@ the same way. On the NAND input devices (nand_n, nand_p, and those whose gates a
 referral reached 0.026, and on the others none reached 0.031, and most read within the
 bisection's scatter of about 0.5 mV. At the kit's sigmas all of these groups together add
 0.12 mV, 0.15 mV and 0.27 mV in power at tt, ss and ff on the extracted netlist, and at most
-0.77 mV on the schematic (ff), where the scatter dominates. The NAND gates therefore add no term that the model
-lacks, and their load is already counted in C(on).
+0.77 mV on the schematic (ff), where the scatter dominates. The NAND gates therefore add no
+term that the model lacks, and their load is already counted in C(on).
 
 The threshold probe gives the terms at the input of the table below (mV), each the referral
 times the kit's sigma of the pair. Their sum in power is the sigma of the population that the
@@ -527,8 +528,9 @@ at tt (same tree and date).
 The coupling between di and the tail weighs most. A transient of the extracted cell at tt with
 no mismatch shows why. While CK is low the tail node sits at 0.648 V, 48 mV above VCM. It
 reaches 0.97 V about 0.3 ns after CK rises, and through the coupling it lifts di while the
-input has integrated little, so the switches let go at a lower gain. The junctions of the drawn devices, which the model leaves out, lower the referrals, so they do not
-explain the shortfall, and neither does the delay of ckb behind CK.
+input has integrated little, so the switches let go at a lower gain. The junctions of the
+drawn devices, which the model leaves out, lower the referrals, so they do not explain the
+shortfall, and neither does the delay of ckb behind CK.
 
 ### 10.4 Attempts
 
@@ -549,6 +551,7 @@ and the offset row 6.72 mV over its 40 samples.
 Attempt 1 is kept. It closes a third to a half of the gap between the model's and the planted
 switch and latch nfet referrals of the extracted netlist at every corner, and it leaves the
 schematic's prediction unchanged.
+
 Attempt 2 weighs a pair's current-factor difference, which drives I dbeta/beta into on at every
 step, by the weighted sum of the current over the window instead of by gm/ID at the window's
 peak. It moves the switches' gm/ID from 3.00 to 3.43 at tt. The threshold probe gives the
