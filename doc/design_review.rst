@@ -458,3 +458,16 @@ reason.
        and the inverters cost about one gate delay at ss, 1.0 V, -40 C.
      - Not covered by a test; the figure stands in "kd1s_comp: clocked comparator",
        section 5.1.
+   * - W10
+     - proof_offset misses on the redrawn comparator by 31.7 %, 34.4 % and 31.2 % at tt, ss and
+       ff. The 60 draws of the offset_mc bench read 14 % above the sigma that the planted
+       referrals and the kit's own mismatch sigma give (5.95 mV at tt against 6.81 mV), and
+       the three corners share the draws, so they read high together. The nfet A_VT of
+       designs/matching_tt_mm.txt (7.12 mV um from 200 pairs) lies 7.7 % below the kit's
+       coefficient and accounts for part of the latch nfet's shortfall ("Comparator offset
+       model", section 10).
+     - medium
+     - None yet. Neither the sample count of the bench nor the matching constants were
+       changed, because either would move a figure towards its limit without a change of the
+       design; taking the kit's coefficient would also change the sized input width.
+     - Row ``kd1s:spec:proof_offset`` on the list, with the figures and the two attempts.
