@@ -25,8 +25,14 @@ pub const VDD_MIN_V:       f64  = 1.0;
 pub const VDD_MAX_V:       f64  = 1.4;
 pub const MIN_FINGER_W_UM: f64  = 0.42;
 
+// Row idd of the specification, the whole modulator's current at 1.2 V, 27 C, typical
+pub const IDD_MAX_MA:      f64  = 1.5;
+
 // Even path counts that the ring of K/2 stages and the planned compiles cover
 pub const PATHS: std::ops::RangeInclusive<u32> = 4..=16;
+
+// Most fingers of one device, because the netlister writes an instance a finger
+pub const MAX_FINGERS: u32 = 64;
 
 // One input device shrunk fourfold must still be 0.42 um wide, the narrowest width the
 // kit's models cover.
@@ -289,6 +295,9 @@ impl Comparator {
             if device.fingers < 1 {
                 let message = format!("must be at least 1, got {}", device.fingers);
                 fail(format!("{key}.fingers"), message);
+            } else if device.fingers > MAX_FINGERS {
+                let message = format!("must be at most {MAX_FINGERS}, got {}", device.fingers);
+                fail(format!("{key}.fingers"), message);
             }
         }
         problems
@@ -519,6 +528,8 @@ impl Design {
             }
             if device.fingers < 1 {
                 fail(&format!("vtoi.{name}.fingers"), format!("must be at least 1, got {}", device.fingers));
+            } else if device.fingers > MAX_FINGERS {
+                fail(&format!("vtoi.{name}.fingers"), format!("must be at most {MAX_FINGERS}, got {}", device.fingers));
             }
         }
         if !RESISTOR_WIDTHS_UM.contains(&vtoi.resistor_w_um) {
@@ -592,7 +603,11 @@ impl Design {
                 }
             }
         }
-        if paths >= 1 && osr >= 1 {
+        let longest = crate::sizing::study::MAX_WORDS;
+        if plan.record_words > longest {
+            fail("loop.record_words", format!(
+                "{} words: the loop model runs records of at most {longest} words", plan.record_words));
+        } else if paths >= 1 && osr >= 1 {
             if let Err(error) = crate::sizing::study::tone_bin(paths, plan.record_words, osr) {
                 fail("loop.record_words", error.to_string());
             }
@@ -817,7 +832,7 @@ impl<'a> Document<'a> {
             };
             (key, unknown_key_message(field, raw))
         } else {
-            (found.to_string(), type_message(raw))
+            (found.to_string(), type_message(raw, found))
         };
 
         Problem {
@@ -871,16 +886,22 @@ fn unknown_key_message(field: &str, message: &str) -> String {
     text
 }
 
-// serde's type names in a designer's words
-fn type_message(message: &str) -> String {
+// serde's type names in a designer's words, with an array example of the key's own
+fn type_message(message: &str, key: &str) -> String {
+    let array = match key.split('[').next().unwrap_or(key) {
+        "temperature.points_c"    => "expected an array of temperatures in C, such as [-40, 27, 125]",
+        "loop.reference_steps_mv" => "expected an array of one step in mV a path, such as [] or [-3, -2, -1, 0, 0, 1, 2, 3]",
+        _                         => "expected an array",
+    };
     let mut text = message
         .replace("invalid type: ", "wrong type: found ")
         .replace("floating point", "float");
     for (from, to) in [
         ("expected u32",        "expected a whole number of 0 or more"),
+        ("expected usize",      "expected a whole number of 0 or more"),
         ("expected f64",        "expected a number"),
         ("expected a string",   "expected a quoted string"),
-        ("expected a sequence", "expected an array such as [-40, 27, 125]"),
+        ("expected a sequence", array),
     ] {
         text = text.replace(from, to);
     }

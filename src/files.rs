@@ -95,25 +95,43 @@ pub fn write_all(files: &[(PathBuf, String)]) -> Result<(), String> {
     Ok(())
 }
 
-// Refuses a destination that is a folder, before a long run spends its time
+// Refuses a destination that cannot be written, before a long run spends its time
 pub fn check_destinations<'a>(paths: impl IntoIterator<Item = &'a Path>) -> Result<(), String> {
     for path in paths {
-        if path.is_dir() {
-            return Err(format!("{}: is a folder, so nothing was written", path.display()));
-        }
-        let mut parent = path.parent();
-        while let Some(folder) = parent.filter(|folder| !folder.as_os_str().is_empty()) {
-            if folder.exists() && !folder.is_dir() {
-                return Err(format!(
-                    "{}: cannot write, because {} is a file, so nothing was written",
-                    path.display(),
-                    folder.display()
-                ));
-            }
-            parent = folder.parent();
+        if let Some(reason) = unwritable(path) {
+            return Err(format!("{}: {reason}, so nothing was written", path.display()));
         }
     }
     Ok(())
+}
+
+// Why the file cannot be written, if it cannot. A folder that exists is tried with the
+// staging file that write_all uses, which is removed at once, because some folders (/proc)
+// refuse new files to every user.
+pub fn unwritable(path: &Path) -> Option<String> {
+    if path.is_dir() {
+        return Some("is a folder".to_string());
+    }
+    let mut parent = path.parent();
+    while let Some(folder) = parent.filter(|folder| !folder.as_os_str().is_empty()) {
+        if folder.exists() && !folder.is_dir() {
+            return Some(format!("cannot write, because {} is a file", folder.display()));
+        }
+        parent = folder.parent();
+    }
+    let folder = path.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    if !folder.is_dir() {
+        return None;
+    }
+    let stage = stage_path(path);
+    match std::fs::OpenOptions::new().write(true).create_new(true).open(&stage) {
+        Ok(_) => {
+            let _ = std::fs::remove_file(&stage);
+            None
+        }
+        Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => None,
+        Err(error) => Some(format!("cannot write in {} ({error})", folder.display())),
+    }
 }
 
 fn stage_path(path: &Path) -> PathBuf {
@@ -170,6 +188,18 @@ mod tests {
         let message = write_all(&files).unwrap_err();
         assert!(message.contains("is a file"), "{message}");
         assert!(!dir.join("free.txt").exists());
+    }
+
+    #[test]
+    fn a_folder_that_takes_no_file_is_named() {
+        let dir = scratch("unwritable");
+        assert_eq!(unwritable(&dir.join("free.txt")), None);
+        assert_eq!(unwritable(&dir), Some("is a folder".to_string()));
+        assert!(!dir.join(".free.txt.partial").exists());
+        if Path::new("/proc/version").is_file() {
+            let reason = unwritable(Path::new("/proc/version")).expect("/proc takes no new file");
+            assert!(reason.starts_with("cannot write in /proc ("), "{reason}");
+        }
     }
 
     #[test]

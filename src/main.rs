@@ -15,9 +15,6 @@ use cotilo::post::{self, Record, RecordHeader};
 use cotilo::sizing::decision::{self, Sense};
 use cotilo::sizing::{self, plan};
 
-// Longest record of the loop model, 32 times the long form of the crossings run
-const MAX_WORDS: usize = 65536;
-
 const DESIGN_HELP: &str = "Design file [default: the built-in designs/kd1s_k8.toml]";
 const GRID_HELP: &str = "Sweep grid [default: the built-in designs/gmid_grid.toml]";
 
@@ -112,7 +109,8 @@ enum Command {
         #[arg(long, value_name = "LIST", value_delimiter = ',',
               default_value = "tt,ss,ff,sf,fs", help = "Process corners")]
         corners: Vec<String>,
-        #[arg(long, value_name = "N", help = "Corners run at once [default: the cores]")]
+        #[arg(long, value_name = "N", value_parser = count::<usize>, allow_negative_numbers = true,
+              help = "Corners run at once, 1 to 256 [default: the cores]")]
         jobs: Option<usize>,
     },
 
@@ -166,8 +164,12 @@ enum Command {
         about = "Run the time-step model of the loop over tone bins and phases",
         long_about = "Run the time-step model of the loop over tone bins and phases.\n\n\
                       Prints one row a run (bitstream and 9-level SNDR, VINT swing, lost and \
-                      unsettled decisions) and the median, mean, sigma and worst SNDR. With \
-                      --record, writes the edge record of the first run."
+                      unsettled decisions) and the median, mean, sigma, least and greatest of the \
+                      SNDRs and swings. With --record, writes the edge record of the first run, \
+                      which needs an even K.\n\n\
+                      A record holds at most 65536 words and a sweep at most 4096 tone phases and \
+                      65536 runs. Reference steps lie within 50 mV of VCM. Every option is checked \
+                      before the sweep, and a run whose unclipped VINT leaves the rails is refused."
     )]
     Loop(LoopArgs),
 
@@ -188,7 +190,8 @@ enum Command {
         law: PathBuf,
         #[arg(long, value_name = "NAME", default_value = "tt", help = "Condition of the law")]
         condition: String,
-        #[arg(long, value_name = "NAME", default_value = "schematic", help = "Netlist of the law")]
+        #[arg(long, value_name = "NAME", default_value = "schematic",
+              help = "Netlist of the law, that of the committed runs; `cotilo loop` takes extracted by default")]
         netlist: String,
     },
 
@@ -208,11 +211,14 @@ enum Command {
         #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 6.72, allow_negative_numbers = true,
               help = "Offset sigma of the draws [default: the extracted comparator's]")]
         offset_sigma_mv: f64,
-        #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length of the tables, in words")]
+        #[arg(long, value_name = "N", default_value_t = 1024, value_parser = count::<usize>, allow_negative_numbers = true,
+              help = "Record length of the tables, in words, 2 to 65536")]
         words: usize,
-        #[arg(long, value_name = "N", default_value_t = 32, help = "Tone phases a point")]
+        #[arg(long, value_name = "N", default_value_t = 32, value_parser = count::<usize>, allow_negative_numbers = true,
+              help = "Tone phases a point, 1 to 4096")]
         phases: usize,
-        #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
+        #[arg(long, value_name = "N", value_parser = count::<usize>, allow_negative_numbers = true,
+              help = "Runs at once, 1 to 256 [default: the cores]")]
         jobs: Option<usize>,
         #[arg(long, help = "Print the margin study instead: rz:2:1 against rz:3:1 over law scales, \
                             reference steps and conditions, with many runs a point, and the phase spacing \
@@ -402,6 +408,9 @@ fn run(cli: Cli) -> Result<()> {
             let sized = plan::size(&kit, &loaded.design, &loaded.source, &progress)
                 .map_err(|message| anyhow::anyhow!("{}: {message}", loaded.source))?;
             let predictions = sizing::report::predict_all(&kit, &sized, &progress).map_err(anyhow::Error::msg)?;
+            if let Some(problem) = sizing::report::unreached(&predictions, sized.sized.fs_mhz) {
+                anyhow::bail!("{}: {problem}, so nothing was written", loaded.source);
+            }
             let tables_name = kit.dir.display().to_string();
             let report = sizing::report::render(&tables_name, &sized, &predictions).map_err(anyhow::Error::msg)?;
             let rows = plan::decision_rows(&sized).map_err(anyhow::Error::msg)?;
@@ -430,6 +439,7 @@ fn run(cli: Cli) -> Result<()> {
             if jobs == Some(0) {
                 anyhow::bail!("--jobs must be at least 1");
             }
+            check_jobs(jobs)?;
             let jobs = jobs.unwrap_or_else(|| {
                 std::thread::available_parallelism().map_or(1, |cores| cores.get())
             });
@@ -570,15 +580,12 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::LoopStudy { sizing, law, offset_sigma_mv, words, phases, jobs, margin } => {
             use cotilo::sizing::study;
-            if phases < 1 {
-                anyhow::bail!("--phases must be at least 1");
+            check_phases(phases)?;
+            let longest = study::MAX_WORDS;
+            if !(2..=longest).contains(&words) {
+                anyhow::bail!("--words must lie from 2 to {longest}, got {words}");
             }
-            if !(2..=MAX_WORDS).contains(&words) {
-                anyhow::bail!("--words must lie from 2 to {MAX_WORDS}, got {words}");
-            }
-            if jobs == Some(0) {
-                anyhow::bail!("--jobs must be at least 1");
-            }
+            check_jobs(jobs)?;
             settled_option("--offset-sigma-mv", offset_sigma_mv)?;
             let sized = plan::Sizing::load(&sizing).map_err(anyhow::Error::msg)?;
             let laws = cotilo::sizing::decision::read_laws(&law).map_err(anyhow::Error::msg)?;
@@ -764,6 +771,18 @@ fn run_offset_mc(args: &OffsetMcArgs) -> Result<()> {
 // Loop model
 // ------------------------------------------------------------------------------
 
+// Most sub-steps an interval and runs at once; eight sub-steps already keep every bit
+const MAX_SUBSTEPS: u32 = 256;
+const MAX_JOBS: usize = 256;
+
+// A count typed as a whole number, so that `-5` reads as a value of the option, not a flag
+fn count<T: std::str::FromStr>(text: &str) -> std::result::Result<T, String> {
+    if text.starts_with('-') {
+        return Err("a whole number of 0 or more is needed, and this is negative".to_string());
+    }
+    text.parse::<T>().map_err(|_| "a whole number of 0 or more is needed".to_string())
+}
+
 #[derive(Debug, clap::Args)]
 struct LoopArgs {
     #[arg(long, value_name = "FILE", default_value = "build/kd1s/sizing.toml",
@@ -771,7 +790,8 @@ struct LoopArgs {
     sizing: PathBuf,
     #[arg(long, value_name = "V", default_value_t = 1.2, help = "Supply, 1.0 V to 1.4 V")]
     vdd: f64,
-    #[arg(long, value_name = "K", help = "Paths, 1 to 16 [default: the sized design's]")]
+    #[arg(long, value_name = "K", value_parser = count::<usize>, allow_negative_numbers = true,
+          help = "Paths, 1 to 16 [default: the sized design's]")]
     paths: Option<usize>,
     #[arg(long = "fs-mhz", value_name = "MHZ", allow_negative_numbers = true,
           help = "Per-path rate [default: the sized design's]")]
@@ -780,7 +800,8 @@ struct LoopArgs {
           help = "R Cint [default: the sized design's]")]
     rc_ns: Option<f64>,
     #[arg(long = "r-kohm", value_name = "KOHM", allow_negative_numbers = true,
-          help = "R, a leg being K R [default: the sized design's]")]
+          help = "R, a leg being K R; Rin and the legs must draw less than the 1.5 mA of row idd \
+                  [default: the sized design's]")]
     r_kohm: Option<f64>,
     #[arg(long, value_name = "TIMING",
           help = "held, retimed:DELAY or rz:DELAY:WIDTH, in phase intervals [default: the sized design's]")]
@@ -792,17 +813,22 @@ struct LoopArgs {
     law: Option<PathBuf>,
     #[arg(long, value_name = "NAME", help = "Condition of the law: tt, ss, ff or ss_m40 [default: tt]")]
     condition: Option<String>,
-    #[arg(long, value_name = "NAME", help = "Netlist of the law: extracted or schematic [default: extracted]")]
+    #[arg(long, value_name = "NAME",
+          help = "Netlist of the law: extracted, schematic or latch_floor (a minimum latch, at tt and ss_m40 \
+                  only) [default: extracted]. `cotilo loop-check` takes schematic by default, the netlist of \
+                  its committed runs")]
     netlist: Option<String>,
     #[arg(long = "law-scale", value_name = "X", allow_negative_numbers = true,
           help = "Factor on the law's td [default: 1]")]
     law_scale: Option<f64>,
-    #[arg(long, value_name = "N", default_value_t = 1024, help = "Record length, in words of K bits")]
+    #[arg(long, value_name = "N", default_value_t = 1024, value_parser = count::<usize>, allow_negative_numbers = true,
+          help = "Record length, in words of K bits, at most 65536")]
     words: usize,
-    #[arg(long, value_name = "LIST", value_delimiter = ',',
-          help = "Tone bins [default: the odd primes of the band]")]
+    #[arg(long, value_name = "LIST", value_delimiter = ',', value_parser = count::<usize>, allow_negative_numbers = true,
+          help = "Tone bins, each once and inside B [default: the odd primes of the band]")]
     bins: Vec<usize>,
-    #[arg(long, value_name = "N", default_value_t = 1, help = "Tone phases, evenly spread")]
+    #[arg(long, value_name = "N", default_value_t = 1, value_parser = count::<usize>, allow_negative_numbers = true,
+          help = "Tone phases, evenly spread, at most 4096, and at most 65536 runs of bins and phases")]
     phases: usize,
     #[arg(long = "dbfs", value_name = "DB", default_value_t = -6.0, allow_negative_numbers = true,
           help = "Tone level, at or below full scale")]
@@ -814,7 +840,7 @@ struct LoopArgs {
           help = "Amplifier unity-gain frequency, with --a0")]
     unity_mhz: f64,
     #[arg(long, value_name = "LOW,HIGH", value_delimiter = ',', allow_negative_numbers = true,
-          help = "VINT output range (V) [default: unclipped]")]
+          help = "VINT output range (V) [default: unclipped, and a run whose VINT leaves 0 V to VDD is refused]")]
     range: Vec<f64>,
     #[arg(long = "offset-sigma-mv", value_name = "MV", default_value_t = 0.0, allow_negative_numbers = true,
           help = "Sigma of the per-path offsets, drawn from --seed")]
@@ -822,20 +848,24 @@ struct LoopArgs {
     #[arg(long = "noise-uv", value_name = "UV", default_value_t = 0.0, allow_negative_numbers = true,
           help = "Input noise per decision (rms)")]
     noise_uv: f64,
-    #[arg(long, value_name = "N", default_value_t = 1, help = "Seed of the offset and noise draws")]
+    #[arg(long, value_name = "N", default_value_t = 1, value_parser = count::<u64>, allow_negative_numbers = true,
+          help = "Seed of the offset and noise draws")]
     seed: u64,
-    #[arg(long, value_name = "N", default_value_t = 8, help = "Integration sub-steps a phase interval")]
+    #[arg(long, value_name = "N", default_value_t = 8, value_parser = count::<u32>, allow_negative_numbers = true,
+          help = "Integration sub-steps a phase interval, 1 to 256")]
     substeps: u32,
-    #[arg(long, value_name = "N", help = "Runs at once [default: the cores]")]
+    #[arg(long, value_name = "N", value_parser = count::<usize>, allow_negative_numbers = true,
+          help = "Runs at once, 1 to 256 [default: the cores]")]
     jobs: Option<usize>,
-    #[arg(long, value_name = "FILE", help = "Write the edge record of the first run")]
+    #[arg(long, value_name = "FILE", help = "Write the edge record of the first run; K must be even")]
     record: Option<PathBuf>,
     #[arg(long = "steps-mv", value_name = "LIST", value_delimiter = ',', allow_hyphen_values = true,
-          help = "Reference step of each comparator against VCM, path 0 first [default: the sized design's]")]
+          help = "Reference step of each comparator against VCM in mV, path 0 first, each within +/-50 mV \
+                  [default: the sized design's]")]
     steps_mv: Vec<f64>,
     #[arg(long = "spacing-ps", value_name = "PS", allow_negative_numbers = true,
           help = "Phase spacing error: one interval of each half period long by PS, the others short by \
-                  an equal share [default: 0]")]
+                  an equal share, at most half an interval [default: 0]")]
     spacing_ps: Option<f64>,
     #[arg(long, value_name = "NAME",
           help = "Reading of a decision that misses its retiming edge: held, reset_low or reset_high \
@@ -860,9 +890,38 @@ fn settled_option(option: &str, value: f64) -> Result<f64> {
     }
 }
 
+fn check_jobs(jobs: Option<usize>) -> Result<()> {
+    match jobs {
+        Some(jobs) if !(1..=MAX_JOBS).contains(&jobs) => anyhow::bail!("--jobs must lie from 1 to {MAX_JOBS}, got {jobs}"),
+        _ => Ok(()),
+    }
+}
+
+fn check_phases(phases: usize) -> Result<()> {
+    use cotilo::sizing::study::MAX_PHASES;
+    if phases < 1 {
+        anyhow::bail!("--phases must be at least 1");
+    }
+    if phases > MAX_PHASES {
+        anyhow::bail!("--phases {phases}: a sweep runs at most {MAX_PHASES} tone phases");
+    }
+    Ok(())
+}
+
+// A setting taken from the sizes is named by its file and key, one given here by its option
+fn origin(option: &str, given: bool, sizing: &std::path::Path, key: &str) -> String {
+    if given {
+        option.to_string()
+    } else {
+        format!("{}: {key}", sizing.display())
+    }
+}
+
 fn run_loop(args: &LoopArgs) -> Result<()> {
-    use cotilo::sizing::r#loop::{Amplifier, Comparators, Delay, Feedback, Loop, Tone, MAX_PATHS};
-    use cotilo::sizing::study;
+    use cotilo::sizing::r#loop::{
+        Amplifier, Comparators, Delay, Feedback, LateReading, Loop, LoopError, Tone, MAX_PATHS, MAX_SPACING, MAX_STEP_V,
+    };
+    use cotilo::sizing::study::{self, MAX_RUNS, MAX_WORDS};
 
     // Options, every one refused before any output
     if !(design::VDD_MIN_V..=design::VDD_MAX_V).contains(&args.vdd) {
@@ -882,18 +941,14 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
             }
         }
     }
-    if args.phases < 1 {
-        anyhow::bail!("--phases must be at least 1");
-    }
+    check_phases(args.phases)?;
     if args.words > MAX_WORDS {
         anyhow::bail!("--words: the model runs records of at most {MAX_WORDS} words, got {}", args.words);
     }
-    if args.substeps < 1 {
-        anyhow::bail!("--substeps must be at least 1");
+    if !(1..=MAX_SUBSTEPS).contains(&args.substeps) {
+        anyhow::bail!("--substeps must lie from 1 to {MAX_SUBSTEPS}, got {}", args.substeps);
     }
-    if args.jobs == Some(0) {
-        anyhow::bail!("--jobs must be at least 1");
-    }
+    check_jobs(args.jobs)?;
     if !args.level_dbfs.is_finite() || args.level_dbfs > 0.0 {
         anyhow::bail!("--dbfs must be a finite level at or below 0 dBFS, got {}", args.level_dbfs);
     }
@@ -916,6 +971,11 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
         [low, high] => Some((*low, *high)),
         _ => anyhow::bail!("--range takes two voltages, LOW,HIGH"),
     };
+    if let Some(path) = &args.record {
+        if let Some(reason) = cotilo::files::unwritable(path) {
+            anyhow::bail!("--record {}: {reason}, so the sweep was not run", path.display());
+        }
+    }
 
     // Timing, RC, R, paths and fs from the sizes where not given
     let sized = if args.timing.is_some() && args.rc_ns.is_some() && args.r_kohm.is_some() {
@@ -934,7 +994,17 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     if !(1..=MAX_PATHS).contains(&paths) {
         anyhow::bail!("--paths: the loop model runs 1 to {MAX_PATHS} paths, got {paths}");
     }
-    let feedback = Feedback::parse(&timing).with_context(|| format!("--timing {timing}"))?;
+    let timing_origin = origin(&format!("--timing {timing}"), args.timing.is_some(), &args.sizing, "loop.feedback");
+    let feedback = Feedback::parse(&timing).with_context(|| timing_origin.clone())?;
+    if let Some(problem) = feedback.problem(paths) {
+        if args.timing.is_none() && args.paths.is_some() {
+            anyhow::bail!(
+                "--paths {paths}: the timing comes from {}, and {problem}; give --timing as well",
+                args.sizing.display()
+            );
+        }
+        anyhow::bail!("{timing_origin}: {problem}");
+    }
 
     let delay = match (&args.law, args.td_ns) {
         (Some(path), _) => {
@@ -946,24 +1016,63 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
         (None, Some(td_ns)) => Delay::Fixed { td_s: td_ns * 1e-9 },
         (None, None) => Delay::None,
     };
+
+    // Reference steps, in mV as given
+    let steps_origin = origin("--steps-mv", !args.steps_mv.is_empty(), &args.sizing, "loop.reference_steps_mv");
     let steps_mv = if args.steps_mv.is_empty() {
         sized.as_ref().map(|s| s.loop_sizing.reference_steps_mv.clone()).unwrap_or_default()
     } else {
         args.steps_mv.clone()
     };
+    let largest_mv = MAX_STEP_V * 1e3;
+    if !steps_mv.is_empty() && steps_mv.len() != paths {
+        anyhow::bail!("{steps_origin}: {} reference steps for {paths} paths", steps_mv.len());
+    }
+    if let Some(step) = steps_mv.iter().find(|step| !step.is_finite()) {
+        anyhow::bail!("{steps_origin}: reference step {step} mV is not finite");
+    }
+    if let Some(step) = steps_mv.iter().find(|step| step.abs() > largest_mv) {
+        anyhow::bail!("{steps_origin}: reference step {step} mV lies outside +/-{largest_mv} mV");
+    }
+
     let late_name = args.late.clone().or_else(|| sized.as_ref().map(|s| s.loop_sizing.late_decision.clone()));
     let late = match &late_name {
-        Some(name) => cotilo::sizing::r#loop::LateReading::parse(name).with_context(|| format!("--late {name}"))?,
-        None => cotilo::sizing::r#loop::LateReading::Held,
+        Some(name) => {
+            let late_origin = origin(&format!("--late {name}"), args.late.is_some(), &args.sizing, "loop.late_decision");
+            LateReading::parse(name).with_context(|| late_origin)?
+        }
+        None => LateReading::Held,
     };
+
+    // Spacing error, in intervals of the run
     let interval_ps = 1e6 / (fs_mhz * paths as f64);
     let widths = match args.spacing_ps {
         Some(spacing_ps) => {
             settled_option("--spacing-ps", spacing_ps)?;
-            cotilo::sizing::r#loop::spacing_widths(paths, spacing_ps / interval_ps).context("--spacing-ps")?
+            let error = spacing_ps / interval_ps;
+            if error > MAX_SPACING {
+                anyhow::bail!(
+                    "--spacing-ps {spacing_ps}: a spacing error of {error} intervals of {interval_ps} ps ({paths} paths \
+                     at {fs_mhz} MHz), where it must lie from 0 to {} ps, half an interval",
+                    MAX_SPACING * interval_ps
+                );
+            }
+            cotilo::sizing::r#loop::spacing_widths(paths, error).context("--spacing-ps")?
         }
         None => Vec::new(),
     };
+
+    // Current of Rin and the legs against the whole modulator's
+    let resistor_ma = plan::resistor_current_a(args.vdd, r_kohm * 1e3, plan::duty(feedback, paths)) * 1e3;
+    if resistor_ma > design::IDD_MAX_MA {
+        let r_origin = origin(&format!("--r-kohm {r_kohm}"), args.r_kohm.is_some(), &args.sizing, "integrator.r_kohm");
+        anyhow::bail!(
+            "{r_origin}: Rin and the legs draw {resistor_ma:.3e} mA at {} V, above the specification's {} mA \
+             for the whole modulator (row idd)",
+            args.vdd, design::IDD_MAX_MA
+        );
+    }
+
     let offsets_v = if offset_sigma_v > 0.0 {
         study::offsets_v(paths, offset_sigma_v, args.seed)
     } else {
@@ -1009,8 +1118,24 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     } else {
         args.bins.clone()
     };
-    if let Some(bin) = bins.iter().find(|&&bin| bin < 1 || bin > band) {
-        anyhow::bail!("--bins: tone bin {bin} lies outside B, bins 1 to {band} of {} words", args.words);
+    if bins.contains(&0) {
+        anyhow::bail!("--bins: bin 0 is DC; tone bins start at 1");
+    }
+    if let Some(bin) = bins.iter().copied().filter(|&bin| bin > band).max() {
+        anyhow::bail!(
+            "--bins: tone bin {bin} lies outside B, bins 1 to {band} of {} words; give --words {} or more",
+            args.words, study::least_words_for_bin(paths, model.osr, bin)
+        );
+    }
+    if let Some(bin) = bins.iter().find(|bin| bins.iter().filter(|other| other == bin).count() > 1) {
+        anyhow::bail!("--bins gives bin {bin} twice; each bin is run once");
+    }
+    let runs = bins.len() * args.phases;
+    if runs > MAX_RUNS {
+        anyhow::bail!(
+            "--bins and --phases give {runs} runs ({} bins of {} tone phases); a sweep runs at most {MAX_RUNS} runs",
+            bins.len(), args.phases
+        );
     }
 
     if args.record.is_some() && paths % 2 != 0 {
@@ -1031,7 +1156,28 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
 
     // The record is written only once the sweep and its own run have succeeded.
     let jobs = args.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    let points = study::sweep_at(&model, &bins, args.phases, args.words, args.level_dbfs, jobs)?;
+    let points = match study::sweep_at(&model, &bins, args.phases, args.words, args.level_dbfs, jobs) {
+        Ok(points) => points,
+        Err(LoopError::Repeating { bin, words, least_words }) => anyhow::bail!(
+            "--words {words}: no power in B besides the tone bin {bin}, so the SNDR would be infinite, because \
+             a record this short can repeat exactly; give --words {least_words} or more, where the tone rule \
+             finds a bin at or below B/3"
+        ),
+        Err(error) => return Err(error.into()),
+    };
+
+    // An unclipped VINT past the rails is a loop that cannot be built.
+    if range_v.is_none() {
+        if let Some(point) = points.iter().find(|p| p.vint_min_v < 0.0 || p.vint_max_v > args.vdd) {
+            anyhow::bail!(
+                "bin {}, tone phase {:.0} deg: the unclipped model takes VINT from {:.4} V to {:.4} V, outside the \
+                 rails of 0 V and VDD = {} V, so its figures are of no loop that can be built; check --fs-mhz, \
+                 --rc-ns, --offset-sigma-mv and --noise-uv, or give --range LOW,HIGH to clip VINT",
+                point.bin, 360.0 * point.phase as f64 / args.phases as f64, point.vint_min_v, point.vint_max_v, args.vdd
+            );
+        }
+    }
+
     if let Some(path) = &args.record {
         let tone = Tone { level_dbfs: args.level_dbfs, ..Tone::new(bins[0], args.words, 0.0) };
         let outcome = model.run(&tone, true)?;

@@ -75,7 +75,7 @@ fn failed_sweep_leaves_no_record() {
     let dir = scratch("failed_sweep");
     let record = dir.join("r.edges");
     let output = loop_run(&["--td-ns", "1e6", "--words", "256", "--record", &record.display().to_string()]);
-    assert_refused(&output, "no power at the tone bin", Some(&record));
+    assert_refused(&output, "missed their edges", Some(&record));
 }
 
 #[test]
@@ -279,4 +279,190 @@ fn tables_refuse_zero_jobs_before_any_run() {
     let output = cotilo(&["tables", "--jobs", "0", "--corners", "tt", "--out", &dir.display().to_string()]);
     assert_refused(&output, "--jobs must be at least 1", None);
     assert_eq!(std::fs::read_dir(&dir).unwrap().count(), 0);
+}
+
+// ------------------------------------------------------------------------------
+// Bounds and messages of the loop model
+// ------------------------------------------------------------------------------
+
+fn stderr_of(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+#[test]
+fn counts_past_their_bounds_are_refused_before_any_run() {
+    for (args, what) in [
+        (vec!["--phases", "18446744073709551615"], "at most 4096 tone phases"),
+        (vec!["--phases", "1000000000"], "at most 4096 tone phases"),
+        (vec!["--phases", "4097"], "at most 4096 tone phases"),
+        (vec!["--phases", "4096", "--words", "1024"], "at most 65536 runs"),
+        (vec!["--substeps", "257"], "--substeps"),
+        (vec!["--jobs", "257"], "--jobs"),
+    ] {
+        let mut all = vec!["--bins", "5"];
+        if args.contains(&"--words") {
+            all.clear();
+        } else {
+            all.extend(["--words", "256"]);
+        }
+        all.extend(args.iter().copied());
+        let output = loop_run(&all);
+        assert_refused(&output, what, None);
+        assert!(!stderr_of(&output).contains("loop: "), "{args:?}: the run started:\n{}", stderr_of(&output));
+    }
+    let output = cotilo(&["loop-study", "--sizing", "tests/cases/sizing_k8.toml", "--phases", "4097"]);
+    assert_refused(&output, "at most 4096 tone phases", None);
+}
+
+#[test]
+fn counts_at_their_bounds_run() {
+    for args in [vec!["--phases", "4096"], vec!["--substeps", "256"], vec!["--jobs", "256"]] {
+        let mut args = args.clone();
+        args.extend(["--words", "64", "--bins", "3"]);
+        let output = loop_run(&args);
+        assert!(output.status.success(), "{args:?}: {}", stderr_of(&output));
+    }
+}
+
+#[test]
+fn negative_counts_name_their_option() {
+    for option in ["--words", "--phases", "--paths", "--seed", "--substeps", "--jobs"] {
+        let output = loop_run(&[option, "-5"]);
+        let stderr = stderr_of(&output);
+        assert_ne!(output.status.code(), Some(0), "{option}: {stderr}");
+        assert!(stderr.contains(option) && !stderr.contains("unexpected argument"), "{option}: {stderr}");
+        assert!(stderr.contains("whole number"), "{option}: {stderr}");
+    }
+}
+
+#[test]
+fn runs_that_leave_the_rails_are_refused() {
+    for args in [
+        vec!["--fs-mhz", "1e-6"],
+        vec!["--offset-sigma-mv", "1e6"],
+        vec!["--noise-uv", "1e12"],
+        vec!["--rc-ns", "0.01"],
+    ] {
+        let mut all = args.clone();
+        all.extend(["--words", "256", "--bins", "5"]);
+        let output = loop_run(&all);
+        assert_refused(&output, "outside the rails", None);
+        assert!(stderr_of(&output).contains("--range"), "{args:?}: {}", stderr_of(&output));
+    }
+    // clipped by --range, the same run is the clipped model's to print
+    let output = loop_run(&["--fs-mhz", "1e-6", "--range", "0.2,1.0", "--words", "256", "--bins", "5"]);
+    assert!(output.status.success(), "{}", stderr_of(&output));
+}
+
+#[test]
+fn resistor_that_draws_past_the_supply_current_is_refused() {
+    let output = loop_run(&["--r-kohm", "1e-12", "--words", "64"]);
+    assert_refused(&output, "--r-kohm", None);
+    assert!(stderr_of(&output).contains("1.5 mA"), "{}", stderr_of(&output));
+
+    // 0.1 kOhm draws about 1 mA at 1.2 V in rz:2:1, within the row; 0.05 kOhm does not
+    assert!(loop_run(&["--r-kohm", "0.1", "--words", "64"]).status.success());
+    assert_refused(&loop_run(&["--r-kohm", "0.05", "--words", "64"]), "1.5 mA", None);
+}
+
+#[test]
+fn spacing_error_is_bounded_by_half_an_interval() {
+    for spacing in ["1251", "7400"] {
+        let output = loop_run(&["--spacing-ps", spacing, "--words", "64"]);
+        assert_refused(&output, "1250 ps", None);
+        assert!(stderr_of(&output).contains("2500 ps"), "{}", stderr_of(&output));
+    }
+    assert!(loop_run(&["--spacing-ps", "1250", "--words", "64"]).status.success());
+
+    // the interval count of a far larger error is shown
+    let output = loop_run(&["--spacing-ps", "1e9", "--words", "64"]);
+    assert_refused(&output, "400000 intervals of 2500 ps", None);
+}
+
+#[test]
+fn repeated_tone_bins_are_refused() {
+    let output = loop_run(&["--bins", "5,3,5", "--words", "256"]);
+    assert_refused(&output, "--bins", None);
+    assert!(stderr_of(&output).contains("5 twice"), "{}", stderr_of(&output));
+}
+
+#[test]
+fn bad_record_path_is_refused_before_the_sweep() {
+    let dir = scratch("record_dir");
+    let output = loop_run(&["--phases", "3000", "--bins", "5", "--words", "256", "--record", &dir.display().to_string()]);
+    assert_refused(&output, "is a folder", None);
+    assert!(!stderr_of(&output).contains("loop: "), "the sweep ran first:\n{}", stderr_of(&output));
+
+    let output = loop_run(&["--words", "64", "--record", "/proc/version"]);
+    assert_refused(&output, "--record /proc/version", None);
+    let stderr = stderr_of(&output);
+    assert!(stderr.contains("cannot write in /proc"), "{stderr}");
+    assert!(!stderr.contains("loop: "), "the sweep ran first:\n{stderr}");
+}
+
+#[test]
+fn reference_steps_name_their_source_and_unit() {
+    let output = loop_run(&["--steps-mv", "1,2,3", "--words", "64"]);
+    assert_refused(&output, "--steps-mv: 3 reference steps for 8 paths", None);
+
+    let output = loop_run(&["--steps-mv", "nan,0,0,0,0,0,0,0", "--words", "64"]);
+    assert_refused(&output, "--steps-mv", None);
+    let stderr = stderr_of(&output);
+    assert!(stderr.contains("NaN mV") && !stderr.contains(" V is"), "{stderr}");
+
+    let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_steps_3.toml", "--words", "64"]);
+    assert_refused(&output, "tests/cases/sizing_steps_3.toml: loop.reference_steps_mv: 3 reference steps for 8 paths", None);
+}
+
+#[test]
+fn sized_late_reading_and_timing_blame_the_sizing_file() {
+    let output = cotilo(&["loop", "--sizing", "tests/cases/sizing_late_garbled.toml", "--words", "64"]);
+    assert_refused(&output, "tests/cases/sizing_late_garbled.toml: loop.late_decision", None);
+    assert!(!stderr_of(&output).contains("--late"), "{}", stderr_of(&output));
+
+    let output = loop_run(&["--paths", "1", "--words", "256"]);
+    assert_refused(&output, "rz:2:1", None);
+    let stderr = stderr_of(&output);
+    assert!(stderr.contains("tests/cases/sizing_k8.toml") && stderr.contains("--timing"), "{stderr}");
+}
+
+#[test]
+fn short_records_give_the_least_usable_words() {
+    for args in [vec!["--words", "0"], vec!["--words", "0", "--bins", "3"], vec!["--words", "1"]] {
+        assert_refused(&loop_run(&args), "give --words 48 or more", None);
+    }
+    // a bin past B names the words that hold it
+    assert_refused(&loop_run(&["--words", "64", "--bins", "7"]), "give --words 112 or more", None);
+
+    // 100 words hold B = 6, whose bitstream at bin 5 repeats with no noise in B
+    let output = loop_run(&["--words", "100"]);
+    assert_refused(&output, "--words 100", None);
+    assert!(stderr_of(&output).contains("give --words 144 or more"), "{}", stderr_of(&output));
+}
+
+#[test]
+fn late_decisions_are_named_as_the_cause() {
+    for args in [vec!["--td-ns", "30"], vec!["--law", "designs/comp_law.tsv", "--law-scale", "1000"]] {
+        let mut all = args.clone();
+        all.extend(["--words", "256", "--bins", "5"]);
+        let output = loop_run(&all);
+        assert_refused(&output, "missed their edges", None);
+        assert!(!stderr_of(&output).starts_with("error: no power"), "{args:?}: {}", stderr_of(&output));
+    }
+}
+
+#[test]
+fn loop_help_gives_the_limits_and_the_summary_it_prints() {
+    let output = cotilo(&["loop", "--help"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    for words in ["65536", "4096", "50 mV", "even", "least", "greatest", "latch_floor"] {
+        assert!(text.contains(words), "loop --help should say `{words}`:\n{text}");
+    }
+    assert!(!text.contains("worst"), "{text}");
+
+    // the two commands' netlist defaults differ, and each help says so
+    let check = cotilo(&["loop-check", "--help"]);
+    let check = String::from_utf8_lossy(&check.stdout);
+    assert!(text.contains("[default: extracted]") && check.contains("[default: schematic]"), "{text}\n{check}");
+    assert!(text.contains("loop-check") && check.contains("cotilo loop"), "{text}\n{check}");
 }

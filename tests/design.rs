@@ -451,3 +451,43 @@ fn reference_steps_and_late_reading_past_their_limits_fail() {
     let loaded = load(&case("design_step_50mv.toml")).unwrap();
     assert_eq!(loaded.design.loop_plan.reference_steps_mv[7], -50.0);
 }
+
+#[test]
+fn record_longer_than_the_model_runs_is_refused() {
+    for name in ["design_words_65537.toml", "design_words_1e9.toml"] {
+        assert_fails(name, "loop.record_words", "at most 65536 words");
+    }
+    let loaded = load(&case("design_words_65536.toml")).unwrap();
+    assert_eq!(loaded.design.loop_plan.record_words, 65536);
+}
+
+#[test]
+fn steps_of_the_wrong_type_get_an_example_of_steps() {
+    let error = load(&case("design_steps_none.toml")).unwrap_err();
+    let text = error.to_string();
+    assert!(text.contains("loop.reference_steps_mv"), "{text}");
+    assert!(text.contains("mV"), "{text}");
+    assert!(!text.contains("[-40, 27, 125]"), "{text}");
+}
+
+#[test]
+fn omitted_steps_and_late_reading_take_their_defaults() {
+    let loaded = load(&case("design_loop_defaults.toml")).unwrap();
+    assert!(loaded.design.loop_plan.reference_steps_mv.is_empty());
+    assert_eq!(loaded.design.loop_plan.late_decision, "held");
+    let output = cotilo(&["design", "--design", &case("design_loop_defaults.toml")], Some(&fake_pdk_root()));
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.contains("reference_steps_mv  = []") && text.contains("late_decision       = \"held\""), "{text}");
+
+    // the README states both defaults
+    let readme = std::fs::read_to_string(root().join("README.md")).unwrap();
+    assert!(readme.contains("`loop.reference_steps_mv`") && readme.contains("`late_decision = \"held\"`"), "README");
+}
+
+#[test]
+fn finger_counts_past_the_bound_are_refused() {
+    assert_fails("design_fingers_65.toml", "comparator.input_p.fingers", "must be at most 64, got 65");
+    assert_fails("design_fingers_4e9.toml", "vtoi.native.fingers", "must be at most 64, got 4000000000");
+    let loaded = load(&case("design_fingers_64.toml")).unwrap();
+    assert_eq!(loaded.design.comparator.input_p.fingers, 64);
+}

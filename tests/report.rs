@@ -69,3 +69,21 @@ fn design_and_tables_do_not_import_each_other() {
     let render = &report[report.find("pub fn render").unwrap()..];
     assert!(!render.contains("predict(") && !render.contains("study::"), "render runs the model");
 }
+
+// The fs search fails at tt alone in these figures; in either order the miss is the one named
+#[test]
+fn an_unreached_fs_is_named_by_its_corner() {
+    let mut figures = given();
+    let problem = cotilo::sizing::report::unreached(&figures, 50.0).expect("tt is unreached");
+    assert!(problem.contains("fs = 50 MHz at tt (1.250 MHz at 0.3 V, 301.500 MHz at VDD)"), "{problem}");
+    assert!(!problem.contains("ss") && !problem.contains("ff"), "{problem}");
+
+    figures.reverse();
+    let problem = cotilo::sizing::report::unreached(&figures, 50.0).unwrap();
+    assert!(problem.contains("at tt (") && !problem.contains("ss ("), "{problem}");
+
+    for figure in &mut figures {
+        figure.vctl_target_v = Some(0.7);
+    }
+    assert_eq!(cotilo::sizing::report::unreached(&figures, 50.0), None);
+}

@@ -341,3 +341,22 @@ fn size_into_a_blocked_output_writes_nothing() {
     let left: Vec<_> = std::fs::read_dir(dir.join("kd1s")).unwrap().map(|e| e.unwrap().file_name()).collect();
     assert_eq!(left.len(), 1, "{left:?}");
 }
+
+#[test]
+fn size_refuses_a_ring_load_that_no_mirror_can_drive() {
+    let dir = scratch("load_1e12");
+    let out_dir = dir.join("out");
+    let file = "tests/cases/design_load_1e12.toml";
+    let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
+        .args(["size", "--design", file, "--tables", &tables().display().to_string(),
+               "--out", &out_dir.display().to_string()])
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains(file) && stderr.contains("mirror ratio"), "{stderr}");
+    assert!(!stderr.contains("4294967295"), "{stderr}");
+    assert!(out.stdout.is_empty());
+    assert!(!out_dir.exists(), "{} was created", out_dir.display());
+}

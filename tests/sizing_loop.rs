@@ -395,6 +395,46 @@ fn spacing_widths_follow_the_hand_figures() {
     assert!(spacing_widths(7, 0.01).is_err());
     assert!(spacing_widths(2, 0.01).is_err());
     assert!(spacing_widths(8, f64::NAN).is_err());
+    assert!(spacing_widths(8, 0.5).is_ok(), "half an interval is the bound");
+    assert!(spacing_widths(8, 0.5001).is_err());
+    assert!(spacing_widths(4, 0.5).is_ok());
+}
+
+// 3 bins at K = 8 and OSR 64 need 48 words; the tone rule's bin 3 at or below B/3 needs 144
+#[test]
+fn least_words_follow_the_band() {
+    assert_eq!(study::least_words_for_bin(8, 64, 3), 48);
+    assert_eq!(study::least_words_for_bin(8, 64, 7), 112);
+    assert_eq!(study::least_rule_words(8, 64), Some(144));
+    assert!(study::tone_bin(8, 143, 64).is_err() && study::tone_bin(8, 144, 64).is_ok());
+    assert_eq!(study::least_rule_words(16, 64), Some(72));
+    assert_eq!(study::least_rule_words(0, 64), None);
+}
+
+#[test]
+fn sweep_refuses_more_phases_or_runs_than_its_bound() {
+    let model = ideal(8, 50e6);
+    let too_many = study::sweep(&model, &[3], study::MAX_PHASES + 1, 48, 1).unwrap_err();
+    assert!(too_many.to_string().contains("at most 4096 tone phases"), "{too_many}");
+    let bins: Vec<usize> = (0..17).map(|_| 3).collect();
+    let runs = study::sweep(&model, &bins, study::MAX_PHASES, 48, 1).unwrap_err();
+    assert!(runs.to_string().contains("at most 65536 runs"), "{runs}");
+    assert!(study::sweep(&model, &[3], 2, 64, 1).is_ok());
+}
+
+// A decision time past the clock's high time loses every decision, and the failure names it
+#[test]
+fn lost_decisions_explain_a_silent_record() {
+    let model = Loop {
+        comparators: Comparators { delay: Delay::Fixed { td_s: 30e-9 }, ..Comparators::ideal() },
+        ..ideal(8, 50e6)
+    };
+    let error = study::sweep(&model, &[3], 1, 256, 1).unwrap_err();
+    let text = error.to_string();
+    // decisions that agree with the held level need no time, so about half are counted lost
+    assert!(text.contains(" of 2048 decisions of the record missed their edges ("), "{text}");
+    assert!(text.contains("no power at the tone bin 3"), "{text}");
+    assert!(text.contains("high time of 10.00 ns"), "{text}");
 }
 
 #[test]

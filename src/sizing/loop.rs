@@ -20,6 +20,17 @@ pub enum LoopError {
     NotPositive { name: &'static str, value: f64 },
     #[error("{0}")]
     Setting(String),
+    #[error(
+        "{missed} of {recorded} decisions of the record missed their edges ({dropped} came after the \
+         clock's high time of {high_ns:.2} ns and were lost, {unsettled} after their retiming edge), so the \
+         bits carry no figure: {cause}"
+    )]
+    Missed { missed: usize, recorded: usize, dropped: usize, unsettled: usize, high_ns: f64, cause: String },
+    #[error(
+        "no power in B besides the tone bin {bin} of {words} words, so the SNDR would be infinite; a record \
+         this short can repeat exactly, and the tone rule finds a bin from {least_words} words"
+    )]
+    Repeating { bin: usize, words: usize, least_words: usize },
 }
 
 fn positive(name: &'static str, value: f64) -> Result<(), LoopError> {
@@ -184,6 +195,10 @@ pub fn ordered_steps_v(paths: usize, span_v: f64) -> Vec<f64> {
     (0..paths).map(|path| span_v * (path as f64 / (paths - 1) as f64 - 0.5)).collect()
 }
 
+// Largest spacing error, in intervals. Past half an interval a sampling edge lies nearer its
+// neighbour's nominal instant than its own.
+pub const MAX_SPACING: f64 = 0.5;
+
 // Phase intervals of one period, in nominal intervals: one interval of every half period
 // long by `error` and the other intervals of that half short by an equal share, as a ring
 // whose pulse-forming edges are unevenly spaced
@@ -191,11 +206,11 @@ pub fn spacing_widths(paths: usize, error: f64) -> Result<Vec<f64>, LoopError> {
     if paths < 4 || paths % 2 != 0 {
         return Err(LoopError::Setting(format!("a spacing error needs an even count of 4 or more paths, got {paths}")));
     }
-    let half = paths / 2;
-    if !(error.is_finite() && error >= 0.0 && error < (half - 1) as f64) {
+    if !(error.is_finite() && (0.0..=MAX_SPACING).contains(&error)) {
         return Err(LoopError::Setting(format!(
-            "spacing error {error} must lie from 0 to below {} intervals", half - 1)));
+            "spacing error {error} must lie from 0 to {MAX_SPACING} of an interval")));
     }
+    let half = paths / 2;
     if error == 0.0 {
         return Ok(Vec::new());
     }

@@ -421,6 +421,10 @@ fn reach_at(kit: &Kit, design: &Design, resistor_l_um: f64, process: &str) -> Re
     Ok(reach)
 }
 
+// Most mirror units of a starved stage. The netlister repeats one device a unit, because a
+// multiplier on a subcircuit of the project's own can be dropped by ngspice.
+pub const MAX_MIRROR_RATIO: u32 = 64;
+
 // The longest resistor whose window reaches the design's, then the mirror ratio that puts
 // the target frequency at the geometric middle of the window
 pub fn size_vtoi(kit: &Kit, design: &Design, progress: &dyn Fn(&str)) -> Result<(VtoISizing, Reach), String> {
@@ -464,6 +468,13 @@ pub fn size_vtoi(kit: &Kit, design: &Design, progress: &dyn Fn(&str)) -> Result<
     let unit = Ring { mirror_ratio: 1.0, ..ring };
     let target_hz = design.design.fs_mhz * 1e6;
     let exact = unit.current_for_a(target_hz, 1.0).map_err(|e| e.to_string())? / middle;
+    if !(exact.is_finite() && exact.round() <= f64::from(MAX_MIRROR_RATIO)) {
+        return Err(format!(
+            "vtoi: fs = {} MHz needs a mirror ratio of {exact:.3e} with ring.load_ff = {} fF, past the \
+             {MAX_MIRROR_RATIO} mirror units that a stage holds",
+            design.design.fs_mhz, design.ring.load_ff
+        ));
+    }
     let mirror_ratio = exact.round().max(1.0) as u32;
     let ring = Ring { mirror_ratio: f64::from(mirror_ratio), ..ring };
     let high_margin = ring.frequency_hz(reach.high_a_per_v, 1.0).map_err(|e| e.to_string())? / target_hz;

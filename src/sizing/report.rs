@@ -84,6 +84,18 @@ pub fn frequency_mhz(kit: &Kit, sizing: &Sizing, point: &Point, vctl_v: f64) -> 
     Ok((hertz / 1e6, bounded, triode))
 }
 
+// The corners at which the VCO's Vctl search cannot reach the design's fs
+pub fn unreached(predictions: &[Prediction], fs_mhz: f64) -> Option<String> {
+    let missed: Vec<String> = predictions
+        .iter()
+        .filter(|p| p.vctl_target_v.is_none())
+        .map(|p| format!("{} ({:.3} MHz at 0.3 V, {:.3} MHz at VDD)", p.point.name, p.f_low_mhz, p.f_high_mhz))
+        .collect();
+    (!missed.is_empty()).then(|| {
+        format!("no Vctl from 0.3 V to VDD gives fs = {fs_mhz} MHz at {}", missed.join(", "))
+    })
+}
+
 pub fn predict(kit: &Kit, sizing: &Sizing, point: &Point) -> Result<Prediction, String> {
     let (f_low_mhz, f_low_bounded, _) = frequency_mhz(kit, sizing, point, VCTL_MIN_V)?;
     let (f_high_mhz, _, high_triode) = frequency_mhz(kit, sizing, point, point.vdd_v)?;

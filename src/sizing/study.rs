@@ -6,7 +6,7 @@ use std::f64::consts::PI;
 use std::sync::Mutex;
 
 use super::r#loop::{
-    Amplifier, Comparators, Delay, Feedback, LateReading, Loop, LoopError, Tone, SETTLE_WORDS, SUBSTEPS,
+    Amplifier, Comparators, Delay, Feedback, LateReading, Loop, LoopError, Outcome, Tone, SETTLE_WORDS, SUBSTEPS,
 };
 use super::decision::{self, DecisionLaw, Form, Sense};
 use crate::post::fft;
@@ -78,9 +78,9 @@ pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: u
     let tone = Tone { level_dbfs, ..Tone::new(bin, words, phase_rad(phase, phases)) };
     let outcome = model.run(&tone, false)?;
     let sndr_db = fft::bitstream_sndr_db(&outcome.words, bin, model.osr)
-        .map_err(|e| LoopError::Setting(e.to_string()))?;
+        .map_err(|e| spectrum_failure(model, &outcome, bin, words, e))?;
     let sum_sndr_db = fft::sum_sndr_db(&outcome.words, bin, model.osr)
-        .map_err(|e| LoopError::Setting(e.to_string()))?;
+        .map_err(|e| spectrum_failure(model, &outcome, bin, words, e))?;
     let mut td = outcome.td_s.clone();
     td.sort_by(f64::total_cmp);
     Ok(Point {
@@ -100,6 +100,34 @@ pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: u
     })
 }
 
+// A spectrum that fails is explained by the decisions that missed their edges, or else by a
+// record so short that its bits repeat exactly
+fn spectrum_failure(model: &Loop, outcome: &Outcome, bin: usize, words: usize, error: crate::post::PostError) -> LoopError {
+    let missed = outcome.dropped + outcome.unsettled;
+    if missed > 0 {
+        return LoopError::Missed {
+            missed,
+            recorded: outcome.recorded,
+            dropped: outcome.dropped,
+            unsettled: outcome.unsettled,
+            high_ns: 0.5e9 / model.fs_hz,
+            cause: error.to_string(),
+        };
+    }
+    if error.to_string().contains("besides the tone") {
+        if let Some(least_words) = least_rule_words(model.paths, model.osr) {
+            return LoopError::Repeating { bin, words, least_words };
+        }
+    }
+    LoopError::Setting(error.to_string())
+}
+
+// Longest record, tone phases and runs of a sweep. A record of 65,536 words is 32 times the
+// long form of the crossings run.
+pub const MAX_WORDS:  usize = 65536;
+pub const MAX_PHASES: usize = 4096;
+pub const MAX_RUNS:   usize = 65536;
+
 // Every (bin, phase) of the sweep at -6 dBFS, spread over `jobs` threads, in a fixed order
 pub fn sweep(model: &Loop, bins: &[usize], phases: usize, words: usize, jobs: usize) -> Result<Vec<Point>, LoopError> {
     sweep_at(model, bins, phases, words, Tone::new(1, words, 0.0).level_dbfs, jobs)
@@ -113,6 +141,13 @@ pub fn sweep_at(
     level_dbfs: f64,
     jobs: usize,
 ) -> Result<Vec<Point>, LoopError> {
+    if phases > MAX_PHASES || bins.len().saturating_mul(phases) > MAX_RUNS {
+        return Err(LoopError::Setting(format!(
+            "{} bins of {phases} tone phases: a sweep runs at most {MAX_PHASES} tone phases and at most \
+             {MAX_RUNS} runs",
+            bins.len()
+        )));
+    }
     let cases: Vec<(usize, usize)> =
         bins.iter().flat_map(|&bin| (0..phases).map(move |phase| (bin, phase))).collect();
     let results: Mutex<Vec<Option<Result<Point, LoopError>>>> = Mutex::new(vec![None; cases.len()]);
@@ -138,6 +173,19 @@ pub fn sweep_at(
 // ------------------------------------------------------------------------------
 // Tone rule
 // ------------------------------------------------------------------------------
+
+// Fewest words whose B holds a bin for the tone rule
+pub fn least_rule_words(paths: usize, osr: usize) -> Option<usize> {
+    if paths < 1 || osr < 1 {
+        return None;
+    }
+    (1..=MAX_WORDS).find(|&words| tone_bin(paths, words, osr).is_ok())
+}
+
+// Fewest words whose B holds the bin
+pub fn least_words_for_bin(paths: usize, osr: usize, bin: usize) -> usize {
+    (bin * 2 * osr).div_ceil(paths.max(1))
+}
 
 // The largest odd prime bin at or below a third of B, so that the second and third
 // harmonics of the tone fall inside B and count as distortion

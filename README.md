@@ -166,13 +166,17 @@ The `cotilo` command has these subcommands.
 | `cotilo law [--runs DIR] [--out FILE]` | FILE (designs/comp_law.tsv), the comparator's decision time against input difference and its fits, from the run logs in DIR (build/law) |
 | `cotilo loop [OPTIONS]` | SNDR and swing of the loop model over tone bins and phases, on standard output; with `--record`, the edge record of the first run |
 | `cotilo loop-study [--sizing FILE] [--law FILE] [--offset-sigma-mv MV] [--words N] [--phases N] [--jobs N] [--margin]` | the tables of the loop study, or with `--margin` those of its margin study, in Markdown, on standard output |
-| `cotilo loop-check [--runs PREFIX] [--law FILE] [--condition C] [--netlist N]` | the loop model against ngspice runs of the loop check; with the shares of runs below 35 dB and, where PREFIX_phaseN.comp.edges holds the comparator outputs, the shares of decisions that miss their retiming edge; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
+| `cotilo loop-check [--runs PREFIX] [--law FILE] [--condition C] [--netlist N]` | the loop model against ngspice runs of the loop check, with the schematic comparator's law unless `--netlist` says otherwise; with the shares of runs below 35 dB and, where PREFIX_phaseN.comp.edges holds the comparator outputs, the shares of decisions that miss their retiming edge; fails when the mean SNDR differs by more than 2 dB or the swing by more than 15 % |
 
 Without `--design` the built-in design (`designs/kd1s_k8.toml`) is used, and without `--grid`
 the built-in sweep grid (`designs/gmid_grid.toml`). A bad design or grid file stops the command
 with the file and the key named, and nothing is written. A design's path count K must be even and lie
 from 4 to 16, because the ring runs K/2 non-overlap stages and the phase bus is planned for the
-K = 4, 8 and 16 compiles. `cotilo tables` runs one ngspice per
+K = 4, 8 and 16 compiles, and its `loop.record_words` may not exceed the 65,536 words that the
+loop model runs. A design may leave out `loop.reference_steps_mv` and `loop.late_decision`. The
+steps then stay at zero for every path (`reference_steps_mv = []`), and a decision that misses
+its retiming edge reads the level held before it (`late_decision = "held"`), as `cotilo design`
+prints. `cotilo tables` runs one ngspice per
 corner, as many at once as there are cores, and prints each corner as it ends. A corner that
 fails is reported at the end and leaves the tables of the other corners in place. It also
 writes the resistance tables of res_xhigh_po at its low, nominal and high corners. The tables
@@ -186,7 +190,9 @@ at each condition of its law and the spacing tolerance of the pulse-forming phas
 writes the targets as own rows of the specification on the comparator's comp_law bench, which
 `make views` commits as signoff/kd1s_decision.toml, so that a slower comparator fails CI. It
 prints its progress and fails, writing nothing, when the design or a
-table is refused or a target cannot be reached. The equations and the chosen values are
+table is refused or a target cannot be reached. The VCO counts as unreached when its mirror
+would need more than 64 units or when no Vctl from 0.3 V to VDD gives fs at one of the three
+corners of the specification. The equations and the chosen values are
 described in doc/sizing.md.
 
 `cotilo post fft` frames one K-bit word a CKO period from an edge record and prints the in-band
@@ -198,27 +204,29 @@ record or of the run. The record format and the definitions are given in doc/pos
 `cotilo loop` runs `sizing::loop`, the time-step model of the paths. Its options are listed
 below. The timing, RC, R, paths and fs that are not given are read from the sizes of
 `cotilo size` (`--sizing`, build/kd1s/sizing.toml by default), and the command names the file
-and stops when it cannot read them. Every option is checked before any output, and the record
-is written only after the whole sweep has run. `cotilo loop-study` prints every table of the
+and stops when it cannot read them. A setting from that file that the run cannot take is
+refused with the file and its key named. Every option is checked before any output, and the
+record is written only after the whole sweep has run. A run without `--range` whose VINT leaves
+the rails (0 V to VDD) is refused, because no loop that can be built gives its figures. `cotilo loop-study` prints every table of the
 loop study from the sized design. The model and the study are described in doc/loop_study.md.
 
 | option | default | sets |
 |---|---|---|
 | `--sizing FILE` | build/kd1s/sizing.toml | sizes read for the settings below that are not given |
 | `--timing T` | the sized design's | `held`, `retimed:D` or `rz:D:W`, in phase intervals |
-| `--rc-ns NS`, `--r-kohm KOHM` | the sized design's | R Cint and R; each leg is K R |
+| `--rc-ns NS`, `--r-kohm KOHM` | the sized design's | R Cint and R; each leg is K R, and Rin and the legs must draw less than the 1.5 mA of row idd |
 | `--paths K`, `--fs-mhz MHZ` | the sized design's | paths (1 to 16) and the rate of one path |
 | `--vdd V` | 1.2 | supply, 1.0 V to 1.4 V |
 | `--td-ns NS` | instant | a fixed decision time |
-| `--law FILE`, `--condition C`, `--netlist N`, `--law-scale X` | none, tt, extracted, 1 | the comparator's decision-time law (designs/comp_law.tsv) and a factor on it |
-| `--words N`, `--bins LIST`, `--phases N`, `--dbfs DB` | 1024, the odd primes of B, 1, -6 | record length (at most 65,536 words), tone bins, tone phases and tone level (at most 0 dBFS) |
+| `--law FILE`, `--condition C`, `--netlist N`, `--law-scale X` | none, tt, extracted, 1 | the comparator's decision-time law (designs/comp_law.tsv) and a factor on it; the netlist is `extracted`, `schematic` or `latch_floor` (tt and ss_m40 only) |
+| `--words N`, `--bins LIST`, `--phases N`, `--dbfs DB` | 1024, the odd primes of B, 1, -6 | record length (at most 65,536 words), tone bins (each once, inside B), tone phases (at most 4,096, and at most 65,536 runs in all) and tone level (at most 0 dBFS) |
 | `--a0 X`, `--fun-mhz MHZ` | ideal, 1000 | the one-pole amplifier's DC gain and unity-gain frequency |
-| `--range LOW,HIGH` | unclipped | the output range of VINT |
+| `--range LOW,HIGH` | unclipped | the output range of VINT, in V |
 | `--offset-sigma-mv MV`, `--noise-uv UV`, `--seed N` | 0, 0, 1 | per-path offsets and input noise, drawn from the seed |
-| `--substeps N`, `--jobs N` | 8, the cores | integration sub-steps an interval, and runs at once |
+| `--substeps N`, `--jobs N` | 8, the cores | integration sub-steps an interval, and runs at once, each 1 to 256 |
 | `--record FILE` | none | the edge record of the first run (even K only) |
-| `--steps-mv LIST` | the sized design's | each comparator's reference step against VCM, path 0 first, at most 50 mV |
-| `--spacing-ps PS` | 0 | phase spacing error: one interval of each half period long by PS, the other intervals of that half short by an equal share |
+| `--steps-mv LIST` | the sized design's | each comparator's reference step against VCM in mV, path 0 first, at most 50 mV |
+| `--spacing-ps PS` | 0 | phase spacing error: one interval of each half period long by PS, the other intervals of that half short by an equal share, at most half an interval (1,250 ps at 8 paths and 50 MHz) |
 | `--late NAME` | the sized design's | reading of a decision that misses its retiming edge: `held`, `reset_low` or `reset_high` |
 
 `cotilo law` reads the logs that `make comp-law` leaves in build/law, one for each condition and

@@ -44,7 +44,7 @@ Three settings of the model reproduce the earlier bits exactly when they are lef
 | setting | design file key | model |
 |---|---|---|
 | reference steps | `loop.reference_steps_mv`, one value a path, at most 50 mV | comparator i compares VINT with VCM plus its step, on top of its random offset |
-| interval widths | none (a study setting) | each phase interval of a period has its own width, and every sampling, retiming and release edge moves with it, so a spacing error changes each pulse's charge |
+| interval widths | none (a study setting) | each phase interval of a period has its own width, and every sampling, retiming and release edge moves with it, so a spacing error changes each pulse's charge; the error is at most half an interval, beyond which a sampling edge lies nearer its neighbour's instant than its own |
 | late reading | `loop.late_decision`: `held`, `reset_low` or `reset_high` | what the retiming latch reads from a comparator whose decision has not arrived at its edge |
 
 The comparator as drawn holds its previous decision in a set-reset latch, so the design reads a
