@@ -11,7 +11,7 @@ use clap::{Args, Parser, Subcommand};
 use cotilo::design;
 use cotilo::gmid::{self, sweep, table, Bias, Target};
 use cotilo::netlist;
-use cotilo::post::{self, Record, RecordHeader};
+use cotilo::post::{self, PostError, Record, RecordHeader};
 use cotilo::sizing::decision::{self, Sense};
 use cotilo::sizing::{self, plan};
 
@@ -302,8 +302,9 @@ const WRDATA_HELP: &str = "ngspice wrdata file, written with wr_singlescale and 
 // Required with --wrdata; --start defaults to 0.
 #[derive(Debug, Args)]
 struct HeaderArgs {
-    #[arg(long = "threshold", value_name = "V", requires = "wrdata",
-          help = "Level at which the waveforms cross, VDD/2")]
+    #[arg(long = "threshold", value_name = "V", requires = "wrdata", allow_negative_numbers = true,
+          help = "Level at which the waveforms cross (VDD/2), which must lie strictly between the least and \
+                  greatest v(cko)")]
     threshold_v: Option<f64>,
     #[arg(long = "fs", value_name = "HZ", requires = "wrdata",
           help = "fs of one path, from which the tone was set")]
@@ -315,7 +316,8 @@ struct HeaderArgs {
     #[arg(long, value_name = "N", requires = "wrdata", help = "Words to frame")]
     words: Option<usize>,
     #[arg(long = "start", value_name = "S", requires = "wrdata", allow_negative_numbers = true,
-          help = "Period 0 starts at the first CKO rising edge at or after S [default: 0]")]
+          help = "Period 0 starts at the first CKO rising edge at or after S, which must come before the \
+                  last crossing of the waveforms [default: 0]")]
     start_s: Option<f64>,
 }
 
@@ -335,6 +337,13 @@ impl HeaderArgs {
         if !missing.is_empty() {
             anyhow::bail!("--wrdata also needs {}", missing.join(", "));
         }
+        let threshold_v = self.threshold_v.unwrap_or_default();
+        if !threshold_v.is_finite() {
+            anyhow::bail!("--threshold must be a finite number of volts, not {threshold_v}");
+        }
+        if let Some(start_s) = self.start_s.filter(|start_s| !start_s.is_finite()) {
+            anyhow::bail!("--start must be a finite time in seconds, not {start_s}");
+        }
         let header = RecordHeader {
             fs_hz:    self.fs_hz.unwrap_or_default(),
             osr:      self.osr.unwrap_or_default(),
@@ -342,7 +351,7 @@ impl HeaderArgs {
             words:    self.words.unwrap_or_default(),
             start_s:  self.start_s.unwrap_or(0.0),
         };
-        Ok((header, self.threshold_v.unwrap_or_default()))
+        Ok((header, threshold_v))
     }
 
     fn any(&self) -> bool {
@@ -358,7 +367,17 @@ impl HeaderArgs {
         let (header, threshold_v) = self.header()?;
         let file = wrdata.display().to_string();
         let text = cotilo::files::read_text(wrdata).map_err(anyhow::Error::msg)?;
-        Ok(Record::from_wrdata(&file, &text, header, threshold_v)?)
+
+        // The library names start_s and the threshold as the record does; here they are options.
+        Record::from_wrdata(&file, &text, header, threshold_v).map_err(|error| match error {
+            PostError::NoCrossing { file, column, threshold_v, least_v, greatest_v } => anyhow::anyhow!(
+                "{file}: {column} never crosses --threshold {threshold_v} V; it runs from {least_v} V to {greatest_v} V"
+            ),
+            PostError::StartPastEnd { file, start_s, end, end_s } => {
+                anyhow::anyhow!("{file}: --start {start_s:e} s is at or after {end}, {end_s:e} s")
+            }
+            other => other.into(),
+        })
     }
 
     fn options(&self) -> String {

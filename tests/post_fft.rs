@@ -13,6 +13,7 @@ use cotilo::post::{
     analyse, bitstream_sndr_db, frame, margins, sum_sndr_db, Edge, PostError, Record,
     RecordHeader, Signal,
 };
+use cotilo::sizing::r#loop::MAX_PATHS;
 
 use common::figure;
 
@@ -271,8 +272,8 @@ fn garbled_key_fails() {
 
 #[test]
 fn header_values_fail() {
-    assert_refused(&hand_with("paths    = 4", "paths = 3"), hand_line("paths"), "paths must be even and at least 2, not 3");
-    assert_refused(&hand_with("paths    = 4", "paths = 0"), hand_line("paths"), "paths must be even and at least 2, not 0");
+    assert_refused(&hand_with("paths    = 4", "paths = 3"), hand_line("paths"), "paths must be even and from 2 to 16, not 3");
+    assert_refused(&hand_with("paths    = 4", "paths = 0"), hand_line("paths"), "paths must be even and from 2 to 16, not 0");
     assert_refused(&hand_with("fs_hz    = 1e8", "fs_hz = 0"), hand_line("fs_hz"), "fs_hz must be positive and finite, not 0");
     assert_refused(&hand_with("osr      = 1", "osr = 0"), hand_line("osr"), "osr must be at least 1");
     assert_refused(&hand_with("words    = 2", "words = 0"), hand_line("words"), "words must be at least 1");
@@ -324,6 +325,65 @@ fn empty_edges_section_fails() {
 fn signal_without_entry_fails() {
     let text = hand_without(|_, signal| signal == "d3");
     assert_refused(&text, hand_line("[edges]"), "no edge of d3; every signal starts with its level");
+}
+
+// The model and the modulator run at most MAX_PATHS paths.
+#[test]
+fn paths_at_the_bound() {
+    assert_eq!(MAX_PATHS, 16);
+    assert_refused(&hand_with("paths    = 4", "paths = 18"), hand_line("paths"), "paths must be even and from 2 to 16, not 18");
+    assert_refused(&hand_with("paths    = 4", "paths = 1000000"), hand_line("paths"), "paths must be even and from 2 to 16, not 1000000");
+
+    // 16 passes the header and stops at the missing entries of d4 to d15.
+    assert_refused(
+        &hand_with("paths    = 4", "paths = 16"),
+        hand_line("[edges]"),
+        "no edge of d4, d5, d6, d7 and 8 more; every signal starts with its level",
+    );
+    let mut record = hand();
+    record.paths = 16;
+    let error = frame(&record).unwrap_err().to_string();
+    assert_eq!(error, "no edge of d4, d5, d6, d7 and 8 more; every signal starts with its level");
+    record.paths = 18;
+    assert_eq!(frame(&record).unwrap_err().to_string(), "paths must be even and from 2 to 16, not 18");
+}
+
+#[test]
+fn start_past_the_last_edge_is_refused() {
+    let line = hand_line("start_s");
+    for start in ["36.25e-9", "1e-6"] {
+        let text = hand_with("start_s  = 5e-9", &format!("start_s  = {start}"));
+        let message = format!("start_s = {:e} s is at or after the last edge, 3.625e-8 s", start.parse::<f64>().unwrap());
+        assert_refused(&text, line, &message);
+    }
+
+    // Just before the last edge the record reads, and framing finds it short.
+    let text = hand_with("start_s  = 5e-9", "start_s  = 36.2e-9");
+    let record = Record::parse("late.edges", &text).unwrap();
+    assert!(matches!(frame(&record), Err(PostError::Short(_))));
+
+    let mut record = hand();
+    record.start_s = 36.25e-9;
+    assert_eq!(frame(&record).unwrap_err().to_string(), "start_s = 3.625e-8 s is at or after the last edge, 3.625e-8 s");
+}
+
+// Every committed record but the empty one and the post_fault_* cases
+#[test]
+fn committed_records_parse() {
+    let mut count = 0;
+    for entry in std::fs::read_dir(root().join("tests/cases")).unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_string_lossy().into_owned();
+        if !name.ends_with(".edges") || name == "post_empty.edges" || name.starts_with("post_fault_") {
+            continue;
+        }
+        Record::read(&path).unwrap_or_else(|error| panic!("{error}"));
+        count += 1;
+    }
+    assert!(count >= 50, "{count} records");
+    for fault in ["post_fault_paths.edges", "post_fault_start.edges"] {
+        assert!(Record::read(&root().join("tests/cases").join(fault)).is_err(), "{fault}");
+    }
 }
 
 #[test]
@@ -437,12 +497,31 @@ fn late_decision_is_kept_out_of_setup() {
 }
 
 #[test]
-fn repeated_level_is_no_transition() {
+fn repeated_level_is_refused() {
+    // d0 rises at 11.1 ns and again at 15 ns
     let text = hand_with("16e-9    cko 0", "15e-9    d0  1\n16e-9    cko 0");
-    let record = Record::parse("repeat.edges", &text).unwrap();
-    let framing = frame(&record).unwrap();
-    assert_eq!(framing.words, frame(&hand()).unwrap().words);
-    assert_eq!(margins(&record, &framing).unwrap(), margins(&hand(), &frame(&hand()).unwrap()).unwrap());
+    let line = hand_line("16e-9");
+    assert_refused(&text, line, &format!("d0 rises while high since line {}", hand_line("11.1e-9")));
+
+    // d3 falls at 29 ns and again at 30 ns
+    let text = hand_with("31e-9    cko 1", "30e-9    d3  0\n31e-9    cko 1");
+    assert_refused(&text, hand_line("31e-9"), &format!("d3 falls while low since line {}", hand_line("29e-9")));
+
+    // A repeat of the level at the start, and one at the same time
+    let text = hand_with("1e-9     cko 1", "0.5e-9   d2  0\n1e-9     cko 1");
+    assert_refused(&text, hand_line("1e-9"), &format!("d2 falls while low since line {}", hand_line("0        d2")));
+    let text = hand_with("11e-9    cko 1", "11e-9    cko 1\n11e-9    cko 1");
+    assert_refused(&text, hand_line("11e-9") + 1, &format!("cko rises while high since line {}", hand_line("11e-9")));
+}
+
+#[test]
+fn repeat_built_in_code_is_refused() {
+    let mut record = hand();
+    let index = record.edges.iter().position(|edge| edge.time_s == 16e-9).unwrap();
+    record.edges.insert(index, Edge { time_s: 15e-9, signal: Signal::D(0), level: true });
+    let error = frame(&record).unwrap_err();
+    assert_eq!(error.to_string(), format!("d0 rises at edge {index} (1.5e-8 s) while high since edge 9"));
+    assert!(analyse(&record).is_err());
 }
 
 #[test]
@@ -474,7 +553,7 @@ fn every_decision_late_has_no_setup() {
 
 #[test]
 fn period_zero_alone_has_no_hold() {
-    let text = hand_without(|time, signal| signal.starts_with('d') && !["0", "11.1e-9", "14.2e-9"].contains(&time));
+    let text = hand_without(|time, signal| signal.starts_with('d') && !["0", "5e-9", "11.1e-9", "14.2e-9"].contains(&time));
     let record = Record::parse("first_period.edges", &text).unwrap();
     let error = margins(&record, &frame(&record).unwrap()).unwrap_err();
     assert_eq!(error.to_string(), "no margin figure: no D transition follows a capture edge of the framed record");
@@ -706,6 +785,11 @@ fn wrdata_from(record: &Record, columns: &[&str]) -> String {
     text
 }
 
+// The hand header with start_s at 0, for waveforms that end before 5 ns
+fn early_header() -> RecordHeader {
+    RecordHeader { start_s: 0.0, ..hand().header() }
+}
+
 fn hand_columns() -> Vec<&'static str> {
     vec!["time", "v(d2)", "v(cko)", "v(d0)", "v(d3)", "v(d1)"]
 }
@@ -742,7 +826,7 @@ fn wrdata_interpolates() {
                 1e-9 0.4 0 1.2\n\
                 3e-9 1.2 0 0.8\n\
                 4e-9 1.2 0 0.4\n";
-    let record = Record::from_wrdata("case.txt", text, hand().header(), 0.6).unwrap();
+    let record = Record::from_wrdata("case.txt", text, early_header(), 0.6).unwrap();
     let expected = [
         (0.0, Signal::Cko, false),
         (0.0, Signal::D(0), false),
@@ -761,7 +845,7 @@ fn wrdata_as_ngspice_prints_it() {
     let text = " time            v(cko)          v(d0)           v(d1)          \n \
                 0.00000000e+00  0.00000000e+00  1.20000000e+00  0.00000000e+00 \n \
                 1.00000000e-12  1.20000000e+00  1.20000000e+00  0.00000000e+00 \n";
-    let record = Record::from_wrdata("case.txt", text, hand().header(), 0.6).unwrap();
+    let record = Record::from_wrdata("case.txt", text, early_header(), 0.6).unwrap();
     assert_eq!(record.paths, 2);
     assert!(near(record.edges[3].time_s, 0.5e-12, 1e-9 * PS), "{:?}", record.edges[3]);
 }
@@ -779,7 +863,7 @@ fn wrdata_faults_fail() {
     let no_time = good.replacen("time", "tame", 1);
     assert_eq!(wrdata_error(&no_time), "case.txt:1: no time column");
     let odd = wrdata_from(&hand(), &["time", "v(d2)", "v(cko)", "v(d0)", "v(x)", "v(d1)"]);
-    assert_eq!(wrdata_error(&odd), "case.txt:1: paths must be even and at least 2, not 3 (d columns found)");
+    assert_eq!(wrdata_error(&odd), "case.txt:1: paths must be even and from 2 to 16, not 3 (d columns found)");
     let twice = good.replacen("v(d1)", "v(d0)", 1);
     assert_eq!(wrdata_error(&twice), "case.txt:1: column d0 appears twice");
     let two_scales = good.replacen("v(d2)", "time ", 1);
@@ -804,9 +888,204 @@ fn wrdata_faults_fail() {
     assert_eq!(error.to_string(), "case.txt:1: words must be at least 1");
 }
 
+// The threshold must lie strictly between the least and greatest v(cko), while a D may hold its level.
+#[test]
+fn threshold_within_the_clock_swing() {
+    let text = wrdata_from(&hand(), &hand_columns());
+    for threshold_v in [5.0, -1.0, 0.0, VDD] {
+        let error = Record::from_wrdata("case.txt", &text, hand().header(), threshold_v).unwrap_err();
+        assert!(matches!(error, PostError::NoCrossing { .. }), "{threshold_v}: {error:?}");
+        assert_eq!(
+            error.to_string(),
+            format!("case.txt: v(cko) never crosses the threshold {threshold_v} V; it runs from 0 V to 1.2 V")
+        );
+    }
+    for threshold_v in [0.001, VDD - 0.001] {
+        let record = Record::from_wrdata("case.txt", &text, hand().header(), threshold_v).unwrap();
+        assert_eq!(record.edges.len(), hand().edges.len(), "{threshold_v}");
+    }
+
+    let still = Record::parse("still.edges", &hand_without(|time, signal| signal == "d3" && time != "0")).unwrap();
+    let record = Record::from_wrdata("still.txt", &wrdata_from(&still, &hand_columns()), hand().header(), VDD / 2.0).unwrap();
+    assert_same_edges(&record, &still);
+}
+
+#[test]
+fn wrdata_start_past_the_data_is_refused() {
+    let text = wrdata_from(&hand(), &hand_columns());
+    let last_row_s: f64 = text.lines().last().unwrap().split_whitespace().next().unwrap().parse().unwrap();
+    let last_edge_s = 36.25e-9;
+    for (start_s, end) in [(last_row_s, "the last time of the waveforms"), (1.0, "the last time of the waveforms"), (last_edge_s + 1e-12, "the last crossing")] {
+        let header = RecordHeader { start_s, ..hand().header() };
+        let error = Record::from_wrdata("case.txt", &text, header, VDD / 2.0).unwrap_err();
+        assert!(matches!(error, PostError::StartPastEnd { .. }), "{start_s}: {error:?}");
+        let end_s = if end == "the last crossing" { record_last_s(&text) } else { last_row_s };
+        assert_eq!(error.to_string(), format!("case.txt: start_s = {start_s:e} s is at or after {end}, {end_s:e} s"));
+    }
+    let header = RecordHeader { start_s: last_edge_s - 1e-12, ..hand().header() };
+    assert!(Record::from_wrdata("case.txt", &text, header, VDD / 2.0).is_ok());
+}
+
+fn record_last_s(wrdata: &str) -> f64 {
+    let record = Record::from_wrdata("case.txt", wrdata, hand().header(), VDD / 2.0).unwrap();
+    record.edges.last().unwrap().time_s
+}
+
+// d0 touches the threshold on a row. Its fall is interpolated up to that row and its rise
+// from it, and rounding must not put the fall after the rise.
+#[test]
+fn crossing_on_a_row_keeps_the_order() {
+    let text = " time v(cko) v(d0) v(d1)\n\
+                0 0 1.2 0\n\
+                3e-10 0 1.2 0\n\
+                3e-9 1.2 0.6 0\n\
+                4e-9 1.2 1.2 0\n";
+    let record = Record::from_wrdata("case.txt", text, early_header(), 0.6).unwrap();
+    let d0: Vec<(f64, bool)> = record
+        .edges
+        .iter()
+        .filter(|edge| edge.signal == Signal::D(0))
+        .map(|edge| (edge.time_s, edge.level))
+        .collect();
+    assert_eq!(d0, vec![(0.0, true), (3e-9, false), (3e-9, true)]);
+}
+
+#[test]
+fn wrdata_records_parse() {
+    for record in [
+        Record::from_wrdata("hand.txt", &wrdata_from(&hand(), &hand_columns()), hand().header(), VDD / 2.0).unwrap(),
+        Record::from_wrdata("k2.txt", &std::fs::read_to_string(root().join(WRDATA_K2)).unwrap(), k2_header(), 0.6).unwrap(),
+    ] {
+        let text = record.to_text("wrdata record");
+        assert_eq!(Record::parse("again.edges", &text).unwrap(), record);
+    }
+}
+
 // ------------------------------------------------------------------------------
 // Command line
 // ------------------------------------------------------------------------------
+
+const WRDATA_K2: &str = "tests/cases/post_wrdata_k2.txt";
+
+// The last crossing of post_wrdata_k2.txt is the CKO fall at 36 ns, its last row 40 ns.
+fn k2_header() -> RecordHeader {
+    RecordHeader { fs_hz: 1e8, osr: 1, tone_bin: 1, words: 2, start_s: 0.0 }
+}
+
+// A refused run exits 1 with one clear message, prints nothing and leaves no file.
+fn assert_run_refused(output: &Output, what: &str, written: Option<&Path>) {
+    let stderr = stderr(output);
+    let shown: String = stderr.chars().take(400).collect();
+    assert_eq!(output.status.code(), Some(1), "exit code, stderr ({} bytes):\n{shown}", stderr.len());
+    assert!(stderr.contains(what), "stderr should say `{what}`:\n{shown}");
+    assert!(!stderr.contains("panicked"), "{shown}");
+    assert_eq!(stderr.lines().count(), 1, "{shown}");
+    assert!(output.stdout.is_empty(), "stdout:\n{}", stdout(output));
+    if let Some(path) = written {
+        assert!(!path.exists(), "{} was written", path.display());
+    }
+}
+
+fn k2_run(command: &str, threshold: &str, start: &str, out: &Path) -> Output {
+    let out = out.display().to_string();
+    let mut args = vec!["post", command, "--wrdata", WRDATA_K2, "--threshold", threshold, "--fs", "1e8",
+                        "--osr", "1", "--tone-bin", "1", "--words", "2", "--start", start];
+    if command == "edges" {
+        args.extend(["--out", out.as_str()]);
+    }
+    cotilo(&args)
+}
+
+#[test]
+fn threshold_outside_the_clock_swing_is_refused() {
+    let dir = scratch("threshold");
+    let out = dir.join("k2.edges");
+    for command in ["edges", "fft"] {
+        for threshold in ["5", "-1", "0", "1.2"] {
+            let message = format!("{WRDATA_K2}: v(cko) never crosses --threshold {threshold} V; it runs from 0 V to 1.2 V");
+            assert_run_refused(&k2_run(command, threshold, "0", &out), &message, Some(&out));
+        }
+        assert_run_refused(&k2_run(command, "NaN", "0", &out), "--threshold must be a finite number of volts, not NaN", Some(&out));
+    }
+    for threshold in ["0.001", "1.199"] {
+        let output = k2_run("edges", threshold, "0", &out);
+        assert!(output.status.success(), "{threshold}: {}", stderr(&output));
+        assert_eq!(Record::read(&out).unwrap().edges.iter().filter(|edge| edge.signal == Signal::Cko).count(), 9);
+        std::fs::remove_file(&out).unwrap();
+    }
+}
+
+#[test]
+fn start_past_the_waveforms_is_refused() {
+    let dir = scratch("start");
+    let out = dir.join("k2.edges");
+    for command in ["edges", "fft"] {
+        for start in ["4e-8", "1"] {
+            let message = format!("{WRDATA_K2}: --start {:e} s is at or after the last time of the waveforms, 4e-8 s", start.parse::<f64>().unwrap());
+            assert_run_refused(&k2_run(command, "0.6", start, &out), &message, Some(&out));
+        }
+        let output = k2_run(command, "0.6", "3.601e-8", &out);
+        assert_run_refused(&output, "--start 3.601e-8 s is at or after the last crossing, 3.6", Some(&out));
+        assert_run_refused(&k2_run(command, "0.6", "inf", &out), "--start must be a finite time in seconds, not inf", Some(&out));
+    }
+    let output = k2_run("edges", "0.6", "3.59e-8", &out);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert_eq!(Record::read(&out).unwrap().start_s, 3.59e-8);
+
+    let missing = cotilo(&["post", "edges", "--wrdata", "tests/cases/post_nofile.txt", "--threshold", "0.6", "--fs", "1e8",
+                           "--osr", "1", "--tone-bin", "1", "--words", "2", "--out", &out.display().to_string()]);
+    assert_run_refused(&missing, "tests/cases/post_nofile.txt", None);
+}
+
+#[test]
+fn record_start_past_the_last_edge_is_refused() {
+    let output = cotilo(&["post", "fft", "--record", "tests/cases/post_fault_start.edges"]);
+    let line = std::fs::read_to_string(root().join("tests/cases/post_fault_start.edges"))
+        .unwrap()
+        .lines()
+        .position(|line| line.starts_with("start_s"))
+        .unwrap()
+        + 1;
+    assert_run_refused(
+        &output,
+        &format!("tests/cases/post_fault_start.edges:{line}: start_s = 5e-8 s is at or after the last edge, 3.6e-8 s"),
+        None,
+    );
+}
+
+#[test]
+fn huge_paths_message_is_short() {
+    let output = cotilo(&["post", "fft", "--record", "tests/cases/post_fault_paths.edges"]);
+    assert_run_refused(&output, "paths must be even and from 2 to 16, not 1000000", None);
+    assert!(output.stderr.len() < 300, "{} bytes", output.stderr.len());
+}
+
+// The loop model writes no repeated level, with decisions on time and late.
+#[test]
+fn model_records_parse() {
+    const LAW: &str = "tests/cases/comp_law_da443d4.tsv";
+    let dir = scratch("model");
+    let out = dir.join("model.edges");
+    let file = out.display().to_string();
+    for extra in [
+        vec![],
+        vec!["--timing", "held", "--td-ns", "3"],
+        vec!["--timing", "held", "--law", LAW, "--condition", "ss_m40"],
+        vec!["--timing", "retimed:2", "--late", "reset_low", "--td-ns", "2"],
+        vec!["--law", LAW, "--condition", "ss_m40", "--offset-sigma-mv", "5"],
+        vec!["--law", LAW, "--condition", "ss_m40", "--late", "reset_low"],
+        vec!["--law", LAW, "--condition", "ss_m40", "--late", "reset_high"],
+    ] {
+        let mut args = vec!["loop", "--sizing", "tests/cases/sizing_k8.toml", "--words", "64", "--jobs", "1", "--record", file.as_str()];
+        args.extend(&extra);
+        let output = cotilo(&args);
+        assert!(output.status.success(), "{extra:?}: {}", stderr(&output));
+        let record = Record::read(&out).unwrap_or_else(|error| panic!("{extra:?}: {error}"));
+        assert!(record.edges.len() > 64 * 2, "{extra:?}");
+        std::fs::remove_file(&out).unwrap();
+    }
+}
+
 
 const FIGURE_NAMES: [&str; 8] = [
     "sndr_db", "sum_sndr_db", "fs_measured_mhz", "fs_coherence_ppm", "setup_ns", "hold_ns",

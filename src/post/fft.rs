@@ -47,13 +47,9 @@ fn timeline(record: &Record, signal: Signal) -> Vec<(f64, bool)> {
         .collect()
 }
 
-// Entries that change the level; one that repeats the held level is no transition.
+// Entries after the first; a checked record changes the level at each of them.
 fn transitions(entries: &[(f64, bool)]) -> Vec<(f64, bool)> {
-    entries
-        .windows(2)
-        .filter(|pair| pair[0].1 != pair[1].1)
-        .map(|pair| pair[1])
-        .collect()
+    entries.iter().skip(1).copied().collect()
 }
 
 fn level_before(entries: &[(f64, bool)], time_s: f64) -> Option<bool> {

@@ -24,6 +24,10 @@ pub enum PostError {
     Read { file: String, reason: std::io::Error },
     #[error("{file}:{line}: {message}")]
     Line { file: String, line: usize, message: String },
+    #[error("{file}: {column} never crosses the threshold {threshold_v} V; it runs from {least_v} V to {greatest_v} V")]
+    NoCrossing { file: String, column: String, threshold_v: f64, least_v: f64, greatest_v: f64 },
+    #[error("{file}: start_s = {start_s:e} s is at or after {end}, {end_s:e} s")]
+    StartPastEnd { file: String, start_s: f64, end: &'static str, end_s: f64 },
     #[error("{0}")]
     Record(String),
     #[error("short record: {0}")]

@@ -8,6 +8,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use super::PostError;
+use crate::sizing::r#loop::MAX_PATHS;
 
 // ------------------------------------------------------------------------------
 // Signals and edges
@@ -28,6 +29,38 @@ impl Signal {
         let digits = name.strip_prefix('d')?;
         let index: usize = digits.parse().ok()?;
         (index.to_string() == digits).then_some(Signal::D(index))
+    }
+
+    // Place in per-signal tables: cko first, then d0 to dK-1
+    fn slot(self) -> usize {
+        match self {
+            Signal::Cko => 0,
+            Signal::D(index) => index + 1,
+        }
+    }
+
+    fn of_slot(slot: usize) -> Signal {
+        if slot == 0 {
+            Signal::Cko
+        } else {
+            Signal::D(slot - 1)
+        }
+    }
+}
+
+fn move_name(level: bool) -> &'static str {
+    if level {
+        "rises"
+    } else {
+        "falls"
+    }
+}
+
+fn level_name(level: bool) -> &'static str {
+    if level {
+        "high"
+    } else {
+        "low"
     }
 }
 
@@ -102,6 +135,7 @@ impl Record {
         let mut header = None;
         let mut paths = 0;
         let mut last_line = 0;
+        let mut held: Vec<Option<(bool, usize)>> = Vec::new();
 
         for (index, raw) in text.lines().enumerate() {
             let number = index + 1;
@@ -122,6 +156,7 @@ impl Record {
                     let (found_paths, found_header) = read_header(&values).map_err(|(line, message)| fail(line, message))?;
                     paths = found_paths;
                     header = Some(found_header);
+                    held = vec![None; paths + 1];
                     edges_line = Some(number);
                     continue;
                 }
@@ -169,6 +204,16 @@ impl Record {
                     return Err(fail(number, format!("time {time_s:e} s goes backwards from {:e} s", previous.time_s)));
                 }
             }
+            if let Some((before, since)) = held[signal.slot()] {
+                if before == level {
+                    return Err(fail(number, format!(
+                        "{signal} {} while {} since line {since}",
+                        move_name(level),
+                        level_name(level)
+                    )));
+                }
+            }
+            held[signal.slot()] = Some((level, number));
             edges.push(Edge { time_s, signal, level });
         }
 
@@ -185,6 +230,10 @@ impl Record {
             return Err(fail(edges_line, "[edges] holds no edge".into()));
         }
         let header = header.expect("the header is read at the [edges] line");
+        let last_s = edges[edges.len() - 1].time_s;
+        if header.start_s >= last_s {
+            return Err(fail(values["start_s"].0, start_past_last_edge(header.start_s, last_s)));
+        }
         let record = Record::from_header(paths, header, edges);
         record.check().map_err(|message| fail(edges_line, message))?;
         Ok(record)
@@ -216,7 +265,7 @@ impl Record {
     pub fn check(&self) -> Result<(), String> {
         check_paths(self.paths)?;
         check_header(&self.header())?;
-        let mut seen = vec![false; self.paths + 1];
+        let mut held: Vec<Option<(bool, usize)>> = vec![None; self.paths + 1];
         let mut previous = f64::NEG_INFINITY;
         for (index, edge) in self.edges.iter().enumerate() {
             if !edge.time_s.is_finite() {
@@ -226,23 +275,43 @@ impl Record {
                 return Err(format!("edge {index} ({}) at {:e} s goes backwards from {previous:e} s", edge.signal, edge.time_s));
             }
             previous = edge.time_s;
-            let slot = match edge.signal {
-                Signal::Cko => 0,
-                Signal::D(path) if path < self.paths => path + 1,
-                Signal::D(path) => {
+            if let Signal::D(path) = edge.signal {
+                if path >= self.paths {
                     return Err(format!("edge {index} names d{path}, past the last path d{} (paths = {})", self.paths - 1, self.paths));
                 }
-            };
-            seen[slot] = true;
+            }
+            let slot = edge.signal.slot();
+            if let Some((level, since)) = held[slot] {
+                if level == edge.level {
+                    return Err(format!(
+                        "{} {} at edge {index} ({:e} s) while {} since edge {since}",
+                        edge.signal,
+                        move_name(level),
+                        edge.time_s,
+                        level_name(level)
+                    ));
+                }
+            }
+            held[slot] = Some((edge.level, index));
         }
-        let absent: Vec<String> = seen
-            .iter()
-            .enumerate()
-            .filter(|(_, found)| !**found)
-            .map(|(slot, _)| if slot == 0 { Signal::Cko } else { Signal::D(slot - 1) }.to_string())
+
+        // Up to four names are given, so that a wrong paths cannot flood the message.
+        let absent: Vec<String> = (0..held.len())
+            .filter(|slot| held[*slot].is_none())
+            .map(|slot| Signal::of_slot(slot).to_string())
             .collect();
         if !absent.is_empty() {
-            return Err(format!("no edge of {}; every signal starts with its level", absent.join(", ")));
+            let shown = absent.len().min(4);
+            let more = match absent.len() - shown {
+                0 => String::new(),
+                count => format!(" and {count} more"),
+            };
+            return Err(format!("no edge of {}{more}; every signal starts with its level", absent[..shown].join(", ")));
+        }
+
+        let last_s = self.edges[self.edges.len() - 1].time_s;
+        if self.start_s >= last_s {
+            return Err(start_past_last_edge(self.start_s, last_s));
         }
         Ok(())
     }
@@ -274,10 +343,14 @@ impl Record {
 
 fn check_paths(paths: usize) -> Result<(), String> {
     // Half of the paths are captured on the rising edge and half on the falling edge.
-    if paths < 2 || paths % 2 != 0 {
-        return Err(format!("paths must be even and at least 2, not {paths}"));
+    if !(2..=MAX_PATHS).contains(&paths) || paths % 2 != 0 {
+        return Err(format!("paths must be even and from 2 to {MAX_PATHS}, not {paths}"));
     }
     Ok(())
+}
+
+fn start_past_last_edge(start_s: f64, last_s: f64) -> String {
+    format!("start_s = {start_s:e} s is at or after the last edge, {last_s:e} s")
 }
 
 pub(crate) fn check_header(header: &RecordHeader) -> Result<(), String> {
@@ -402,10 +475,7 @@ impl Record {
         }
         let paths = signal_columns.len() - 1;
         check_paths(paths).map_err(|message| fail(names_number, format!("{message} (d columns found)")))?;
-        signal_columns.sort_by_key(|(signal, _)| match signal {
-            Signal::Cko => 0,
-            Signal::D(index) => index + 1,
-        });
+        signal_columns.sort_by_key(|(signal, _)| signal.slot());
 
         // Rows
         let mut rows: Vec<(usize, Vec<f64>)> = Vec::new();
@@ -431,6 +501,30 @@ impl Record {
             return Err(fail(names_number, "no rows under the names line".into()));
         }
 
+        // Threshold and start against the data
+        let cko_column = signal_columns[0].1;
+        let (least_v, greatest_v) = rows.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(least, greatest), (_, values)| {
+            (least.min(values[cko_column]), greatest.max(values[cko_column]))
+        });
+        if !(least_v < threshold_v && threshold_v < greatest_v) {
+            return Err(PostError::NoCrossing {
+                file: file.to_string(),
+                column: names[cko_column].clone(),
+                threshold_v,
+                least_v,
+                greatest_v,
+            });
+        }
+        let last_row_s = rows[rows.len() - 1].1[time_column];
+        if header.start_s >= last_row_s {
+            return Err(PostError::StartPastEnd {
+                file: file.to_string(),
+                start_s: header.start_s,
+                end: "the last time of the waveforms",
+                end_s: last_row_s,
+            });
+        }
+
         // Threshold crossings
         let mut edges = Vec::new();
         for (signal, column) in &signal_columns {
@@ -445,7 +539,10 @@ impl Record {
                 }
                 let (t0, t1) = (before[time_column], after[time_column]);
                 let (v0, v1) = (before[*column], after[*column]);
-                let time_s = t0 + (threshold_v - v0) / (v1 - v0) * (t1 - t0);
+
+                // A crossing that ends on a row can round past it, and so past the next
+                // crossing, which starts from that row. The clamp keeps the two in order.
+                let time_s = (t0 + (threshold_v - v0) / (v1 - v0) * (t1 - t0)).clamp(t0, t1);
                 edges.push(Edge { time_s, signal: *signal, level: next });
                 level = next;
             }
@@ -453,6 +550,15 @@ impl Record {
 
         // The sort is stable, so entries at one time keep the column order.
         edges.sort_by(|a, b| a.time_s.total_cmp(&b.time_s));
+        let last_s = edges[edges.len() - 1].time_s;
+        if header.start_s >= last_s {
+            return Err(PostError::StartPastEnd {
+                file: file.to_string(),
+                start_s: header.start_s,
+                end: "the last crossing",
+                end_s: last_s,
+            });
+        }
         let record = Record::from_header(paths, header, edges);
         record.check().map_err(|message| fail(names_number, message))?;
         Ok(record)

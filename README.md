@@ -192,8 +192,10 @@ described in doc/sizing.md.
 `cotilo post fft` frames one K-bit word a CKO period from an edge record and prints the in-band
 SNDR of the bitstream and of the 9-level sum, the measured fs and the least setup and hold of D.
 HEADER stands for `--threshold V --fs HZ --osr N --tone-bin M --words N [--start S]`, which
-`cotilo post edges` writes into the record. It fails, printing no figure, on any fault of the
-record or of the run. The record format and the definitions are given in doc/post_fft.md.
+`cotilo post edges` writes into the record. V must lie strictly between the least and greatest
+v(cko), and S must come before the last crossing of the waveforms. It fails, printing no figure,
+on any fault of the record or of the run. The record format and the definitions are given in
+doc/post_fft.md.
 
 `cotilo loop` runs `sizing::loop`, the time-step model of the paths. Its options are listed
 below. The timing, RC, R, paths and fs that are not given are read from the sizes of

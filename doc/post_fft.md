@@ -16,7 +16,8 @@ step.
 ## 2. Commands
 
 The two commands are listed below. `--start` defaults to 0. The other header options are
-required with `--wrdata` and refused with `--record`.
+required with `--wrdata` and refused with `--record`. The bounds of `--threshold` and `--start`
+are given in section 3.1.
 
 | command | does |
 |---|---|
@@ -46,18 +47,24 @@ skipped. The header holds exactly one `key = value` line of each key below, in a
 
 | key | type | meaning |
 |---|---|---|
-| paths | whole, even, at least 2 | K, the number of D outputs |
+| paths | whole, even, from 2 to 16 | K, the number of D outputs |
 | fs_hz | positive | fs of one path, from which the tone was set |
 | osr | at least 1 | oversampling ratio |
 | tone_bin | whole | M, with fin = M fs / words |
 | words | at least 1 | N, the words to frame |
-| start_s | finite | period 0 starts at the first CKO rising edge at or after this time |
+| start_s | finite, before the last edge | period 0 starts at the first CKO rising edge at or after this time |
+
+The bound of 16 paths is that of the loop model and the modulator
+(`sizing::r#loop::MAX_PATHS`).
 
 A line `[edges]` follows the header, then one edge a line as `TIME SIGNAL LEVEL`: the time in
 seconds, `cko` or `dI` with I below `paths`, and 0 or 1. Times never decrease. The first entry of
-each signal is its level at the start, and every signal must have one. An entry that repeats the
-level already held is allowed and is no transition. `Record::to_text` writes times in the
-shortest form that reads back to the same number, so a record survives a round trip exactly.
+each signal is its level at the start, and every signal must have one. Every later entry of a
+signal is a transition and must change its level. A signal that falls twice in a row, or rises
+twice, is refused with the line of the second entry and that of the entry before it. The same
+rule is applied by `Record::check` to records built in code, and neither the loop model nor
+`Record::from_wrdata` writes a repeated level. `Record::to_text` writes times in the shortest
+form that reads back to the same number, so a record survives a round trip exactly.
 
 A record written by a command begins with a comment that gives the command. The header written
 by `cotilo post edges` reads, for example:
@@ -72,7 +79,15 @@ by `cotilo post edges` reads, for example:
 ignored. K is the number of d columns, which must run from d0 without a gap. A signal is high
 above the threshold. Its level at the first row is its first entry, and each change of level
 between two rows is an edge at the time where the straight line between the rows meets the
-threshold.
+threshold. That time is kept within the two rows, because rounding could otherwise place a
+crossing that ends exactly on a row after the next crossing, which starts from it.
+
+The threshold must lie strictly between the least and greatest value of v(cko), so that the
+clock crosses it. The d columns are not held to this rule. A D can keep its level through a
+short run without any fault, and a threshold inside the clock's swing already lies inside the
+rails that the D outputs share. start_s must come before the last time of the waveforms and
+before their last crossing, because no CKO edge can follow it otherwise. On the command line
+these faults name `--threshold` and `--start`.
 
 ## 4. Framing
 
@@ -131,15 +146,19 @@ Every fault below stops the command with the file named, and with the line where
 | empty file | `the file is empty` |
 | line neither `key = value` nor `[edges]` | ``expected `key = value` or [edges]`` |
 | unknown, missing or repeated key | `unknown key`, `missing key`, `repeats that of line` |
-| value of the wrong type or out of range | `must be a whole number`, `must be a finite number`, `must be even and at least 2` |
+| value of the wrong type or out of range | `must be a whole number`, `must be a finite number`, `must be even and from 2 to 16` |
 | no `[edges]` line, or no edge under it | `no [edges] section`, `[edges] holds no edge` |
 | edge line without three fields | ``expected `TIME SIGNAL LEVEL` `` |
 | unknown signal, or a path at or past K | `unknown signal`, `is past the last path` |
 | level other than 0 or 1 | `is neither 0 nor 1` |
 | time that decreases | `goes backwards` |
-| signal without an entry | `no edge of` |
+| entry that repeats the level of the signal | `rises while high since line`, `falls while low since line` |
+| signal without an entry (four are named, then a count) | `no edge of` |
+| start_s at or after the last edge | `is at or after the last edge` |
 | wrdata without its names line, a time column, cko or a d column | `set wr_vecnames`, `no time column`, `no cko column`, `no d1 column` |
 | wrdata row that is short or not numeric, or no rows | `fields where the names line has`, `not a finite number`, `no rows` |
+| threshold at or outside the least or greatest v(cko) | `never crosses` |
+| start at or after the last time or the last crossing of the waveforms | `is at or after the last time of the waveforms`, `is at or after the last crossing` |
 | too few CKO edges for N words | `short record` |
 | fs beyond 100 ppm | `fs is not coherent` |
 | tone bin 0 or past the end of B | `lies outside B` |
@@ -159,7 +178,12 @@ A square wave of 512 bits at bin 8 has only its third harmonic in B, so its SNDR
 20 log10(3 - 4 sin^2(pi/512)) = 9.5420 dB on the bitstream and 9.5145 dB on the sum, and the
 test requires both to 1e-9 dB. Each limit is tested on both sides: tone bins 0, 32 and 33 with
 B ending at 32, fs off by 0.99e-4 and 1.01e-4 of either sign, and a record complete and one edge
-short.
+short. The bounds of the record are tested in the same way: paths = 16 and 18, start_s at the
+last edge and just before it, thresholds at the least and greatest v(cko) and 1 mV inside them,
+and `--start` at the last crossing of tests/cases/post_wrdata_k2.txt and 0.1 ns before it. Every
+committed record in tests/cases but post_empty.edges and the post_fault_* cases parses under
+these rules, and so do the records that `cotilo loop` writes under seven settings of timing,
+decision time and late reading.
 
 tests/post_numpy.py frames a record independently and computes both SNDRs with numpy.fft. The
 test `numpy_agrees` runs it on every tests/cases/post_numpy_*.edges and loop_*.edges, frames the
