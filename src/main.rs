@@ -93,7 +93,8 @@ enum Command {
                       comparator at the given process, VDD and temperature, with the wiring \
                       capacitance of --wiring on di1, di2, on and op. With --log, an \
                       earlier run's log is read instead. Any failed sample, garbled line or \
-                      missing input stops the command, and no figure is printed."
+                      missing input stops the command, and no figure is printed. Options and \
+                      inputs are checked before DIR is made, so a refused run writes nothing."
     )]
     OffsetMc(OffsetMcArgs),
 
@@ -130,7 +131,8 @@ enum Command {
         #[arg(long, value_name = "C", default_value_t = 27.0, allow_negative_numbers = true,
               help = "Temperature, one of the swept values")]
         temp: f64,
-        #[arg(long = "l", value_name = "UM", help = "Length, one of the swept values")]
+        #[arg(long = "l", value_name = "UM", allow_negative_numbers = true,
+              help = "Length, above 0 and one of the swept values")]
         l_um: f64,
         #[arg(long = "vsb", value_name = "V", default_value_t = 0.0, allow_negative_numbers = true,
               help = "Source-bulk voltage (VBS for a pfet)")]
@@ -141,10 +143,11 @@ enum Command {
         #[arg(long = "vgs", value_name = "V", allow_negative_numbers = true,
               conflicts_with_all = ["gm_id", "id_per_w"], help = "Gate-source voltage (VSG for a pfet)")]
         vgs_v: Option<f64>,
-        #[arg(long = "gm-id", value_name = "PER_V", conflicts_with = "id_per_w",
-              help = "gm/ID to solve VGS for, on the strong-inversion side of its peak")]
+        #[arg(long = "gm-id", value_name = "PER_V", conflicts_with = "id_per_w", allow_negative_numbers = true,
+              help = "gm/ID above 0 to solve VGS for, on the strong-inversion side of its peak")]
         gm_id: Option<f64>,
-        #[arg(long = "id-per-w", value_name = "A_PER_UM", help = "Drain current per width to solve VGS for")]
+        #[arg(long = "id-per-w", value_name = "A_PER_UM", allow_negative_numbers = true,
+              help = "Drain current per width above 0 to solve VGS for")]
         id_per_w: Option<f64>,
         #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
         tables: PathBuf,
@@ -460,6 +463,11 @@ fn run(cli: Cli) -> Result<()> {
         Command::Lookup {
             device, corner, temp, l_um, vsb_v, vds_v, vgs_v, gm_id, id_per_w, tables,
         } => {
+            for (option, value, unit) in [("--l", Some(l_um), "um"), ("--gm-id", gm_id, "1/V"), ("--id-per-w", id_per_w, "A/um")] {
+                if let Some(value) = value.filter(|value| !(*value > 0.0)) {
+                    anyhow::bail!("{option} must be above 0 {unit}, got {}", table::significant(value));
+                }
+            }
             let pfet = gmid::grid::model(&device).is_some_and(|model| model.polarity == gmid::Polarity::P);
             let negative = [("--vsb", Some(vsb_v)), ("--vds", Some(vds_v)), ("--vgs", vgs_v)]
                 .into_iter()
@@ -645,7 +653,7 @@ struct KitArgs {
     #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
     tables: PathBuf,
     #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
-          help = "Matching constants written by `make matching`")]
+          help = "Matching constants written by `make matching`, with A_VT from 0.5 to 50 mV um and A_beta from 0 to 10 % um")]
     matching: PathBuf,
     #[arg(long, value_name = "FILE", default_value = plan::LAW_PATH,
           help = "Decision-time laws written by `make comp-law`")]
@@ -663,11 +671,15 @@ impl KitArgs {
 // Offset Monte Carlo
 // ------------------------------------------------------------------------------
 
+// Corners of the specification, whose headers signoff writes
+const OFFSET_MC_PROCESSES: [&str; 3] = ["tt", "ss", "ff"];
+
 #[derive(Debug, clap::Args)]
 struct OffsetMcArgs {
-    #[arg(long, value_name = "N", help = "Mismatch samples, 2 or more")]
+    #[arg(long, value_name = "N", help = "Mismatch samples, 2 to 1000")]
     samples: usize,
-    #[arg(long, value_name = "N", default_value_t = 1, help = "Seed of the first sample; sample k uses N + k")]
+    #[arg(long, value_name = "N", default_value_t = 1,
+          help = "Seed of the first sample, from 1, with sample k at N + k and the last seed at most 999999")]
     seed: u64,
     #[arg(long, value_name = "NAME", help = "Process corner of the models: tt, ss or ff")]
     process: String,
@@ -698,13 +710,29 @@ struct OffsetMcArgs {
     #[arg(long, value_name = "DIR", default_value = "build/gmid", help = "Table folder")]
     tables: PathBuf,
     #[arg(long, value_name = "FILE", default_value = plan::MATCHING_PATH,
-          help = "Matching constants written by `make matching`")]
+          help = "Matching constants written by `make matching`, with A_VT from 0.5 to 50 mV um and A_beta from 0 to 10 % um")]
     matching: PathBuf,
+}
+
+// Where the samples come from: an earlier run's log, or the bench as it will be written
+enum SampleSource {
+    Log(String, String),
+    Bench { dir: PathBuf, models_path: PathBuf, models: String, deck: String },
 }
 
 fn run_offset_mc(args: &OffsetMcArgs) -> Result<()> {
     use cotilo::post::offset_mc;
     use cotilo::sizing::offset;
+
+    fn named(option: &'static str) -> impl Fn(String) -> anyhow::Error {
+        move |message| anyhow::anyhow!("{option} {message}")
+    }
+
+    // Every option and input is checked before the run folder is made.
+    offset_mc::check_counts(args.samples, args.seed).map_err(anyhow::Error::msg)?;
+    if !OFFSET_MC_PROCESSES.contains(&args.process.as_str()) {
+        anyhow::bail!("--process must be tt, ss or ff, got {}", args.process);
+    }
 
     // Prediction first, so that a missing input fails before the long run
     let sized = plan::Sizing::load(&args.sizing).map_err(anyhow::Error::msg)?;
@@ -712,37 +740,49 @@ fn run_offset_mc(args: &OffsetMcArgs) -> Result<()> {
     let at = offset::Condition { corner: &args.process, vdd_v: args.vdd, temp_c: args.temp };
     let wiring = match &args.wiring {
         Some(path) => {
-            let text = cotilo::files::read_text(path).map_err(anyhow::Error::msg)?;
-            offset::parse_wiring(&path.display().to_string(), &text)?
+            let text = cotilo::files::read_text(path).map_err(named("--wiring"))?;
+            offset::parse_wiring(&path.display().to_string(), &text).map_err(|error| named("--wiring")(error.to_string()))?
         }
         None => offset::Wiring::NONE,
     };
     let predicted = offset::breakdown_with_wiring(&sized.comparator, &matching, &args.tables, &at, &wiring)
         .with_context(|| format!("no prediction at {at}"))?;
-    eprintln!("offset_mc: prediction at {at}\n{predicted}");
 
-    let (file, log) = match &args.log {
-        Some(log) => (log.display().to_string(), cotilo::files::read_text(log).map_err(anyhow::Error::msg)?),
+    let source = match &args.log {
+        Some(log) => SampleSource::Log(log.display().to_string(), cotilo::files::read_text(log).map_err(named("--log"))?),
         None => {
             let (Some(header), Some(netlist), Some(dir)) = (&args.header, &args.netlist, &args.dir) else {
                 anyhow::bail!("give --header, --netlist and --dir, or --log");
             };
-            std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the run folder", dir.display()))?;
-            let header_text = cotilo::files::read_text(header).map_err(anyhow::Error::msg)?;
+            let header_text = cotilo::files::read_text(header).map_err(named("--header"))?;
             let models = offset_mc::mismatch_header(&header.display().to_string(), &header_text)
-                .map_err(anyhow::Error::msg)?;
+                .map_err(named("--header"))?;
+            cotilo::files::read_text(netlist).map_err(named("--netlist"))?;
+            let netlist_path = std::path::absolute(netlist)
+                .map_err(|error| named("--netlist")(format!("{}: {error}", netlist.display())))?;
+            if dir.exists() && !dir.is_dir() {
+                anyhow::bail!("--dir {}: not a folder", dir.display());
+            }
+            let dir = std::path::absolute(dir).map_err(|error| named("--dir")(format!("{}: {error}", dir.display())))?;
             let models_path = dir.join("models.spice");
+            let template = cotilo::files::read_text(&args.deck).map_err(named("--deck"))?;
+            let deck = offset_mc::deck(&template, &models_path, &netlist_path, args.samples, args.seed)
+                .map_err(|message| named("--deck")(format!("{}: {message}", args.deck.display())))?;
+            SampleSource::Bench { dir, models_path, models, deck }
+        }
+    };
+    eprintln!("offset_mc: prediction at {at}\n{predicted}");
+
+    let (file, log) = match source {
+        SampleSource::Log(file, log) => (file, log),
+        SampleSource::Bench { dir, models_path, models, deck } => {
+            std::fs::create_dir_all(&dir)
+                .with_context(|| format!("--dir {}: cannot make the run folder", dir.display()))?;
             std::fs::write(&models_path, models).with_context(|| models_path.display().to_string())?;
-            let template = cotilo::files::read_text(&args.deck).map_err(anyhow::Error::msg)?;
-            let absolute = |path: &std::path::Path| {
-                std::fs::canonicalize(path).with_context(|| format!("{}: not found", path.display()))
-            };
-            let text = offset_mc::deck(&template, &absolute(&models_path)?, &absolute(netlist)?, args.samples, args.seed)
-                .map_err(anyhow::Error::msg)?;
-            std::fs::write(dir.join("offset_mc.sp"), text).with_context(|| dir.display().to_string())?;
+            std::fs::write(dir.join("offset_mc.sp"), deck).with_context(|| dir.display().to_string())?;
 
             let start = std::time::Instant::now();
-            let log = cotilo::ngspice::run_batch(dir, "offset_mc.sp").map_err(anyhow::Error::msg)?;
+            let log = cotilo::ngspice::run_batch(&dir, "offset_mc.sp").map_err(anyhow::Error::msg)?;
             let seconds = start.elapsed().as_secs_f64();
             eprintln!(
                 "offset_mc: {} samples in {seconds:.1} s, {:.2} s a sample",

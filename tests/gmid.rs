@@ -2,6 +2,9 @@
 // gmid.rs  gm/ID table reading, interpolation and conversion
 // ==============================================================================
 
+#[allow(dead_code, unused_imports)]
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use cotilo::gmid::grid::{self, Grid};
@@ -608,4 +611,57 @@ fn negative_pfet_voltage_is_explained_as_a_magnitude() {
         assert_eq!(output.status.code(), Some(1), "{option}: {stderr}");
         assert!(stderr.contains("pfet voltages are magnitudes"), "{option}: {stderr}");
     }
+}
+
+fn lookup_nfet(extra: &[&str]) -> std::process::Output {
+    let mut args = vec!["lookup", "--tables", "tests/cases/gmid_small", "--device", "nfet_01v8_lvt", "--vds", "0.6"];
+    args.extend_from_slice(extra);
+    cotilo(&args)
+}
+
+#[test]
+fn lookup_refuses_a_target_or_length_at_or_below_zero() {
+    let mut misses = Vec::new();
+    let cases: [(&[&str], &str); 10] = [
+        (&["--l", "-0.15", "--vgs", "0.6"], "--l must be above 0 um, got -0.15"),
+        (&["--l", "0", "--vgs", "0.6"], "--l must be above 0 um, got 0"),
+        (&["--l", "nan", "--vgs", "0.6"], "--l must be above 0 um, got NaN"),
+        (&["--l", "0.15", "--gm-id", "-5"], "--gm-id must be above 0 1/V, got -5"),
+        (&["--l", "0.15", "--gm-id", "0"], "--gm-id must be above 0 1/V, got 0"),
+        (&["--l", "0.15", "--id-per-w", "-1"], "--id-per-w must be above 0 A/um, got -1"),
+        (&["--l", "0.15", "--id-per-w", "0"], "--id-per-w must be above 0 A/um, got 0"),
+        (&["--l", "0.15", "--id-per-w", "-1e300"], "--id-per-w must be above 0 A/um, got -1.00000e300"),
+        (&["--l", "0.15", "--id-per-w", "-0.000001"], "--id-per-w must be above 0 A/um, got -1.00000e-6"),
+        (&["--l", "0.15", "--id-per-w=-1e-6"], "--id-per-w must be above 0 A/um, got -1.00000e-6"),
+    ];
+    for (extra, says) in cases {
+        let output = lookup_nfet(extra);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        if output.status.code() != Some(1) || !stderr.contains(says) || !output.stdout.is_empty() {
+            misses.push(format!("{extra:?}: exit {:?}, {}", output.status.code(), stderr.lines().next().unwrap_or("")));
+        }
+    }
+    assert!(misses.is_empty(), "{} misses:\n{}", misses.len(), misses.join("\n"));
+
+    // clap takes a number for a value only without a signed exponent, so -1e-6 after a space
+    // reads as the flags -1 and -e-6.
+    let output = lookup_nfet(&["--l", "0.15", "--id-per-w", "-1e-6"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let named = output.status.code() == Some(1) && stderr.contains("--id-per-w must be above 0 A/um");
+    common::judge("lookup_negative_exponent", named, stderr.lines().next().unwrap_or(""));
+
+    // Just above zero the bound lets the value through to the table
+    for extra in [["--l", "0.15", "--gm-id", "22"], ["--l", "0.15", "--id-per-w", "1e-6"]] {
+        let output = lookup_nfet(&extra);
+        assert!(output.status.success(), "{extra:?}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+    let output = lookup_nfet(&["--l", "0.15", "--id-per-w", "1e-300"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(!stderr.contains("must be above 0"), "{stderr}");
+
+    // A value that is not a number stays clap's usage error.
+    let output = lookup_nfet(&["--l", "x", "--vgs", "0.6"]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--l"));
 }

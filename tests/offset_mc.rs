@@ -9,13 +9,16 @@ mod common;
 use std::path::{Path, PathBuf};
 
 use cotilo::post::offset_mc::{
-    deck, figures, mismatch_header, parse_samples, statistics, Sample, Statistics, BRACKET_MV,
+    check_counts, deck, figures, mismatch_header, parse_samples, statistics, Sample, Statistics, BRACKET_MV,
+    MAX_SAMPLES, MAX_SEED,
 };
 
 use common::{cotilo, figure, scratch};
 
-const TEMPLATE: &str = include_str!("../benches/offset_mc.sp");
-const SIZING:   &str = "tests/cases/sizing_k8.toml";
+const TEMPLATE:  &str = include_str!("../benches/offset_mc.sp");
+const SIZING:    &str = "tests/cases/sizing_k8.toml";
+const HEADER_TT: &str = "tests/cases/offset_mc_header_tt.spice";
+const NETLIST:   &str = "cells/kd1s_comp.spice";
 
 // ------------------------------------------------------------------------------
 // Helpers
@@ -117,6 +120,32 @@ fn deck_refuses_bad_templates_and_counts() {
     assert!(deck(TEMPLATE, models, cells, 2, 1).is_ok());
 }
 
+// The deck prints each seed with six significant digits, so 1000000 reaches setseed as 1E+06.
+#[test]
+fn counts_at_and_past_their_limits() {
+    assert_eq!(MAX_SAMPLES, 1000);
+    assert_eq!(MAX_SEED, 999_999);
+    for (samples, first_seed) in [(2, 1), (MAX_SAMPLES, 1), (2, MAX_SEED - 1), (MAX_SAMPLES, MAX_SEED - 999)] {
+        assert_eq!(check_counts(samples, first_seed), Ok(()), "{samples} from {first_seed}");
+        let models = Path::new("m");
+        assert!(deck(TEMPLATE, models, models, samples, first_seed).is_ok(), "{samples} from {first_seed}");
+    }
+    for (samples, first_seed, says) in [
+        (1, 1, "--samples must be at least 2, got 1"),
+        (0, 1, "--samples must be at least 2, got 0"),
+        (MAX_SAMPLES + 1, 1, "--samples must be at most 1000, got 1001"),
+        (usize::MAX, 1, "--samples must be at most 1000"),
+        (2, 0, "--seed must be at least 1, got 0"),
+        (2, MAX_SEED, "--seed 999999 with --samples 2 draws seeds up to 1000000"),
+        (MAX_SAMPLES, MAX_SEED - 998, "--seed 999001 with --samples 1000 draws seeds up to 1000000"),
+        (2, u64::MAX, "past 999999"),
+    ] {
+        let error = check_counts(samples, first_seed).expect_err(says);
+        assert!(error.contains(says), "expected `{says}`: {error}");
+        assert!(deck(TEMPLATE, Path::new("m"), Path::new("c"), samples, first_seed).is_err(), "{says}");
+    }
+}
+
 // ------------------------------------------------------------------------------
 // Samples
 // ------------------------------------------------------------------------------
@@ -179,6 +208,58 @@ fn samples_just_inside_the_bracket_are_kept() {
     let inside = BRACKET_MV - 0.01;
     let samples = parse_samples("run.log", &log(&[inside, -inside], 1), 2, 1).unwrap();
     assert_eq!(samples[1].vos_mv, -inside);
+}
+
+fn huge_field_lines() -> Vec<(String, &'static str)> {
+    let digits = "1".repeat(300);
+    vec![
+        (format!("offset_mc sample {digits} seed 1 vos_mv = 1\n"), "index"),
+        (format!("offset_mc sample 0 seed {digits} vos_mv = 1\n"), "seed"),
+        (format!("offset_mc sample 0 seed 1 vos_mv = {digits}\n"), "vos_mv"),
+        (format!("offset_mc sample 0 seed 1 vos_mv = -{digits}\n"), "vos_mv"),
+        (format!("offset_mc sample 0 seed 1 vos_mv = 0.{digits}x\n"), "vos_mv"),
+        (format!("offset_mc sample 0 seed 1 {digits}\n"), "failed"),
+        (format!("offset_mc {digits}\n"), "garbled"),
+    ]
+}
+
+// A 300-digit field is named in a message of one short line, and the line is quoted by
+// a prefix only.
+#[test]
+fn huge_fields_are_named_in_a_short_message() {
+    let good = log(&[1.0, 2.0, 3.0], 1);
+    let mut cases: Vec<(String, &str)> = huge_field_lines()
+        .into_iter()
+        .map(|(line, field)| (good.replace(&sample_line(0, 1, "1"), &line), field))
+        .collect();
+    cases.push((good.replace("offset_mc done 3", &format!("offset_mc done {}", "1".repeat(300))), "count"));
+    for (text, field) in cases {
+        let error = parse_samples("run.log", &text, 3, 1).expect_err(field);
+        println!("{error}");
+        assert!(error.starts_with("run.log:"), "{error}");
+        assert!(error.contains(field), "expected `{field}`: {error}");
+        assert!(!error.contains('\n'), "{error}");
+        assert!(error.chars().count() <= 160, "{} characters: {error}", error.chars().count());
+    }
+}
+
+// The bench's own ranges: index below 1000, seed up to 999999
+#[test]
+fn fields_past_the_bench_ranges_fail() {
+    let good = log(&[1.0, 2.0, 3.0], 1);
+    for (line, says) in [
+        (sample_line(1000, 1, "1"), "index `1000` is past 999"),
+        (sample_line(0, 1_000_000, "1"), "seed `1000000` is past 999999"),
+        ("offset_mc sample 0 seed 1E+06 vos_mv = 1\n".to_string(), "garbled seed `1E+06`"),
+        ("offset_mc sample -1 seed 1 vos_mv = 1\n".to_string(), "garbled index `-1`"),
+    ] {
+        let text = good.replace(&sample_line(0, 1, "1"), &line);
+        let error = parse_samples("run.log", &text, 3, 1).expect_err(says);
+        assert!(error.contains(says), "expected `{says}`: {error}");
+    }
+    let text = good.replace("offset_mc done 3", "offset_mc done 1001");
+    let error = parse_samples("run.log", &text, 3, 1).unwrap_err();
+    assert!(error.contains("count `1001` is past 1000"), "{error}");
 }
 
 // ------------------------------------------------------------------------------
@@ -254,27 +335,42 @@ fn figures_print_as_signoff_reads_them() {
 // Command line on a written log
 // ------------------------------------------------------------------------------
 
-// The command on a log at tt, 1.2 V, 27 C, with any option given in extra in place of
-// its default here
-fn offset_mc(log_path: &Path, extra: &[&str]) -> std::process::Output {
-    let path = log_path.display().to_string();
-    let defaults = [
-        ("--samples", "3"),
-        ("--seed", "1"),
-        ("--process", "tt"),
-        ("--vdd", "1.2"),
-        ("--temp", "27"),
-        ("--sizing", SIZING),
-        ("--log", path.as_str()),
-    ];
+// The command at tt, 1.2 V, 27 C with these defaults, any option given in extra in place
+// of its default here
+fn offset_mc_with(defaults: &[(&str, &str)], extra: &[&str]) -> std::process::Output {
     let mut args = vec!["offset-mc"];
-    for (option, value) in defaults {
+    for &(option, value) in defaults {
         if !extra.contains(&option) {
             args.extend([option, value]);
         }
     }
     args.extend_from_slice(extra);
     cotilo(&args)
+}
+
+const COMMON: [(&str, &str); 6] = [
+    ("--samples", "3"),
+    ("--seed", "1"),
+    ("--process", "tt"),
+    ("--vdd", "1.2"),
+    ("--temp", "27"),
+    ("--sizing", SIZING),
+];
+
+// On a written log
+fn offset_mc(log_path: &Path, extra: &[&str]) -> std::process::Output {
+    let path = log_path.display().to_string();
+    let mut defaults = COMMON.to_vec();
+    defaults.push(("--log", path.as_str()));
+    offset_mc_with(&defaults, extra)
+}
+
+// A run into dir with the header case, which holds no models
+fn offset_mc_run(dir: &Path, extra: &[&str]) -> std::process::Output {
+    let path = dir.display().to_string();
+    let mut defaults = COMMON.to_vec();
+    defaults.extend([("--header", HEADER_TT), ("--netlist", NETLIST), ("--dir", path.as_str())]);
+    offset_mc_with(&defaults, extra)
 }
 
 #[test]
@@ -306,6 +402,20 @@ fn assert_refused(output: &std::process::Output, says: &str) {
     assert!(output.stdout.is_empty(), "{}", String::from_utf8_lossy(&output.stdout));
 }
 
+fn refusal_miss(output: &std::process::Output, says: &str) -> Option<String> {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let last = stderr.lines().last().unwrap_or("").chars().take(200).collect::<String>();
+    if output.status.code() != Some(1) {
+        Some(format!("exit {:?}, last line `{last}`", output.status.code()))
+    } else if !stderr.contains(says) {
+        Some(format!("expected `{says}`, last line `{last}`"))
+    } else if !output.stdout.is_empty() {
+        Some("printed on stdout".to_string())
+    } else {
+        None
+    }
+}
+
 #[test]
 fn command_refuses_failed_runs_and_missing_inputs() {
     let dir = scratch("offset_mc_cli", "refused");
@@ -335,6 +445,142 @@ fn command_refuses_failed_runs_and_missing_inputs() {
     let output = cotilo(&["offset-mc", "--samples", "3", "--process", "tt", "--vdd", "1.2", "--temp", "27"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(output.stdout.is_empty());
+}
+
+fn listing(dir: &Path) -> Vec<(String, String)> {
+    let mut files: Vec<(String, String)> = std::fs::read_dir(dir)
+        .unwrap()
+        .map(|entry| {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap_or_default();
+            (path.file_name().unwrap().to_string_lossy().into_owned(), text)
+        })
+        .collect();
+    files.sort();
+    files
+}
+
+// Every option and input is checked before the run folder is made: a refused run leaves
+// no folder, and a folder that was there keeps exactly what it held.
+#[test]
+fn refused_runs_write_nothing() {
+    let cases: [(&[&str], &str); 17] = [
+        (&["--samples", "1"], "--samples must be at least 2, got 1"),
+        (&["--samples", "0"], "--samples must be at least 2, got 0"),
+        (&["--samples", "1001"], "--samples must be at most 1000, got 1001"),
+        (&["--seed", "0"], "--seed must be at least 1, got 0"),
+        (&["--seed", "999999", "--samples", "2"], "--seed 999999 with --samples 2"),
+        (&["--seed", "999998"], "--seed 999998 with --samples 3 draws seeds up to 1000000"),
+        (&["--process", "sf"], "--process must be tt, ss or ff, got sf"),
+        (&["--process", "fs"], "--process must be tt, ss or ff, got fs"),
+        (&["--process", "TT"], "--process must be tt, ss or ff, got TT"),
+        (&["--netlist", "tests/cases/none.spice"], "--netlist tests/cases/none.spice: "),
+        (&["--header", "tests/cases/none.spice"], "--header tests/cases/none.spice: cannot read"),
+        (
+            &["--header", "tests/cases/offset_mc_header_no_switch.spice"],
+            "--header tests/cases/offset_mc_header_no_switch.spice: no `.param MC_MM_SWITCH=0` line",
+        ),
+        (&["--deck", "tests/cases/none.sp"], "--deck tests/cases/none.sp: cannot read"),
+        (&["--deck", "tests/cases/offset_mc_deck_untitled.sp"], "--deck tests/cases/offset_mc_deck_untitled.sp: "),
+        (&["--wiring", "tests/cases/none.spice"], "--wiring tests/cases/none.spice: cannot read"),
+        (&["--matching", "tests/cases/matching_avt_pfet_1e6.txt"], "avt_pfet_mv_um"),
+        (&["--sizing", "tests/cases/none.toml"], "none.toml"),
+    ];
+    let mut misses = Vec::new();
+    for (number, (extra, says)) in cases.iter().enumerate() {
+        let fresh = scratch("offset_mc_refused", &format!("fresh_{number}")).join("run");
+        let output = offset_mc_run(&fresh, extra);
+        if let Some(miss) = refusal_miss(&output, says) {
+            misses.push(format!("{extra:?}: {miss}"));
+        }
+        if fresh.exists() {
+            misses.push(format!("{extra:?}: left {:?}", listing(&fresh)));
+        }
+
+        let kept = scratch("offset_mc_refused", &format!("kept_{number}"));
+        std::fs::write(kept.join("kept.txt"), "earlier run\n").unwrap();
+        let before = listing(&kept);
+        let output = offset_mc_run(&kept, extra);
+        if let Some(miss) = refusal_miss(&output, says) {
+            misses.push(format!("{extra:?} into a kept folder: {miss}"));
+        }
+        if listing(&kept) != before {
+            let names: Vec<String> = listing(&kept).into_iter().map(|(name, _)| name).collect();
+            misses.push(format!("{extra:?}: the kept folder now holds {names:?}"));
+        }
+    }
+    assert!(misses.is_empty(), "{} misses:\n{}", misses.len(), misses.join("\n"));
+}
+
+// Numbers that do not parse stop the command in clap, which exits 2 for a usage error.
+#[test]
+fn garbled_counts_write_nothing() {
+    for (extra, says) in [
+        (["--samples", "x"], "--samples"),
+        (["--samples", "-3"], "--samples"),
+        (["--seed", "1.5"], "--seed"),
+        (["--seed", "99999999999999999999"], "--seed"),
+    ] {
+        let fresh = scratch("offset_mc_garbled", extra[1]).join("run");
+        let output = offset_mc_run(&fresh, &extra);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{stderr}");
+        assert!(stderr.contains(says), "{stderr}");
+        assert!(output.stdout.is_empty());
+        assert!(!fresh.exists(), "{extra:?} left {}", fresh.display());
+    }
+}
+
+fn log_file(name: &str, offsets_mv: &[f64], first_seed: u64) -> PathBuf {
+    let path = scratch("offset_mc_limits", name).join("ngspice.log");
+    std::fs::write(&path, log(offsets_mv, first_seed)).unwrap();
+    path
+}
+
+// At the limits the command reads its log: 1000 samples, and the last seed at 999999
+#[test]
+fn counts_at_their_limits_pass() {
+    let offsets: Vec<f64> = (0..MAX_SAMPLES).map(|index| (index % 7) as f64 - 3.0).collect();
+    let path = log_file("samples_1000", &offsets, 1);
+    let output = offset_mc(&path, &["--samples", "1000"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let path = log_file("seed_999998", &[2.0, -4.0], MAX_SEED - 1);
+    let output = offset_mc(&path, &["--samples", "2", "--seed", "999998"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let path = log_file("seed_999999", &[2.0, -4.0], MAX_SEED);
+    assert_refused(&offset_mc(&path, &["--samples", "2", "--seed", "999999"]), "--seed 999999 with --samples 2");
+    let path = log_file("samples_1001", &vec![1.0; MAX_SAMPLES + 1], 1);
+    assert_refused(&offset_mc(&path, &["--samples", "1001"]), "--samples must be at most 1000");
+}
+
+#[test]
+fn process_names_the_accepted_corners() {
+    let path = log_file("process", &[2.0, -4.0, 5.0], 1);
+    for process in ["tt", "ss", "ff"] {
+        let output = offset_mc(&path, &["--process", process]);
+        assert!(output.status.success(), "{process}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+    for process in ["sf", "fs", "nokit", ""] {
+        assert_refused(&offset_mc(&path, &["--process", process]), &format!("--process must be tt, ss or ff, got {process}"));
+    }
+}
+
+// The message of a 300-digit field stays on one line of bounded length.
+#[test]
+fn command_names_a_huge_field_briefly() {
+    let good = log(&[2.0, -4.0, 5.0], 1);
+    for (number, (line, field)) in huge_field_lines().into_iter().enumerate() {
+        let path = scratch("offset_mc_huge", &number.to_string()).join("ngspice.log");
+        std::fs::write(&path, good.replace(&sample_line(0, 1, "2"), &line)).unwrap();
+        let output = offset_mc(&path, &[]);
+        assert_refused(&output, field);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        let last = stderr.lines().last().unwrap();
+        let length = last.chars().count() - path.display().to_string().chars().count();
+        assert!(length <= 170, "{length} characters besides the file: {last}");
+    }
 }
 
 // ------------------------------------------------------------------------------

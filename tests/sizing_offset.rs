@@ -17,7 +17,7 @@ use cotilo::sizing::offset::{
     Tables, Wiring, MAX_INPUT_FINGER_W_UM,
 };
 
-use common::{comparator_core, deck, figure, judge, run, scratch};
+use common::{comparator_core, cotilo, deck, figure, judge, run, scratch};
 
 // Schematic, 40 samples at tt, 1.2 V, 27 C (kd1s_comp: clocked comparator, section 5)
 const RECORDED_SIGMA_MV: f64 = 4.42;
@@ -631,9 +631,9 @@ fn garbled_matching_files_fail() {
 fn constants_out_of_range_fail() {
     let good = std::fs::read_to_string(root().join("designs/matching_tt_mm.txt")).unwrap();
     for (line, says) in [
-        ("avt_nfet_mv_um = -7.1", "not above zero"),
-        ("avt_nfet_mv_um = 0", "not above zero"),
-        ("abeta_pfet_pct_um = -2.3", "negative"),
+        ("avt_nfet_mv_um = -7.1", "avt_nfet_mv_um = -7.1 mV um is outside 0.5 to 50 mV um"),
+        ("avt_nfet_mv_um = 0", "avt_nfet_mv_um = 0 mV um is outside 0.5 to 50 mV um"),
+        ("abeta_pfet_pct_um = -2.3", "abeta_pfet_pct_um = -2.3 % um is outside 0 to 10 % um"),
         ("rho_pfet = 1.2", "not a correlation"),
         ("rho_nfet = -1.01", "not a correlation"),
         ("avt_pfet_mv_um = nan", "not a number"),
@@ -643,6 +643,66 @@ fn constants_out_of_range_fail() {
         let error = parse_matching("edited", &text).expect_err(line);
         assert!(error.to_string().contains(says), "{line}: {error}");
     }
+}
+
+#[test]
+fn constants_at_and_past_their_bounds() {
+    let good = std::fs::read_to_string(root().join("designs/matching_tt_mm.txt")).unwrap();
+    for device in ["nfet", "pfet"] {
+        let avt = format!("avt_{device}_mv_um");
+        let abeta = format!("abeta_{device}_pct_um");
+        let rho = format!("rho_{device}");
+        for (name, value) in [(&avt, "0.5"), (&avt, "50"), (&abeta, "0"), (&abeta, "10"), (&rho, "-1"), (&rho, "1")] {
+            let text = format!("{good}{name} = {value}\n");
+            let matching = parse_matching("edited", &text).unwrap_or_else(|error| panic!("{name} = {value}: {error}"));
+            let pelgrom = if device == "nfet" { matching.nfet } else { matching.pfet };
+            let read = [pelgrom.avt_mv_um, pelgrom.abeta_pct_um, pelgrom.rho];
+            assert!(read.contains(&value.parse::<f64>().unwrap()), "{name} = {value}: {pelgrom:?}");
+        }
+        for (name, value, says) in [
+            (&avt, "0.49", "0.49 mV um is outside 0.5 to 50 mV um"),
+            (&avt, "50.01", "50.01 mV um is outside 0.5 to 50 mV um"),
+            (&avt, "1e6", "1e6 mV um is outside 0.5 to 50 mV um"),
+            (&avt, "1e300", "1e300 mV um is outside 0.5 to 50 mV um"),
+            (&abeta, "-0.01", "-0.01 % um is outside 0 to 10 % um"),
+            (&abeta, "10.01", "10.01 % um is outside 0 to 10 % um"),
+            (&abeta, "1e300", "1e300 % um is outside 0 to 10 % um"),
+            (&rho, "1e300", "1e300 is not a correlation (-1 to 1)"),
+            (&avt, "x", "is not a number"),
+        ] {
+            let text = format!("{good}{name} = {value}\n");
+            let error = parse_matching("edited", &text).expect_err(&format!("{name} = {value}")).to_string();
+            assert!(error.contains(&format!("{name} = {value}")) || says == "is not a number", "{error}");
+            assert!(error.contains(says), "{name} = {value}: expected `{says}`: {error}");
+            assert!(error.chars().count() < 160, "{error}");
+        }
+    }
+
+    // The committed constants lie well inside.
+    let matching = constants();
+    for pelgrom in [matching.nfet, matching.pfet] {
+        assert!((0.5..=50.0).contains(&pelgrom.avt_mv_um) && (0.0..=10.0).contains(&pelgrom.abeta_pct_um));
+    }
+}
+
+// Every command that reads the constants refuses a pfet A_VT of 10^6 mV um and writes nothing.
+#[test]
+fn commands_refuse_a_constant_past_its_bound() {
+    let matching = "tests/cases/matching_avt_pfet_1e6.txt";
+    let says = "matching_avt_pfet_1e6.txt: avt_pfet_mv_um = 1e6 mV um is outside 0.5 to 50 mV um";
+    let out = scratch("sizing_offset_matching", "size").join("out");
+    let out_text = out.display().to_string();
+    for args in [
+        vec!["predict", "--sizing", "tests/cases/sizing_k8.toml", "--matching", matching],
+        vec!["size", "--matching", matching, "--out", &out_text],
+    ] {
+        let output = cotilo(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{}: {stderr}", args[0]);
+        assert!(stderr.contains(says), "{}: {stderr}", args[0]);
+        assert!(output.stdout.is_empty(), "{}: {}", args[0], String::from_utf8_lossy(&output.stdout));
+    }
+    assert!(!out.exists(), "size left {}", out.display());
 }
 
 // The kit draws VT only, as sw_mm_vth0 / sqrt(W L) for each device, so the pair constant

@@ -58,8 +58,38 @@ pub fn mismatch_header(file: &str, text: &str) -> Result<String, String> {
     Ok(out)
 }
 
+// At about 4 s of one core a sample, 1000 samples take about 70 minutes.
+pub const MAX_SAMPLES: usize = 1000;
+
+// The deck prints each seed with six significant digits, so 1000000 would reach setseed as
+// 1E+06 and draw seed 1 again. ngspice's own limit is 2^31 - 1.
+pub const MAX_SEED: u64 = 999_999;
+
+pub fn check_counts(samples: usize, first_seed: u64) -> Result<(), String> {
+    if samples < 2 {
+        return Err(format!("--samples must be at least 2, got {samples}, because one sample gives no sigma"));
+    }
+    if samples > MAX_SAMPLES {
+        return Err(format!(
+            "--samples must be at most {MAX_SAMPLES}, got {samples}, since a sample takes about 4 s"
+        ));
+    }
+    if first_seed == 0 {
+        return Err("--seed must be at least 1, got 0".to_string());
+    }
+    let last_seed = first_seed as u128 + samples as u128 - 1;
+    if last_seed > MAX_SEED as u128 {
+        return Err(format!(
+            "--seed {first_seed} with --samples {samples} draws seeds up to {last_seed}, past {MAX_SEED}, \
+             the largest seed that the deck prints whole"
+        ));
+    }
+    Ok(())
+}
+
 // The run's deck: the template's title, the models and the cells, then the template's
-// body with its sample count and first seed set.
+// body with its sample count and first seed set. A template error names no file, so the
+// caller names it.
 pub fn deck(
     template: &str,
     models: &Path,
@@ -67,16 +97,12 @@ pub fn deck(
     samples: usize,
     first_seed: u64,
 ) -> Result<String, String> {
-    if samples < 2 {
-        return Err(format!("{samples} samples give no sigma; at least 2 are needed"));
-    }
-    if first_seed == 0 {
-        return Err("the first seed must be at least 1".to_string());
-    }
+    check_counts(samples, first_seed)?;
     let mut lines = template.lines();
-    let title = lines.next().filter(|line| line.starts_with('*')).ok_or(format!(
-        "{DECK_PATH}: the first line must be the deck's title, a comment"
-    ))?;
+    let title = lines
+        .next()
+        .filter(|line| line.starts_with('*'))
+        .ok_or("the first line must be the deck's title, a comment".to_string())?;
     let mut body = String::new();
     let mut set = [("sample_count", samples as u64, 0), ("first_seed", first_seed, 0)];
     for line in lines {
@@ -98,9 +124,7 @@ pub fn deck(
     }
     for (name, _, count) in set {
         if count != 1 {
-            return Err(format!(
-                "{DECK_PATH}: `set {name} = N` must occur exactly once, not {count} times"
-            ));
+            return Err(format!("`set {name} = N` must occur exactly once, not {count} times"));
         }
     }
     Ok(format!(
@@ -137,28 +161,33 @@ pub fn parse_samples(
         let at = format!("{file}:{}", number + 1);
         let Some(rest) = line.trim().strip_prefix("offset_mc ") else { continue };
         if let Some(count) = rest.strip_prefix("done ") {
-            let count = count.trim().parse::<usize>().map_err(|_| format!("{at}: garbled `{line}`"))?;
-            done = Some(count);
+            let count = whole(&at, "count", count.trim(), MAX_SAMPLES as u64)?;
+            done = Some(count as usize);
             continue;
         }
         let words: Vec<&str> = rest.split_whitespace().collect();
-        let (index, seed) = match words.as_slice() {
-            ["sample", index, "seed", seed, ..] => (index.parse::<usize>(), seed.parse::<u64>()),
-            _ => return Err(format!("{at}: garbled `{line}`")),
+        let ["sample", index, "seed", seed, ..] = words.as_slice() else {
+            return Err(format!("{at}: garbled {}", excerpt(line.trim())));
         };
-        let (Ok(index), Ok(seed)) = (index, seed) else {
-            return Err(format!("{at}: garbled `{line}`"));
-        };
+        let index = whole(&at, "index", index, MAX_SAMPLES as u64 - 1)? as usize;
+        let seed = whole(&at, "seed", seed, MAX_SEED)?;
         let vos_mv = match words[4..] {
             ["vos_mv", "=", value] => value
                 .parse::<f64>()
                 .ok()
                 .filter(|value| value.is_finite())
-                .ok_or(format!("{at}: sample {index} has no number: `{line}`"))?,
-            _ => return Err(format!("{at}: sample {index} failed: {}", words[4..].join(" "))),
+                .ok_or(format!("{at}: sample {index} has no number in vos_mv: {}", excerpt(value)))?,
+            _ => {
+                let reason = words[4..].join(" ");
+                let reason = if reason.chars().count() <= 60 { reason } else { excerpt(&reason) };
+                return Err(format!("{at}: sample {index} failed: {reason}"));
+            }
         };
         if vos_mv.abs() >= BRACKET_MV {
-            return Err(format!("{at}: sample {index} reads {vos_mv} mV, the end of the bracket"));
+            return Err(format!(
+                "{at}: sample {index} reads vos_mv = {} mV, at or past the end of the bracket ({BRACKET_MV} mV)",
+                excerpt(words[6])
+            ));
         }
         if index != found.len() {
             return Err(format!("{at}: sample {index} where sample {} was due", found.len()));
@@ -175,6 +204,28 @@ pub fn parse_samples(
             found.len()
         )),
         Some(_) => Ok(found),
+    }
+}
+
+// A field of a sample line that must be a whole number up to largest
+fn whole(at: &str, field: &str, word: &str, largest: u64) -> Result<u64, String> {
+    let digits = !word.is_empty() && word.bytes().all(|byte| byte.is_ascii_digit());
+    match word.parse::<u64>() {
+        Ok(value) if value <= largest => Ok(value),
+        _ if digits => Err(format!("{at}: {field} {} is past {largest}", excerpt(word))),
+        _ => Err(format!("{at}: garbled {field} {}, not a whole number", excerpt(word))),
+    }
+}
+
+// A log line quoted in a message: a long one by its first 32 characters only
+fn excerpt(text: &str) -> String {
+    const SHOWN: usize = 32;
+    let count = text.chars().count();
+    if count <= SHOWN + 8 {
+        format!("`{text}`")
+    } else {
+        let prefix: String = text.chars().take(SHOWN).collect();
+        format!("`{prefix}...` ({count} characters)")
     }
 }
 

@@ -87,6 +87,21 @@ pub fn read_matching(path: &Path) -> Result<Matching, OffsetError> {
     parse_matching(&file, &text)
 }
 
+// A_VT of bulk CMOS runs from about 1 mV um in thin-oxide nodes to about 30 mV um in thick
+// oxide, and A_beta stays below a few % um, so these bounds are wide. They are fixed rather
+// than set against the kit coefficients in the same file, since one edit could move both.
+pub const AVT_RANGE_MV_UM:    (f64, f64) = (0.5, 50.0);
+pub const ABETA_RANGE_PCT_UM: (f64, f64) = (0.0, 10.0);
+
+// A figure in a message, in exponent form where the plain one would run long
+fn short_number(value: f64) -> String {
+    if value != 0.0 && !(1e-3..1e6).contains(&value.abs()) {
+        format!("{value:e}")
+    } else {
+        format!("{value}")
+    }
+}
+
 // The `name = value` lines that benches/matching.sp prints
 pub fn parse_matching(file: &str, text: &str) -> Result<Matching, OffsetError> {
     let fail = |message: String| OffsetError::Matching { file: file.to_string(), message };
@@ -97,14 +112,19 @@ pub fn parse_matching(file: &str, text: &str) -> Result<Matching, OffsetError> {
         let avt_mv_um = value(&format!("avt_{device}_mv_um"))?;
         let abeta_pct_um = value(&format!("abeta_{device}_pct_um"))?;
         let rho = value(&format!("rho_{device}"))?;
-        if avt_mv_um <= 0.0 {
-            return Err(fail(format!("avt_{device}_mv_um = {avt_mv_um} is not above zero")));
-        }
-        if abeta_pct_um < 0.0 {
-            return Err(fail(format!("abeta_{device}_pct_um = {abeta_pct_um} is negative")));
+        for (name, constant, (low, high), unit) in [
+            (format!("avt_{device}_mv_um"), avt_mv_um, AVT_RANGE_MV_UM, "mV um"),
+            (format!("abeta_{device}_pct_um"), abeta_pct_um, ABETA_RANGE_PCT_UM, "% um"),
+        ] {
+            if !(low..=high).contains(&constant) {
+                return Err(fail(format!(
+                    "{name} = {} {unit} is outside {low} to {high} {unit}, the range of real processes",
+                    short_number(constant)
+                )));
+            }
         }
         if !(-1.0..=1.0).contains(&rho) {
-            return Err(fail(format!("rho_{device} = {rho} is not a correlation (-1 to 1)")));
+            return Err(fail(format!("rho_{device} = {} is not a correlation (-1 to 1)", short_number(rho))));
         }
         devices.push(Pelgrom { avt_mv_um, abeta_pct_um, rho });
     }

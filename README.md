@@ -154,11 +154,11 @@ The `cotilo` command has these subcommands.
 | command | writes |
 |---|---|
 | `cotilo tables [--grid FILE] [--out DIR] [--corners LIST] [--jobs N]` | DIR/gmid/DEVICE-CORNER.tsv, the gm/ID tables |
-| `cotilo lookup --device NAME [--corner C] [--temp T] --l UM [--vsb V] --vds V (--vgs V \| --gm-id X \| --id-per-w X) [--tables DIR]` | one point of a table, on standard output; pfet voltages are magnitudes |
+| `cotilo lookup --device NAME [--corner C] [--temp T] --l UM [--vsb V] --vds V (--vgs V \| --gm-id X \| --id-per-w X) [--tables DIR]` | one point of a table, on standard output; pfet voltages are magnitudes, and the length, gm/ID and ID/W must be above 0 |
 | `cotilo size [--design FILE] [--tables DIR] [--matching FILE] [--law FILE] [--out DIR]` | DIR/kd1s/sizing.toml, DIR/kd1s/sizes.tcl, the sizing report DIR/kd1s/sizing.md and the comparator's decision-time rows DIR/kd1s/decision_rows.toml, all four or none |
 | `cotilo predict [--sizing FILE] [--tables DIR] [--matching FILE] [--law FILE]` | predicted VCO frequency, integrator swing, SNDR and offset sigma at tt, ss and ff, on standard output |
 | `cotilo netlist [--sizing FILE] [--out DIR]` | DIR/cells/kd1s_comp.spice from the sized comparator |
-| `cotilo offset-mc --samples N --process P --vdd V --temp C (--header F --netlist F --dir DIR \| --log F) [--seed N] [--wiring F]` | the offset Monte Carlo of bench offset_mc in one ngspice, and its sigma against the offset model's prediction, on standard output (doc/offset_model.md) |
+| `cotilo offset-mc --samples N --process P --vdd V --temp C (--header F --netlist F --dir DIR \| --log F) [--seed S] [--wiring F] [--deck F] [--sizing F] [--tables DIR] [--matching F]` | the offset Monte Carlo of bench offset_mc in one ngspice, and its sigma against the offset model's prediction, on standard output (doc/offset_model.md), with the deck (benches/offset_mc.sp), the sizes (build/kd1s/sizing.toml), the tables (build/gmid) and the constants (designs/matching_tt_mm.txt); N is 2 to 1000, P is tt, ss or ff, and the last seed S + N - 1 (S is 1 by default) is at most 999999 |
 | `cotilo snr [--report-tables FILE]` | the report's SNR expressions against its measured tables, on standard output |
 | `cotilo design [--design FILE]` | the checked design, as TOML, on standard output |
 | `cotilo post fft (--record FILE \| --wrdata FILE HEADER)` | SNDR, fs coherence and capture margins of an edge record, on standard output |

@@ -128,7 +128,8 @@ and the other figures linearly, in VSB, VDS and VGS. Temperature and length must
 values, because the models change between length bins. A bias outside the swept range is
 refused, never extrapolated. `Table::solve_vgs` finds the VGS for a given ID/W, or for a given
 gm/ID on the strong-inversion side of its peak. `cotilo lookup` prints one point from the
-command line, for example:
+command line. Its length, gm/ID and ID/W must be above zero, and a value at or below zero is
+refused with the option named. An example is given below.
 
     cotilo lookup --device nfet_03v3_nvt --corner ff --temp 125 --l 0.5 --vsb 0.5 --vds 0.6 --gm-id 12
 

@@ -276,7 +276,15 @@ The command prints the figures below.
 
 A sample outside the bracket, a run cut short, a line that does not parse, a seed out of turn,
 samples that all read the same and a missing prediction each stop the command with exit code 1
-and no figure. tests/offset_mc.rs covers each of them.
+and no figure. A message about a log line names the field (index, seed, vos_mv or the closing
+count) and quotes at most the first 32 characters of a long one. tests/offset_mc.rs covers each
+of them.
+
+The process must be tt, ss or ff, the corners whose headers signoff writes. The counts, the
+process, the header, the netlist, the deck and the wiring are all checked and read before the
+run folder is made, so a refused run leaves no folder, and a folder that was there keeps what it
+held. Each message names the option (`--samples`, `--seed`, `--process`, `--header FILE`,
+`--netlist FILE`, `--deck FILE`, `--wiring FILE`).
 
 ### 6.2 Mismatch redrawn in one ngspice
 
@@ -300,6 +308,11 @@ without it, seed 1 of the extracted comparator read 1.39618 mV, and under signof
 run under signoff's file on 2026-12-23, printed every constant unchanged).
 
 ### 6.3 Sample count and cost
+
+The command takes 2 to 1000 samples. The first seed must be at least 1 and the last, the first
+seed plus the count less one, at most 999999. The deck forms each seed as an ngspice vector and
+prints it with six significant digits, so seed 1000000 reaches `setseed` as 1E+06, which
+ngspice-45 takes as seed 1.
 
 A sample takes 18 transient runs of 9 ns and one reading of the circuit. In the run of section
 6.4 it took 3.98 s at tt, 4.14 s at ss and 4.62 s at ff on one core each, on the extracted netlist,
@@ -432,8 +445,17 @@ names the sigma at that end, never a clamped width. At tt, 1.2 V, 27 C, halving 
 comparator with 4.5 um fingers to 2.30 mV needs fingers of 27.7 um.
 
 A missing constants file is an error that names the file and `make matching`. A garbled or
-missing value, A_VT not above zero, a negative A_beta and rho outside -1 to 1 are errors that
-name the file and the value. A capacitor of the wiring without two nodes and a value, or with a
+missing value is an error that names the file and the value, and so are the bounds in the
+table below. A_VT of bulk CMOS lies from about 1 mV um in thin-oxide nodes to about 30 mV um in
+thick oxide, and the bounds are set wider than that. They are fixed rather than set against the
+kit coefficients that the same file holds (avt_nfet_kit_mv_um, avt_pfet_kit_mv_um), because one
+edit could move both.
+
+| constant | accepted range |
+|---|---|
+| avt_nfet_mv_um, avt_pfet_mv_um | 0.5 to 50 mV um |
+| abeta_nfet_pct_um, abeta_pfet_pct_um | 0 to 10 % um |
+| rho_nfet, rho_pfet | -1 to 1 | A capacitor of the wiring without two nodes and a value, or with a
 value that is not a capacitance, is an error that names the file and the line. A coupling of di
 to the tail that is negative or larger than C(di) is an error of the window.
 
