@@ -398,8 +398,32 @@ impl HeaderArgs {
     }
 }
 
+// clap reads `-1e-6` after a space as flags, because its number check leaves out a signed
+// exponent, so a value that starts with a minus and a digit is joined to the long option
+// before it (`--id-per-w=-1e-6`).
+fn joined_negatives(args: impl IntoIterator<Item = std::ffi::OsString>) -> Vec<std::ffi::OsString> {
+    let mut joined: Vec<std::ffi::OsString> = Vec::new();
+    for arg in args {
+        let negative = arg.to_str().is_some_and(|text| {
+            let mut chars = text.chars();
+            chars.next() == Some('-') && chars.next().is_some_and(|c| c.is_ascii_digit() || c == '.')
+        });
+        let option = joined.last().and_then(|last| last.to_str()).filter(|last| {
+            last.len() > 2 && last.starts_with("--") && !last.contains('=')
+        });
+        match (negative, option.map(str::to_string)) {
+            (true, Some(option)) => {
+                let last = joined.len() - 1;
+                joined[last] = format!("{option}={}", arg.to_string_lossy()).into();
+            }
+            _ => joined.push(arg),
+        }
+    }
+    joined
+}
+
 fn main() -> ExitCode {
-    match run(Cli::parse()) {
+    match run(Cli::parse_from(joined_negatives(std::env::args_os()))) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("error: {error:#}");

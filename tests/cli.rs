@@ -466,3 +466,14 @@ fn loop_help_gives_the_limits_and_the_summary_it_prints() {
     assert!(text.contains("[default: extracted]") && check.contains("[default: schematic]"), "{text}\n{check}");
     assert!(text.contains("loop-check") && check.contains("cotilo loop"), "{text}\n{check}");
 }
+
+#[test]
+fn negative_values_with_an_exponent_reach_their_option() {
+    let output = loop_run(&["--dbfs", "-1e-1", "--words", "64", "--bins", "3"]);
+    assert!(output.status.success(), "{}", stderr_of(&output));
+
+    // a flag that takes no value still refuses one
+    let output = cotilo(&["loop-study", "--sizing", "tests/cases/sizing_k8.toml", "--margin", "-5"]);
+    assert_eq!(output.status.code(), Some(2), "{}", stderr_of(&output));
+    assert!(stderr_of(&output).contains("--margin"), "{}", stderr_of(&output));
+}

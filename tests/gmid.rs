@@ -643,12 +643,11 @@ fn lookup_refuses_a_target_or_length_at_or_below_zero() {
     }
     assert!(misses.is_empty(), "{} misses:\n{}", misses.len(), misses.join("\n"));
 
-    // clap takes a number for a value only without a signed exponent, so -1e-6 after a space
-    // reads as the flags -1 and -e-6.
+    // clap alone reads -1e-6 after a space as flags, so the command joins it to its option
     let output = lookup_nfet(&["--l", "0.15", "--id-per-w", "-1e-6"]);
     let stderr = String::from_utf8_lossy(&output.stderr);
-    let named = output.status.code() == Some(1) && stderr.contains("--id-per-w must be above 0 A/um");
-    common::judge("lookup_negative_exponent", named, stderr.lines().next().unwrap_or(""));
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("--id-per-w must be above 0 A/um"), "{stderr}");
 
     // Just above zero the bound lets the value through to the table
     for extra in [["--l", "0.15", "--gm-id", "22"], ["--l", "0.15", "--id-per-w", "1e-6"]] {
@@ -659,6 +658,7 @@ fn lookup_refuses_a_target_or_length_at_or_below_zero() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{stderr}");
     assert!(!stderr.contains("must be above 0"), "{stderr}");
+    assert!(stderr.len() < 250, "{stderr}");
 
     // A value that is not a number stays clap's usage error.
     let output = lookup_nfet(&["--l", "x", "--vgs", "0.6"]);

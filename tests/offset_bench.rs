@@ -69,6 +69,11 @@ fn missing_figure_fails() {
 fn garbled_figure_fails() {
     assert!(figure("vos_mv = 1.2.3\n", "vos_mv").is_err());
     assert!(figure("vos_mv =\n", "vos_mv").is_err());
+
+    // a long garbled value is quoted by its start and length
+    let long = format!("vos_mv = {}x\n", "1".repeat(300));
+    let message = figure(&long, "vos_mv").unwrap_err();
+    assert!(message.len() < 100 && message.contains("(301 characters)"), "{message}");
 }
 
 #[test]

@@ -1060,7 +1060,9 @@ fn huge_paths_message_is_short() {
     assert!(output.stderr.len() < 300, "{} bytes", output.stderr.len());
 }
 
-// The loop model writes no repeated level, with decisions on time and late.
+// The loop model writes no repeated level, with decisions on time and late. The held and
+// retimed loops drive their legs for a whole period, so they take about eight times the
+// sized RC to stay inside the rails.
 #[test]
 fn model_records_parse() {
     const LAW: &str = "tests/cases/comp_law_da443d4.tsv";
@@ -1069,9 +1071,9 @@ fn model_records_parse() {
     let file = out.display().to_string();
     for extra in [
         vec![],
-        vec!["--timing", "held", "--td-ns", "3"],
-        vec!["--timing", "held", "--law", LAW, "--condition", "ss_m40"],
-        vec!["--timing", "retimed:2", "--late", "reset_low", "--td-ns", "2"],
+        vec!["--timing", "held", "--rc-ns", "30", "--td-ns", "3"],
+        vec!["--timing", "held", "--rc-ns", "30", "--law", LAW, "--condition", "ss_m40"],
+        vec!["--timing", "retimed:2", "--rc-ns", "30", "--late", "reset_low", "--td-ns", "2"],
         vec!["--law", LAW, "--condition", "ss_m40", "--offset-sigma-mv", "5"],
         vec!["--law", LAW, "--condition", "ss_m40", "--late", "reset_low"],
         vec!["--law", LAW, "--condition", "ss_m40", "--late", "reset_high"],

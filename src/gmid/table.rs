@@ -543,9 +543,9 @@ impl Table {
             let low = values[start..].iter().cloned().fold(f64::INFINITY, f64::min);
             let high = values[start..].iter().cloned().fold(f64::NEG_INFINITY, f64::max);
             return Err(self.refuse(format!(
-                "{name} = {wanted} is not reached for vgs from {} V to {} V, where it spans \
+                "{name} = {} is not reached for vgs from {} V to {} V, where it spans \
                  {} to {}",
-                nodes[start], nodes[nodes.len() - 1], significant(low), significant(high)
+                significant(wanted), nodes[start], nodes[nodes.len() - 1], significant(low), significant(high)
             )));
         };
 
