@@ -134,6 +134,18 @@ pub fn unwritable(path: &Path) -> Option<String> {
     }
 }
 
+// A text quoted in a message: a long one by its first 32 characters and its length
+pub fn excerpt(text: &str) -> String {
+    const SHOWN: usize = 32;
+    let count = text.chars().count();
+    if count <= SHOWN + 8 {
+        format!("`{text}`")
+    } else {
+        let prefix: String = text.chars().take(SHOWN).collect();
+        format!("`{prefix}...` ({count} characters)")
+    }
+}
+
 fn stage_path(path: &Path) -> PathBuf {
     let name = path.file_name().map_or_else(String::new, |name| name.to_string_lossy().into_owned());
     path.with_file_name(format!(".{name}.partial"))

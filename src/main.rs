@@ -482,9 +482,6 @@ fn run(cli: Cli) -> Result<()> {
         Command::Tables { grid, out, corners, jobs } => {
             let loaded = gmid::grid::load(grid.as_deref(), pdk_root.as_deref())?;
             let root = pdk_root.context("PDK_ROOT is not set")?;
-            if jobs == Some(0) {
-                anyhow::bail!("--jobs must be at least 1");
-            }
             check_jobs(jobs)?;
             let jobs = jobs.unwrap_or_else(|| {
                 std::thread::available_parallelism().map_or(1, |cores| cores.get())
@@ -975,7 +972,8 @@ fn settled_option(option: &str, value: f64) -> Result<f64> {
 
 fn check_jobs(jobs: Option<usize>) -> Result<()> {
     match jobs {
-        Some(jobs) if !(1..=MAX_JOBS).contains(&jobs) => anyhow::bail!("--jobs must lie from 1 to {MAX_JOBS}, got {jobs}"),
+        Some(0) => anyhow::bail!("--jobs must be at least 1"),
+        Some(jobs) if jobs > MAX_JOBS => anyhow::bail!("--jobs must lie from 1 to {MAX_JOBS}, got {jobs}"),
         _ => Ok(()),
     }
 }
@@ -1190,7 +1188,7 @@ fn run_loop(args: &LoopArgs) -> Result<()> {
     let bins = if args.bins.is_empty() {
         let bins = study::odd_prime_bins(band);
         if bins.is_empty() {
-            let least = (3 * 2 * model.osr).div_ceil(paths);
+            let least = study::least_words_for_bin(paths, model.osr, 3);
             anyhow::bail!(
                 "no odd prime tone bin in B: --words {} gives B = {band} at K = {paths} and OSR {}; \
                  give --words {least} or more",

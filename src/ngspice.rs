@@ -18,17 +18,7 @@ pub fn figure(log: &str, name: &str) -> Result<f64, String> {
     text.parse::<f64>()
         .ok()
         .filter(|value| value.is_finite())
-        .ok_or_else(|| format!("{name} is not a number: {}", quoted(text)))
-}
-
-// A value quoted whole when short, and by its first 32 characters and its length otherwise
-pub fn quoted(text: &str) -> String {
-    let length = text.chars().count();
-    if length <= 40 {
-        format!("{text:?}")
-    } else {
-        format!("{:?}... ({length} characters)", text.chars().take(32).collect::<String>())
-    }
+        .ok_or_else(|| format!("{name} is not a number: {}", crate::files::excerpt(text)))
 }
 
 // One batch run of a deck in its folder, one thread. The output goes to ngspice.log there

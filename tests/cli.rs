@@ -477,3 +477,12 @@ fn negative_values_with_an_exponent_reach_their_option() {
     assert_eq!(output.status.code(), Some(2), "{}", stderr_of(&output));
     assert!(stderr_of(&output).contains("--margin"), "{}", stderr_of(&output));
 }
+
+// Bin 32 of 512 words repeats every 16 words in the held loop; 512 words already pass the tone
+// rule, so no longer record is asked for
+#[test]
+fn repeating_record_past_the_tone_rule_asks_for_no_more_words() {
+    let output = loop_run(&["--timing", "held", "--rc-ns", "30", "--words", "512", "--bins", "32"]);
+    assert_refused(&output, "no power in B besides the tone bin 32", None);
+    assert!(!stderr_of(&output).contains("give --words"), "{}", stderr_of(&output));
+}

@@ -306,21 +306,28 @@ fn predict_refuses_a_missing_or_garbled_sizing_file() {
     }
 }
 
-#[test]
-fn size_refuses_a_follower_that_leaves_no_window() {
-    let dir = scratch("native_l05");
-    let out_dir = dir.join("out");
-    let file = "tests/cases/design_native_l05.toml";
+// `cotilo size` of a design case into a fresh folder; the run must fail and make no folder
+fn size_refused(name: &str) -> String {
+    let out_dir = scratch(name).join("out");
+    let file = format!("tests/cases/{name}");
     let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
-        .args(["size", "--design", file, "--tables", &tables().display().to_string(),
+        .args(["size", "--design", &file, "--tables", &tables().display().to_string(),
                "--out", &out_dir.display().to_string()])
         .current_dir(root())
         .output()
         .unwrap();
-    let stderr = String::from_utf8_lossy(&out.stderr);
+    let stderr = String::from_utf8_lossy(&out.stderr).into_owned();
     assert_eq!(out.status.code(), Some(1), "{stderr}");
-    assert!(stderr.contains(file) && stderr.contains("no resistor length reaches the window of 4"), "{stderr}");
+    assert!(stderr.contains(&file), "{stderr}");
+    assert!(out.stdout.is_empty());
     assert!(!out_dir.exists(), "{} was created", out_dir.display());
+    stderr
+}
+
+#[test]
+fn size_refuses_a_follower_that_leaves_no_window() {
+    let stderr = size_refused("design_native_l05.toml");
+    assert!(stderr.contains("no resistor length reaches the window of 4"), "{stderr}");
 }
 
 #[test]
@@ -344,19 +351,6 @@ fn size_into_a_blocked_output_writes_nothing() {
 
 #[test]
 fn size_refuses_a_ring_load_that_no_mirror_can_drive() {
-    let dir = scratch("load_1e12");
-    let out_dir = dir.join("out");
-    let file = "tests/cases/design_load_1e12.toml";
-    let out = Command::new(env!("CARGO_BIN_EXE_cotilo"))
-        .args(["size", "--design", file, "--tables", &tables().display().to_string(),
-               "--out", &out_dir.display().to_string()])
-        .current_dir(root())
-        .output()
-        .unwrap();
-    let stderr = String::from_utf8_lossy(&out.stderr);
-    assert_eq!(out.status.code(), Some(1), "{stderr}");
-    assert!(stderr.contains(file) && stderr.contains("mirror ratio"), "{stderr}");
-    assert!(!stderr.contains("4294967295"), "{stderr}");
-    assert!(out.stdout.is_empty());
-    assert!(!out_dir.exists(), "{} was created", out_dir.display());
+    let stderr = size_refused("design_load_1e12.toml");
+    assert!(stderr.contains("mirror ratio") && !stderr.contains("4294967295"), "{stderr}");
 }

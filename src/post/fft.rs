@@ -275,9 +275,7 @@ fn in_band_sndr_db(samples: &[f64], tone_bin: usize, band_bins: usize) -> Result
         return Err(PostError::Spectrum(format!("no power at the tone bin {tone_bin}")));
     }
     if noise <= floor {
-        return Err(PostError::Spectrum(format!(
-            "no power in B besides the tone bin {tone_bin}, so the SNDR would be infinite"
-        )));
+        return Err(PostError::NoNoise { tone_bin });
     }
     Ok(10.0 * (tone / noise).log10())
 }

@@ -38,6 +38,8 @@ pub enum PostError {
     ToneOutsideBand { tone_bin: usize, band_bins: usize },
     #[error("{0}")]
     Spectrum(String),
+    #[error("no power in B besides the tone bin {tone_bin}, so the SNDR would be infinite")]
+    NoNoise { tone_bin: usize },
     #[error("no margin figure: {0}")]
     NoMargin(String),
 }

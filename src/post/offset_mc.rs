@@ -5,6 +5,8 @@
 use std::fmt;
 use std::path::Path;
 
+use crate::files::excerpt;
+
 // ------------------------------------------------------------------------------
 // Bench deck
 // ------------------------------------------------------------------------------
@@ -217,17 +219,6 @@ fn whole(at: &str, field: &str, word: &str, largest: u64) -> Result<u64, String>
     }
 }
 
-// A log line quoted in a message: a long one by its first 32 characters only
-fn excerpt(text: &str) -> String {
-    const SHOWN: usize = 32;
-    let count = text.chars().count();
-    if count <= SHOWN + 8 {
-        format!("`{text}`")
-    } else {
-        let prefix: String = text.chars().take(SHOWN).collect();
-        format!("`{prefix}...` ({count} characters)")
-    }
-}
 
 // ------------------------------------------------------------------------------
 // Statistics and figures

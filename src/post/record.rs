@@ -515,14 +515,15 @@ impl Record {
                 greatest_v,
             });
         }
+        let start_past = |end: &'static str, end_s: f64| PostError::StartPastEnd {
+            file: file.to_string(),
+            start_s: header.start_s,
+            end,
+            end_s,
+        };
         let last_row_s = rows[rows.len() - 1].1[time_column];
         if header.start_s >= last_row_s {
-            return Err(PostError::StartPastEnd {
-                file: file.to_string(),
-                start_s: header.start_s,
-                end: "the last time of the waveforms",
-                end_s: last_row_s,
-            });
+            return Err(start_past("the last time of the waveforms", last_row_s));
         }
 
         // Threshold crossings
@@ -552,12 +553,7 @@ impl Record {
         edges.sort_by(|a, b| a.time_s.total_cmp(&b.time_s));
         let last_s = edges[edges.len() - 1].time_s;
         if header.start_s >= last_s {
-            return Err(PostError::StartPastEnd {
-                file: file.to_string(),
-                start_s: header.start_s,
-                end: "the last crossing",
-                end_s: last_s,
-            });
+            return Err(start_past("the last crossing", last_s));
         }
         let record = Record::from_header(paths, header, edges);
         record.check().map_err(|message| fail(names_number, message))?;

@@ -9,7 +9,7 @@ use super::r#loop::{
     Amplifier, Comparators, Delay, Feedback, LateReading, Loop, LoopError, Outcome, Tone, SETTLE_WORDS, SUBSTEPS,
 };
 use super::decision::{self, DecisionLaw, Form, Sense};
-use crate::post::fft;
+use crate::post::{fft, PostError};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
@@ -101,8 +101,8 @@ pub fn run_point(model: &Loop, bin: usize, phase: usize, phases: usize, words: u
 }
 
 // A spectrum that fails is explained by the decisions that missed their edges, or else by a
-// record so short that its bits repeat exactly
-fn spectrum_failure(model: &Loop, outcome: &Outcome, bin: usize, words: usize, error: crate::post::PostError) -> LoopError {
+// record shorter than the tone rule's, whose bits can repeat exactly
+fn spectrum_failure(model: &Loop, outcome: &Outcome, bin: usize, words: usize, error: PostError) -> LoopError {
     let missed = outcome.dropped + outcome.unsettled;
     if missed > 0 {
         return LoopError::Missed {
@@ -114,8 +114,8 @@ fn spectrum_failure(model: &Loop, outcome: &Outcome, bin: usize, words: usize, e
             cause: error.to_string(),
         };
     }
-    if error.to_string().contains("besides the tone") {
-        if let Some(least_words) = least_rule_words(model.paths, model.osr) {
+    if let PostError::NoNoise { .. } = error {
+        if let Some(least_words) = least_rule_words(model.paths, model.osr).filter(|&least| least > words) {
             return LoopError::Repeating { bin, words, least_words };
         }
     }
