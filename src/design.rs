@@ -2,6 +2,7 @@
 // design.rs  Design file reading and checks
 // ==============================================================================
 
+use std::collections::BTreeMap;
 use std::fmt;
 use std::fmt::Write as _;
 use std::ops::Range;
@@ -81,6 +82,30 @@ pub struct Design {
     pub integrator:  IntegratorPlan,
     #[serde(rename = "loop")]
     pub loop_plan:   LoopPlan,
+    #[serde(default)]
+    pub decision_ceiling: BTreeMap<String, DecisionCeiling>,
+}
+
+// Decision-time limits of one condition of the comparator's law, in ns. The rows that
+// `cotilo size` writes may lie below them and never above.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DecisionCeiling {
+    pub fall_1mv_ns:   f64,
+    pub rise_1mv_ns:   f64,
+    pub fall_300mv_ns: f64,
+    pub rise_300mv_ns: f64,
+}
+
+impl DecisionCeiling {
+    pub fn values(&self) -> [(&'static str, f64); 4] {
+        [
+            ("fall_1mv_ns",   self.fall_1mv_ns),
+            ("rise_1mv_ns",   self.rise_1mv_ns),
+            ("fall_300mv_ns", self.fall_300mv_ns),
+            ("rise_300mv_ns", self.rise_300mv_ns),
+        ]
+    }
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -623,6 +648,20 @@ impl Design {
                 "must lie between 0 V and half the lowest supply ({} V), got {}",
                 0.5 * self.supply.vdd_min_v, plan.headroom_v));
         }
+
+        // Decision-time ceilings
+        for (condition, ceiling) in &self.decision_ceiling {
+            if crate::sizing::study::condition(condition).is_err() {
+                fail(&format!("decision_ceiling.{condition}"),
+                     "is not a condition of the comparator's law; known are tt, ss, ff and ss_m40".to_string());
+                continue;
+            }
+            for (name, value) in ceiling.values() {
+                if !positive(value) {
+                    fail(&format!("decision_ceiling.{condition}.{name}"), format!("must be above 0 ns, got {value}"));
+                }
+            }
+        }
         problems
     }
 
@@ -716,6 +755,13 @@ impl Design {
             self.loop_plan.reference_steps_mv.iter().map(|v| float(*v)).collect::<Vec<_>>().join(", "),
             string(&self.loop_plan.late_decision),
         );
+        if !self.decision_ceiling.is_empty() {
+            out.push_str("\n[decision_ceiling]\n");
+            for (condition, ceiling) in &self.decision_ceiling {
+                let values: Vec<String> = ceiling.values().iter().map(|(name, value)| format!("{name} = {}", float(*value))).collect();
+                let _ = writeln!(out, "{condition:<6} = {{ {} }}", values.join(", "));
+            }
+        }
         out
     }
 }

@@ -491,3 +491,24 @@ fn finger_counts_past_the_bound_are_refused() {
     let loaded = load(&case("design_fingers_64.toml")).unwrap();
     assert_eq!(loaded.design.comparator.input_p.fingers, 64);
 }
+
+// ------------------------------------------------------------------------------
+// Decision-time ceilings
+// ------------------------------------------------------------------------------
+
+#[test]
+fn ceilings_of_unknown_conditions_and_past_their_limits_fail() {
+    assert_fails("design_ceiling_hot.toml", "decision_ceiling.hot", "not a condition of the comparator's law");
+    assert_fails("design_ceiling_zero.toml", "decision_ceiling.ss.fall_1mv_ns", "must be above 0 ns, got 0");
+    let error = load(&case("design_ceiling_garbled.toml")).unwrap_err().to_string();
+    assert!(error.contains("decision_ceiling.ff.rise_1mv_ns"), "{error}");
+}
+
+#[test]
+fn ceilings_are_optional_and_print_back() {
+    let loaded = load(&case("design_ceiling_none.toml")).unwrap();
+    assert!(loaded.design.decision_ceiling.is_empty());
+    let builtin = Design::builtin();
+    assert_eq!(builtin.decision_ceiling["ss_m40"].rise_300mv_ns, 4.331);
+    assert!(builtin.to_toml().contains("\n[decision_ceiling]\nff     = { fall_1mv_ns = 4.267,"), "{}", builtin.to_toml());
+}

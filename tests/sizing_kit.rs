@@ -264,6 +264,22 @@ fn size_and_predict_run_on_the_built_in_design() {
     assert!(sizing.vtoi.high_margin > 1.0 && sizing.vtoi.low_margin > 1.0, "{:?}", sizing.vtoi);
     assert!(sizing.comparator.input_p.w_um >= 1.68, "{:?}", sizing.comparator);
     assert!((sizing.offset.sigma_mv - sizing.offset.target_sigma_mv).abs() < 0.5, "{:?}", sizing.offset);
+
+    // the crossing of fast devices, heat and the lowest supply sets the input pair, and
+    // every decision-time row lies at or below the design's ceiling
+    assert_eq!(sizing.offset.at, "ff at 1 V, 125 C");
+    let ceilings = cotilo::design::Design::builtin().decision_ceiling;
+    for time in &sizing.margin.decision_time {
+        let ceiling = ceilings[&time.condition];
+        for (row, limit) in [
+            (time.fall_1mv_ns, ceiling.fall_1mv_ns),
+            (time.rise_1mv_ns, ceiling.rise_1mv_ns),
+            (time.fall_300mv_ns, ceiling.fall_300mv_ns),
+            (time.rise_300mv_ns, ceiling.rise_300mv_ns),
+        ] {
+            assert!(row <= limit, "{}: {row} ns above the ceiling of {limit} ns", time.condition);
+        }
+    }
     for file in ["kd1s/sizes.tcl", "kd1s/sizing.md"] {
         assert!(dir.join(file).is_file(), "{file} not written");
     }

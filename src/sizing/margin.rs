@@ -12,7 +12,8 @@ use super::study::{self, law_delay, odd_prime_bins, offsets_v, sweep, Base, Poin
 // Row 1's limit, the level below which a run counts as a miss
 pub const SNDR_LIMIT_DB: f64 = 35.0;
 
-// Offset sigma of the extracted comparator ("kd1s_comp: clocked comparator", section 5)
+// Offset sigma of the loop model's draws: the extracted sigma at tt of the cell before the
+// redraw for ff, 1.0 V, 125 C, which lies between the present cell's figures at tt and there
 pub const EXTRACTED_SIGMA_V: f64 = 6.72e-3;
 
 // Runs behind a share: every odd prime bin of the CI record, 8 tone phases, 8 offset draws

@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::design::{Comparator, Design, Device};
+use crate::design::{Comparator, DecisionCeiling, Design, Device};
 use crate::gmid::resistor::{self, ResistorTable};
 use crate::gmid::{table, Table, CORNERS};
 use crate::netlist;
@@ -77,6 +77,22 @@ pub fn spec_points() -> Vec<Point> {
         point("ss", "ss", 1.0, 125.0, "high"),
         point("ff", "ff", 1.4, -40.0, "low"),
     ]
+}
+
+// Points at which the comparator's offset is sized: the corners of the specification and
+// the crossing of fast devices, the highest temperature and the lowest supply, where the
+// input stage gives the latch the least gain
+pub fn offset_points(design: &Design) -> Vec<Point> {
+    let hottest = design.temperature.points_c.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let mut points = spec_points();
+    points.push(Point {
+        name:    format!("ff at {} V, {} C", design.supply.vdd_min_v, hottest),
+        process: "ff".to_string(),
+        vdd_v:   design.supply.vdd_min_v,
+        temp_c:  hottest,
+        res:     "low".to_string(),
+    });
+    points
 }
 
 // ------------------------------------------------------------------------------
@@ -196,6 +212,7 @@ pub struct SizedTable {
 pub struct OffsetSizing {
     pub target_sigma_mv: f64,
     pub sigma_mv:        f64,
+    pub at:              String,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -265,6 +282,27 @@ pub struct DecisionTime {
     pub rise_1mv_ns:       f64,
     pub fall_300mv_ns:     f64,
     pub rise_300mv_ns:     f64,
+    // Times held at the design's ceiling, below the scaled law
+    #[serde(default)]
+    pub at_ceiling:        Vec<String>,
+}
+
+impl DecisionTime {
+    // Each time becomes the lesser of the scaled law's and the ceiling's
+    pub fn hold_to(&mut self, ceiling: &DecisionCeiling) {
+        for (name, limit) in ceiling.values() {
+            let time = match name {
+                "fall_1mv_ns" => &mut self.fall_1mv_ns,
+                "rise_1mv_ns" => &mut self.rise_1mv_ns,
+                "fall_300mv_ns" => &mut self.fall_300mv_ns,
+                _ => &mut self.rise_300mv_ns,
+            };
+            if limit < *time {
+                *time = limit;
+                self.at_ceiling.push(name.to_string());
+            }
+        }
+    }
 }
 
 impl Sizing {
@@ -627,7 +665,7 @@ pub fn size_margins(kit: &Kit, design: &Design, loop_sizing: &LoopSizing, integr
     for condition in study::CONDITIONS {
         progress(&format!("size: decision-time target at {}", condition.name));
         let target = margin::decision_target(&base, &kit.laws, condition.name, condition.vdd_v).map_err(|e| e.to_string())?;
-        decision_time.push(DecisionTime {
+        let mut time = DecisionTime {
             condition:         target.condition,
             law_scale:         round_to(target.scale, 0.001),
             share_instant_pct: round_to(100.0 * target.share_instant, 0.01),
@@ -636,7 +674,12 @@ pub fn size_margins(kit: &Kit, design: &Design, loop_sizing: &LoopSizing, integr
             rise_1mv_ns:       round_to(target.rise_1mv_s * 1e9, 0.001),
             fall_300mv_ns:     round_to(target.fall_300mv_s * 1e9, 0.001),
             rise_300mv_ns:     round_to(target.rise_300mv_s * 1e9, 0.001),
-        });
+            at_ceiling:        Vec::new(),
+        };
+        if let Some(ceiling) = design.decision_ceiling.get(condition.name) {
+            time.hold_to(ceiling);
+        }
+        decision_time.push(time);
     }
 
     progress("size: spacing tolerance of the pulse-forming edges");
@@ -672,11 +715,11 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
 
     progress("size: comparator input pair from the offset target");
     let target = design.comparator.offset_sigma_mv;
-    let typical = &spec_points()[0];
-    let width = input_width(kit, design, typical, target)?;
+    let points = offset_points(design);
+    let (width, binding) = input_width_at_worst(kit, design, &points, target)?;
     let width = round_up_to(width, SIZE_GRID_UM);
     let comparator = design.comparator.with_input_width(width);
-    let sigma = offset_sigma_mv(kit, &comparator, typical)?;
+    let sigma = offset_sigma_mv(kit, &comparator, binding)?;
 
     progress("size: V-to-I resistor and mirror");
     let (vtoi, _) = size_vtoi(kit, design, progress)?;
@@ -694,7 +737,7 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
             fs_mhz: design.design.fs_mhz,
         },
         comparator,
-        offset: OffsetSizing { target_sigma_mv: target, sigma_mv: round_to(sigma, 0.01) },
+        offset: OffsetSizing { target_sigma_mv: target, sigma_mv: round_to(sigma, 0.01), at: binding.name.clone() },
         vtoi,
         ring: RingSizing {
             delays_per_period: design.design.paths,
@@ -709,6 +752,35 @@ pub fn size(kit: &Kit, design: &Design, source: &str, progress: &dyn Fn(&str)) -
 
 fn condition(point: &Point) -> offset::Condition<'_> {
     offset::Condition { corner: &point.process, vdd_v: point.vdd_v, temp_c: point.temp_c }
+}
+
+// Least input finger width whose Pelgrom sigma meets the target at every point, and the
+// point that sets it. A point met by the narrowest finger asks for nothing more.
+fn input_width_at_worst<'a>(kit: &Kit, design: &Design, points: &'a [Point], target_mv: f64) -> Result<(f64, &'a Point), String> {
+    let narrowest = design.comparator.with_input_width(crate::design::MIN_INPUT_FINGER_W_UM);
+    let mut needs = Vec::new();
+    for point in points {
+        if offset_sigma_mv(kit, &narrowest, point)? > target_mv {
+            needs.push((input_width(kit, design, point, target_mv)?, point));
+        }
+    }
+    widest(&needs).ok_or_else(|| {
+        let names: Vec<&str> = points.iter().map(|point| point.name.as_str()).collect();
+        format!(
+            "comparator.offset_sigma_mv: a target of {target_mv} mV is out of reach: the narrowest \
+             input finger ({} um) already meets it at {}",
+            crate::design::MIN_INPUT_FINGER_W_UM,
+            names.join(", ")
+        )
+    })
+}
+
+// The widest need, the first of equals
+fn widest<'a>(needs: &[(f64, &'a Point)]) -> Option<(f64, &'a Point)> {
+    needs.iter().copied().fold(None, |widest, need| match widest {
+        Some((width, _)) if width >= need.0 => widest,
+        _ => Some(need),
+    })
 }
 
 // Least input finger width whose Pelgrom sigma at a point meets the target
@@ -772,6 +844,7 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
     let _ = writeln!(out, "\n[offset]");
     let _ = writeln!(out, "target_sigma_mv = {:?}", offset.target_sigma_mv);
     let _ = writeln!(out, "sigma_mv        = {:?}", offset.sigma_mv);
+    let _ = writeln!(out, "at              = {}", quoted(&offset.at));
 
     let vtoi = &sizing.vtoi;
     let _ = writeln!(out, "\n[vtoi]");
@@ -852,6 +925,8 @@ pub fn sizing_toml(sizing: &Sizing, tables: &str) -> String {
         ] {
             let _ = writeln!(out, "{key:<17} = {value:?}");
         }
+        let held: Vec<String> = target.at_ceiling.iter().map(|name| quoted(name)).collect();
+        let _ = writeln!(out, "{:<17} = [{}]", "at_ceiling", held.join(", "));
     }
     out
 }
@@ -932,6 +1007,40 @@ pub fn sizes_tcl(sizing: &Sizing) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn ceiling_holds_only_the_longer_times() {
+        let mut time = DecisionTime {
+            condition:         "ss".to_string(),
+            law_scale:         1.5,
+            share_instant_pct: 30.0,
+            share_pct:         31.0,
+            fall_1mv_ns:       6.0,
+            rise_1mv_ns:       5.0,
+            fall_300mv_ns:     3.0,
+            rise_300mv_ns:     2.9,
+            at_ceiling:        Vec::new(),
+        };
+        let ceiling = DecisionCeiling { fall_1mv_ns: 5.5, rise_1mv_ns: 5.5, fall_300mv_ns: 3.0, rise_300mv_ns: 2.5 };
+        time.hold_to(&ceiling);
+        assert_eq!(
+            (time.fall_1mv_ns, time.rise_1mv_ns, time.fall_300mv_ns, time.rise_300mv_ns),
+            (5.5, 5.0, 3.0, 2.5)
+        );
+        assert_eq!(time.at_ceiling, ["fall_1mv_ns", "rise_300mv_ns"]);
+    }
+
+    #[test]
+    fn widest_need_is_kept_in_either_order() {
+        let points = spec_points();
+        let needs = [(6.5, &points[0]), (12.25, &points[1])];
+        for order in [[0, 1], [1, 0]] {
+            let ordered: Vec<(f64, &Point)> = order.iter().map(|&index| needs[index]).collect();
+            let (width, point) = widest(&ordered).expect("two needs");
+            assert_eq!((width, point.name.as_str()), (12.25, "ss"));
+        }
+        assert!(widest(&[]).is_none());
+    }
 
     #[test]
     fn worst_reach_is_kept_in_either_order() {

@@ -221,9 +221,10 @@ pub fn render(tables: &str, sizing: &Sizing, predictions: &[Prediction]) -> Resu
     let _ = writeln!(
         out,
         "The input finger width is the least that brings the Pelgrom sigma of the offset (input pair's \
-         VT and current-factor terms, the latch referred to the input) to {} mV at tt, 1.2 V, 27 C, \
-         rounded up to 0.01 um.\n",
-        sizing.offset.target_sigma_mv
+         VT and current-factor terms, the latch referred to the input) to {} mV at each corner of the \
+         specification and at ff with the lowest supply and the highest temperature, rounded up to \
+         0.01 um. The worst of them, {}, sets it.\n",
+        sizing.offset.target_sigma_mv, sizing.offset.at
     );
     let _ = writeln!(out, "| value | chosen |\n|---|---|");
     let _ = writeln!(
@@ -231,7 +232,7 @@ pub fn render(tables: &str, sizing: &Sizing, predictions: &[Prediction]) -> Resu
         "| input_p | W = {} um, L = {} um, {} fingers a side |",
         comparator.input_p.w_um, comparator.input_p.l_um, comparator.input_p.fingers
     );
-    let _ = writeln!(out, "| predicted sigma at tt | {} mV |\n", sizing.offset.sigma_mv);
+    let _ = writeln!(out, "| predicted sigma at {} | {} mV |\n", sizing.offset.at, sizing.offset.sigma_mv);
 
     let _ = writeln!(out, "## 2. V-to-I stage and ring\n");
     let _ = writeln!(
@@ -305,17 +306,19 @@ pub fn render(tables: &str, sizing: &Sizing, predictions: &[Prediction]) -> Resu
         out,
         "The comparator's decision time at each condition is the largest scale of the extracted law at which the \
          share of runs below 35 dB at {} words (every odd prime bin, {} tone phases, {} draws of offsets of {:.2} mV \
-         sigma) stays within one point of that of instant decisions. The times are the scaled law's.\n",
+         sigma) stays within one point of that of instant decisions. The times are the scaled law's, except those \
+         held at the design's ceiling (`[decision_ceiling]`), which a sizing may tighten and never loosen.\n",
         margin::SHARE_WORDS, margin::SHARE_PHASES, margin::SHARE_DRAWS, margin::EXTRACTED_SIGMA_V * 1e3
     );
-    let _ = writeln!(out, "| condition | law scale | share, instant (%) | share at the scale (%) | 1 mV fall / rise (ns) | 300 mV fall / rise (ns) |");
-    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    let _ = writeln!(out, "| condition | law scale | share, instant (%) | share at the scale (%) | 1 mV fall / rise (ns) | 300 mV fall / rise (ns) | held at the ceiling |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|");
     for target in &margins.decision_time {
+        let held = if target.at_ceiling.is_empty() { "none".to_string() } else { target.at_ceiling.join(", ") };
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {} / {} | {} / {} |",
+            "| {} | {} | {} | {} | {} / {} | {} / {} | {} |",
             target.condition, target.law_scale, target.share_instant_pct, target.share_pct,
-            target.fall_1mv_ns, target.rise_1mv_ns, target.fall_300mv_ns, target.rise_300mv_ns
+            target.fall_1mv_ns, target.rise_1mv_ns, target.fall_300mv_ns, target.rise_300mv_ns, held
         );
     }
     let _ = writeln!(

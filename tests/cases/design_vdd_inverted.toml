@@ -16,15 +16,15 @@ vdd_max_v    = 1.2
 points_c     = [-40, 27, 125]
 
 [comparator]
-offset_sigma_mv = 5.0
+offset_sigma_mv = 4.8
 clock_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 input_p      = { l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 4 }
+switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 5 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-latch_n      = { w_um = 2.0, l_um = 1.0, fingers = 1 }
+latch_n      = { w_um = 2.0, l_um = 0.7, fingers = 2 }
 latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 nand_n       = { w_um = 1.0, l_um = 0.15, fingers = 1 }
 nand_p       = { w_um = 2.0, l_um = 0.35, fingers = 2 }

@@ -36,16 +36,22 @@ XRST2     di2 ckb VSS VSS      sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 
 * regenerative latch
 XLTAIL    ltail CK VSS VSS     sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
-XLN1      on op ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
-XLN2      op on ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
+XLN1_0    on op ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
+XLN1_1    on op ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
+XLN2_0    op on ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
+XLN2_1    op on ltail VSS      sky130_fd_pr__nfet_01v8_lvt W=2 L=0.7
 XLP1      on op VDD VDD        sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XLP2      op on VDD VDD        sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW1_0    on di1 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW1_1    on di1 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW1_2    on di1 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XSW1_3    on di1 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XSW1_4    on di1 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW2_0    op di2 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW2_1    op di2 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 XSW2_2    op di2 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XSW2_3    op di2 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
+XSW2_4    op di2 VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
 
 * nand set-reset latch
 XNA1P_0   D op VDD VDD         sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35

@@ -20,13 +20,13 @@ set comp_size(reset_n,l_um)            0.15
 set comp_size(reset_n,fingers)         1
 set comp_size(switch_p,w_um)           2
 set comp_size(switch_p,l_um)           0.35
-set comp_size(switch_p,fingers)        3
+set comp_size(switch_p,fingers)        5
 set comp_size(latch_tail_n,w_um)       2
 set comp_size(latch_tail_n,l_um)       0.15
 set comp_size(latch_tail_n,fingers)    1
 set comp_size(latch_n,w_um)            2
 set comp_size(latch_n,l_um)            0.7
-set comp_size(latch_n,fingers)         1
+set comp_size(latch_n,fingers)         2
 set comp_size(latch_p,w_um)            2
 set comp_size(latch_p,l_um)            0.35
 set comp_size(latch_p,fingers)         1

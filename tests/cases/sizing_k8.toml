@@ -13,16 +13,17 @@ clock_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 tail_p       = { w_um = 2.0, l_um = 0.35, fingers = 4 }
 input_p      = { w_um = 4.5, l_um = 0.35, fingers = 8 }
 reset_n      = { w_um = 1.0, l_um = 0.15, fingers = 1 }
-switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 3 }
+switch_p     = { w_um = 2.0, l_um = 0.35, fingers = 5 }
 latch_tail_n = { w_um = 2.0, l_um = 0.15, fingers = 1 }
-latch_n      = { w_um = 2.0, l_um = 0.7, fingers = 1 }
+latch_n      = { w_um = 2.0, l_um = 0.7, fingers = 2 }
 latch_p      = { w_um = 2.0, l_um = 0.35, fingers = 1 }
 nand_n       = { w_um = 2.0, l_um = 0.15, fingers = 1 }
 nand_p       = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 
 [offset]
-target_sigma_mv = 4.0
-sigma_mv        = 4.0
+target_sigma_mv = 4.8
+sigma_mv        = 4.8
+at              = "ff at 1 V, 125 C"
 
 [vtoi]
 native        = { w_um = 5.0, l_um = 0.9, fingers = 1 }

@@ -23,6 +23,7 @@ nand_p       = { w_um = 2.0, l_um = 0.35, fingers = 2 }
 [offset]
 target_sigma_mv = 4.0
 sigma_mv        = 4.0
+at              = "tt"
 
 [vtoi]
 native        = { w_um = 5.0, l_um = 0.9, fingers = 1 }

@@ -146,7 +146,8 @@ The table lists the tools that the flow needs on PATH.
 `signoff` judges what the flow has built: DRC, LVS and extraction of every cell, every row of the
 specification on the extracted netlists, the committed views and the planted faults. The own
 rows of the comparator's decision time (signoff/kd1s_decision.toml, written by `cotilo size`)
-are included beside the locked specification.
+and the project's own rows (signoff/kd1s_own.toml, Row 4 at ff, 1.0 V, 125 C) are included
+beside the locked specification.
 
 ## 3. Commands
 
@@ -184,12 +185,15 @@ writes the resistance tables of res_xhigh_po at its low, nominal and high corner
 are described in doc/gmid_tables.md.
 
 `cotilo size` reads the design file and the tables and chooses every size that an equation
-sets: the comparator's input width from the offset target, the V-to-I resistor and mirror
+sets: the comparator's input width from the offset target at the worst of the specification's
+corners and ff at the lowest supply and highest temperature, the V-to-I resistor and mirror
 from the reach of the VCO over every corner, and the integrator's RC, R and Cint from the
 swing and the budgets. From the loop model it also sets the comparator's decision-time target
 at each condition of its law and the spacing tolerance of the pulse-forming phase edges, and
 writes the targets as own rows of the specification on the comparator's comp_law bench, which
-`make views` commits as signoff/kd1s_decision.toml, so that a slower comparator fails CI. It
+`make views` commits as signoff/kd1s_decision.toml, so that a slower comparator fails CI. A
+target never exceeds the design's `[decision_ceiling]`, so a new sizing may tighten a row and
+never loosen it. It
 prints its progress and fails, writing nothing, when the design or a
 table is refused or a target cannot be reached. The VCO counts as unreached when its mirror
 would need more than 64 units or when no Vctl from 0.3 V to VDD gives fs at one of the three
