@@ -471,3 +471,8 @@ reason.
        changed, because either would move a figure towards its limit without a change of the
        design; taking the kit's coefficient would also change the sized input width.
      - Row ``kd1s:spec:proof_offset`` on the list, with the figures and the two attempts.
+   * - W11
+     - Row 4 missed at ff, 1.0 V, 125 C: 13.99 mV over 40 samples.
+     - high
+     - Five switch fingers, two latch nfet fingers, input sized at its worst point.
+     - Own row ``offset_fast_hot_low`` in CI.

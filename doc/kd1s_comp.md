@@ -19,16 +19,19 @@ The PMOS input pair is used because of the low-supply corner. At ss, 1.0 V and -
 and drain at mid-supply, an input device of W = 4.5 um and L = 0.35 um conducts 138 nA/um as a
 pfet_01v8_lvt and 47 nA/um as an nfet_01v8_lvt (`make probe`, commit 44d4da2, 2026-12-22).
 
-The cell was redrawn for decision time at ss, 1.0 V and -40 C. The earlier cell drove the latch
-outputs through two inverters into a NOR set-reset latch and a buffer, four gates between on and
-D, and decided a 1 mV input in 6.68 ns there when extracted. Section 8 gives the study behind
-the changes, which are listed below.
+The cell is drawn for two conditions. Its decision time is set at ss, 1.0 V and -40 C, where
+the devices are slowest, and its offset at ff, 1.0 V and 125 C, where the input stage gives the
+latch the least gain, so the mismatch of the latch nfets and the switches weighs most. An
+earlier cell drove the latch outputs through two inverters into a NOR set-reset latch and a
+buffer, four gates between on and D, and decided a 1 mV input in 6.68 ns at ss, 1.0 V and -40 C
+when extracted. The differences from it are listed below. Section 8 gives the decision-time
+study behind the first, fourth and fifth.
 
-| change | before | after | reason |
+| change | earlier cell | this cell | reason |
 |---|---|---|---|
 | output stage | inverters, NOR set-reset latch, buffers | NAND set-reset latch on on and op | one gate from op to D rising, two to D falling |
-| switch_p | 4 fingers | 3 fingers | less capacitance on di, earlier release |
-| latch_n | L = 1.0 um | L = 0.7 um | faster regeneration; L = 0.5 um doubled the offset |
+| switch_p | 4 fingers | 5 fingers | less mismatch of the switches and a smaller weight of the latch nfets against them at ff, 1.0 V, 125 C |
+| latch_n | 1 finger, L = 1.0 um | 2 fingers, L = 0.7 um | faster regeneration from the shorter length, and twice the area for the latch's mismatch |
 | clock_n | 1 finger of 1.0 um | 2 fingers of 1.5 um | ckb falls sooner, so the tail turns on and the reset turns off sooner |
 | layout | VDD shields beside the latch crossings | shields removed | 2.3 fF less from each of on and op to VDD |
 
@@ -56,110 +59,120 @@ In the rz:2:1 timing of the loop ("KD1S loop study", section 4) the slice's reti
 takes D on the phase edge two intervals (5 ns at 50 MHz) after the comparator's sampling edge
 and holds it until the return-to-zero driver's interval ends one interval later. The slice
 must therefore capture on that edge, with its set-up time counted against the comparator's
-slowest decision: 4.26 ns at 1 mV at ss, 1.0 V, -40 C on the extracted cell (section 6), which
-leaves 0.74 ns. A decision that has not resolved by the edge reads the previous decision, which
+slowest decision: 4.02 ns at 1 mV at ss, 1.0 V, -40 C on the extracted cell (section 6), which
+leaves 0.98 ns. A decision that has not resolved by the edge reads the previous decision, which
 is the held reading (`late_decision = "held"`) that the loop model and the margin targets
 assume. D must be loaded as in the comp_law bench (20 fF) or the slice's bench must time it at
 its own load.
 
 ## 3. Devices
 
-The input finger width is set by `cotilo size` as the least whose Pelgrom sigma at tt, 1.2 V,
-27 C meets the 4.0 mV target of designs/kd1s_k8.toml ("Sizing of the KD1S modulator", section
-2). The other sizes are set in that file from decision-time and offset runs of the schematic.
-Each finger is one instance of the netlist.
+The input finger width is set by `cotilo size` as the least whose Pelgrom sigma meets the
+4.8 mV target of designs/kd1s_k8.toml at each corner of the specification and at ff, 1.0 V,
+125 C ("Sizing of the KD1S modulator", section 2). The last of these sets it. The other sizes
+are set in that file from decision-time runs of the schematic and offset runs of the extracted
+cell. Each finger is one instance of the netlist.
 
 | group | device | W per finger (um) | L (um) | fingers | use |
 |---|---|---|---|---|---|
 | clock_n, clock_p | nfet, pfet | 1.5, 2.0 | 0.15, 0.35 | 2, 1 | clock inverter (ckb) |
 | tail_p | pfet | 2.0 | 0.35 | 4 | input-stage tail |
-| input_p | pfet | 11.93 | 0.35 | 8 each side | input pair |
+| input_p | pfet | 15.92 | 0.35 | 8 each side | input pair |
 | reset_n | nfet | 1.0 | 0.15 | 1 | di1, di2 reset |
-| switch_p | pfet | 2.0 | 0.35 | 3 | latch release |
+| switch_p | pfet | 2.0 | 0.35 | 5 | latch release |
 | latch_tail_n | nfet | 2.0 | 0.15 | 1 | latch tail |
-| latch_n | nfet | 2.0 | 0.7 | 1 | latch pull-down |
+| latch_n | nfet | 2.0 | 0.7 | 2 | latch pull-down |
 | latch_p | pfet | 2.0 | 0.35 | 1 | latch pull-up |
 | nand_n | nfet | 2.0 | 0.15 | 1 | set-reset latch, series pair, the latch output at the foot |
 | nand_p | pfet | 2.0 | 0.35 | 2 | set-reset latch, parallel pair |
 
-The input finger grew from 4.89 um to 11.93 um, because the offset model of "Comparator offset
-model" now carries the latch terms over the decision window and the shorter latch nfet raises
-them, so the input pair must make up for it. The input width
-hardly changes the decision time, since the input devices' own drain capacitance grows with
-their current.
+At ff, 1.0 V, 125 C the input pair's width does little for the offset, because the latch and
+switch terms are referred to the input through a gain that does not depend on it, while its
+wiring on di slows the decision at ss, 1.0 V, -40 C. The switch and latch nfet areas carry the
+offset instead. Longer input devices would raise the gain at ff, 1.0 V, 125 C, but their
+threshold leaves the VCM-side device too little gate drive at ss, 1.0 V, -40 C. The variants
+that were tried are recorded in the commit that drew this cell.
 
 ## 4. Layout
 
 cells/kd1s_comp.tcl draws the cell in Magic with the PDK's device generators and reads every size
-from build/kd1s/sizes.tcl. The cell is 16.84 um wide and 32.19 um high (542.1 um2). The input
+from build/kd1s/sizes.tcl. The cell is 18.54 um wide and 36.19 um high (671.0 um2). The input
 pair is placed as eight two-finger units a side in ABBABAAB order, common-centroid, with di1, di2,
 on and op wired as mirror images. The latch crossings run between the input row and the latch
 rows with no VDD shield beside them, and the two NAND gates sit in the logic rows, the gate on
 op under the op column and the gate on on under the on column. Well and substrate taps run
 under every rail. The pins are placed so that slices abut side by side. The positions below
-were read with KLayout from the GDS that `make layouts` wrote on 2026-12-23 from the sizes of
-section 3 (input fingers of 11.93 um). The rails and pins above VSS move with the input
+were read with KLayout from the GDS that `make layouts` wrote on 2026-12-24 from the sizes of
+section 3 (input fingers of 15.92 um). The rails and pins above VSS move with the input
 width.
 
 | pin | layer | position (um) |
 |---|---|---|
-| VDD | met1 | rails at y 0.145 to 0.625 and 31.565 to 32.045, full width |
+| VDD | met1 | rails at y 0.145 to 0.625 and 35.565 to 36.045, full width |
 | VSS | met1 | rail at y 7.485 to 7.965, full width |
-| VINT | met2 | y 27.095 to 27.375, full width |
-| VCM | met2 | y 26.675 to 26.955, full width |
+| VINT | met2 | y 31.085 to 31.365, full width |
+| VCM | met2 | y 30.665 to 30.945, full width |
 | CK | met3 | x 0.875 to 1.205, from the top edge |
-| D | met2 | x 8.59 to 8.89, from the bottom edge |
+| D | met2 | x 9.44 to 9.74, from the bottom edge |
 
 ## 5. Offset
 
 Offset is found by benches/offset.sp, a bisection of the DC input VINT - VCM over +/-300 mV in
 16 steps, one clock edge a step, for one mismatch sample a run. The table gives the figures of
-40 samples at tt (1.2 V, 27 C) unless the row says otherwise. The rows of the redrawn cell
-(NAND set-reset latch) were measured on 2026-12-23 by `signoff sim signoff/kd1s.toml offset
---samples N` (with `--schematic` for the schematic): the 7.2 um rows on the tree of cc195f7,
-the 11.93 um rows on the tree of b171fa2. The rows of the earlier cell at 4.89 um were measured
-at commit 68e98a3 on 2026-12-23, the extracted row by `signoff run signoff/kd1s.toml`, and the
-rows at 4.5 um, its first layout, by `make test` at commit ada0428 (extracted) and by the same
-`signoff sim` command at commit 92a6f09 (schematic), both on 2026-12-22.
+the cell of section 3 (input fingers of 15.92 um). They were measured on 2026-12-24 on the tree
+committed as 5356d54 by `signoff sim signoff/kd1s.toml offset --corner C [--at vdd=V --at
+temp=T] --samples N` (with `--schematic` for the schematic), the first 40 samples of every
+condition being those of the rows of `signoff run`. Row 4 is judged at tt and, as the own row
+offset_fast_hot_low, at ff, 1.0 V, 125 C, with 40 samples each.
 
-| cell | input finger | netlist | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) | limit |
-|---|---|---|---|---|---|---|
-| redrawn | 11.93 um | extracted | 6.72 | -1.01 | 21.2 | sigma 10, window 30 |
-| redrawn | 11.93 um | extracted, 200 samples | 6.52 | -0.42 | 20.0 | sigma 10, window 30 |
-| redrawn | 7.2 um | schematic | 5.21 | -0.36 | 16.0 | |
-| redrawn | 7.2 um | extracted | 8.30 | 1.01 | 25.9 | sigma 10, window 30 |
-| earlier | 4.89 um | schematic | 4.28 | 0.02 | 12.9 | |
-| earlier | 4.89 um | extracted | 5.09 | -1.69 | 16.9 | sigma 10, window 30 |
-| earlier | 4.5 um | schematic | 4.42 | 0.0 | 13.3 | |
-| earlier | 4.5 um | extracted | 5.50 | -0.06 | 16.5 | sigma 10, window 30 |
+| condition | netlist | samples | sigma (mV) | mean (mV) | abs(mean) + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | extracted | 40 | 4.94 | -0.34 | 15.2 |
+| tt, 1.2 V, 27 C | extracted | 200 | 3.98 | 0.11 | 12.1 |
+| tt, 1.2 V, 27 C | schematic | 40 | 4.00 | -0.50 | 12.5 |
+| ss, 1.0 V, 125 C | extracted | 40 | 5.83 | -0.45 | 17.9 |
+| ff, 1.4 V, -40 C | extracted | 40 | 4.35 | -0.11 | 13.2 |
+| ff, 1.0 V, 125 C | extracted | 40 | 8.74 | -0.29 | 26.5 |
+| ff, 1.0 V, 125 C | extracted | 200 | 6.93 | 0.65 | 21.4 |
+| ff, 1.0 V, 125 C | schematic | 40 | 7.75 | -1.81 | 25.1 |
+| ss, 1.0 V, -40 C | extracted | 40 | 9.24 | -0.88 | 28.6 |
+| tt, 1.0 V, 125 C | extracted | 200 | 5.23 | 0.35 | 16.0 |
 
-The redrawn cell trades offset for speed (section 8). At 7.2 um, the first input width of the
-redrawn cell, the extracted sigma was 8.30 mV, and the offset model of "Comparator offset
-model", which `cotilo size` uses, widened the input to 11.93 um for its 4.0 mV target. The
-extracted sigma there is 6.72 mV, within the 10 mV of the specification with a window of
-21.2 mV against 30 mV. The model, which now counts how the wiring between di and the tail node
-lifts di when CK rises, predicts 4.65 mV at tt for this cell, 32 % below the 60-sample Monte
-Carlo of the offset_mc bench (6.81 mV), so proof_offset stays on the list
-(kd1s:spec:proof_offset, with the figures at tt, ss and ff). "Comparator offset model", section
-10, gives the analysis. On the earlier cell the model held within 15 %, 22 % and 13 % at tt, ss
-and ff.
+The limits are a sigma of 10 mV and a window of 30 mV. Every condition meets both. At ff,
+1.0 V, 125 C the input stage gives the latch the least gain, and the sigma there is the largest
+of the corners and the crossing fast and hot at low supply. The first 40 samples read above
+the 200 at both conditions where both were run, by 24 % at tt and 26 % at ff, 1.0 V, 125 C.
+At ss, 1.0 V, -40 C the bench converts each step on the first clock edge after a DC operating
+point, which reads higher there than a comparator clocked at 50 MHz.
+
+The model of "Comparator offset model", which `cotilo size` uses, predicts 3.12 mV at tt and
+4.80 mV at ff, 1.0 V, 125 C for this cell without the wiring, and the offset_mc bench with the
+wiring predicts 3.50 mV at tt against 4.82 mV from its 60 samples, 27 % low, so proof_offset
+stays on the list (kd1s:spec:proof_offset, with the figures at tt, ss and ff).
 
 With one input device shrunk to a quarter of its width (fault input_shrink), the offset window
-of the extracted comparator reads -94.0 mV at 11.93 um (-144.2 mV for the earlier cell at
-4.89 um), and the row fails, as it must.
+of the extracted comparator reads -84.8 mV, and the row fails, as it must.
 
 The bench reads a planted offset back within 1 mV and with its sign (tests/offset_bench.rs):
-10 mV in series with VINT reads +10.004 mV, and on VCM -10.004 mV.
+10 mV in series with VINT must read +10 mV, and on VCM -10 mV.
 
 ### 5.1 Hysteresis
 
 The NAND gates of the set-reset latch load on and op a little differently with D high and with
-D low. A throwaway probe deck (not committed) bisected the offset after a +20 mV decision and
-after a -20 mV decision, with typical models and no mismatch, on the schematic at tt, 1.2 V,
-27 C with input fingers of 7.2 um. It read +0.45 mV and -0.48 mV, a hysteresis of 0.93 mV,
-where the earlier cell read none within the deck's 0.6 uV step. The first extracted layout read
-+0.27 mV and -0.39 mV. The hysteresis is a seventh of the offset sigma and far below the swing
-of VINT.
+D low, so the trip point moves with the held decision. A throwaway probe deck (not committed)
+bisected the offset after a +20 mV decision and after a -20 mV decision, with no mismatch, on
+2026-12-24 under signoff's corner headers on the netlists of the tree of 5356d54. The table
+gives the trip points in mV.
+
+| condition | netlist | after a high decision | after a low decision |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | extracted | +0.27 | +0.05 |
+| tt, 1.2 V, 27 C | schematic | +0.16 | -0.17 |
+| ff, 1.0 V, 125 C | extracted | +1.03 | -0.52 |
+| ff, 1.0 V, 125 C | schematic | +1.07 | -1.10 |
+
+The hysteresis is small against the offset sigma and far below the swing of VINT. At ff,
+1.0 V, 125 C it exceeds 1 mV, so comp_law's 1 mV fall is not decided there (section 7).
 
 ## 6. Decision time
 
@@ -174,39 +187,46 @@ The decision time is gated in CI by own rows of the specification on comp_law's 
 td_fall_1mv_ns, td_rise_1mv_ns, td_fall_300mv_ns and td_rise_300mv_ns, at tt, ss and ff and at ss
 with 1.0 V and -40 C. Their limits are the targets that `cotilo size` sets from the loop model
 ("Sizing of the KD1S modulator", section 4): the law scaled by the largest factor at which the
-share of runs below 35 dB stays within one point of that of instant decisions. `cotilo size`
-writes the rows to build/kd1s/decision_rows.toml, `make views` copies them to
+share of runs below 35 dB stays within one point of that of instant decisions, and never above
+the ceiling of the design file, so a new sizing may tighten a row and never loosen it. `cotilo
+size` writes the rows to build/kd1s/decision_rows.toml, `make views` copies them to
 signoff/kd1s_decision.toml, which signoff/kd1s.toml includes, and a rebuilt check holds the two
 equal. A comparator that decides more slowly than its target at any of the four conditions
 fails `signoff run`. The search for the factor stops at 4, which it reaches at tt and ff.
 
-The table gives the limits and the extracted figures of the redrawn cell (input fingers of
-11.93 um) from `make comp-law` on 2026-12-23 (tree of b171fa2), in ns, as fall / rise.
+The table gives the limits and the extracted figures of the cell of section 3 (input fingers of
+15.92 um) from `make comp-law` and `make sizes` on 2026-12-24 (tree of 5356d54), in ns, as
+fall / rise.
 
 | condition | law scale | 1 mV limit | 1 mV figure | 300 mV limit | 300 mV figure |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 4 | 7.586 / 6.671 | 1.960 / 1.728 | 3.562 / 3.761 | 0.967 / 1.041 |
-| ss, 1.0 V, 125 C | 1.719 | 6.170 / 5.207 | 3.688 / 3.124 | 3.013 / 2.932 | 1.893 / 1.881 |
-| ff, 1.4 V, -40 C | 4 | 4.267 / 3.850 | 1.099 / 0.995 | 2.061 / 2.170 | 0.557 / 0.599 |
-| ss, 1.0 V, -40 C | 1.547 | 6.589 / 5.509 | 4.259 / 3.611 | 2.638 / 4.331 | 1.719 / 2.891 |
+| tt, 1.2 V, 27 C | 4 | 7.068 / 6.491 | 1.796 / 1.705 | 3.562 / 3.761 | 0.969 / 1.088 |
+| ss, 1.0 V, 125 C | 1.859 | 6.170 / 5.207 | 3.503 / 3.111 | 3.013 / 2.932 | 1.915 / 1.958 |
+| ff, 1.4 V, -40 C | 4 | 3.956 / 3.711 | 1.003 / 0.972 | 2.061 / 2.170 | 0.557 / 0.623 |
+| ss, 1.0 V, -40 C | 1.422 | 6.020 / 5.420 | 4.020 / 3.868 | 2.638 / 4.331 | 1.735 / 3.154 |
+
+At the crossing ff, 1.0 V, 125 C, which no row holds, `signoff sim signoff/kd1s.toml comp_law
+--corner ff --at vdd=1.0 --at temp=125` on the same tree gave a 1 mV rise of 2.287 ns and
+300 mV times of 1.550 / 1.339 ns, and no 1 mV fall, because the trip point after a high decision
+lies above 1 mV there (section 5.1). The list names it under cotilo:build:crossings.
 
 ### 6.2 Against the earlier cell
 
 The earlier cell (NOR set-reset latch, commit da443d4) decided as below on its extracted
 netlist, in ns, from `make comp-law` at commit 714672d. Its law scale at ss, 1.0 V, -40 C was
-0.656, so it was about 1.5 times too slow there for the loop's margin; the redrawn cell has a
-scale of 1.547 there.
+0.656, so it was about 1.5 times too slow there for the loop's margin; the present cell has a
+scale of 1.422 there.
 
-| condition | earlier, 1 mV | redrawn, 1 mV | earlier, 300 mV | redrawn, 300 mV |
+| condition | earlier, 1 mV | present, 1 mV | earlier, 300 mV | present, 300 mV |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 3.177 / 2.361 | 1.960 / 1.728 | 1.738 / 1.457 | 0.967 / 1.041 |
-| ss, 1.0 V, 125 C | 5.902 / 4.413 | 3.688 / 3.124 | 3.356 / 2.744 | 1.893 / 1.881 |
-| ff, 1.4 V, -40 C | 1.849 / 1.356 | 1.099 / 0.995 | 0.996 / 0.841 | 0.557 / 0.599 |
-| ss, 1.0 V, -40 C | 6.679 / 5.421 | 4.259 / 3.611 | 3.372 / 4.473 | 1.719 / 2.891 |
+| tt, 1.2 V, 27 C | 3.177 / 2.361 | 1.796 / 1.705 | 1.738 / 1.457 | 0.969 / 1.088 |
+| ss, 1.0 V, 125 C | 5.902 / 4.413 | 3.503 / 3.111 | 3.356 / 2.744 | 1.915 / 1.958 |
+| ff, 1.4 V, -40 C | 1.849 / 1.356 | 1.003 / 0.972 | 0.996 / 0.841 | 0.557 / 0.623 |
+| ss, 1.0 V, -40 C | 6.679 / 5.421 | 4.020 / 3.868 | 3.372 / 4.473 | 1.735 / 3.154 |
 
-At ss, 1.0 V and -40 C the redrawn cell decides 1 mV in 4.3 ns, under the 5 ns at which the
-rz:2:1 timing retimes the decision, where the earlier cell took 6.7 ns. The extracted wiring
-still makes it about 1.7 times slower than its schematic.
+At ss, 1.0 V and -40 C the present cell decides 1 mV in 4.0 ns falling and 3.9 ns rising,
+under the 5 ns at which the rz:2:1 timing retimes the decision, where the earlier cell took
+6.7 ns. The extracted wiring still makes it about 1.6 times slower than its schematic.
 
 The bench reads a planted delay back (tests/comp_time_bench.rs): an ideal 1 ns line between the
 comparator and D adds 1.00 ns to the fall and to the rise.
@@ -220,8 +240,8 @@ difference of 1, 3, 10, 30, 100 and 300 mV is then decided falling (-dv after a 
 and rising (+dv after a low one), smallest first, on thirteen edges in 265 ns. Each D crossing
 is searched for only up to the next edge, so a decision that goes the wrong way voids the run.
 
-The figures below were made by `make comp-law` on 2026-12-23 on the redrawn cell of section 1
-with input fingers of 11.93 um, from the tree committed as b171fa2. It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
+The figures below were made by `make comp-law` on 2026-12-24 on the cell of section 3 (input
+fingers of 15.92 um), from the tree committed as 5356d54. It runs `signoff sim signoff/kd1s.toml comp_law --corner C` on the extracted
 and, with `--schematic`, on the schematic comparator at tt, ss and ff, and at ss with
 `--at vdd=1.0 --at temp=-40` (ss_m40), two runs at a time. `cotilo law` then writes
 designs/comp_law.tsv from the logs. The law of the earlier cell, measured the same way at commit
@@ -232,37 +252,37 @@ The extracted comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 1.960 | 1.699 | 1.439 | 1.234 | 1.063 | 0.967 |
-| tt, 1.2 V, 27 C | rise | 1.728 | 1.544 | 1.321 | 1.147 | 1.042 | 1.041 |
-| ss, 1.0 V, 125 C | fall | 3.688 | 3.243 | 2.768 | 2.381 | 2.055 | 1.893 |
-| ss, 1.0 V, 125 C | rise | 3.123 | 2.810 | 2.415 | 2.090 | 1.887 | 1.881 |
-| ff, 1.4 V, -40 C | fall | 1.099 | 0.961 | 0.817 | 0.703 | 0.609 | 0.557 |
-| ff, 1.4 V, -40 C | rise | 0.995 | 0.892 | 0.764 | 0.663 | 0.601 | 0.599 |
-| ss, 1.0 V, -40 C | fall | 4.259 | 3.701 | 3.296 | 2.815 | 2.104 | 1.719 |
-| ss, 1.0 V, -40 C | rise | 3.611 | 3.423 | 3.218 | 3.045 | 2.896 | 2.891 |
+| tt, 1.2 V, 27 C | fall | 1.796 | 1.604 | 1.405 | 1.248 | 1.083 | 0.969 |
+| tt, 1.2 V, 27 C | rise | 1.705 | 1.492 | 1.301 | 1.176 | 1.084 | 1.088 |
+| ss, 1.0 V, 125 C | fall | 3.503 | 3.126 | 2.723 | 2.405 | 2.094 | 1.915 |
+| ss, 1.0 V, 125 C | rise | 3.111 | 2.744 | 2.384 | 2.138 | 1.967 | 1.958 |
+| ff, 1.4 V, -40 C | fall | 1.003 | 0.902 | 0.794 | 0.709 | 0.619 | 0.557 |
+| ff, 1.4 V, -40 C | rise | 0.972 | 0.855 | 0.747 | 0.676 | 0.623 | 0.623 |
+| ss, 1.0 V, -40 C | fall | 4.020 | 3.810 | 3.495 | 3.006 | 2.206 | 1.735 |
+| ss, 1.0 V, -40 C | rise | 3.868 | 3.661 | 3.476 | 3.305 | 3.136 | 3.154 |
 
 The schematic comparator decides as follows (td in ns).
 
 | condition | sense | 1 mV | 3 mV | 10 mV | 30 mV | 100 mV | 300 mV |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | fall | 1.159 | 1.030 | 0.881 | 0.764 | 0.669 | 0.616 |
-| tt, 1.2 V, 27 C | rise | 1.089 | 0.959 | 0.811 | 0.705 | 0.642 | 0.629 |
-| ss, 1.0 V, 125 C | fall | 2.169 | 1.955 | 1.694 | 1.477 | 1.299 | 1.212 |
-| ss, 1.0 V, 125 C | rise | 1.915 | 1.713 | 1.464 | 1.269 | 1.149 | 1.127 |
-| ff, 1.4 V, -40 C | fall | 0.669 | 0.597 | 0.511 | 0.444 | 0.391 | 0.362 |
-| ff, 1.4 V, -40 C | rise | 0.640 | 0.567 | 0.480 | 0.417 | 0.379 | 0.372 |
-| ss, 1.0 V, -40 C | fall | 2.255 | 2.084 | 1.879 | 1.605 | 1.213 | 1.001 |
-| ss, 1.0 V, -40 C | rise | 2.122 | 1.981 | 1.855 | 1.742 | 1.640 | 1.669 |
+| tt, 1.2 V, 27 C | fall | 1.176 | 1.039 | 0.905 | 0.806 | 0.700 | 0.631 |
+| tt, 1.2 V, 27 C | rise | 1.078 | 0.949 | 0.828 | 0.752 | 0.685 | 0.668 |
+| ss, 1.0 V, 125 C | fall | 2.265 | 2.014 | 1.753 | 1.554 | 1.357 | 1.253 |
+| ss, 1.0 V, 125 C | rise | 1.943 | 1.725 | 1.499 | 1.347 | 1.229 | 1.196 |
+| ff, 1.4 V, -40 C | fall | 0.670 | 0.596 | 0.521 | 0.466 | 0.407 | 0.369 |
+| ff, 1.4 V, -40 C | rise | 0.626 | 0.554 | 0.486 | 0.442 | 0.402 | 0.392 |
+| ss, 1.0 V, -40 C | fall | 2.444 | 2.299 | 2.094 | 1.783 | 1.311 | 1.042 |
+| ss, 1.0 V, -40 C | rise | 2.318 | 2.209 | 2.094 | 1.971 | 1.844 | 1.883 |
 
 The first three edges are those of comp_time. tests/decision_law.rs checks on the schematic at
 tt that comp_time repeats the 1 mV figures within 1 % and, with its input raised to 300 mV,
 the 300 mV figures within 2 % (section 7.3).
 
-From 1 mV to 300 mV the extracted fall shortens by a factor of 1.9 to 2.5 at every condition.
-The rise shortens by a factor of 1.7 at tt, ss and ff, but only from 3.61 ns to 2.89 ns at ss,
+From 1 mV to 300 mV the extracted fall shortens by a factor of 1.8 to 2.3 at every condition.
+The rise shortens by a factor of 1.6 at tt, ss and ff, but only from 3.87 ns to 3.15 ns at ss,
 1.0 V, -40 C, where the rise is held back by the VCM-side input device (about 0.5 V of gate
-drive), so most of it does not depend on the input. The extracted comparator is 1.5 to 1.9
-times slower than the schematic, against 1.5 to 1.7 for the earlier cell.
+drive), so most of it does not depend on the input. The extracted comparator is 1.5 to 1.7
+times slower than the schematic.
 
 ### 7.1 Fit
 
@@ -275,31 +295,30 @@ largest residual as a share of the measured td.
 
 | condition | netlist | sense | t1 (ns) | slope (ns) | largest residual (ns) | share of td |
 |---|---|---|---|---|---|---|
-| tt | extracted | fall | 1.897 | 0.176 | 0.076 | 7.9 % |
-| tt | extracted | rise | 1.668 | 0.128 | 0.101 | 9.7 % |
-| ss | extracted | fall | 3.590 | 0.322 | 0.140 | 7.4 % |
-| ss | extracted | rise | 3.030 | 0.232 | 0.175 | 9.3 % |
-| ff | extracted | fall | 1.067 | 0.097 | 0.041 | 7.4 % |
-| ff | extracted | rise | 0.962 | 0.074 | 0.057 | 9.4 % |
-| ss_m40 | extracted | fall | 4.259 | 0.448 | 0.093 | 4.4 % |
-| ss_m40 | extracted | rise | 3.562 | 0.134 | 0.091 | 3.2 % |
-| tt | schematic | fall | 1.131 | 0.098 | 0.041 | 6.6 % |
-| tt | schematic | rise | 1.044 | 0.084 | 0.062 | 9.8 % |
-| ss | schematic | fall | 2.130 | 0.174 | 0.073 | 6.0 % |
-| ss | schematic | rise | 1.854 | 0.145 | 0.102 | 9.0 % |
-| ff | schematic | fall | 0.654 | 0.055 | 0.024 | 6.7 % |
-| ff | schematic | rise | 0.616 | 0.049 | 0.036 | 9.6 % |
-| ss_m40 | schematic | fall | 2.324 | 0.228 | 0.081 | 4.9 % |
-| ss_m40 | schematic | rise | 2.077 | 0.085 | 0.076 | 4.6 % |
+| tt | extracted | fall | 1.767 | 0.146 | 0.035 | 3.6 % |
+| tt | extracted | rise | 1.623 | 0.110 | 0.095 | 8.8 % |
+| ss | extracted | fall | 3.435 | 0.283 | 0.094 | 4.9 % |
+| ss | extracted | rise | 2.977 | 0.208 | 0.167 | 8.5 % |
+| ff | extracted | fall | 0.989 | 0.079 | 0.018 | 3.3 % |
+| ff | extracted | rise | 0.928 | 0.063 | 0.052 | 8.4 % |
+| ss_m40 | extracted | fall | 4.234 | 0.417 | 0.221 | 7.0 % |
+| ss_m40 | extracted | rise | 3.812 | 0.133 | 0.099 | 3.1 % |
+| tt | schematic | fall | 1.149 | 0.096 | 0.028 | 4.4 % |
+| tt | schematic | rise | 1.034 | 0.073 | 0.049 | 7.3 % |
+| ss | schematic | fall | 2.213 | 0.180 | 0.067 | 5.4 % |
+| ss | schematic | rise | 1.872 | 0.134 | 0.088 | 7.4 % |
+| ff | schematic | fall | 0.656 | 0.053 | 0.016 | 4.2 % |
+| ff | schematic | rise | 0.602 | 0.042 | 0.027 | 6.9 % |
+| ss_m40 | schematic | fall | 2.560 | 0.256 | 0.124 | 5.9 % |
+| ss_m40 | schematic | rise | 2.295 | 0.085 | 0.071 | 3.8 % |
 | ss_m40 | latch_floor | both | 1.139 | 0.221 | 0.359 | 243.4 % |
 | tt | latch_floor | both | 0.287 | 0.045 | 0.024 | 39.6 % |
 
-The log fit holds within 9.8 % of td for every comparator row. The slope shrinks as dv grows,
+The log fit holds within 8.8 % of td for every comparator row. The slope shrinks as dv grows,
 so the fit is high in the middle of the range and low at both ends. For the latch floor the fit
 is poor, and at ss_m40 it gives -0.12 ns at 300 mV. Rows at 10 % and above are flagged by
 `cotilo law`, and the latch rows stand in tests/misses.txt. The loop model reads a flagged law
-in its measured form. A first layout of the redrawn cell, with input fingers of 7.2 um, had
-four rise rows between 10.0 % and 10.5 %.
+in its measured form.
 
 The loop model reads the table through `cotilo::sizing::decision`. `DecisionLaw::td_s` gives the
 log fit, held at its 300 mV value above 300 mV, extended below 1 mV and infinite at 0.
@@ -340,23 +359,22 @@ is checked with an ideal linear latch in place of the devices, whose falling out
 VDD/2 after tau ln((VDD - dv) / dv) with tau = 100 ps. It reads that time within 0.1 ps at
 every dv.
 
-The same file reads the figures of the decision-time rows back from a second deck. On the
-redrawn schematic at tt (input fingers of 11.93 um, 2026-12-23, the test's decks run directly
-in ngspice) comp_time gives 1.159 ns and 1.089 ns at 1 mV, equal to comp_law's, and with its
-input raised to 300 mV 0.610 ns and 0.632 ns against comp_law's 0.616 ns and 0.629 ns. The
-test holds them within 1 % at 1 mV and 2 % at 300 mV. The two senses lie 6 % apart at 1 mV,
-so a swapped sense fails there, but only 2 % apart at 300 mV, where the read-back catches a
-factor of 2 and not a swap.
+The same file reads the figures of the decision-time rows back from a second deck: comp_time
+must repeat comp_law's figures on the schematic at tt within 1 % at 1 mV and 2 % at 300 mV, and
+it does on the cell of section 3 (`cargo test --release --locked`, tree of 5356d54,
+2026-12-24). The two senses of that law lie 9 % apart at 1 mV (1.176 / 1.078 ns) and 6 % apart
+at 300 mV (0.631 / 0.668 ns), so a swapped sense fails at both inputs, as does a factor of 2.
 
-signoff runs only the benches that a row of the specification uses, so `signoff run` leaves
-comp_law out, as it does comp_time. One trial of `signoff run signoff/kd1s.toml --only spec`
+signoff runs only the benches that a row of the specification uses, so `signoff run` runs
+comp_law for the decision-time rows and leaves comp_time out. One trial of `signoff run signoff/kd1s.toml --only spec`
 on 2026-12-23, with the bench of commit 714672d and a stretch row on comp_law that was not
 committed, took 118 s in the spec check against 104 s without the row. Its comp_law runs took
 13.8 s at tt, 15.2 s at ss and 12.2 s at ff.
 
 ## 8. Redesign study
 
-The changes of section 1 were chosen at ss, 1.0 V, -40 C with comp_law's deck run directly in
+The output stage, the clock nfet and the latch nfet's length of section 1 were chosen at ss,
+1.0 V, -40 C with comp_law's deck run directly in
 ngspice on variants of the netlist, written by a throwaway script that is not kept. Each variant
 carried diffusion areas of W x 0.29 um per finger and the wiring capacitance per net of the
 extracted earlier cell to ground, scaled by a factor. With a factor of 1 the earlier cell read
@@ -386,3 +404,8 @@ On the first layout of the redrawn cell (input fingers of 7.2 um) the time at 1 
 went. The wiring of on and op cost about 1.1 ns of the fall, that of di1 and di2 1.2 ns, and
 that of ckb 1.1 ns. A clock nfet of 2 fingers of 1.5 um and the removal of the VDD shields
 beside the latch crossings brought it to 4.05 / 3.59 ns.
+
+The switch count and the two latch nfet fingers were then chosen at ff, 1.0 V, 125 C from
+extracted Monte Carlo runs of 120 samples on variants of the cell, each checked for decision
+time at the four conditions of section 6. The message of the commit that drew the cell (5356d54)
+lists the variants and their figures.

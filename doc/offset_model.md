@@ -366,6 +366,21 @@ figures. Section 10 gives the analysis.
 | ss | 8.472 | -0.90 | 5.054 | 40.35 |
 | ff | 5.822 | -0.77 | 3.661 | 37.12 |
 
+### 6.6 Comparator redrawn for ff, 1.0 V, 125 C
+
+The comparator was then redrawn for its offset at ff, 1.0 V, 125 C ("kd1s_comp: clocked
+comparator", section 1), with five switch fingers and two latch nfet fingers, and `cotilo size`
+now sets the input finger from this model at the worst of the specification's corners and that
+crossing, which gives 15.92 um. The table gives the figures of `signoff run signoff/kd1s.toml`
+on the tree of 5356d54 on 2026-12-24. proof_offset still misses at every corner, and
+kd1s:spec:proof_offset stands on the list with these figures.
+
+| corner | Monte Carlo sigma (mV) | mean (mV) | predicted (mV) | pred_err_pct |
+|---|---|---|---|---|
+| tt | 4.823 | -0.48 | 3.503 | 27.37 |
+| ss | 5.747 | -0.57 | 4.025 | 29.96 |
+| ff | 4.192 | -0.29 | 3.068 | 26.80 |
+
 ## 7. Attempts
 
 The model was changed in the steps below, each for a physical reason, with no factor fitted to
@@ -417,7 +432,7 @@ Without wiring, as `cotilo size` and `cotilo predict` see the design, the totals
 tt, 4.897 mV at ss and 4.212 mV at ff (`cotilo offset-mc --log` without `--wiring`, commit
 1b15b2c, 2026-12-23). At ss, 1.0 V, -40 C the window lasts 41 ns and the total is 4.843 mV.
 
-The sizing target of 4.0 mV at tt (designs/kd1s_k8.toml) was met at 4.89 um by the first model.
+The sizing target of that time, 4.0 mV at tt, was met at 4.89 um by the first model.
 With this model `cotilo size` sets the input fingers to 6.46 um (`cotilo size --tables build/gmid
 --out build/probe/size` on commit 01109c1, 2026-12-23), so the netlist, the layout and the
 committed view change with the next `make`.

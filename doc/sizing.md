@@ -17,26 +17,26 @@ tables and the resistance tables come from `cotilo tables`, and the matching con
 `cotilo predict` prints, at the three corners of the specification, the VCO frequency at
 Vctl = 0.3 V and at VDD, the Vctl that gives 50 MHz, the peak-to-peak swing of VINT at -6 dBFS,
 the SNDR of the loop model and the comparator's offset sigma. `make` runs both. The figures in
-this document were made by `make sizes predict` on 2026-12-23, at commit ef8b939 for section 3
-and on the tree of 1c2dab0 for sections 2, 4, 5 and 6, after the comparator was redrawn
-("kd1s_comp: clocked comparator", section 1).
+this document were made by `make sizes predict`, at commit ef8b939 on 2026-12-23 for section 3
+and at commit 5356d54 on 2026-12-24 for sections 2, 4, 5 and 6, after the comparator was
+redrawn for its offset at ff, 1.0 V, 125 C ("kd1s_comp: clocked comparator", section 1).
 
 ## 2. Comparator
 
-The input finger width is the least whose Pelgrom sigma at tt, 1.2 V, 27 C meets the design's
-target, rounded up to 0.01 um. The model and its comparison with Monte Carlo runs are in
-"Comparator offset model". The target of 4.0 mV was set as half the specification's 10 mV, less
-the quarter that extraction added to the measured sigma of the first layout ("kd1s_comp: clocked
-comparator", section 5) and a share for the latch that the first model left out. The present
-model carries the latch, and the redrawn comparator's extracted sigma of 6.72 mV at tt lies
-about 60 % above the prediction, so the target is kept. The other devices of the comparator
-are set in the design file from decision-time and offset runs ("kd1s_comp: clocked
-comparator", section 8).
+The input finger width is the least whose Pelgrom sigma meets the design's target at each
+corner of the specification and at ff with the lowest supply and the highest temperature
+(ff, 1.0 V, 125 C), rounded up to 0.01 um. The model and its comparison with Monte Carlo runs
+are in "Comparator offset model". At ff, 1.0 V, 125 C the input stage gives the latch the least
+gain, so that point sets the width. The model reads the extracted sigma there 1.4 to 1.8 times
+low (4.80 mV predicted against 6.93 mV over 200 samples and 8.74 mV over the first 40, those of
+the offset row), so the target of 4.8 mV aims at 7 mV to 9 mV, under the specification's 10 mV. The
+other devices of the comparator are set in the design file from decision-time and offset runs
+("kd1s_comp: clocked comparator", sections 3 and 8).
 
 | value | chosen |
 |---|---|
-| input finger | W = 11.93 um, L = 0.35 um, 8 fingers a side |
-| predicted sigma | 4.00 mV at tt, 4.75 mV at ss, 3.53 mV at ff |
+| input finger | W = 15.92 um, L = 0.35 um, 8 fingers a side |
+| predicted sigma | 3.12 mV at tt, 3.58 mV at ss, 2.80 mV at ff, 4.80 mV at ff, 1.0 V, 125 C |
 
 ## 3. V-to-I stage and ring
 
@@ -133,9 +133,9 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 | RC | 3.86 ns |
 | R | 1.3 kOhm |
 | Rin, feedback leg | 10.4 kOhm each |
-| Cint | 2.967 pF, 1,484 um2 |
+| Cint | 2.971 pF, 1,485 um2 |
 | resistor current at 1.2 V | 76.1 uA |
-| swing at ss, 1.0 V, -40 C | 359.9 mV peak to peak |
+| swing at ss, 1.0 V, -40 C | 359.5 mV peak to peak |
 
 `sizing::swing` keeps the held loop's swing with no delay as a closed-form check of the model
 (VDD T / (4 RC) at zero input).
@@ -145,24 +145,27 @@ the kit's nominal parameters (2 fF/um2). Cint binds.
 The loop sets two targets for the cells still to be drawn ("KD1S loop study", sections 8.3 and
 8.4). The comparator's decision time at each condition of its law is the largest scale of the
 extracted law at which the share of runs below 35 dB at 256 words (every odd prime bin, 8 tone
-phases, 8 offset draws of 6.72 mV sigma, the extracted comparator's) stays within one point of
-that of instant decisions. The search stops at a scale of 4. The targets are also own rows of
-the specification on the comparator's comp_law bench ("kd1s_comp: clocked comparator",
-section 6.1).
+phases, 8 offset draws of 6.72 mV sigma, section 6) stays within one point of
+that of instant decisions. The search stops at a scale of 4. Each time is then held at or
+below the design's ceiling (`[decision_ceiling]` of designs/kd1s_k8.toml, the rows of commit
+32424f3), so that a new comparator or law may tighten a row and never loosen it. The targets
+are also own rows of the specification on the comparator's comp_law bench ("kd1s_comp: clocked
+comparator", section 6.1).
 The spacing tolerance of the pulse-forming phase edges is the largest error of a fixed list
 (0 to 200 ps) whose median SNDR at 1,024 words stays within 1 dB of equal spacing, at ss, 1.0 V,
 -40 C.
 
-| condition | law scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) |
-|---|---|---|---|
-| tt | 4 | 7.586 / 6.671 | 3.562 / 3.761 |
-| ss | 1.719 | 6.170 / 5.207 | 3.013 / 2.932 |
-| ff | 4 | 4.267 / 3.850 | 2.061 / 2.170 |
-| ss, 1.0 V, -40 C | 1.547 | 6.589 / 5.509 | 2.638 / 4.331 |
+| condition | law scale | 1 mV, fall / rise (ns) | 300 mV, fall / rise (ns) | held at the ceiling |
+|---|---|---|---|---|
+| tt | 4 | 7.068 / 6.491 | 3.562 / 3.761 | both 300 mV times |
+| ss | 1.859 | 6.170 / 5.207 | 3.013 / 2.932 | all four |
+| ff | 4 | 3.956 / 3.711 | 2.061 / 2.170 | both 300 mV times |
+| ss, 1.0 V, -40 C | 1.422 | 6.020 / 5.420 | 2.638 / 4.331 | both 300 mV times |
 
-With the earlier comparator's law and offsets of 5.09 mV the scales were 1.641, 0.875, 2.734 and
-0.656 (commit 91d91b0). The pulse-forming edges may be spaced unevenly by up to 200 ps, against
-150 ps with the earlier law.
+The 300 mV times are held at every condition, because they are a larger share of the 1 mV
+times in the present law than in the law behind the ceiling, so the scaled law passes the
+ceiling there first. The pulse-forming edges may be spaced
+unevenly by up to 200 ps.
 
 ## 6. Predictions
 
@@ -175,13 +178,14 @@ decision-time law of each corner ("KD1S loop study", section 1). The share below
 
 | corner | VDD (V) | T (C) | R | f at 0.3 V (MHz) | f at VDD (MHz) | Vctl for 50 MHz (V) | swing p-p (mV) | SNDR, 256 words (dB) | SNDR, 2,048 words (dB) | below 35 dB | offset sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 430 | 41.8 / 26.8 | 41.1 / 35.5 | 39.1 % | 4.00 |
-| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 358 | 41.7 / 26.8 | 41.1 / 35.6 | 35.2 % | 4.75 |
-| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 502 | 41.8 / 26.8 | 41.1 / 35.5 | 32.8 % | 3.53 |
+| tt | 1.2 | 27 | nom | 1.1 | 278.0 | 0.705 | 429 | 41.8 / 26.8 | 41.0 / 37.1 | 39.1 % | 3.12 |
+| ss | 1.0 | 125 | high | 5.7 | 205.0 | 0.608 | 358 | 41.7 / 26.8 | 40.9 / 37.1 | 35.2 % | 3.58 |
+| ff | 1.4 | -40 | low | 0.2 | 400.1 | 0.758 | 501 | 41.8 / 26.8 | 41.0 / 37.1 | 34.4 % | 2.80 |
 
-With the redrawn comparator the median is 41.7 to 41.8 dB at 256 words at all three corners. With offset draws of 6.72 mV sigma 33 % to 39 %
-of runs read below 35 dB, so a landing fails Row 1 at one corner or more with a chance of 73.5 %
-on a sound design, against 68.7 % for the earlier comparator, whose slower decisions put the ss
-median at 36.0 dB but whose offsets were 5.09 mV ("KD1S loop study", section 10). Each share is
-of 128 runs, with a standard error of about 4 points. The table was printed by `make predict` on
-the tree of 1c2dab0 on 2026-12-23.
+The median is 41.7 to 41.8 dB at 256 words at all three corners. With offset draws of 6.72 mV
+sigma 34 % to 39 % of runs read below 35 dB, so a landing fails Row 1 at one corner or more with
+a chance of 74.1 % on a sound design. Each share is of 128 runs, with a standard error of about
+4 points. The offset sigma of the loop model's draws stays at 6.72 mV, the extracted sigma at tt
+of the cell before this one, which lies between the present cell's figures at tt and at ff,
+1.0 V, 125 C ("kd1s_comp: clocked comparator", section 5). The table was printed by
+`make predict` at commit 5356d54 on 2026-12-24.
