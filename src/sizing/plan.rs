@@ -290,13 +290,8 @@ pub struct DecisionTime {
 impl DecisionTime {
     // Each time becomes the lesser of the scaled law's and the ceiling's
     pub fn hold_to(&mut self, ceiling: &DecisionCeiling) {
-        for (name, limit) in ceiling.values() {
-            let time = match name {
-                "fall_1mv_ns" => &mut self.fall_1mv_ns,
-                "rise_1mv_ns" => &mut self.rise_1mv_ns,
-                "fall_300mv_ns" => &mut self.fall_300mv_ns,
-                _ => &mut self.rise_300mv_ns,
-            };
+        let times = [&mut self.fall_1mv_ns, &mut self.rise_1mv_ns, &mut self.fall_300mv_ns, &mut self.rise_300mv_ns];
+        for (time, (name, limit)) in times.into_iter().zip(ceiling.values()) {
             if limit < *time {
                 *time = limit;
                 self.at_ceiling.push(name.to_string());
