@@ -123,11 +123,11 @@ corners' passing shares.
 The clock rows hold the benches to 50 MHz after their Vctl search within 0.3 V to VDD, so a
 "not reached" means that the search will fail. A short record falls into a few clusters of
 SNDR, so the median at 256 words needs many phases and the least lies well below it. At commit
-cca672a the 256-word columns read 41.7 dB to 41.8 dB median and 26.8 dB least at every corner,
-the 2,048-word columns 41.1 dB median and 35.5 dB to 35.6 dB least, and the shares below 35 dB
-39.1 %, 35.2 % and 32.8 % at tt, ss and ff. The target took 14 s on one core
-(`taskset -c 6 make predict` right after `taskset -c 6,7 make` in a working copy of commit
-cca672a, 2026-12-23, while a CI run held cores 0 and 1).
+5356d54 (`make predict`, 2026-12-24) the 256-word columns read 41.7 dB to 41.8 dB median and
+26.8 dB least at every corner, the 2,048-word columns 40.9 dB to 41.0 dB median and 37.1 dB
+least, and the shares below 35 dB 39.1 %, 35.2 % and 34.4 % at tt, ss and ff. The target took
+14 s on one core at commit cca672a (`taskset -c 6 make predict` right after
+`taskset -c 6,7 make` in a working copy, 2026-12-23, while a CI run held cores 0 and 1).
 
 ## 2. Tools
 
